@@ -1,0 +1,151 @@
+=====================
+Exsumma Design Review
+=====================
+
+1 Findings
+==========
+
+The design of the library was reviewed once before design work began, with concrete cases worked on the kit's
+models, its DRC deck and OpenROAD, and the design was changed for every finding. The table below gives each
+finding with its fix and the test or signoff check that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 26 27
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The two rows could not be wired together. exs_fa_mirror_1 needs CO_N from the carry stage in one row at
+       the sum-stage gates in the other, and A, B and CI in both rows. The full-width VDD rail blocks Metal1, and
+       poly laid over the full-width well-tap Activ forms a device (pSD.j in a probe).
+     - high
+     - Nets cross between the rows in GatPoly through a gap in the well tap, clear of Activ. A Metal2 strap
+       under OBS is allowed only where no poly crossing serves, and every cell keeps a contacted well tap per
+       two site columns (Exsumma Specification, section 2.4).
+     - The layout generator refuses a crossing closer than 0.07 um to Activ, with crossing cases on both sides
+       of the limit in tests/test_layout.py. The signoff drc and lvs items of exs_fa_mirror_1 judge the drawn
+       layout, whose nets cross between the rows in GatPoly.
+   * - R2
+     - The first device bands broke the kit's rules at their edges. An NMOS at y = 0.30 gave Act.b (0.15
+       against 0.21) and pSD.j, and a PMOS starting at y = 1.95 gave NW.c (0.20 against 0.31). NW.d and pSD.i
+       failed as well.
+     - high
+     - Gate bands follow the ranges where the kit's own cells place their gates, each band has a widest
+       finger, and wider devices are folded (Exsumma Specification, section 2.3).
+     - The layout generator refuses a device outside its band and a finger over its cap, with cases 5 nm either
+       side of each band edge and cap in tests/test_layout.py. The signoff drc of exs_fa_mirror_1 judges the
+       drawn bands.
+   * - R3
+     - Abutment with kit cells was never judged, because signoff adds kit neighbours only for the sites unithd
+       and CoreSite and the cells use ExsDoubleSite.
+     - medium
+     - library.abuts names the kit cells to abut. With them named, a probe showed that signoff judges them
+       (15 junctions in 6 rows, clean).
+     - The signoff abutment check, with library.abuts in signoff/exsumma.toml naming sg13g2_inv_1,
+       sg13g2_fill_1 and sg13g2_a21o_1.
+   * - R4
+     - The locked pending list could not hold a real miss. A pending row under which nothing fails makes
+       signoff run fail, so the rows of a cell not yet listed would have to be dropped and could never return.
+     - high
+     - Every Release 1 cell is listed in [library] from the first landing, so its rows stay live. Rows for
+       later releases and for [[fault]] entries join the lock when that work is planned, and a bench with only
+       stretch rows gets no pending row.
+     - [library] in signoff/exsumma.toml lists all five Release 1 cells, so the rows of the undrawn cells stay
+       live on the pending list. The lock check of signoff holds the limits and the pending list to their
+       locked copies.
+   * - R5
+     - exs_fa_tg_1 can miss the binding FO64 swing at ss. A transmission gate of 0.15 um devices reached 0.80 V
+       (74% of VDD) into 64 sg13g2_inv_1 after 10 ns, and one of 0.30 um devices reached 92%.
+     - medium
+     - Sizing minimises PDP subject to every binding row at both corners, with FO64 at ss in the sweep.
+     - Not covered yet. It comes with exs_fa_tg_1 and its sizing sweep, which includes FO64 at ss, and the cell
+       is on the pending list until then.
+   * - R6
+     - A supply that feeds the DUT alone misses the energy that pass-transistor outputs draw through their
+       inputs, which would favour the very cells that the full-adder review in SN Applied Sciences warns
+       about.
+     - medium
+     - The last inverter of each input drive shares the DUT's measured supply, for every cell and for the kit
+       reference.
+     - Not covered yet. It comes with the Fig. 2c bench, in which the last inverter of each input drive shares
+       the DUT's measured supply.
+   * - R7
+     - The chain benches broke the CI time budget. One deck with all four lengths and 22 vectors took 1,149 s
+       at a 50 ps step, about 2.8 h at 5 ps, and wrote about 7 GB when it saved every node. A 1 ns step gave a
+       32-bit delay 10% low.
+     - high
+     - One deck per chain length with 10 vectors of 20 ns, only carry and sum nodes saved, and the maximum step
+       chosen by a convergence run (delay within 1% of a run at half the step). The klayout-pex ripple study
+       runs at tt only, and the CI budget is restated from measured runs.
+     - Not covered yet. It comes with the chain benches, which use one deck per length and save the carry and
+       sum nodes only. The CI wall time of each step that exists is recorded in the results of the Exsumma
+       Specification.
+   * - R8
+     - Characterisation needed about twice its time budget, at about 6,400 runs of 1.2 to 1.9 s each.
+     - high
+     - Both edges of an arc come from one run, which gives about 3,000 runs or 10 min on 8 cores. A 2-core
+       machine cannot meet the 60-minute CI, and this is stated as a known limit.
+     - Not covered yet. It comes with the characteriser, which takes both edges of an arc from one run.
+   * - R9
+     - The speed goals were out of reach on the Fig. 2c bench. The best legal mirror adder gave 205 ps (tt) and
+       337 ps (ss) against 251 ps and 396 ps for the kit reference, a ratio of 1.18 at the worst corner against
+       a goal of 1.3. Doubled output inverters gave 0.88, because the buf_1 load of the bench leaves the extra
+       drive nothing to act on.
+     - medium
+     - The goal for exs_fa_mirror_1 is 1.15. Drive is compared at FO64, where exs_fa_mirror_2 must be at least
+       1.5 times as fast as the kit reference and 1.4 times as fast as exs_fa_mirror_1.
+     - The goals mirror_1_speedup, mirror_2_fo64_gain and mirror_2_drive_gain are locked in the specification's
+       limits (Exsumma Specification, section 5). They are judged once the benches exist and stay on the
+       pending list until then.
+
+The design review found the rest of what it checked sound. The rails, taps, NWell and pSD of the template match
+the kit's rows, pdngen in OpenROAD 26Q2 places followpins on ExsDoubleSite rows, the Metal2 pitch is 0.42 um and
+the kit reference adder covers 50.80 um2. The alternating chain has the right polarity. The pin-swap fault
+(cin_n_swap) changes CO in four of the eight codes while S is unchanged, and the floating gate node of the
+cut-carry fault (mirror_cut_carry) settles at 0.615 V at ss, so that fault shows as a logic failure and not as a
+crash.
+
+2 Cases from the second review
+==============================
+
+A second reading of the design raised the four cases below. None of the parts they concern is built yet, so each
+rule went into the Exsumma Specification (section 7) and the part stays on the pending list. Cases 2 and 3 were
+simulated with the decks in benches/probes (``make probes``, ngspice at tt), and both held. Cases 1 and 4 were not
+simulated, because they need exs_fa_tg_1, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - No.
+     - Case
+     - Run and result
+     - Rule
+   * - 1
+     - With A = 1 and B = 0, exs_fa_tg_1 passes CI to CO, so the inverter that drives CI also charges every gate
+       on CO. A fixed pin capacitance in Liberty leaves that load out, and the error grows along a ripple of
+       such cells.
+     - Not simulated (exs_fa_tg_1 is not drawn).
+     - Input capacitance measured with the outputs at max_capacitance, and max_capacitance enforced
+       (section 7.1).
+   * - 2
+     - In a cell whose carry output also gates its sum stage, CI to S waits for the carry output, so the S
+       delay depends on the carry load, which a table indexed by the S load alone cannot show.
+     - carry_load.sp, a CO_N-output mirror core made from exs_fa_mirror_1 less its CO inverter, A = 1,
+       B = 0, CI rising: CI to S fall 209 ps with CO_N driving one sg13g2_inv_1 and 1587 ps with 64.
+     - Slow S tables with the carry output at max_capacitance (section 7.1).
+   * - 3
+     - Tables of the slowest side state alone make hold analysis optimistic, because the same arc is faster in
+       another side state.
+     - side_states.sp, extracted exs_fa_mirror_1: S rises 111 ps after CI with A = B = 0, and 186 ps after
+       CI with A = 1, B = 0. S falls 160 ps and 173 ps after CI in the same two states.
+     - A second timing group per arc in the fastest side state (section 7.1).
+   * - 4
+     - Five copies of exs_fa_tg_1 on one input drive all pass their output loads back to it, so the FO4 copy
+       sees the drive slowed by all 124 inverters.
+     - Not simulated (exs_fa_tg_1 is not drawn).
+     - Each copy has its own input drive (section 7.2).

@@ -1,0 +1,306 @@
+=====================
+Exsumma Specification
+=====================
+
+1 Library
+=========
+
+Exsumma is a library of one-bit full-adder cells for the IHP SG13G2 PDK. The cells run from 1.2 V and use the
+kit's sg13_lv devices. Every cell is double height (7.56 um, two rows of 3.78 um) on the site ExsDoubleSite and is
+placed in the same rows as the kit's single-height cells. A cell must sit on an even row, where the row's lower
+rail is VSS. OpenROAD makes the double-height rows when ExsDoubleSite is given as an additional site
+(ADDITIONAL_SITES in the flow's floorplan step).
+
+The library rebuilds the method of the review "Comprehensive study of 1-Bit full adder cells: review, performance
+comparison and scalability analysis" (SN Applied Sciences, 2021) on a process that can be taped out. Each
+architecture is judged the way the review judges it, but on extracted layout and at a typical and a slow corner.
+The review's 45 nm figures are context and never a pass mark.
+
+2 Cell template
+===============
+
+The template is the kit's single-height row stacked with its mirror image. The lower row is the kit's row, and the
+upper row is the same row flipped about its own centre line (y = 5.67). The origin is the lower left corner of the
+cell, W is the cell width, and all values are in um. Design rules come from the kit's "SG13G2 Layout Rules"
+document and its KLayout deck.
+
+2.1 Layers
+----------
+
+The template and the cells are drawn on the kit layers below.
+
+=====  ==========  ========  =========================
+Layer  Kit name    Purpose   Use
+=====  ==========  ========  =========================
+1/0    Activ       drawing   devices and taps
+5/0    GatPoly     drawing   gates and row crossings
+6/0    Cont        drawing   contacts
+8/0    Metal1      drawing   rails, wiring and pins
+8/2    Metal1      pin       pin shapes
+8/25   Metal1      text      pin labels
+10/0   Metal2      drawing   straps
+14/0   pSD         drawing   p+ implant
+19/0   Via1        drawing   Metal1 to Metal2 vias
+31/0   NWell       drawing   PMOS well
+189/4  prBoundary  boundary  cell outline
+=====  ==========  ========  =========================
+
+2.2 Rails and taps
+------------------
+
+Every cell contains the shapes below, whatever its function.
+
+=============================  =====  ==================  ==============
+Shape                          Layer  x (um)              y (um)
+=============================  =====  ==================  ==============
+Boundary                       189/4  0 to W              0 to 7.56
+VSS rail, lower                8/0    0 to W              -0.22 to 0.22
+VSS rail, upper                8/0    0 to W              7.34 to 7.78
+VDD rail                       8/0    0 to W              3.56 to 4.00
+Substrate tap, lower           1/0    0 to W              -0.15 to 0.15
+Substrate tap, upper           1/0    0 to W              7.41 to 7.71
+Substrate tap implant, lower   14/0   -0.07 to W+0.07     -0.18 to 0.18
+Substrate tap implant, upper   14/0   -0.07 to W+0.07     7.38 to 7.74
+Well tap                       1/0    0 to W              3.63 to 3.93
+NWell                          31/0   -0.24 to W+0.24     1.75 to 5.81
+PMOS implant, lower            14/0   -0.07 to W+0.07     1.76 to 3.60
+PMOS implant, upper            14/0   -0.07 to W+0.07     3.96 to 5.80
+=============================  =====  ==================  ==============
+
+The substrate taps under the outer VSS rails and the well tap under the VDD rail are continuous, so no tap or
+endcap cell is needed and a row of Exsumma and kit cells is tied everywhere. The well tap Activ carries no pSD,
+because it is n-type, and it is broken only where a net crosses between the rows.
+
+2.3 Gate bands
+--------------
+
+The Activ of every device lies wholly inside the band of its row and type given below. A device wider than the
+widest finger of its band is folded into fingers.
+
+============  ======  ============  ==================
+Band          Device  y (um)        Widest finger (um)
+============  ======  ============  ==================
+Lower NMOS    nmos    0.48 to 1.44  0.96
+Lower PMOS    pmos    2.06 to 3.30  1.24
+Upper PMOS    pmos    4.26 to 5.50  1.24
+Upper NMOS    nmos    6.12 to 7.08  0.96
+============  ======  ============  ==================
+
+The bands are the ranges in which the kit's own cells place their gates. They keep every device clear of the
+kit's NW.c, NW.d, pSD.i, pSD.j and Act.b rules.
+
+2.4 Site, wiring and pins
+-------------------------
+
+The remaining rules of the template are listed below.
+
+=================  ==================================================================
+Item               Rule
+=================  ==================================================================
+Site               ExsDoubleSite, CLASS CORE, 0.48 by 7.56, SYMMETRY X Y
+Cell width         a multiple of the site width
+Transistors        length 0.13, width a multiple of 0.01 and at least 0.15
+Tap contacts       Cont squares of 0.16 centred at x = 0.24 + 0.48k on the rail centre
+                   lines (y = 0, 3.78, 7.56), wherever the tap Activ encloses them by 0.07
+Well tap density   at least one contacted well tap for every two site columns of width
+Row crossing       GatPoly only, through a gap in the well tap, at least 0.07 from any Activ
+Pins               Metal1 drawing with pin and label shapes, each pin shape at least 0.26
+                   tall and at least 0.71 long in x
+Inner wiring       Metal1, and a Metal2 strap under OBS only where no GatPoly crossing serves
+=================  ==================================================================
+
+The VDD rail and the well tap span the full width of the cell, so Metal1 cannot pass between the rows, and GatPoly
+laid over the tap Activ would form a device. A net therefore crosses in GatPoly through a gap in the well tap. One
+poly line can then gate a column of four devices, one in each band.
+
+The router's Metal2 tracks run at a 0.42 um pitch in x from the die origin, which is not a multiple of the site
+width. The pin length leaves room for Via1 landings on two adjacent tracks whatever the offset of the cell to the
+tracks.
+
+3 Corners
+=========
+
+Every cell is judged at both corners below on every run.
+
+======  =======  =======  ===============  ========================
+Corner  Process  VDD (V)  Temperature (C)  Resistors and capacitors
+======  =======  =======  ===============  ========================
+tt      tt       1.20     25               typical
+ss      ss       1.08     125              wcs
+======  =======  =======  ===============  ========================
+
+The fast corner is planned for Release 3, where hold timing of the block needs it.
+
+4 Cells
+=======
+
+Release 1 contains the five cells below. Port names follow the kit, with the outputs first in the CDL, then the
+inputs, then VDD and VSS. In the functions, ^ is exclusive OR, ! is inversion and maj is the majority of three.
+
+===============  ==================================  =====================  =======  =================================
+Cell             Function                            Ports (CDL order)      Devices  Output stage
+===============  ==================================  =====================  =======  =================================
+exs_fa_mirror_1  S = A^B^CI, CO = maj(A,B,CI)        CO S A B CI VDD VSS    28       static inverters
+exs_fa_mirror_2  as exs_fa_mirror_1                  CO S A B CI VDD VSS    28       static inverters, twice the drive
+exs_fa_tg_1      as exs_fa_mirror_1                  CO S A B CI VDD VSS    20       transmission gates
+exs_fa_cin_n_1   S = A^B^!CI_N, CO = maj(A,B,!CI_N)  CO S A B CI_N VDD VSS  28       mirror core nodes
+exs_fa_con_n_1   S = A^B^CI, CO_N = !maj(A,B,CI)     CO_N S A B CI VDD VSS  26       S inverter only
+===============  ==================================  =====================  =======  =================================
+
+exs_fa_cin_n_1 and exs_fa_con_n_1 form the alternating-polarity chain, with exs_fa_con_n_1 on the even bits and
+exs_fa_cin_n_1 on the odd bits. exs_fa_con_n_1 drives CO_N straight from its mirror carry stage, and the next bit
+takes it as CI_N. exs_fa_cin_n_1 inverts A and B locally, so its mirror core produces CO and S in true polarity
+with no inverter in the carry path. Each carry hop is therefore one inverting stage.
+
+Release 2 brings the library to ten cells with exs_fa_hpsc_1 (hybrid pass-transistor XOR-XNOR with a static CMOS
+output stage), exs_ha_1, exs_xor3_1, exs_maj3_1, exs_pg_1 (P = A^B, G = A&B) and exs_cmp42_1 (4:2 compressor).
+The release after Release 3 adds carry-lookahead and carry-select cells (exs_cla4_1 and exs_csel4_1). GDI adders
+are left out because their body connections do not map onto this bulk process, and every cell datasheet says so.
+
+5 Limits
+========
+
+The specification's limits (benches, figures, bounds and goals) are the locked file signoff/exsumma.limits.toml,
+which signoff/exsumma.toml includes. A bench row must hold at both corners on the extracted netlists. Binding rows
+and goals gate signoff, while a stretch row is printed and gates nothing. The table below summarises the limits by
+bench. TAG is the cell name without its exs_fa\_ prefix, kit is the kit reference adder, alt is the alternating
+chain and N is the chain length in bits.
+
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| Figure                        | Applies to                                   | Bound                          | Kind    |
++===============================+==============================================+================================+=========+
+| Fig. 2c bench (fig2c_TAG)                                                                                               |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| errors                        | every cell and kit                           | max 0                          | binding |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| swing_pct                     | every cell and kit                           | min 90 %                       | binding |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| delay_ps                      | mirror_1, mirror_2, con_n_1                  | max 320 ps                     | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| delay_ps                      | cin_n_1                                      | max 380 ps                     | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| delay_ps                      | tg_1, kit                                    | max 400 ps                     | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| power_uw                      | every cell and kit                           | max 20 uW                      | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| pdp_aj                        | every cell and kit                           | max 3000 aJ                    | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| Fan-out sweep (fanout_TAG)                                                                                              |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| errors                        | every cell and kit                           | max 0                          | binding |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| swing_pct                     | every cell and kit                           | min 90 %                       | binding |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| delay_fo4_ps to delay_fo64_ps | every cell and kit                           | max 2000 ps                    | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| Ripple chains (chainN_TAG, bounds for N = 4, 8, 16, 32 in that order)                                                   |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| alive                         | mirror_1, mirror_2, alt, kit                 | min 1                          | binding |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| alive                         | tg_1                                         | min 1                          | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| swing_pct                     | mirror_1, mirror_2, tg_1, alt, kit           | min 90 %                       | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| delay_ps                      | mirror_1, mirror_2, tg_1, alt, kit           | max 2000, 4000, 8000, 16000 ps | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| power_uw                      | mirror_1, mirror_2, tg_1, alt, kit           | max 80, 160, 320, 640 uW       | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| pdp_fj                        | mirror_1, mirror_2, tg_1, alt, kit           | max 160, 640, 2560, 10240 fJ   | stretch |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| Area goals                                                                                                              |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| area_um2                      | exs_fa_mirror_1                              | max 38.1 um2                   | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| area_um2                      | exs_fa_mirror_2                              | max 45.4 um2                   | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| area_um2                      | exs_fa_tg_1                                  | max 30.5 um2                   | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| area_um2                      | exs_fa_cin_n_1                               | max 38.1 um2                   | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| area_um2                      | exs_fa_con_n_1                               | max 36.3 um2                   | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| Ratio goals                                                                                                             |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| mirror_1_speedup              | fig2c delay_ps, kit over mirror_1            | min 1.15                       | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| mirror_1_pdp_gain             | fig2c pdp_aj, kit over mirror_1              | min 1.3                        | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| mirror_2_fo64_gain            | fanout delay_fo64_ps, kit over mirror_2      | min 1.5                        | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| mirror_2_drive_gain           | fanout delay_fo64_ps, mirror_1 over mirror_2 | min 1.4                        | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| chain32_mirror_1_speedup      | chain32 delay_ps, kit over mirror_1          | min 1.1                        | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| chain32_alt_speedup           | chain32 delay_ps, kit over alt               | min 1.8                        | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+| chain32_alt_pdp_gain          | chain32 pdp_fj, kit over alt                 | min 1.5                        | goal    |
++-------------------------------+----------------------------------------------+--------------------------------+---------+
+
+The bench definitions (the Fig. 2c bench, the fan-out sweep, the ripple chains, the swing criterion and the kit
+reference) are not written yet and will follow in a later release of this specification, so until then every bench
+row that gates is on the pending list.
+
+6 exs_fa_mirror_1
+=================
+
+exs_fa_mirror_1 is the 24-transistor mirror adder followed by two static output inverters. The carry stage and
+the CO inverter are placed in the lower row, and the sum stage and the S inverter in the upper row, so that every
+net of a stage stays in its own row. The cell is 11 sites wide (5.28 um).
+
+Four nets cross between the rows in GatPoly, side by side at x = 2.13 to 3.66. CO_N leaves the carry stage as the
+gate of the CO inverter and continues upward as the gate of the sum stage's CO_N device. A, B and CI each gate one
+device in every band on their crossing column. The second A and B devices of the carry stage are joined to their
+crossing columns in the lower row, B by a GatPoly strap below the lower NMOS band and A by the A pin in Metal1
+above the lower PMOS band. In the upper row, A is joined by a GatPoly strap above the upper NMOS band, and B and CI
+by their pins. The well tap keeps seven contacts outside the crossings, against six required. Device widths are
+given below, at the single length of 0.13 um.
+
+==========  ==========  ==================================
+Band        Width (um)  Devices
+==========  ==========  ==================================
+Lower NMOS  0.72        carry stage NMOS, CO inverter NMOS
+Lower PMOS  0.92        carry stage PMOS, CO inverter PMOS
+Upper PMOS  0.92        sum stage PMOS, S inverter PMOS
+Upper NMOS  0.72        sum stage NMOS, S inverter NMOS
+==========  ==========  ==================================
+
+The widths fill each band less the room taken by the GatPoly straps and the pins that run beside it. They are the
+widths of the first drawn cell, not yet the result of the sizing sweep for least PDP.
+
+The pins lie on Metal1 bars that meet the template's pin rule. CO and the input A are in the lower row, and S, B
+and CI in the upper row.
+
+7 Views and benches still to come
+=================================
+
+Liberty, the benches and the datasheets are not written yet. The rules below are fixed ahead of them, because the
+second review of the design showed that the plain form of each would hide a real delay or load. The cases that
+were simulated are listed in the design review with their runs.
+
+7.1 Liberty
+-----------
+
+Liberty follows the kit's conventions: units of 1 ns and 1 pF, 50% delay thresholds, 20% to 80% slews and the
+kit's 7 by 7 index grid, with points added where a table bends sharply. Both edges of an arc come from one run, and
+the arcs of S are non-unate. Each timing group is the slowest side state that its ``when`` allows. The further
+rules are listed below.
+
+===================  ==========================================================================================
+Case                 Rule
+===================  ==========================================================================================
+Hold paths           Every arc has a second timing group with its own ``when``, tabulated in the fastest side
+                     state with the other output unloaded, so that hold analysis is not optimistic.
+Loaded carry         In exs_fa_con_n_1 (CO_N) and exs_fa_cin_n_1 (CO) the carry output also gates the sum stage.
+                     Their slow S tables are characterised with the carry output at its published
+                     max_capacitance, and the datasheet states this.
+Pass-through load    exs_fa_tg_1 publishes the capacitance of each input as measured with its outputs at
+                     max_capacitance, in the state that passes the load to that input. Its max_capacitance is
+                     part of its Liberty, so that the flow buffers every hop between transmission-gate cells.
+===================  ==========================================================================================
+
+7.2 Fan-out sweep
+-----------------
+
+The five copies of the cell in the fan-out deck (FO4 to FO64) each have their own two-inverter drive on A, B and
+CI. A shared drive would load the FO4 copy of a transmission-gate cell with all 124 inverters that the five
+copies pass back to their inputs.
