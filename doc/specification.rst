@@ -243,32 +243,42 @@ row that gates is on the pending list.
 6 exs_fa_mirror_1
 =================
 
-exs_fa_mirror_1 is the 24-transistor mirror adder followed by two static output inverters. The carry stage and
-the CO inverter are placed in the lower row, and the sum stage and the S inverter in the upper row, so that every
-net of a stage stays in its own row. The cell is 11 sites wide (5.28 um).
+exs_fa_mirror_1 is the 24-transistor mirror adder followed by two static output inverters. The carry stage, the CO
+inverter and the S inverter are placed in the lower row, and the sum stage in the upper row. The cell is 10 sites
+wide (4.80 um, 36.29 um2).
 
-Four nets cross between the rows in GatPoly, side by side at x = 2.13 to 3.66. CO_N leaves the carry stage as the
-gate of the CO inverter and continues upward as the gate of the sum stage's CO_N device. A, B and CI each gate one
-device in every band on their crossing column. The second A and B devices of the carry stage are joined to their
-crossing columns in the lower row, B by a GatPoly strap below the lower NMOS band and A by the A pin in Metal1
-above the lower PMOS band. In the upper row, A is joined by a GatPoly strap above the upper NMOS band, and B and CI
-by their pins. The well tap keeps seven contacts outside the crossings, against six required. Device widths are
-given below, at the single length of 0.13 um.
+Five nets cross between the rows in GatPoly. CO_N, B, A and CI cross side by side at x = 0.60 to 2.13, and S_N
+crosses at x = 4.20. CO_N leaves the carry stage as the gate of the CO inverter and continues upward as the gate of
+the sum stage's CO_N devices. A, B and CI each gate one device in every band on their crossing column, and S_N
+comes down from the sum stage to the gate of the S inverter. Each input has a second gate in each row, which is
+joined to its crossing as follows.
+
+=====  ==========================================  ==========================================
+Net    Lower row                                   Upper row
+=====  ==========================================  ==========================================
+A      the A pin, Metal1 above the lower PMOS      GatPoly strap above the upper NMOS
+B      GatPoly strap below the lower NMOS          the B pin, Metal1 between the two bands
+CI     one gate only                               GatPoly strap below the upper PMOS
+=====  ==========================================  ==========================================
+
+The well tap keeps five contacts outside the crossings, which is the number that a 10-site cell needs. Device
+widths are given below, at the single length of 0.13 um.
 
 ==========  ==========  ==================================
 Band        Width (um)  Devices
 ==========  ==========  ==================================
-Lower NMOS  0.72        carry stage NMOS, CO inverter NMOS
-Lower PMOS  0.92        carry stage PMOS, CO inverter PMOS
-Upper PMOS  0.92        sum stage PMOS, S inverter PMOS
-Upper NMOS  0.72        sum stage NMOS, S inverter NMOS
+Lower NMOS  0.72        carry stage and both inverters
+Lower PMOS  0.92        carry stage and both inverters
+Upper PMOS  0.74        sum stage
+Upper NMOS  0.64        sum stage
 ==========  ==========  ==================================
 
-The widths fill each band less the room taken by the GatPoly straps and the pins that run beside it. They are the
-widths of the first drawn cell, not yet the result of the sizing sweep for least PDP.
+The widths fill each band less the room taken by the GatPoly straps and the Metal1 that runs beside it. They are
+the widths of the first drawn cell, not yet the result of the sizing sweep for least PDP. The series stack of the
+sum stage has CI next to S_N, so that a late carry switches the device nearest the output.
 
-The pins lie on Metal1 bars that meet the template's pin rule. CO and the input A are in the lower row, and S, B
-and CI in the upper row.
+The pins lie on Metal1 bars that meet the template's pin rule. CO, S, A and CI are in the lower row, and B in the
+upper row.
 
 7 Views and benches still to come
 =================================

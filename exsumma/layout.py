@@ -189,15 +189,18 @@ class Island:
 
     def region(self, number, entry, what):
         if entry is None:
-            return (None, None)
+            return (None, None, "v")
         if isinstance(entry, str):
-            return (net_name(entry, f"{what}: region {number}"), None)
-        if isinstance(entry, (list, tuple)) and len(entry) == 3:
+            return (net_name(entry, f"{what}: region {number}"), None, "v")
+        if isinstance(entry, (list, tuple)) and len(entry) in (3, 4):
             net = net_name(entry[0], f"{what}: region {number}")
             low = to_nm(entry[1], f"{what}: region {number} contact span")
             high = to_nm(entry[2], f"{what}: region {number} contact span")
-            return (net, (low, high))
-        raise RecipeError(f"{what}: region {number} must be a net, (net, y0, y1) or None")
+            style = entry[3] if len(entry) == 4 else "v"
+            if style not in ("v", "h"):
+                raise RecipeError(f"{what}: region {number} style must be 'v' or 'h'")
+            return (net, (low, high), style)
+        raise RecipeError(f"{what}: region {number} must be a net, (net, y0, y1[, style]) or None")
 
     def region_x(self, number):
         half = T.GATE_LENGTH // 2
@@ -210,7 +213,7 @@ class Island:
         return (before + half + after - half) // 2
 
     def contacts(self, number, what):
-        net, span = self.regions[number]
+        net, span, _ = self.regions[number]
         low, high = self.bottom + T.CONT_ACTIV_ENCLOSURE, self.top - T.CONT_ACTIV_ENCLOSURE
         if span is not None:
             if span[0] < low or span[1] > high or span[1] - span[0] < T.CONT:
@@ -265,15 +268,20 @@ def build(recipe):
     for island in islands:
         drawing.add("Activ", *island.box)
         what = f"island in band {island.band}"
-        for number, (net, _) in enumerate(island.regions):
+        for number, (net, _, style) in enumerate(island.regions):
             if net is None:
                 continue
             x = island.region_x(number)
             rows = island.contacts(number, what)
             for y in rows:
                 drawing.add("Cont", x - T.CONT // 2, y, x + T.CONT // 2, y + T.CONT)
-            drawing.add("Metal1", x - T.CONT // 2, rows[0] - T.METAL1_ENDCAP,
-                        x + T.CONT // 2, rows[-1] + T.CONT + T.METAL1_ENDCAP)
+            # an 'h' strip takes its Metal1 endcaps at the sides, so it ends flush with the contacts
+            if style == "h":
+                reach = T.CONT // 2 + T.METAL1_ENDCAP
+                drawing.add("Metal1", x - reach, rows[0], x + reach, rows[-1] + T.CONT)
+            else:
+                drawing.add("Metal1", x - T.CONT // 2, rows[0] - T.METAL1_ENDCAP,
+                            x + T.CONT // 2, rows[-1] + T.CONT + T.METAL1_ENDCAP)
 
     for box, _ in poly:
         drawing.add("GatPoly", *box)
