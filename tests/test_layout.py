@@ -380,3 +380,28 @@ def test_pin_label(mirror_gds, pin):
     assert any(layer == (8, 25) and text == pin
                and any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in pins)
                for layer, text, x, y in mirror_gds["labels"])
+
+
+# ----------------------------------------------------------------------------
+# Contact strip styles
+# ----------------------------------------------------------------------------
+
+def strip_at(drawing, x, low, high):
+    return [box for box in drawing.shapes["Metal1"]
+            if box[0] + box[2] == 2 * x and low <= box[1] and box[3] <= high]
+
+
+@pytest.mark.parametrize("style, width, reach", [("v", 160, 50), ("h", 260, 0)])
+def test_contact_strip_style(base, style, width, reach):
+    island_in(base, "nl")["diffusion"] = [("VSS", 0.79, 0.95, style), "Y"]
+    drawing = layout.build(base)
+    strips = strip_at(drawing, 705, 720, 1440)
+    assert len(strips) == 1
+    x0, y0, x1, y1 = strips[0]
+    assert (x1 - x0, y0, y1) == (width, 790 - reach, 950 + reach)
+
+
+def test_unknown_strip_style(base):
+    island_in(base, "nl")["diffusion"] = [("VSS", 0.79, 0.95, "x"), "Y"]
+    with pytest.raises(RecipeError, match="style"):
+        layout.build(base)
