@@ -46,7 +46,9 @@ finding with its fix and the test or signoff check that covers it in this projec
      - library.abuts names the kit cells to abut. With them named, a probe showed that signoff judges them
        (15 junctions in 6 rows, clean).
      - The signoff abutment check, with library.abuts in signoff/exsumma.toml naming sg13g2_inv_1,
-       sg13g2_fill_1 and sg13g2_a21o_1.
+       sg13g2_fill_1 and sg13g2_a21o_1. In the run of the Exsumma Specification (section 8) it placed
+       exs_fa_mirror_1 beside itself and the three kit cells, and found no violation on 15 side-by-side
+       junctions in 7 rows.
    * - R4
      - The locked pending list could not hold a real miss. A pending row under which nothing fails makes
        signoff run fail, so the rows of a cell not yet listed would have to be dropped and could never return.

@@ -314,3 +314,38 @@ Pass-through load    exs_fa_tg_1 publishes the capacitance of each input as meas
 The five copies of the cell in the fan-out deck (FO4 to FO64) each have their own two-inverter drive on A, B and
 CI. A shared drive would load the FO4 copy of a transmission-gate cell with all 124 inverters that the five
 copies pass back to their inputs.
+
+8 Results
+=========
+
+The figures below come from one run of ``bash .ci/run`` with an empty HOME on a clean clone of commit a35b1fb, on
+the 8-core project machine (2026-12-19). The area and the wiring capacitance are signoff's figures of that run.
+
+=====================================  ==========  =============================================
+Figure                                 Value       Source
+=====================================  ==========  =============================================
+exs_fa_mirror_1 area                   36.288 um2  signoff lvs (goal at most 38.1 um2, met)
+exs_fa_mirror_1 wiring capacitance     7.00 fF     signoff pex
+=====================================  ==========  =============================================
+
+The wall time of each CI step in the same run is given below. The tests and the sign-off run inside
+``make check``, whose own share is listed under it.
+
+=======================================  ===========
+Step                                     Time (s)
+=======================================  ===========
+Debian packages (make, git)              4
+venv and Python packages                 33
+make build (GDS and LEF of the library)  15
+make check                               75
+\   pytest                               11
+\   signoff drc                          14
+\   signoff abutment                     17
+\   signoff faults                       43
+=======================================  ===========
+
+The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
+time. Every other check took 2 s or less. The CI budget allows 4 minutes for the venv, 2 for the library build, 2
+for the tests and 10 for the sign-off of the drawn cells, within 60 minutes on 8 cores, so every step that exists
+is well inside its share. Characterisation, the benches, place and route and the ripple study are not built yet,
+and their steps are not timed.
