@@ -275,28 +275,28 @@ def build(recipe):
             rows = island.contacts(number, what)
             for y in rows:
                 drawing.add("Cont", x - T.CONT // 2, y, x + T.CONT // 2, y + T.CONT)
-            # an 'h' strip takes its Metal1 endcaps at the sides, so it ends flush with the contacts
-            if style == "h":
-                reach = T.CONT // 2 + T.METAL1_ENDCAP
-                drawing.add("Metal1", x - reach, rows[0], x + reach, rows[-1] + T.CONT)
-            else:
-                drawing.add("Metal1", x - T.CONT // 2, rows[0] - T.METAL1_ENDCAP,
-                            x + T.CONT // 2, rows[-1] + T.CONT + T.METAL1_ENDCAP)
+            cover_contacts(drawing, x, rows[0], rows[-1] + T.CONT, style == "h")
 
     for box, _ in poly:
         drawing.add("GatPoly", *box)
     for pad, (_, (x, y, horizontal)) in contacts:
         drawing.add("GatPoly", *pad)
         drawing.add("Cont", x - T.CONT // 2, y - T.CONT // 2, x + T.CONT // 2, y + T.CONT // 2)
-        reach = T.CONT // 2 + T.METAL1_ENDCAP
-        if horizontal:
-            drawing.add("Metal1", x - reach, y - T.CONT // 2, x + reach, y + T.CONT // 2)
-        else:
-            drawing.add("Metal1", x - T.CONT // 2, y - reach, x + T.CONT // 2, y + reach)
+        cover_contacts(drawing, x, y - T.CONT // 2, y + T.CONT // 2, horizontal)
 
     draw_metal1(drawing, recipe_list(recipe, "METAL1"))
     draw_pins(drawing, recipe["PINS"])
     return drawing
+
+
+def cover_contacts(drawing, x, low, high, horizontal):
+    # M1.c1 wants the 0.05 um endcap on two opposite sides: a horizontal cover
+    # takes it left and right and ends flush with the contacts at top and bottom
+    reach = T.CONT // 2 + T.METAL1_ENDCAP
+    if horizontal:
+        drawing.add("Metal1", x - reach, low, x + reach, high)
+    else:
+        drawing.add("Metal1", x - T.CONT // 2, low - T.METAL1_ENDCAP, x + T.CONT // 2, high + T.METAL1_ENDCAP)
 
 
 # ----------------------------------------------------------------------------
