@@ -67,6 +67,10 @@ def overlaps(a, b):
 
 def load_recipe(path):
     path = Path(path)
+    if path.is_dir():
+        folder, path = path, path / "layout.py"
+        if not path.is_file():
+            raise RecipeError(f"{folder}: cell folder has no layout.py")
     if not path.is_file():
         raise RecipeError(f"{path}: no such recipe")
     try:
@@ -159,6 +163,10 @@ class Island:
             raise RecipeError(f"{what}: diffusion must list {len(self.gates) + 1} regions "
                               f"for {len(self.gates)} gates")
         self.regions = [self.region(number, entry, what) for number, entry in enumerate(diffusion)]
+        narrowest = T.CONT + 2 * T.CONT_ACTIV_ENCLOSURE
+        if self.width < narrowest and any(net is not None for net, _, _ in self.regions):
+            raise RecipeError(f"{what}: Activ {um(self.width)} um wide cannot hold a contact, "
+                              f"which needs {um(narrowest)} um")
 
         half = T.GATE_LENGTH // 2
         end = T.CONT_GATE_SPACE + T.CONT + T.CONT_ACTIV_ENCLOSURE
@@ -174,7 +182,7 @@ class Island:
         for number, (before, after) in enumerate(zip(self.gates, self.gates[1:]), start=1):
             gap = after[0] - before[0] - T.GATE_LENGTH
             contacted = self.regions[number][0] is not None
-            need = 2 * T.CONT_GATE_SPACE + T.CONT if contacted else 180
+            need = 2 * T.CONT_GATE_SPACE + T.CONT if contacted else T.POLY_SPACE
             if gap < need:
                 raise RecipeError(f"{what}: region {number} between gates at {um(before[0])} and "
                                   f"{um(after[0])} is {um(gap)} um wide, "
@@ -263,7 +271,6 @@ def build(recipe):
     draw_template(drawing, sites)
     taps = draw_well_tap(drawing, sites, all_poly)
     check_poly(islands, all_poly, taps, width)
-    check_poly_contacts(islands, contacts, taps)
 
     for island in islands:
         drawing.add("Activ", *island.box)
@@ -276,6 +283,9 @@ def build(recipe):
             for y in rows:
                 drawing.add("Cont", x - T.CONT // 2, y, x + T.CONT // 2, y + T.CONT)
             cover_contacts(drawing, x, rows[0], rows[-1] + T.CONT, style == "h")
+
+    # the Cont layer holds the tap and island contacts at this point
+    check_poly_contacts(contacts, drawing.shapes["Cont"])
 
     for box, _ in poly:
         drawing.add("GatPoly", *box)
@@ -343,9 +353,9 @@ def draw_well_tap(drawing, sites, poly):
         start = max(start, cut_high)
     if start < width:
         pieces.append((start, width))
-    # a sliver between two close crossings would break Act.a or Act.d, so it is left out
-    pieces = [(left, right) for left, right in pieces
-              if right - left >= T.ACTIV_MIN_WIDTH and (right - left) * (high - low) >= T.ACTIV_MIN_AREA]
+    # A sliver between two close crossings is left out. At the 0.30 um tap height
+    # the Act.d area needs a piece 0.41 um wide, which also covers Act.a.
+    pieces = [(left, right) for left, right in pieces if (right - left) * (high - low) >= T.ACTIV_MIN_AREA]
     for left, right in pieces:
         drawing.add("Activ", left, low, right, high)
 
@@ -425,9 +435,18 @@ def check_poly(islands, poly, taps, width):
                                   f"of its net reaching {um(T.POLY_ENDCAP)} um past the Activ")
 
     well_low, well_high = T.WELL_TAP
+    clearance = T.CROSSING_CLEARANCE
     substrate = [(0, low, width, high) for low, high in T.SUBSTRATE_TAPS]
     for box, net in poly:
         crossing = box[1] < well_high and box[3] > well_low
+
+        # the well tap of the neighbour cell starts at the shared edge
+        if box[1] < well_high + clearance and box[3] > well_low - clearance:
+            edge = min(box[0], width - box[2])
+            if edge < clearance:
+                raise RecipeError(f"GatPoly of net {net} at x = {um(box[0])} to {um(box[2])} is {um(edge)} um "
+                                  f"from the cell edge beside the well tap, less than {um(clearance)} um")
+
         for island in islands:
             if overlaps(box, island.box):
                 gate = [x for x, owner in island.gates if owner == net and x - half <= box[0] < box[2] <= x + half]
@@ -468,14 +487,15 @@ def check_poly_nets(poly):
                                   f"{um(T.POLY_SPACE)} um")
 
 
-def check_poly_contacts(islands, contacts, taps):
-    for _, (net, (x, y, _)) in contacts:
-        cont = (x - T.CONT // 2, y - T.CONT // 2, x + T.CONT // 2, y + T.CONT // 2)
-        for box in [island.box for island in islands] + taps:
-            distance = box_distance(cont, box)
-            if distance < T.POLY_CONT_ACTIV_SPACE:
+def check_poly_contacts(contacts, others):
+    half = T.CONT // 2
+    cuts = [((x - half, y - half, x + half, y + half), net, x, y) for _, (net, (x, y, _)) in contacts]
+    for number, (cut, net, x, y) in enumerate(cuts):
+        for other in [later[0] for later in cuts[number + 1:]] + list(others):
+            distance = box_distance(cut, other)
+            if distance < T.CONT_SPACE:
                 raise RecipeError(f"poly contact of net {net} at ({um(x)}, {um(y)}) is {um(round(distance))} um "
-                                  f"from Activ, less than {um(T.POLY_CONT_ACTIV_SPACE)} um")
+                                  f"from another contact, less than {um(T.CONT_SPACE)} um")
 
 
 # ----------------------------------------------------------------------------
@@ -488,13 +508,20 @@ def draw_metal1(drawing, entries):
         if not isinstance(entry, (list, tuple)) or not entry:
             raise RecipeError(f"{what}: expected a tuple")
         if entry[0] == "box" and len(entry) == 6:
-            net_name(entry[1], what)
-            values = [to_nm(value, f"{what}: corner") for value in entry[2:]]
-            drawing.add("Metal1", *values)
+            net = net_name(entry[1], what)
+            x0, y0, x1, y1 = [to_nm(value, f"{what}: corner") for value in entry[2:]]
+            box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+            if min(box[2] - box[0], box[3] - box[1]) < T.METAL1_MIN_WIDTH:
+                raise RecipeError(f"{what}: Metal1 box {um(box[2] - box[0])} by {um(box[3] - box[1])} um is "
+                                  f"narrower than {um(T.METAL1_MIN_WIDTH)} um")
+            check_outline([(box, net)], "Metal1", drawing.width)
+            drawing.add("Metal1", *box)
         elif entry[0] == "path" and len(entry) == 4:
-            net_name(entry[1], what)
+            net = net_name(entry[1], what)
             wire = to_nm(entry[2], f"{what}: width")
-            if wire <= 0 or wire % (2 * T.DRAW_GRID):
+            if wire < T.METAL1_MIN_WIDTH:
+                raise RecipeError(f"{what}: width {um(wire)} um is narrower than {um(T.METAL1_MIN_WIDTH)} um")
+            if wire % (2 * T.DRAW_GRID):
                 raise RecipeError(f"{what}: width {um(wire)} um must be a positive multiple of "
                                   f"{um(2 * T.DRAW_GRID)} um, so that its edges stay on the grid")
             points = entry[3]
@@ -508,8 +535,9 @@ def draw_metal1(drawing, entries):
                 if x0 != x1 and y0 != y1:
                     raise RecipeError(f"{what}: segment ({um(x0)}, {um(y0)}) to ({um(x1)}, {um(y1)}) "
                                       f"is not Manhattan")
-                drawing.add("Metal1", min(x0, x1) - half, min(y0, y1) - half,
-                            max(x0, x1) + half, max(y0, y1) + half)
+                box = (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+                check_outline([(box, net)], "Metal1", drawing.width)
+                drawing.add("Metal1", *box)
         else:
             raise RecipeError(f"{what}: expected ('box', net, x0, y0, x1, y1) or ('path', net, width, points)")
 
@@ -517,6 +545,7 @@ def draw_metal1(drawing, entries):
 def draw_pins(drawing, pins):
     if not isinstance(pins, dict) or not pins:
         raise RecipeError("PINS must map each signal pin to its Metal1 bar (x0, y0, x1, y1)")
+    bars = []
     for name, bar in pins.items():
         net_name(name, "PINS")
         if name in RAIL_NETS:
@@ -531,6 +560,12 @@ def draw_pins(drawing, pins):
         if x1 - x0 < T.PIN_MIN_LENGTH:
             raise RecipeError(f"pin {name} is {um(x1 - x0)} um long, the template needs {um(T.PIN_MIN_LENGTH)} um")
         check_outline([((x0, y0, x1, y1), name)], "pin", drawing.width)
+        for other, other_bar in bars:
+            distance = box_distance((x0, y0, x1, y1), other_bar)
+            if distance < T.METAL1_SPACE:
+                raise RecipeError(f"pins {other} and {name} are {um(round(distance))} um apart, "
+                                  f"less than {um(T.METAL1_SPACE)} um")
+        bars.append((name, (x0, y0, x1, y1)))
         drawing.add("Metal1", x0, y0, x1, y1)
         drawing.add("Metal1.pin", x0, y0, x1, y1)
         drawing.label(name, (x0 + x1) // 2, (y0 + y1) // 2)
@@ -562,16 +597,20 @@ def write_gds(drawing, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m exsumma.layout", description="Draw cells from recipes.")
     parser.add_argument("--out", required=True, help="folder for CELL.gds")
-    parser.add_argument("recipes", nargs="+", help="cells/CELL/layout.py")
+    parser.add_argument("recipes", nargs="+", help="cells/CELL or cells/CELL/layout.py")
     options = parser.parse_args(argv)
 
-    drawings = []
+    drawings, sources = [], {}
     for recipe_path in options.recipes:
         try:
-            drawings.append(build(load_recipe(recipe_path)))
+            drawing = build(load_recipe(recipe_path))
+            if drawing.name in sources:
+                raise RecipeError(f"cell {drawing.name} is already drawn from {sources[drawing.name]}")
         except RecipeError as error:
             print(f"exsumma.layout: {recipe_path}: {error}", file=sys.stderr)
             return 1
+        sources[drawing.name] = recipe_path
+        drawings.append(drawing)
     for drawing in drawings:
         written = write_gds(drawing, Path(options.out) / f"{drawing.name}.gds")
         print(f"exsumma.layout: wrote {written}")

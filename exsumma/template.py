@@ -5,7 +5,6 @@
 
 SITE_WIDTH = 480
 CELL_HEIGHT = 7560
-MIRROR_AXIS = 5670
 
 # ----------------------------------------------------------------------------
 # Rails, taps, wells and implants (y ranges; x spans the cell unless noted)
@@ -48,13 +47,13 @@ CONT_SPACE = 180
 CONT_ACTIV_ENCLOSURE = 70
 CONT_GATE_SPACE = 110
 CONT_POLY_ENCLOSURE = 70
-POLY_CONT_ACTIV_SPACE = 140
 POLY_ACTIV_SPACE = 70
 POLY_ENDCAP = 180
 METAL1_ENDCAP = 50
+METAL1_MIN_WIDTH = 160
+METAL1_SPACE = 180
 TAP_CONT_PITCH = 480
 TAP_CONT_OFFSET = 240
-ACTIV_MIN_WIDTH = 150
 ACTIV_SPACE = 210
 POLY_SPACE = 180
 ACTIV_MIN_AREA = 122000      # nm2
