@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# exs_site.lef  double-height site of the Exsumma cells
+# ExsDoubleSite.lef  double-height site of the Exsumma cells
 # ----------------------------------------------------------------------------
 
 VERSION 5.7 ;
