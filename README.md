@@ -14,62 +14,64 @@ Release 1 contains the five cells below. Only exs_fa_mirror_1 is drawn so far, a
 | exs_fa_cin_n_1  | no    |
 | exs_fa_con_n_1  | no    |
 
-The specification of the cells is doc/specification.rst, and the design review table is doc/design_review.rst.
+Each folder under cells/ is one cell, and every one of them is built. The specification of the cells is doc/specification.rst, and the design review table is doc/design_review.rst.
 
 ## 2. Building and checking
 
-The library is built and checked with the two make targets below.
-
-| Command      | Action                                                                                                              |
-| ------------ | ------------------------------------------------------------------------------------------------------------------- |
-| `make`       | Writes the GDS of every drawn cell to build/gds, writes its LEF with Magic to build/lef and refreshes the LEF in lef/ |
-| `make check` | Builds the library, runs the tests with pytest and runs the sign-off with `signoff run signoff/exsumma.toml`         |
-
-The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
-
-## 3. Tools
-
-The flow needs the tools below on PATH. They are not installed by the project.
-
-| Tool           | Version installed | Used by          |
-| -------------- | ----------------- | ---------------- |
-| signoff        | 1.6c              | `make check`     |
-| Magic          | 8.3.629           | `make`, signoff  |
-| KLayout        | 0.30.8            | signoff          |
-| ngspice        | 45                | signoff          |
-| netgen         | 1.5.321           | signoff          |
-| Yosys          | 0.69              | signoff          |
-| Icarus Verilog | 13.0              | signoff          |
-
-The Python part runs in a venv at .venv, made by uv with Python 3.12 (pyenv's 3.12.1 on the project machines). The packages of requirements.txt are installed first. ihp-gdsfactory 2.0.1 is then installed from requirements-nodeps.txt with --no-deps, because it requires gdsfactoryplus, which cannot be resolved from the package index. After that, `import ihp` must work.
+A fresh clone is built and checked with two commands.
 
 ```sh
-uv venv -p /root/.pyenv/versions/3.12.1/bin/python .venv
-uv pip install --compile-bytecode -r requirements.txt
-uv pip install --compile-bytecode --no-deps -r requirements-nodeps.txt
+make
+make check
 ```
 
-Note that the project machines set PYTHONDONTWRITEBYTECODE. Without --compile-bytecode no module of the venv is ever cached, and every process spends about 35 s importing ihp.
+| Command      | Action                                                                                                                  |
+| ------------ | ----------------------------------------------------------------------------------------------------------------------- |
+| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef |
+| `make check` | Builds what is missing, runs the tests with pytest and runs the sign-off with `signoff run signoff/exsumma.toml`         |
+| `make views` | Copies the LEF of build/lef over the committed LEF in lef/, after a layout change                                        |
+| `make probes`| Runs the probe decks of the design review in build/probes                                                                |
+
+`make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
+
+## 3. Set-up
+
+The kit is read from PDK_ROOT, which defaults to /opt/pdk and must hold ihp-sg13g2. The tools below must be on PATH. The project installs none of them.
+
+| Tool           | Version installed | Used by                 |
+| -------------- | ----------------- | ----------------------- |
+| signoff        | 1.6c              | `make check`            |
+| Magic          | 8.3.629           | `make`, signoff         |
+| KLayout        | 0.30.8            | signoff                 |
+| ngspice        | 45                | signoff, `make probes`  |
+| netgen         | 1.5.321           | signoff                 |
+| Yosys          | 0.69              | signoff                 |
+| Icarus Verilog | 13.0              | signoff                 |
+| uv             | any               | `make` (the venv)       |
+| Python 3.12    | 3.12.1            | `make` (the venv)       |
+
+`make` looks for `python3.12` on PATH, with PYENV_VERSION=3.12 set so that a pyenv installation of 3.12 is found as well. Another interpreter is given as `make PYTHON312=/path/to/python3.12`. uv never downloads an interpreter of its own here. It installs the packages of requirements.txt and then ihp-gdsfactory 2.0.1 from requirements-nodeps.txt with --no-deps, because ihp-gdsfactory requires gdsfactoryplus, which cannot be resolved from the package index. The venv is remade when either file changes. Where uv is missing, `python3 -m pip install uv` installs it. A `PYTHON=...` on the make command line uses that interpreter as it is, without the venv.
+
+The venv is installed with --compile-bytecode, because the project machines set PYTHONDONTWRITEBYTECODE. Without it no module of the venv is ever cached, and every process pays the full import of gdsfactory and ihp again (see the Exsumma Specification, section 8, for the time measured).
 
 klayout-pex is not installed in this release, because nothing uses it yet. It will be added for the ripple-carry study, which is a later part of the project.
 
-CI runs `bash .ci/run`, which installs make, git, uv and the venv, runs `make check`, prints signoff/pending and exits with the status of `make check`.
+CI runs `bash .ci/run`. It installs make, git and uv where the machine lacks them, runs `make` and then `make check`, prints signoff/pending and exits with the status of the first command that failed.
 
 ## 4. Repository layout
 
 The repository is organised as follows.
 
-| Path            | Contents                                                              |
-| --------------- | --------------------------------------------------------------------- |
-| cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell        |
-| exsumma/        | Python package: cell template and layout generator                    |
-| lef/            | Committed LEF views, the site LEF and the Magic script that writes them |
-| verilog/        | Verilog models of the cells                                           |
-| benches/probes/ | ngspice probe decks of the design review (`make probes`)              |
-| signoff/        | Sign-off configuration, locked limits and the pending list            |
-| doc/            | Specification and design review                                       |
-| tests/          | pytest tests of the project's own code                                |
-| tests/cases/    | Test inputs written for the tests                                     |
-| tests/fixtures/ | Test inputs taken from elsewhere                                      |
-| tests/faults/   | Patches that plant deliberate test bugs for signoff's fault check     |
-| build/          | Generated GDS, LEF and extracted netlists, never committed            |
+| Path            | Contents                                                                    |
+| --------------- | --------------------------------------------------------------------------- |
+| cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell              |
+| exsumma/        | Python package: cell template and layout generator                          |
+| lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
+| verilog/        | Verilog models of the cells                                                 |
+| benches/probes/ | ngspice probe decks of the design review (`make probes`)                    |
+| signoff/        | Sign-off configuration, locked limits and the pending list                  |
+| doc/            | Specification and design review                                             |
+| tests/          | pytest tests of the project's own code                                      |
+| tests/cases/    | Test inputs written for the tests                                           |
+| tests/faults/   | Patches that plant deliberate test bugs for signoff's fault check           |
+| build/          | Generated GDS, LEF and extracted netlists, never committed                  |
