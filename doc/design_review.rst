@@ -36,9 +36,9 @@ finding with its fix and the test or signoff check that covers it in this projec
      - high
      - Gate bands follow the ranges where the kit's own cells place their gates, each band has a widest
        finger, and wider devices are folded (Exsumma Specification, section 2.3).
-     - The layout generator refuses a device outside its band and a finger over its cap, with cases 5 nm either
-       side of each band edge and cap in tests/test_layout.py. The signoff drc of exs_fa_mirror_1 judges the
-       drawn bands.
+     - The layout generator refuses a device outside its band and a finger over its cap. tests/test_layout.py
+       holds a device at each band edge and 5 nm outside it, and a finger at each cap and 10 nm (one width
+       step) over it. The signoff drc of exs_fa_mirror_1 judges the drawn bands.
    * - R3
      - Abutment with kit cells was never judged, because signoff adds kit neighbours only for the sites unithd
        and CoreSite and the cells use ExsDoubleSite.
@@ -111,43 +111,130 @@ the kit reference adder covers 50.80 um2. The alternating chain has the right po
 cut-carry fault (mirror_cut_carry) settles at 0.615 V at ss, so that fault shows as a logic failure and not as a
 crash.
 
-2 Cases from the second review
-==============================
+2 Findings of the second review
+===============================
 
-A second reading of the design raised the four cases below. None of the parts they concern is built yet, so each
-rule went into the Exsumma Specification (section 7) and the part stays on the pending list. Cases 2 and 3 were
-simulated with the decks in benches/probes (``make probes``, ngspice at tt), and both held. Cases 1 and 4 were not
-simulated, because they need exs_fa_tg_1, which is not drawn yet.
+A second reading of the design raised the four findings below. None of the parts they concern is built yet, so
+each rule went into the Exsumma Specification (section 7) and the part stays on the pending list. R11 and R12 were
+simulated with the decks in benches/probes (``make probes``, ngspice at tt, with the kit's schematic netlists for
+the drives and loads), and both held. The figures below are from ``make probes`` on 2026-12-19, with
+cells/exs_fa_mirror_1 as of commit acf8c01. The CO_N-output core of R11 is written by make from the
+exs_fa_mirror_1 CDL, less its CO inverter. R10 and R13 were not simulated, because they need exs_fa_tg_1, which is
+not drawn yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 30 25
+   :widths: 5 38 32 25
 
    * - No.
-     - Case
+     - Finding
      - Run and result
      - Rule
-   * - 1
+   * - R10
      - With A = 1 and B = 0, exs_fa_tg_1 passes CI to CO, so the inverter that drives CI also charges every gate
        on CO. A fixed pin capacitance in Liberty leaves that load out, and the error grows along a ripple of
        such cells.
      - Not simulated (exs_fa_tg_1 is not drawn).
-     - Input capacitance measured with the outputs at max_capacitance, and max_capacitance enforced
-       (section 7.1).
-   * - 2
+     - A small max_capacitance on the outputs bounds the load passed back, and the flow enforces it (section
+       7.1, as changed by R17).
+   * - R11
      - In a cell whose carry output also gates its sum stage, CI to S waits for the carry output, so the S
        delay depends on the carry load, which a table indexed by the S load alone cannot show.
-     - carry_load.sp, a CO_N-output mirror core made from exs_fa_mirror_1 less its CO inverter, A = 1,
-       B = 0, CI rising: CI to S fall 209 ps with CO_N driving one sg13g2_inv_1 and 1587 ps with 64.
-     - Slow S tables with the carry output at max_capacitance (section 7.1).
-   * - 3
+     - carry_load.sp, A = 1, B = 0, CI rising: CI to S fall 214.0 ps with CO_N driving one sg13g2_inv_1 and
+       1,623.7 ps with 64. CO_N itself falls 70.9 ps and 1,022.2 ps after CI.
+     - Three-dimensional S tables indexed by the carry load (section 7.1, as changed by R16).
+   * - R12
      - Tables of the slowest side state alone make hold analysis optimistic, because the same arc is faster in
        another side state.
-     - side_states.sp, extracted exs_fa_mirror_1: S rises 111 ps after CI with A = B = 0, and 186 ps after
-       CI with A = 1, B = 0. S falls 160 ps and 173 ps after CI in the same two states.
-     - A second timing group per arc in the fastest side state (section 7.1).
-   * - 4
+     - side_states.sp, extracted exs_fa_mirror_1: S rises 109.1 ps after CI with A = B = 0, and 189.8 ps after
+       CI with A = 1, B = 0. S falls 185.8 ps and 191.4 ps after CI in the same two states.
+     - A second timing group per arc in the fastest side state, at tt (section 7.1, as changed by R18).
+   * - R13
      - Five copies of exs_fa_tg_1 on one input drive all pass their output loads back to it, so the FO4 copy
        sees the drive slowed by all 124 inverters.
      - Not simulated (exs_fa_tg_1 is not drawn).
      - Each copy has its own input drive (section 7.2).
+
+3 Findings after the first cell
+===============================
+
+Two faults of the design showed only once exs_fa_mirror_1 was drawn and measured. The figures in the table are
+those of the design review. The project has not yet run the chain bench or the kit comparison that would repeat
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Finding and failing case
+     - Fix
+     - Covered by
+   * - R14
+     - The ratios of the design were estimated with the kit's SPICE netlists, which are pre-layout (the model's
+       pre_layout estimate, no wiring), while the library's cells are extracted. The kit's 16-bit chain took
+       2,115 ps pre-layout and 1,885 ps extracted, and its Fig. 2c worst arc 252 ps and 231 ps at tt, so every
+       ratio was flattered by about 10%.
+     - Kit cells are compared extracted. Under signoff run every kit cell of a bench is its extracted layout,
+       and the project's own runs take kit cells from signoff extract.
+     - Not covered yet. It comes with the Fig. 2c, fan-out and chain benches, which signoff runs on the
+       extracted kit cells, and with the sizing sweep.
+   * - R15
+     - The mirror adder was sized for one bit only. Against the extracted kit, the first exs_fa_mirror_1 was
+       1.17 times faster on the Fig. 2c bench but 0.88 times as fast in a 16-bit chain at tt, because its
+       minimum CO inverter drives the six CI gates of the next cell.
+     - The sizing sweep covers the carry path and keeps only sizes that meet the 32-bit chain goal.
+     - Not covered yet. exs_fa_mirror_1 still has its first-drawn widths (Exsumma Specification, section 6).
+       The sweep and the redrawn cell come after the Liberty and bench work, and the goal
+       chain32_mirror_1_speedup stays on the pending list until then.
+
+4 Findings on the changed design
+================================
+
+The changed design was reviewed once more, and the figures below are that review's simulations. The project has
+not repeated them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Finding and failing case
+     - Fix
+     - Covered by
+   * - R16
+     - S tables of exs_fa_con_n_1 and exs_fa_cin_n_1 taken with the carry at max_capacitance fail the signoff
+       arcs check, which simulates again with the other output at the load of the table point. CI to S fall at
+       tt, A = 1, B = 0, S at 23.4 fF: 414 ps with CO_N at 23.4 fF, 1,268 ps at 184 fF, 1,835 ps at 300 fF.
+     - Three-dimensional S tables with ``related_output_pin`` and the index
+       ``related_out_total_output_net_capacitance``.
+     - Not covered yet. It comes with the Liberty of exs_fa_con_n_1 and exs_fa_cin_n_1, whose arcs stay on the
+       pending list until then.
+   * - R17
+     - A transmission-gate input capacitance published at max_capacitance fails the signoff pin capacitance
+       item, which measures with every output at the lightest load and allows a factor of 1.35.
+     - Pin capacitance as signoff measures it, and the load passed back bounded by a small max_capacitance on
+       the outputs, which the flow enforces.
+     - Not covered yet. It comes with exs_fa_tg_1 and its Liberty.
+   * - R18
+     - The second timing group doubled characterisation. Several loads per run saved little (7 copies took 6.4
+       times one copy), so CI came to about 66 minutes.
+     - Fast side-state tables at tt only, with a coarser load axis, and the ripple study moved out of CI.
+     - Not covered yet. It comes with the characteriser, whose run count and wall time per cell and corner
+       will be recorded in the specification.
+   * - R19
+     - The alternating pair misses its PDP goal as well. At 1.60 times the speed and 1.25 times the power of the
+       kit, the PDP gain is 1.28 against 1.5.
+     - The design question of the pair states both bounds: at least 1.8 times the speed of the kit reference
+       at most 1.2 times its power.
+     - The goals chain32_alt_speedup (1.8) and chain32_alt_pdp_gain (1.5) are locked in the specification's
+       limits. They are judged once exs_fa_con_n_1, exs_fa_cin_n_1 and the chain benches exist, and stay on
+       the pending list until then.
+   * - R20
+     - The design said that the drives and loads of a bench stay the kit's SPICE cells, but under signoff run
+       every kit cell in a bench is the extracted layout, and signoff sim --schematic makes every one
+       pre-layout.
+     - The bench definitions state what each mode simulates, and the project's own runs outside signoff run
+       take kit cells from signoff extract.
+     - Not covered yet. It comes with the bench definitions in the specification. The probes of section 2 use
+       the kit's schematic netlists for drives and loads, and compare cases within one run only.

@@ -38,9 +38,7 @@ Layer  Kit name    Purpose   Use
 8/0    Metal1      drawing   rails, wiring and pins
 8/2    Metal1      pin       pin shapes
 8/25   Metal1      text      pin labels
-10/0   Metal2      drawing   straps
 14/0   pSD         drawing   p+ implant
-19/0   Via1        drawing   Metal1 to Metal2 vias
 31/0   NWell       drawing   PMOS well
 189/4  prBoundary  boundary  cell outline
 =====  ==========  ========  =========================
@@ -104,6 +102,7 @@ Tap contacts       Cont squares of 0.16 centred at x = 0.24 + 0.48k on the rail 
                    lines (y = 0, 3.78, 7.56), wherever the tap Activ encloses them by 0.07
 Well tap density   at least one contacted well tap for every two site columns of width
 Row crossing       GatPoly only, through a gap in the well tap, at least 0.07 from any Activ
+                   and from the cell edge, where the neighbour's well tap begins
 Pins               Metal1 drawing with pin and label shapes, each pin shape at least 0.26
                    tall and at least 0.71 long in x
 Inner wiring       Metal1, and a Metal2 strap under OBS only where no GatPoly crossing serves
@@ -298,14 +297,16 @@ rules are listed below.
 ===================  ==========================================================================================
 Case                 Rule
 ===================  ==========================================================================================
-Hold paths           Every arc has a second timing group with its own ``when``, tabulated in the fastest side
-                     state with the other output unloaded, so that hold analysis is not optimistic.
+Hold paths           At the typical corner every arc has a second timing group with its own ``when``, tabulated
+                     in the fastest side state with the other output unloaded, so that hold analysis is not
+                     optimistic. It may use a coarser load axis, and it is not built at the slow corner.
 Loaded carry         In exs_fa_con_n_1 (CO_N) and exs_fa_cin_n_1 (CO) the carry output also gates the sum stage.
-                     Their slow S tables are characterised with the carry output at its published
-                     max_capacitance, and the datasheet states this.
-Pass-through load    exs_fa_tg_1 publishes the capacitance of each input as measured with its outputs at
-                     max_capacitance, in the state that passes the load to that input. Its max_capacitance is
-                     part of its Liberty, so that the flow buffers every hop between transmission-gate cells.
+                     Their S tables are three-dimensional, with ``related_output_pin`` and the index
+                     ``related_out_total_output_net_capacitance`` over two or three carry loads up to the
+                     carry's max_capacitance, and the datasheet states this.
+Pass-through load    Pin capacitance is published as signoff measures it, with every output at the lightest
+                     load. exs_fa_tg_1 passes its output load back to its inputs, so a small max_capacitance on
+                     its outputs bounds that load, and the flow buffers every hop that exceeds it.
 ===================  ==========================================================================================
 
 7.2 Fan-out sweep

@@ -2,11 +2,12 @@
 * ----------------------------------------------------------------------------
 * carry_load.sp  CI to S delay against the CO_N load
 * ----------------------------------------------------------------------------
-* Run by make probes in build/probes, after signoff extract.
+* Run by make probes in build/probes, where make writes probe_con_n.cir from
+* the exs_fa_mirror_1 CDL.
 
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
-.include ../../benches/probes/probe_con_n.cir
+.include probe_con_n.cir
 .temp 25
 VDD vdd 0 1.2
 VSS vss 0 0
