@@ -319,7 +319,7 @@ copies pass back to their inputs.
 8 Results
 =========
 
-The figures below come from one run of ``bash .ci/run`` with an empty HOME on a clean clone of commit a35b1fb, on
+The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit e31fac2, on
 the 8-core project machine (2026-12-19). The area and the wiring capacitance are signoff's figures of that run.
 
 =====================================  ==========  =============================================
@@ -332,21 +332,24 @@ exs_fa_mirror_1 wiring capacitance     7.00 fF     signoff pex
 The wall time of each CI step in the same run is given below. The tests and the sign-off run inside
 ``make check``, whose own share is listed under it.
 
-=======================================  ===========
-Step                                     Time (s)
-=======================================  ===========
-Debian packages (make, git)              4
-venv and Python packages                 33
-make build (GDS and LEF of the library)  15
-make check                               75
-\   pytest                               11
-\   signoff drc                          14
-\   signoff abutment                     17
-\   signoff faults                       43
-=======================================  ===========
+=========================================  ===========
+Step                                       Time (s)
+=========================================  ===========
+Tools (uv installed, make and git found)   3
+make (venv, GDS and LEF of the library)    29
+make check                                 63
+\   pytest (299 tests)                     19
+\   signoff drc                            9
+\   signoff abutment                       9
+\   signoff faults                         31
+=========================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 2 s or less. The CI budget allows 4 minutes for the venv, 2 for the library build, 2
+time. Every other check took 1 s or less. The CI budget allows 4 minutes for the venv, 2 for the library build, 2
 for the tests and 10 for the sign-off of the drawn cells, within 60 minutes on 8 cores, so every step that exists
 is well inside its share. Characterisation, the benches, place and route and the ripple study are not built yet,
 and their steps are not timed.
+
+The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
+same machine and day, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of that CI run, and
+23.6 to 29.4 s in three runs with a venv of the same packages installed without bytecode.
