@@ -11,13 +11,13 @@ export PDK_ROOT
 UV        ?= uv
 PYTHON312 ?= $(shell PYENV_VERSION=3.12 python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null)
 VENV      := .venv
-PYTHON    ?= $(VENV)/bin/python
 
 # uv must never fetch an interpreter of its own
 export UV_PYTHON_DOWNLOADS := never
 
 # A PYTHON given on the command line is used as it is, without the venv
-ifeq ($(PYTHON),$(VENV)/bin/python)
+ifneq ($(origin PYTHON),command line)
+PYTHON    := $(VENV)/bin/python
 SETUP     := $(VENV)/installed
 endif
 
