@@ -25,6 +25,12 @@ CELLS     := $(sort $(notdir $(patsubst %/,%,$(wildcard cells/*/))))
 RECIPES   := $(wildcard cells/*/layout.py)
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+MODELS    := $(CELLS:%=verilog/%.v)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+LIB_TT    := build/lib/exsumma_tt_1p20V_25C.lib
+LIB_SS    := build/lib/exsumma_ss_1p08V_125C.lib
+CHARACTERISER := exsumma/characterise.py exsumma/measure.py exsumma/liberty.py exsumma/logic.py
 
 .PHONY: all build views check test signoff probes clean
 .SECONDEXPANSION:
@@ -35,7 +41,7 @@ LEF       := $(CELLS:%=build/lef/%.lef)
 
 all: build
 
-build: $(GDS) $(LEF)
+build: $(GDS) $(LEF) $(EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG)
 
 # One generator process draws every cell, because each start pays the import
 # of gdsfactory and ihp again.
@@ -46,10 +52,26 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl lef/write_lef.tcl
 	@mkdir -p build/lef
 	CELL=$* GDS=$< CDL=cells/$*/$*.cdl LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) lef/write_lef.tcl < /dev/null
 
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/exsumma.toml $*
+
+# Each corner runs every cell in one process, whose pool takes every core,
+# so the two corners must not run side by side.
+$(LIB_TT): $(EXTRACTED) $(LEF) $(MODELS) $(CHARACTERISER) | $(SETUP)
+	$(PYTHON) -m exsumma.characterise --corner tt --out $@ --report build/lib/tt.runs $(CELLS)
+
+$(LIB_SS): $(EXTRACTED) $(LEF) $(MODELS) $(CHARACTERISER) | $(SETUP) $(LIB_TT)
+	$(PYTHON) -m exsumma.characterise --corner ss --out $@ --report build/lib/ss.runs $(CELLS)
+
+$(VERILOG) &: $(MODELS) $(LIB_TT) exsumma/verilog.py | $(SETUP)
+	$(PYTHON) -m exsumma.verilog --lib $(LIB_TT) --out build/verilog $(MODELS)
+
 # The committed views are refreshed only here and never by make or make
 # check, so that signoff compares them with a fresh build.
-views: $(LEF)
+views: $(LEF) $(LIB_TT) $(LIB_SS) $(VERILOG)
 	cp $(LEF) lef/
+	cp $(LIB_TT) $(LIB_SS) lib/
+	cp $(VERILOG) verilog/
 
 # ----------------------------------------------------------------------------
 # Python venv
@@ -97,6 +119,3 @@ probes: build/extracted/exs_fa_mirror_1.spice build/probes/probe_con_n.cir
 build/probes/probe_con_n.cir: cells/exs_fa_mirror_1/exs_fa_mirror_1.cdl benches/probes/con_n_core.awk
 	@mkdir -p build/probes
 	awk -f benches/probes/con_n_core.awk $< > $@
-
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
-	signoff extract signoff/exsumma.toml $*

@@ -46,7 +46,7 @@ finding with its fix and the test or signoff check that covers it in this projec
      - library.abuts names the kit cells to abut. With them named, a probe showed that signoff judges them
        (15 junctions in 6 rows, clean).
      - The signoff abutment check, with library.abuts in signoff/exsumma.toml naming sg13g2_inv_1,
-       sg13g2_fill_1 and sg13g2_a21o_1. In the run of the Exsumma Specification (section 8) it placed
+       sg13g2_fill_1 and sg13g2_a21o_1. In the run of the Exsumma Specification (section 9) it placed
        exs_fa_mirror_1 beside itself and the three kit cells, and found no violation on 15 side-by-side
        junctions in 7 rows.
    * - R4
@@ -91,7 +91,8 @@ finding with its fix and the test or signoff check that covers it in this projec
      - high
      - Both edges of an arc come from one run, which gives about 3,000 runs or 10 min on 8 cores. A 2-core
        machine cannot meet the 60-minute CI, and this is stated as a known limit.
-     - Not covered yet. It comes with the characteriser, which takes both edges of an arc from one run.
+     - exsumma.characterise takes both edges of an arc from one run. The run count and wall time of
+       exs_fa_mirror_1 at each corner are in the results of the Exsumma Specification (section 9).
    * - R9
      - The speed goals were out of reach on the Fig. 2c bench. The best legal mirror adder gave 205 ps (tt) and
        337 ps (ss) against 251 ps and 396 ps for the kit reference, a ratio of 1.18 at the worst corner against
@@ -114,8 +115,10 @@ crash.
 2 Findings of the second review
 ===============================
 
-A second reading of the design raised the four findings below. None of the parts they concern is built yet, so
-each rule went into the Exsumma Specification (section 7) and the part stays on the pending list. R11 and R12 were
+A second reading of the design raised the four findings below. None of the parts they concern was built at the
+time, so each rule went into the Exsumma Specification (sections 7.1 and 8.1) and the part stayed on the pending
+list. The hold groups of R12 are now built, and the tt Liberty of exs_fa_mirror_1 has one for each arc, which the
+signoff arcs check simulates again. R11 and R12 were
 simulated with the decks in benches/probes (``make probes``, ngspice at tt, with the kit's schematic netlists for
 the drives and loads), and both held. The figures below are from ``make probes`` on 2026-12-19, with
 cells/exs_fa_mirror_1 as of commit acf8c01. The CO_N-output core of R11 is written by make from the
@@ -153,7 +156,7 @@ not drawn yet.
      - Five copies of exs_fa_tg_1 on one input drive all pass their output loads back to it, so the FO4 copy
        sees the drive slowed by all 124 inverters.
      - Not simulated (exs_fa_tg_1 is not drawn).
-     - Each copy has its own input drive (section 7.2).
+     - Each copy has its own input drive (section 8.1).
 
 3 Findings after the first cell
 ===============================
@@ -220,8 +223,8 @@ not repeated them.
      - The second timing group doubled characterisation. Several loads per run saved little (7 copies took 6.4
        times one copy), so CI came to about 66 minutes.
      - Fast side-state tables at tt only, with a coarser load axis, and the ripple study moved out of CI.
-     - Not covered yet. It comes with the characteriser, whose run count and wall time per cell and corner
-       will be recorded in the specification.
+     - exsumma.characterise builds the hold groups at tt only, on three loads (Exsumma Specification, section
+       7.2). The run count and wall time of exs_fa_mirror_1 at each corner are in its results (section 9).
    * - R19
      - The alternating pair misses its PDP goal as well. At 1.60 times the speed and 1.25 times the power of the
        kit, the PDP gain is 1.28 against 1.5.

@@ -279,12 +279,13 @@ sum stage has CI next to S_N, so that a late carry switches the device nearest t
 The pins lie on Metal1 bars that meet the template's pin rule. CO, S, A and CI are in the lower row, and B in the
 upper row.
 
-7 Views and benches still to come
-=================================
+7 Liberty and Verilog
+=====================
 
-Liberty, the benches and the datasheets are not written yet. The rules below are fixed ahead of them, because the
-second review of the design showed that the plain form of each would hide a real delay or load. The cases that
-were simulated are listed in the design review with their runs.
+Each cell is characterised at both corners from the netlist that ``signoff extract`` writes, with the kit's
+ngspice models of the corner. The Liberty files are lib/exsumma_tt_1p20V_25C.lib and
+lib/exsumma_ss_1p08V_125C.lib, and the Verilog model of each cell carries a specify block taken from the tt
+Liberty.
 
 7.1 Liberty
 -----------
@@ -309,14 +310,71 @@ Pass-through load    Pin capacitance is published as signoff measures it, with e
                      its outputs bounds that load, and the flow buffers every hop that exceeds it.
 ===================  ==========================================================================================
 
-7.2 Fan-out sweep
+The loaded-carry and pass-through rules apply to cells that are not drawn yet. exs_fa_mirror_1 buffers both of its
+outputs, so its S tables are two-dimensional.
+
+7.2 Characterisation runs
+-------------------------
+
+``exsumma.characterise`` writes one deck for each run. The input under test is a straight ramp from 0 V to VDD and
+back, whose 20% to 80% part takes the table's input transition, so the ramp itself lasts the transition divided
+by 0.6. Both outputs carry the load of the table point, which is the load at which signoff simulates again.
+Every run ends with each output within 2% of its rail, and a run whose outputs disagree with the cell's function
+stops the characterisation. The run parameters are given below.
+
+=========================  ===========================================================================
+Parameter                  Value
+=========================  ===========================================================================
+Input transition (ns)      0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+Load (pF)                  0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3
+Hold table load (pF)       0.001, 0.0648, 0.3
+Side-state ranking point   0.3294 ns, 0.0648 pF
+Pin capacitance point      0.0966 ns, every output at 0.001 pF
+Maximum time step          10 ps
+Settling time              (0.5 ns + 40 ns/pF times the load) after each ramp, 1.8 times that at ss
+Added points               at most two per axis, where the quadratic through three neighbours leaves the
+                           straight line by more than 2.5% and 1 ps at an interval's midpoint
+=========================  ===========================================================================
+
+The side states of each arc are ranked in one run per state at the ranking point. The slowest state for an output
+rise and the slowest for an output fall are then tabulated over the whole grid, so the rise and fall tables of a
+non-unate arc may come from different states. At tt the state with the least sum of rise and fall delay is
+tabulated a second time, with the other output unloaded, for the hold group. A tie is settled by the order of the
+side states, with the lowest binary value first.
+
+Internal energy is the energy drawn from VDD in the half of the run that holds the edge, less the leakage of the
+two states over that time and less the load's CV\ :sup:`2` where the output rises. Where both outputs switch on
+one input edge, each output's group holds half of that energy. Pin capacitance is the charge that the ramp source
+delivers over a whole half of the run divided by VDD, in every side state, and the published figure is the mean,
+with the range of the states. Leakage is the VDD current of an operating point in each of the eight input states.
+
+One ngspice process with one thread runs each deck in its own folder, and a pool of workers as large as the core
+count runs the decks. A run with a missing netlist, an ngspice error, an incomplete or unreadable waveform, or an
+output that does not switch or settle fails the characterisation with the run's folder named, and no Liberty is
+written.
+
+7.3 Verilog
+-----------
+
+``exsumma.verilog`` writes one path delay per arc into the specify block of the cell's model, as (rise, fall) in
+ns. The delays are the default timing group of the tt Liberty at the index values nearest 0.0966 ns and
+0.0234 pF. The hold groups are not written into the model.
+
+8 Benches still to come
+=======================
+
+The benches and the datasheets are not written yet. The rule below is fixed ahead of them, because the second
+review of the design showed that a shared drive would hide a real load. The cases that were simulated are listed
+in the design review with their runs.
+
+8.1 Fan-out sweep
 -----------------
 
 The five copies of the cell in the fan-out deck (FO4 to FO64) each have their own two-inverter drive on A, B and
 CI. A shared drive would load the FO4 copy of a transmission-gate cell with all 124 inverters that the five
 copies pass back to their inputs.
 
-8 Results
+9 Results
 =========
 
 The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit e31fac2, on

@@ -1,0 +1,658 @@
+# ----------------------------------------------------------------------------
+# characterise.py  Liberty of extracted cells from ngspice runs
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from exsumma import liberty
+from exsumma.logic import FunctionError, evaluate, read_model, states
+from exsumma.measure import MeasureError, edge, integral, read_wrdata, settled
+
+# ----------------------------------------------------------------------------
+# Corners and grid
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    library: str
+    hold:    bool
+    settle:  float
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25,  "exsumma_tt_1p20V_25C",  True,  1.0),
+    "ss": Corner("ss", "mos_ss", 1.08, 125, "exsumma_ss_1p08V_125C", False, 1.8),
+}
+
+# the kit's 7 by 7 grid (ns, pF)
+SLEWS      = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS      = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+HOLD_LOADS = (0.001, 0.0648, 0.3)
+
+# side states are ranked at this grid point
+PROBE_SLEW = 0.3294
+PROBE_LOAD = 0.0648
+
+# pin capacitance runs, every output at the lightest load
+CAP_SLEW = 0.0966
+
+# a straight ramp whose 20% to 80% part takes the slew
+RAMP_SHARE = 0.6
+
+MAX_STEP   = 10e-12
+RAMP_START = 0.1e-9
+
+# settling time after a ramp, scaled by the corner's factor
+SETTLE_BASE    = 0.5e-9
+SETTLE_PER_CAP = 40e-9 / 1e-12
+
+# added points where linear interpolation misses a quadratic by more
+BEND_SHARE   = 0.025
+BEND_SECONDS = 1e-12
+BEND_LIMIT   = 2
+
+SUPPLY = "vsupply"
+GROUND = "vground"
+RAILS  = ("VDD", "VSS")
+
+FATAL = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|could not find|"
+                   r"unknown subckt|singular matrix|simulation interrupted", re.IGNORECASE | re.MULTILINE)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    name:      str
+    ports:     list
+    inputs:    list
+    outputs:   list
+    functions: dict
+    area:      float
+    netlist:   Path
+
+    def outputs_for(self, values):
+        return {output: evaluate(self.functions[output], values) for output in self.outputs}
+
+
+def subckt_ports(netlist, name):
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacteriseError(f"{netlist}: no .subckt {name}")
+
+
+def lef_area(lef, name):
+    if not lef.is_file():
+        raise CharacteriseError(f"{lef}: no LEF")
+    text = lef.read_text()
+    macro = re.search(rf"MACRO\s+{re.escape(name)}\b(.*?)END\s+{re.escape(name)}\b", text, re.S)
+    size = macro and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1))
+    if not size:
+        raise CharacteriseError(f"{lef}: no SIZE for {name}")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def read_cell(name, netlists, models, lefs):
+    netlist = Path(netlists) / f"{name}.spice"
+    ports = subckt_ports(netlist, name)
+    try:
+        module, inputs, outputs, functions = read_model(Path(models) / f"{name}.v")
+    except FunctionError as error:
+        raise CharacteriseError(str(error)) from None
+    if module != name:
+        raise CharacteriseError(f"the Verilog model of {name} is module {module}")
+    signals = [port for port in ports if port not in RAILS]
+    if sorted(signals) != sorted(inputs + outputs) or not all(rail in ports for rail in RAILS):
+        raise CharacteriseError(f"{netlist}: ports {ports} are not the model's {inputs + outputs} and {list(RAILS)}")
+    area = lef_area(Path(lefs) / f"{name}.lef", name)
+    return Cell(name, ports, inputs, outputs, functions, area, netlist.resolve())
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def deck_header(cell, corner, title):
+    lines = [
+        f"* {cell.name} {title}, {corner.name}",
+        f".lib cornerMOSlv.lib {corner.process}",
+        f".include {cell.netlist}",
+        f".temp {corner.temp}",
+        f"{SUPPLY} vdd 0 {corner.vdd}",
+        f"{GROUND} vss 0 0",
+    ]
+    nodes = " ".join(port.lower() for port in cell.ports)
+    return lines, f"xcell {nodes} {cell.name}"
+
+
+@dataclass(frozen=True)
+class ArcRun:
+    pin:   str
+    side:  tuple
+    slew:  float
+    loads: tuple
+
+    @property
+    def ramp(self):
+        return self.slew * 1e-9 / RAMP_SHARE
+
+    def values(self, level):
+        return {self.pin: level, **dict(self.side)}
+
+    def label(self):
+        side = " ".join(f"{name}={value}" for name, value in self.side)
+        loads = " ".join(f"{name}={load:g}pF" for name, load in self.loads)
+        return f"{self.pin} ({side}) slew {self.slew:g} ns, {loads}"
+
+
+def windows(run, corner):
+    """Start of the rising ramp, start of the falling ramp and the end of the run."""
+    heaviest = max(load for _, load in run.loads) * 1e-12
+    wait = corner.settle * (SETTLE_BASE + SETTLE_PER_CAP * heaviest)
+    rise = RAMP_START
+    fall = rise + run.ramp + wait
+    return rise, fall, fall + run.ramp + wait
+
+
+def arc_deck(cell, corner, run, max_step=MAX_STEP):
+    lines, instance = deck_header(cell, corner, run.label())
+    rise, fall, stop = windows(run, corner)
+    vdd = corner.vdd
+    for name in cell.inputs:
+        if name == run.pin:
+            lines.append(f"v{name.lower()} {name.lower()} 0 PWL(0 0 {rise:.6e} 0 {rise + run.ramp:.6e} {vdd} "
+                         f"{fall:.6e} {vdd} {fall + run.ramp:.6e} 0)")
+        else:
+            lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if dict(run.side)[name] else 0}")
+    for name, load in run.loads:
+        if load > 0:
+            lines.append(f"cload_{name.lower()} {name.lower()} 0 {load:g}p")
+    lines.append(instance)
+    probes = {f"v({name.lower()})": name for name in cell.inputs + cell.outputs}
+    probes.update({f"i({SUPPLY})": "supply", f"i(v{run.pin.lower()})": "input"})
+    lines += [
+        f".tran 1p {stop:.6e} 0 {max_step:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata wave.txt {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", probes, stop
+
+
+def leakage_deck(cell, corner, values):
+    label = " ".join(f"{name}={value}" for name, value in values.items())
+    lines, instance = deck_header(cell, corner, f"leakage {label}")
+    for name in cell.inputs:
+        lines.append(f"v{name.lower()} {name.lower()} 0 {corner.vdd if values[name] else 0}")
+    lines += [instance, ".control", "op", f"print i({SUPPLY})", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit.is_file():
+        raise CharacteriseError(f"{kit}: the kit's ngspice init file is missing")
+    return kit.read_text() + "\nset num_threads=1\n"
+
+
+def ngspice(folder, deck, init):
+    """Run one deck in its own folder and return the log."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(init)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    (folder / "run.log").write_text(done.stdout)
+    fatal = FATAL.search(done.stdout)
+    if done.returncode or fatal:
+        reason = fatal.group(0).strip() if fatal else f"exit status {done.returncode}"
+        raise CharacteriseError(f"{folder}: ngspice failed ({reason}), see run.log")
+    return done.stdout
+
+
+def check_complete(wave, stop, folder):
+    if wave.time[-1] < stop * (1 - 1e-9):
+        raise CharacteriseError(f"{folder}: the run stopped at {wave.time[-1]:.4g} s of {stop:.4g} s")
+
+
+# ----------------------------------------------------------------------------
+# Arc runs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class EdgeResult:
+    outputs: dict = field(default_factory=dict)     # name: (rising, delay s, slew s)
+    energy:  float = 0.0                            # J, internal
+    charge:  float = 0.0                            # C, into the switching input
+
+
+def measure_arc(wave, cell, corner, run, leakage):
+    """Both edges of one run: output delays and slews, internal energy, input charge."""
+    vdd = corner.vdd
+    rise, fall, stop = windows(run, corner)
+    spans = {1: (rise, fall), 0: (fall, min(stop, wave.time[-1]))}
+    results = {}
+    for level, (start, end) in spans.items():
+        before = cell.outputs_for(run.values(1 - level))
+        after = cell.outputs_for(run.values(level))
+        for name, value in before.items():
+            settled(wave, name, vdd, value, start)
+
+        moment, _ = edge(wave, run.pin, vdd, bool(level), start, start + run.ramp)
+        result = EdgeResult()
+        for name in cell.outputs:
+            settled(wave, name, vdd, after[name], end)
+            if after[name] != before[name]:
+                half, slew = edge(wave, name, vdd, bool(after[name]), start, end)
+                result.outputs[name] = (bool(after[name]), half - moment, slew)
+
+        # supply energy less leakage and the charge of rising loads
+        loads = dict(run.loads)
+        drawn = -vdd * integral(wave, "supply", start, end)
+        static = 0.5 * (leakage[key(run.values(1 - level), cell)] + leakage[key(run.values(level), cell)])
+        charged = sum(loads[name] * 1e-12 * vdd * vdd for name, (rising, _, _) in result.outputs.items() if rising)
+        result.energy = drawn - static * (end - start) - charged
+        result.charge = abs(integral(wave, "input", start, end))
+        results[level] = result
+    return results
+
+
+def key(values, cell):
+    return tuple(values[name] for name in cell.inputs)
+
+
+def arc_job(cell, corner, run, folder, init, leakage, max_step=MAX_STEP):
+    deck, probes, stop = arc_deck(cell, corner, run, max_step)
+    ngspice(folder, deck, init)
+    try:
+        wave = read_wrdata(Path(folder) / "wave.txt", probes)
+        check_complete(wave, stop, folder)
+        results = measure_arc(wave, cell, corner, run, leakage)
+    except MeasureError as error:
+        raise CharacteriseError(f"{folder}: {run.label()}: {error}") from None
+
+    # a run's waveform is kept only when it failed, because signoff copies the
+    # build folder for every fault
+    (Path(folder) / "wave.txt").unlink()
+    return results
+
+
+def leakage_job(cell, corner, values, folder, init):
+    log = ngspice(folder, leakage_deck(cell, corner, values), init)
+    match = re.search(rf"^i\({SUPPLY}\)\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise CharacteriseError(f"{folder}: no supply current in the ngspice output")
+    try:
+        current = float(match.group(1))
+    except ValueError:
+        raise CharacteriseError(f"{folder}: supply current {match.group(1)!r} is not a number") from None
+    return -current * corner.vdd
+
+
+# ----------------------------------------------------------------------------
+# Run pool
+# ----------------------------------------------------------------------------
+
+class Pool:
+    def __init__(self, folder, jobs, init, log=sys.stderr):
+        self.folder = Path(folder)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.jobs = jobs
+        self.init = init
+        self.log = log
+        self.count = 0
+
+    def map(self, stage, function, items):
+        """Run function(item, folder) for every item, one ngspice process per worker."""
+        items = list(items)
+        total = len(items)
+        done = 0
+        step = max(1, total // 10)
+        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
+            futures = [executor.submit(function, item, self.folder / f"{stage}_{index:04d}")
+                       for index, item in enumerate(items)]
+            results = []
+            try:
+                for future in futures:
+                    results.append(future.result())
+                    done += 1
+                    if done % step == 0 or done == total:
+                        print(f"{self.folder.parent.name} {self.folder.name} {stage}: "
+                              f"{done} runs done, {total - done} left", file=self.log, flush=True)
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
+        self.count += total
+        return results
+
+
+# ----------------------------------------------------------------------------
+# Side states
+# ----------------------------------------------------------------------------
+
+def side_states(cell, pin):
+    others = [name for name in cell.inputs if name != pin]
+    return [tuple(state.items()) for state in states(others)]
+
+
+def toggles(cell, pin, side, output):
+    values = dict(side)
+    low = cell.outputs_for({pin: 0, **values})[output]
+    high = cell.outputs_for({pin: 1, **values})[output]
+    return low != high, high > low
+
+
+def slowest(delays):
+    """Side state with the greatest delay; the first listed wins a tie."""
+    if not delays:
+        raise CharacteriseError("no side state to choose from")
+    best = None
+    for side, delay in delays:
+        if best is None or delay > best[1]:
+            best = (side, delay)
+    return best[0]
+
+
+def fastest(delays):
+    """Side state with the least sum of rise and fall delay; the first listed wins a tie."""
+    if not delays:
+        raise CharacteriseError("no side state to choose from")
+    best = None
+    for side, rise, fall in delays:
+        if best is None or rise + fall < best[1]:
+            best = (side, rise + fall)
+    return best[0]
+
+
+def output_edge(results, output, rising):
+    """The edge of one output in a two-edge run, with the window it fell in."""
+    found = [(level, result) for level, result in results.items()
+             if output in result.outputs and result.outputs[output][0] == rising]
+    if len(found) != 1:
+        raise CharacteriseError(f"{output} {'rises' if rising else 'falls'} {len(found)} times in one run")
+    return found[0]
+
+
+# ----------------------------------------------------------------------------
+# Sharp bends
+# ----------------------------------------------------------------------------
+
+def bends(axis, values, share=BEND_SHARE, seconds=BEND_SECONDS, limit=BEND_LIMIT):
+    """Midpoints of axis intervals where a quadratic through three neighbours
+    leaves the straight line by more than share and seconds. values is one
+    list per curve along the axis. The limit keeps the worst intervals."""
+    misses = {}
+    for curve in values:
+        for index in range(len(axis) - 1):
+            middle = 0.5 * (axis[index] + axis[index + 1])
+            straight = 0.5 * (curve[index] + curve[index + 1])
+            for first in (index - 1, index):
+                if first < 0 or first + 2 >= len(axis):
+                    continue
+                triple = range(first, first + 3)
+                curved = quadratic([axis[i] for i in triple], [curve[i] for i in triple], middle)
+                miss = abs(curved - straight)
+                if miss > max(share * abs(straight), seconds):
+                    misses[index] = max(misses.get(index, 0.0), miss / max(abs(straight), seconds))
+    chosen = sorted(sorted(misses, key=lambda index: (-misses[index], index))[:limit])
+    return [round(0.5 * (axis[index] + axis[index + 1]), 6) for index in chosen]
+
+
+def quadratic(xs, ys, x):
+    total = 0.0
+    for i, (xi, yi) in enumerate(zip(xs, ys)):
+        term = yi
+        for j, xj in enumerate(xs):
+            if j != i:
+                term *= (x - xj) / (xi - xj)
+        total += term
+    return total
+
+
+# ----------------------------------------------------------------------------
+# One cell at one corner
+# ----------------------------------------------------------------------------
+
+def characterise_cell(cell, corner, pool):
+    init = pool.init
+
+    # leakage per input state
+    vectors = states(cell.inputs)
+    powers = pool.map("leakage", lambda values, folder: leakage_job(cell, corner, values, folder, init), vectors)
+    leakage = {key(values, cell): power for values, power in zip(vectors, powers)}
+
+    def arcs(stage, runs):
+        return pool.map(stage, lambda run, folder: arc_job(cell, corner, run, folder, init, leakage), runs)
+
+    def loads(value, output=None, other=None):
+        return tuple((name, value if output in (None, name) else other) for name in cell.outputs)
+
+    # pin capacitance, every output at the lightest load
+    cap_runs = [ArcRun(pin, side, CAP_SLEW, loads(LOADS[0])) for pin in cell.inputs for side in side_states(cell, pin)]
+    capacitance = {}
+    for run, results in zip(cap_runs, arcs("capacitance", cap_runs)):
+        rise, fall = results[1].charge / corner.vdd, results[0].charge / corner.vdd
+        capacitance.setdefault(run.pin, []).append((rise, fall))
+
+    # side states ranked at the probe point
+    probe_runs = [ArcRun(pin, side, PROBE_SLEW, loads(PROBE_LOAD)) for pin in cell.inputs
+                  for side in side_states(cell, pin)
+                  if any(toggles(cell, pin, side, output)[0] for output in cell.outputs)]
+    probes = dict(zip(probe_runs, arcs("probe", probe_runs)))
+    arcs_of = {}
+    for pin in cell.inputs:
+        for output in cell.outputs:
+            sides = [side for side in side_states(cell, pin) if toggles(cell, pin, side, output)[0]]
+            if not sides:
+                continue
+            ranked = {}
+            for rising in (True, False):
+                delays = []
+                for side in sides:
+                    run = ArcRun(pin, side, PROBE_SLEW, loads(PROBE_LOAD))
+                    delays.append((side, output_edge(probes[run], output, rising)[1].outputs[output][1]))
+                ranked[rising] = delays
+            senses = {toggles(cell, pin, side, output)[1] for side in sides}
+            arcs_of[(pin, output)] = {
+                "sense": "non_unate" if len(senses) > 1 else ("positive_unate" if True in senses else "negative_unate"),
+                "rise": slowest(ranked[True]),
+                "fall": slowest(ranked[False]),
+                "hold": fastest([(side, rise, fall) for (side, rise), (_, fall) in zip(ranked[True], ranked[False])]),
+            }
+
+    # tables of the chosen side states, both outputs at the point's load
+    tabulated = sorted({(pin, arc[direction]) for (pin, _), arc in arcs_of.items() for direction in ("rise", "fall")})
+    axes = {state: (list(SLEWS), list(LOADS)) for state in tabulated}
+    grid = {}
+
+    def fill(stage, points):
+        runs = [ArcRun(pin, side, slew, loads(load)) for (pin, side), slew, load in points]
+        for ((state, slew, load), results) in zip(points, arcs(stage, runs)):
+            grid[(state, slew, load)] = results
+
+    fill("tables", [(state, slew, load) for state in tabulated for slew in SLEWS for load in LOADS])
+
+    added = []
+    for state in tabulated:
+        slews, caps = axes[state]
+        curves_by_load, curves_by_slew = [], []
+        for output in cell.outputs:
+            for rising in (True, False):
+                try:
+                    table = [[timing(grid[(state, slew, load)], output, rising) for load in caps] for slew in slews]
+                except CharacteriseError:
+                    continue
+                for column in (0, 1):
+                    curves_by_load += [[point[column] for point in row] for row in table]
+                    curves_by_slew += [[row[index][column] for row in table] for index in range(len(caps))]
+        new_slews = bends(slews, curves_by_slew)
+        new_loads = bends(caps, curves_by_load)
+        axes[state] = (sorted(slews + new_slews), sorted(caps + new_loads))
+        added += [(state, slew, load) for slew in axes[state][0] for load in axes[state][1]
+                  if (state, slew, load) not in grid]
+    if added:
+        fill("bends", added)
+
+    # fastest side state with the other outputs unloaded, for hold
+    hold = {}
+    if corner.hold:
+        points = [((pin, output), arc["hold"], slew, load) for (pin, output), arc in arcs_of.items()
+                  for slew in SLEWS for load in HOLD_LOADS]
+        runs = [ArcRun(pin, side, slew, loads(load, output, 0.0)) for (pin, output), side, slew, load in points]
+        for ((arc, side, slew, load), results) in zip(points, arcs("hold", runs)):
+            hold[(arc, slew, load)] = results
+
+    return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors)
+
+
+def timing(results, output, rising):
+    level, result = output_edge(results, output, rising)
+    _, delay, slew = result.outputs[output]
+    return delay, slew
+
+
+def energy(results, output, rising):
+    """Internal energy of the edge, shared equally by the outputs that switch in it."""
+    level, result = output_edge(results, output, rising)
+    return result.energy / len(result.outputs)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors):
+    ns, pj = 1e9, 1e12
+    pins = []
+    for output in cell.outputs:
+        groups, powers = [], []
+        for pin in cell.inputs:
+            arc = arcs_of.get((pin, output))
+            if not arc:
+                continue
+            tables = {}
+            for rising, delay_name, slew_name, power_name in ((True, "cell_rise", "rise_transition", "rise_power"),
+                                                              (False, "cell_fall", "fall_transition", "fall_power")):
+                state = (pin, arc["rise" if rising else "fall"])
+                slews, caps = axes[state]
+                points = [[grid[(state, slew, load)] for load in caps] for slew in slews]
+                tables[delay_name] = liberty.Table(slews, caps, [[timing(p, output, rising)[0] * ns for p in row] for row in points])
+                tables[slew_name] = liberty.Table(slews, caps, [[timing(p, output, rising)[1] * ns for p in row] for row in points])
+                tables[power_name] = liberty.Table(slews, caps, [[energy(p, output, rising) * pj for p in row] for row in points])
+            groups.append(liberty.Timing(pin, arc["sense"], None, {name: tables[name] for name in
+                                         ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
+            powers.append(liberty.Power(pin, {name: tables[name] for name in ("rise_power", "fall_power")}))
+            if hold:
+                side = arc["hold"]
+                rising_with_pin = toggles(cell, pin, side, output)[1]
+                hold_tables = {}
+                for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
+                                                      (False, "cell_fall", "fall_transition")):
+                    points = [[hold[((pin, output), slew, load)] for load in HOLD_LOADS] for slew in SLEWS]
+                    hold_tables[delay_name] = liberty.Table(SLEWS, HOLD_LOADS, [[timing(p, output, rising)[0] * ns for p in row] for row in points])
+                    hold_tables[slew_name] = liberty.Table(SLEWS, HOLD_LOADS, [[timing(p, output, rising)[1] * ns for p in row] for row in points])
+                groups.append(liberty.Timing(pin, "positive_unate" if rising_with_pin else "negative_unate",
+                                             dict(side), hold_tables))
+        pins.append(liberty.OutputPin(output, liberty.function(cell.functions[output]), groups, powers))
+
+    inputs = []
+    for pin in cell.inputs:
+        rises = [rise * pj for rise, _ in capacitance[pin]]
+        falls = [fall * pj for _, fall in capacitance[pin]]
+        inputs.append(liberty.InputPin(pin, rises, falls))
+
+    states_ = [(values, leakage[key(values, cell)] * pj) for values in vectors]
+    return liberty.CellView(cell.name, cell.area, inputs, pins, states_)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsumma.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--out", required=True, help="Liberty file to write")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--models", default="verilog")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--report", help="run count and wall time per cell")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    options = parser.parse_args(argv)
+    corner = CORNERS[options.corner]
+
+    try:
+        if len(set(options.cells)) != len(options.cells):
+            raise CharacteriseError("a cell is given twice")
+        cells = [read_cell(name, options.netlists, options.models, options.lef) for name in options.cells]
+        init = spiceinit()
+        views, rows = [], []
+        for cell in cells:
+            pool = Pool(Path(options.work) / corner.name / cell.name, options.jobs, init)
+            started = time.monotonic()
+            views.append(characterise_cell(cell, corner, pool))
+            rows.append((cell.name, pool.count, time.monotonic() - started))
+        text = liberty.library(corner, views)
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    if options.report:
+        lines = [f"{'cell':<20} {'corner':<6} {'runs':>6} {'wall_s':>8} {'jobs':>5}"]
+        lines += [f"{name:<20} {corner.name:<6} {count:>6} {seconds:>8.1f} {options.jobs:>5}" for name, count, seconds in rows]
+        Path(options.report).write_text("\n".join(lines) + "\n")
+    for name, count, seconds in rows:
+        print(f"characterise {corner.name} {name}: {count} runs in {seconds:.1f} s on {options.jobs} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# measure.py  delays, slews and energy from ngspice waveforms
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+DELAY_THRESHOLD = 0.5
+SLEW_LOW        = 0.2
+SLEW_HIGH       = 0.8
+SETTLED         = 0.02
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+class Waveform:
+    def __init__(self, time, signals):
+        self.time = time
+        self.signals = signals
+
+    def __getitem__(self, name):
+        if name not in self.signals:
+            raise MeasureError(f"the waveform holds no {name}")
+        return self.signals[name]
+
+    def at(self, name, when):
+        """Value at a time, linear between samples."""
+        time, values = self.time, self[name]
+        if not time[0] <= when <= time[-1]:
+            raise MeasureError(f"{name} at {when:.4g} s is outside the run")
+        low, high = 0, len(time) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if time[middle] <= when:
+                low = middle
+            else:
+                high = middle
+        if time[high] == time[low]:
+            return values[high]
+        share = (when - time[low]) / (time[high] - time[low])
+        return values[low] + share * (values[high] - values[low])
+
+
+def read_wrdata(path, probes):
+    """Read the ngspice 'wrdata' output of one run (single scale, with vector
+    names). probes maps each written vector to the name it is kept under."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: ngspice wrote no waveform")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: the waveform is empty")
+    header = lines[0].split()
+    names = list(probes.values())
+    expected = ["time"] + [probe.lower() for probe in probes]
+    if [word.lower() for word in header] != expected:
+        raise MeasureError(f"{path}: header {header} is not {expected}")
+    time = []
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(expected):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns where {len(expected)} were written")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a row of numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        if time and values[0] < time[-1]:
+            raise MeasureError(f"{path}:{number}: time runs backwards")
+        time.append(values[0])
+        for column, value in zip(columns, values[1:]):
+            column.append(value)
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    return Waveform(time, dict(zip(names, columns)))
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def crossings(wave, name, level, rising, start, stop):
+    """Times at which a signal passes a level in one direction, within a span."""
+    time, values = wave.time, wave[name]
+    found = []
+    for index in range(1, len(time)):
+        if time[index] <= start or time[index - 1] >= stop:
+            continue
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            when = time[index - 1] + share * (time[index] - time[index - 1])
+            if start <= when <= stop:
+                found.append(when)
+    return found
+
+
+def edge(wave, name, vdd, rising, start, stop):
+    """50% time and 20-80% slew of the last edge of a signal within a span."""
+    direction = "rise" if rising else "fall"
+    middle = crossings(wave, name, DELAY_THRESHOLD * vdd, rising, start, stop)
+    if not middle:
+        raise MeasureError(f"{name} has no {direction} through {DELAY_THRESHOLD:.0%} of {vdd} V")
+    half = middle[-1]
+
+    first, last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+    before = crossings(wave, name, first * vdd, rising, start, half)
+    after = crossings(wave, name, last * vdd, rising, half, stop)
+    if not before:
+        raise MeasureError(f"{name} does not {direction} through {first:.0%} before its {DELAY_THRESHOLD:.0%} point")
+    if not after:
+        raise MeasureError(f"{name} does not {direction} through {last:.0%} after its {DELAY_THRESHOLD:.0%} point")
+    return half, after[0] - before[-1]
+
+
+def settled(wave, name, vdd, level, when):
+    """Refuse a signal that is not within SETTLED of its rail at a time."""
+    value = wave.at(name, when)
+    rail = vdd if level else 0.0
+    if abs(value - rail) > SETTLED * vdd:
+        raise MeasureError(f"{name} is {value:.4g} V at {when * 1e9:.4g} ns, not within "
+                           f"{SETTLED:.0%} of {rail:g} V")
+
+
+# ----------------------------------------------------------------------------
+# Charge and energy
+# ----------------------------------------------------------------------------
+
+def integral(wave, name, start, stop):
+    """Trapezoidal integral of a signal over a span."""
+    if not wave.time[0] <= start < stop <= wave.time[-1]:
+        raise MeasureError(f"span {start:.4g} s to {stop:.4g} s is outside the run")
+    time, values = wave.time, wave[name]
+    points = [(start, wave.at(name, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, wave.at(name, stop)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))

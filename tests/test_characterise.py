@@ -1,0 +1,385 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py  measurement, side states and runs of the characteriser
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from exsumma import characterise as C
+from exsumma import liberty as L
+from exsumma import logic
+from exsumma.measure import MeasureError, Waveform, crossings, edge, integral, read_wrdata, settled
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+VDD = 1.2
+
+
+def ramp(levels, step=1e-10):
+    """Piecewise-linear waveform through the given levels, one step apart."""
+    time = [index * step for index in range(len(levels))]
+    return Waveform(time, {"y": list(levels)})
+
+
+# ----------------------------------------------------------------------------
+# Crossings and slews
+# ----------------------------------------------------------------------------
+
+def test_crossing_interpolated():
+    wave = ramp([0.0, 1.2])
+    assert crossings(wave, "y", 0.6, True, 0, 1e-10) == [pytest.approx(0.5e-10)]
+    assert crossings(wave, "y", 0.3, True, 0, 1e-10) == [pytest.approx(0.25e-10)]
+
+
+@pytest.mark.parametrize("peak, found", [(0.601, 1), (0.599, 0)])
+def test_crossing_just_past_half(peak, found):
+    wave = ramp([0.0, peak, 0.0])
+    assert len(crossings(wave, "y", 0.6, True, 0, 2e-10)) == found
+
+
+def test_crossing_direction():
+    wave = ramp([1.2, 0.0])
+    assert crossings(wave, "y", 0.6, True, 0, 1e-10) == []
+    assert len(crossings(wave, "y", 0.6, False, 0, 1e-10)) == 1
+
+
+def test_rise_slew_by_hand():
+    # 0 to 1.2 V over 100 ps: 20% at 20 ps, 50% at 50 ps, 80% at 80 ps
+    half, slew = edge(ramp([0.0, 1.2, 1.2]), "y", VDD, True, 0, 2e-10)
+    assert half == pytest.approx(50e-12)
+    assert slew == pytest.approx(60e-12)
+
+
+def test_fall_slew_by_hand():
+    # 1.2 V to 0 over 200 ps: 80% at 40 ps, 20% at 160 ps
+    wave = Waveform([0, 2e-10, 3e-10], {"y": [1.2, 0.0, 0.0]})
+    half, slew = edge(wave, "y", VDD, False, 0, 3e-10)
+    assert half == pytest.approx(100e-12)
+    assert slew == pytest.approx(120e-12)
+
+
+@pytest.mark.parametrize("top, passes", [(0.81 * VDD, True), (0.79 * VDD, False)])
+def test_rise_just_past_upper_threshold(top, passes):
+    wave = ramp([0.0, top, top])
+    if passes:
+        edge(wave, "y", VDD, True, 0, 2e-10)
+    else:
+        with pytest.raises(MeasureError, match="80%"):
+            edge(wave, "y", VDD, True, 0, 2e-10)
+
+
+@pytest.mark.parametrize("bottom, passes", [(0.19 * VDD, True), (0.21 * VDD, False)])
+def test_fall_just_past_lower_threshold(bottom, passes):
+    wave = ramp([VDD, bottom, bottom])
+    if passes:
+        edge(wave, "y", VDD, False, 0, 2e-10)
+    else:
+        with pytest.raises(MeasureError, match="20%"):
+            edge(wave, "y", VDD, False, 0, 2e-10)
+
+
+@pytest.mark.parametrize("start, passes", [(0.19 * VDD, True), (0.21 * VDD, False)])
+def test_rise_just_past_lower_threshold(start, passes):
+    wave = ramp([start, VDD, VDD])
+    if passes:
+        edge(wave, "y", VDD, True, 0, 2e-10)
+    else:
+        with pytest.raises(MeasureError, match="20%"):
+            edge(wave, "y", VDD, True, 0, 2e-10)
+
+
+def test_last_edge_after_glitch():
+    # a runt to 0.7 V, back to 0.1 V, then the real edge from 200 ps to 300 ps
+    wave = ramp([0.0, 0.7, 0.1, 1.2, 1.2])
+    half, slew = edge(wave, "y", VDD, True, 0, 4e-10)
+    assert half == pytest.approx(2e-10 + 0.5 / 1.1 * 1e-10)
+    assert slew == pytest.approx(0.72 / 1.1 * 1e-10)
+
+
+@pytest.mark.parametrize("value, passes", [(0.019 * VDD, True), (0.021 * VDD, False)])
+def test_settled_just_past_margin(value, passes):
+    wave = ramp([value, value])
+    if passes:
+        settled(wave, "y", VDD, 0, 0.5e-10)
+    else:
+        with pytest.raises(MeasureError, match="not within"):
+            settled(wave, "y", VDD, 0, 0.5e-10)
+
+
+def test_integral_by_hand():
+    # triangle of 1 mA peak over 100 ps holds 50 fC
+    wave = ramp([0.0, 1e-3, 0.0], step=0.5e-10)
+    assert integral(wave, "y", 0, 1e-10) == pytest.approx(50e-15)
+    assert integral(wave, "y", 0.25e-10, 0.75e-10) == pytest.approx(37.5e-15)
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+PROBES = {"v(a)": "A", "v(y)": "Y"}
+
+
+def test_wrdata_read():
+    wave = read_wrdata(CASES / "wave_good.txt", PROBES)
+    assert wave.time == [0, 1e-10, 2e-10]
+    assert wave["Y"] == [1.2, 1.2, 0.0]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wave_text.txt", "not a row of numbers"),
+    ("wave_short_row.txt", "columns"),
+    ("wave_header.txt", "header"),
+    ("wave_backwards.txt", "backwards"),
+    ("wave_empty.txt", "empty"),
+    ("wave_missing.txt", "no waveform"),
+])
+def test_wrdata_garbled(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(CASES / name, PROBES)
+
+
+# ----------------------------------------------------------------------------
+# Side states
+# ----------------------------------------------------------------------------
+
+LOW, HIGH = (("B", 0),), (("B", 1),)
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ([(LOW, 1.0), (HIGH, 2.0)], HIGH),
+    ([(HIGH, 2.0), (LOW, 1.0)], HIGH),
+    ([(LOW, 2.0), (HIGH, 1.0)], LOW),
+    ([(LOW, 1.0), (HIGH, 1.0)], LOW),
+    ([(HIGH, 1.0), (LOW, 1.0)], HIGH),
+])
+def test_slowest(delays, expected):
+    assert C.slowest(delays) == expected
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ([(LOW, 1.0, 1.0), (HIGH, 2.0, 0.5)], LOW),
+    ([(HIGH, 2.0, 0.5), (LOW, 1.0, 1.0)], LOW),
+    ([(LOW, 1.0, 1.5), (HIGH, 0.5, 1.0)], HIGH),
+    ([(LOW, 1.0, 1.0), (HIGH, 0.5, 1.5)], LOW),
+    ([(HIGH, 0.5, 1.5), (LOW, 1.0, 1.0)], HIGH),
+])
+def test_fastest(delays, expected):
+    assert C.fastest(delays) == expected
+
+
+def test_no_side_state():
+    with pytest.raises(C.CharacteriseError):
+        C.slowest([])
+    with pytest.raises(C.CharacteriseError):
+        C.fastest([])
+
+
+def adder():
+    functions = {"S": logic.parse("A ^ B ^ CI"), "CO": logic.parse("(A & B) | (A & CI) | (B & CI)")}
+    return C.Cell("exs_fa_test", ["CO", "S", "A", "B", "CI", "VDD", "VSS"], ["A", "B", "CI"], ["CO", "S"],
+                  functions, 1.0, Path("none.spice"))
+
+
+def test_toggles():
+    cell = adder()
+    assert C.toggles(cell, "A", (("B", 1), ("CI", 0)), "CO") == (True, True)
+    assert C.toggles(cell, "A", (("B", 1), ("CI", 1)), "CO")[0] is False
+    assert C.toggles(cell, "A", (("B", 1), ("CI", 0)), "S") == (True, False)
+
+
+# ----------------------------------------------------------------------------
+# Sharp bends
+# ----------------------------------------------------------------------------
+
+AXIS = [0.0, 1.0, 2.0, 3.0]
+
+
+def test_straight_table_has_no_bend():
+    assert C.bends(AXIS, [[1e-10, 2e-10, 3e-10, 4e-10]]) == []
+
+
+@pytest.mark.parametrize("share, added", [(0.026, True), (0.024, False)])
+def test_bend_just_past_limit(share, added):
+    # y = 1 + k x^2 through x = 0, 1, 2 leaves the chord at 0.5 by k/4, where
+    # the chord is at 1 + k/2, so k/4 = share (1 + k/2) sets the ratio
+    k = share / (0.25 - share / 2)
+    curve = [(1.0 + k * x * x) * 1e-10 for x in AXIS[:3]]
+    assert C.bends(AXIS[:3], [curve], limit=1) == ([0.5] if added else [])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bend_limit_keeps_the_worst(reverse):
+    # a mild bend at 1 and a sharp one at 5, whose worst interval is 4 to 5
+    axis = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    curve = [value * 1e-9 for value in (1.0, 1.3, 1.0, 1.0, 1.0, 1.0, 3.0)]
+    if reverse:
+        every = sorted(6.0 - x for x in C.bends(axis, [curve[::-1]], limit=7))
+        worst = [6.0 - x for x in C.bends(axis, [curve[::-1]], limit=1)]
+    else:
+        every = C.bends(axis, [curve], limit=7)
+        worst = C.bends(axis, [curve], limit=1)
+    assert every == [0.5, 1.5, 2.5, 4.5, 5.5]
+    assert worst == [4.5]
+
+
+def test_bends_limited_by_count():
+    curve = [0.0, 1e-9, 0.0, 1e-9]
+    assert len(C.bends(AXIS, [curve], limit=2)) == 2
+    assert len(C.bends(AXIS, [curve], limit=1)) == 1
+
+
+# ----------------------------------------------------------------------------
+# Functions and tables
+# ----------------------------------------------------------------------------
+
+def test_function_precedence():
+    tree = logic.parse("A & B ^ C")
+    assert logic.liberty(tree) == "(A&B)^C"
+    assert logic.evaluate(logic.parse("~A | B"), {"A": 1, "B": 0}) == 0
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A B", "A $ B", ""])
+def test_function_garbled(text):
+    with pytest.raises(logic.FunctionError):
+        logic.parse(text)
+
+
+@pytest.mark.parametrize("rises", [[0.002, 0.004], [0.004, 0.002]])
+def test_capacitance_range_in_either_order(rises):
+    pin = L.InputPin("A", rises, [0.003, 0.003])
+    view = L.CellView("exs_test", 1.0, [pin], [], [({"A": 0}, 1.0), ({"A": 1}, 3.0)])
+    text = L.library(C.CORNERS["tt"], [view])
+    assert "rise_capacitance_range (0.002, 0.004);" in text
+    assert "rise_capacitance : 0.003;" in text
+    assert "cell_leakage_power : 2;" in text
+    assert 'when : "!A";' in text
+
+
+def test_table_shape():
+    with pytest.raises(ValueError):
+        L.Table([0.1, 0.2], [0.01], [[1.0]])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def test_missing_netlist(tmp_path):
+    out = tmp_path / "out.lib"
+    status = C.main(["--corner", "tt", "--out", str(out), "--netlists", str(tmp_path), "--lef", "lef",
+                     "exs_fa_mirror_1"])
+    assert status == 1
+    assert not out.exists()
+
+
+def test_cell_twice(tmp_path):
+    out = tmp_path / "out.lib"
+    assert C.main(["--corner", "tt", "--out", str(out), "exs_fa_mirror_1", "exs_fa_mirror_1"]) == 1
+    assert not out.exists()
+
+
+def test_aborted_run(tmp_path, capsys):
+    out = tmp_path / "out.lib"
+    status = C.main(["--corner", "tt", "--out", str(out), "--netlists", str(CASES / "aborting"),
+                     "--lef", str(ROOT / "lef"), "--models", str(ROOT / "verilog"),
+                     "--work", str(tmp_path / "work"), "--jobs", "2", "exs_fa_mirror_1"])
+    assert status == 1
+    assert "ngspice failed" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_leakage_without_current(tmp_path, monkeypatch):
+    monkeypatch.setattr(C, "ngspice", lambda folder, deck, init: "no current printed\n")
+    cell = adder()
+    with pytest.raises(C.CharacteriseError, match="no supply current"):
+        C.leakage_job(cell, C.CORNERS["tt"], {"A": 0, "B": 0, "CI": 0}, tmp_path, "")
+
+
+def test_output_stuck(tmp_path):
+    # S of the adder must fall when A rises with B = 1, CI = 0; here it stays high
+    cell = adder()
+    run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
+    rise, fall, stop = C.windows(run, C.CORNERS["tt"])
+    time = [0, rise, rise + run.ramp, fall, fall + run.ramp, stop]
+    wave = Waveform(time, {
+        "A": [0, 0, VDD, VDD, 0, 0], "B": [VDD] * 6, "CI": [0] * 6,
+        "CO": [0, 0, VDD, VDD, 0, 0], "S": [VDD] * 6, "supply": [0] * 6, "input": [0] * 6,
+    })
+    leakage = {C.key(values, cell): 0.0 for values in logic.states(cell.inputs)}
+    with pytest.raises(MeasureError, match="S is"):
+        C.measure_arc(wave, cell, C.CORNERS["tt"], run, leakage)
+
+
+# ----------------------------------------------------------------------------
+# One table entry against a second simulation
+# ----------------------------------------------------------------------------
+
+LIB_TT = ROOT / "build" / "lib" / "exsumma_tt_1p20V_25C.lib"
+NETLIST = ROOT / "build" / "extracted" / "exs_fa_mirror_1.spice"
+
+
+def table_entry(text, output, pin, table, slew, load):
+    """One value of the default timing group of an arc, read from Liberty text."""
+    pin_body = text.split(f"pin ({output})", 1)[1]
+    for group in pin_body.split("timing ()")[1:]:
+        group = group.split("internal_power", 1)[0]
+        if f'related_pin : "{pin}"' not in group or "when :" in group:
+            continue
+        body = group.split(f"{table} (", 1)[1]
+        slews = [float(value) for value in re.search(r'index_1 \("([^"]+)"\)', body).group(1).split(",")]
+        loads = [float(value) for value in re.search(r'index_2 \("([^"]+)"\)', body).group(1).split(",")]
+        rows = re.findall(r'"([-\d., e+]+)"', body.split("values", 1)[1])
+        return float(rows[slews.index(slew)].split(",")[loads.index(load)])
+    raise AssertionError(f"no {pin} to {output} arc")
+
+
+def meas_deck(side, slew, load, step):
+    """The same stimulus as the characteriser, measured by ngspice itself."""
+    ramp_time = slew / 0.6
+    sources = [f"vci ci 0 PWL(0 0 0.1n 0 {0.1 + ramp_time:.6f}n 1.2)"]
+    sources += [f"v{name.lower()} {name.lower()} 0 {1.2 * value}" for name, value in side]
+    return "\n".join([
+        "* second simulation of one table entry",
+        ".lib cornerMOSlv.lib mos_tt",
+        f".include {NETLIST}",
+        ".temp 25",
+        "vsupply vdd 0 1.2",
+        "vground vss 0 0",
+        *sources,
+        f"cco co 0 {load}p",
+        f"cs s 0 {load}p",
+        "xcell co s a b ci vdd vss exs_fa_mirror_1",
+        f".tran 1p 5n 0 {step}",
+        ".control",
+        "run",
+        "meas tran rise trig v(ci) val=0.6 rise=1 targ v(co) val=0.6 rise=1",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def test_table_entry_against_half_step(tmp_path):
+    assert LIB_TT.is_file() and NETLIST.is_file(), "run make first: the tt Liberty and the netlist are built by it"
+    slew, load = 0.0966, 0.0234
+    table = table_entry(LIB_TT.read_text(), "CO", "CI", "cell_rise", slew, load)
+
+    # the table must hold the slower of the two side states that pass CI to CO
+    delays = []
+    for side in ((("A", 1), ("B", 0)), (("A", 0), ("B", 1))):
+        folder = tmp_path / "_".join(f"{name}{value}" for name, value in side)
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(C.spiceinit())
+        (folder / "deck.sp").write_text(meas_deck(side, slew, load, f"{C.MAX_STEP / 2:.3e}"))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+        match = re.search(r"^rise\s*=\s*(\S+)", done.stdout, re.M)
+        assert match, done.stdout + done.stderr
+        delays.append(float(match.group(1)) * 1e9)
+
+    assert table == pytest.approx(max(delays), rel=0.01)

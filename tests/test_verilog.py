@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# test_verilog.py  specify blocks from the Liberty
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from exsumma import verilog
+from exsumma.verilog import LibertyError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "verilog"
+CELLS = CASES / "cells.lib"
+MIRROR = ROOT / "verilog" / "exs_fa_mirror_1.v"
+
+HEADER = ("// written by exsumma.verilog from the tt Liberty exs_test_typ_1p20V_25C "
+          "at 0.0966 ns input transition and 0.0234 pF load")
+
+
+def run(tmp_path, *models, lib=CELLS):
+    out = tmp_path / "out"
+    code = verilog.main(["--lib", str(lib), "--out", str(out), *map(str, models)])
+    return code, out
+
+
+def specify(text):
+    block = re.search(r"^  specify\n(.*?)^  endspecify\n", text, re.M | re.S)
+    assert block, text
+    return [line.strip() for line in block.group(1).splitlines()]
+
+
+def paths(text):
+    return specify(text)[1:]
+
+
+# ----------------------------------------------------------------------------
+# Table point
+# ----------------------------------------------------------------------------
+
+def test_point_is_picked_by_value(tmp_path):
+    code, out = run(tmp_path, CASES / "exs_test_near.v")
+    assert code == 0
+    # A: row 4 of 5 (0.1 beats 0.09), column 2 of 3 (0.022 beats 0.03)
+    # B: row 2 of 3 (0.095 beats 0.11), column 4 of 5 (0.025 beats 0.02)
+    assert paths((out / "exs_test_near.v").read_text()) == [
+        "(A => Y) = (0.142, 0.242);",
+        "(B => Y) = (0.124, 0.224);",
+    ]
+
+
+def test_tie_takes_smaller_point(tmp_path):
+    code, out = run(tmp_path, CASES / "exs_test_tie.v")
+    assert code == 0
+    assert paths((out / "exs_test_tie.v").read_text()) == ["(A => Y) = (0.122, 0.222);"]
+
+
+def test_nearest_on_exact_decimal_tie():
+    points = verilog.numbers("0.0186, 0.0866, 0.1066, 0.174", "test", 1, "index_1")
+    assert verilog.nearest(points, verilog.INPUT_TRANSITION) == 1
+    assert verilog.nearest(points[::-1], verilog.INPUT_TRANSITION) == 2
+
+
+def test_table_takes_missing_indices_from_template():
+    library = verilog.read_liberty(CELLS)
+    near = library.child("cell", "exs_test_near").child("pin", "Y").children("timing")[0]
+    table = verilog.read_table(near.children("cell_rise")[0], library)
+    assert [len(points) for points in table.indices] == [5, 3]
+    assert table.rows[3][1] == Decimal("0.142")
+
+    when = library.child("cell", "exs_test_when").child("pin", "Y").children("timing")[3]
+    table = verilog.read_table(when.children("cell_fall")[0], library)
+    assert table.variables == ("input_net_transition", "total_output_net_capacitance")
+    assert table.indices == ((Decimal("0.0186"), Decimal("0.0966")), (Decimal("0.001"), Decimal("0.0234")))
+
+
+def test_when_groups_are_ignored(tmp_path):
+    code, out = run(tmp_path, CASES / "exs_test_when.v")
+    assert code == 0
+    text = (out / "exs_test_when.v").read_text()
+    assert specify(text)[0] == HEADER
+    assert paths(text) == [
+        "(A => Y) = (0.122, 0.222);",
+        "(B => Y) = (0.322, 0.422);",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Models
+# ----------------------------------------------------------------------------
+
+def test_mirror_model_is_annotated_in_liberty_order(tmp_path):
+    code, out = run(tmp_path, MIRROR)
+    assert code == 0
+    text = (out / MIRROR.name).read_text()
+    assert paths(text) == [
+        "(A => CO) = (0.101, 0.201);",
+        "(B => CO) = (0.102, 0.202);",
+        "(CI => CO) = (0.103, 0.203);",
+        "(A => S) = (0.104, 0.204);",
+        "(B => S) = (0.105, 0.205);",
+        "(CI => S) = (0.106, 0.206);",
+    ]
+    assert re.search(r"endspecify\nendmodule\n`endcelldefine\n$", text)
+
+
+def test_output_is_idempotent(tmp_path):
+    code, first = run(tmp_path / "first", CASES / "exs_test_when.v", MIRROR)
+    assert code == 0
+    code, second = run(tmp_path / "second", first / "exs_test_when.v", first / MIRROR.name)
+    assert code == 0
+    for name in ("exs_test_when.v", MIRROR.name):
+        assert (second / name).read_text() == (first / name).read_text()
+
+
+def test_stale_block_is_replaced(tmp_path):
+    code, out = run(tmp_path, CASES / "exs_test_stale.v", CASES / "exs_test_when.v")
+    assert code == 0
+    stale = (out / "exs_test_stale.v").read_text().splitlines()
+    fresh = (out / "exs_test_when.v").read_text().splitlines()
+    assert stale[2:] == fresh[2:]
+    assert "0.500" not in "\n".join(stale)
+
+
+def test_blank_lines_and_line_ends_are_kept():
+    library = verilog.read_liberty(CELLS)
+    text = (CASES / "exs_test_tie.v").read_text()
+    spaced = text.replace("endmodule", "\nendmodule")
+    assert verilog.annotate(spaced, library) == verilog.annotate(text, library)
+
+    crlf = verilog.annotate(text.replace("\n", "\r\n"), library)
+    assert crlf == verilog.annotate(text, library).replace("\n", "\r\n")
+
+
+def test_module_run_as_script(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "exsumma.verilog", "--lib", str(CELLS),
+                             "--out", str(tmp_path), str(CASES / "exs_test_tie.v")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "exs_test_tie.v").is_file()
+
+
+# ----------------------------------------------------------------------------
+# Failures write nothing
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, line, message", [
+    ("garbled_brace.lib", 5, "is not closed"),
+    ("garbled_rows.lib", 30, "values has 2 rows, index_1 has 3 points"),
+    ("garbled_columns.lib", 30, "values row 2 has length 1, index_2 has 2 points"),
+    ("garbled_line.lib", 39, "expected ':' or '('"),
+])
+def test_garbled_liberty_fails(tmp_path, capsys, name, line, message):
+    with pytest.raises(LibertyError) as error:
+        verilog.read_liberty(CASES / name)
+    assert isinstance(error.value, ValueError)
+    assert error.value.line == line
+    assert message in error.value.message
+
+    code, out = run(tmp_path, CASES / "exs_test_tie.v", lib=CASES / name)
+    assert code != 0
+    assert f"{name}:{line}: " in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("model, message", [
+    ("exs_test_absent.v", "module exs_test_absent is not a cell of the Liberty"),
+    ("exs_test_no_default.v", "has no timing group without when for related_pin B"),
+    ("exs_test_no_fall.v", "has no cell_fall"),
+    ("exs_test_no_endmodule.v", "has no endmodule"),
+])
+def test_bad_model_fails(tmp_path, capsys, model, message):
+    code, out = run(tmp_path, CASES / "exs_test_when.v", CASES / model)
+    assert code != 0
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    code, out = run(tmp_path, CASES / "exs_test_tie.v", lib=CASES / "absent.lib")
+    assert code != 0
+    assert "absent.lib: cannot read the Liberty" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_out_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as error:
+        verilog.main(["--lib", str(CELLS), str(CASES / "exs_test_tie.v")])
+    assert error.value.code != 0
+    assert not list(tmp_path.iterdir())

@@ -27,9 +27,9 @@ make check
 
 | Command      | Action                                                                                                                  |
 | ------------ | ----------------------------------------------------------------------------------------------------------------------- |
-| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef |
+| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell with `signoff extract`, characterises the library at tt and ss into build/lib and writes the Verilog models with their specify blocks to build/verilog |
 | `make check` | Builds what is missing, runs the tests with pytest and runs the sign-off with `signoff run signoff/exsumma.toml`         |
-| `make views` | Copies the LEF of build/lef over the committed LEF in lef/, after a layout change                                        |
+| `make views` | Copies the built LEF, Liberty and Verilog over the committed views in lef/, lib/ and verilog/, after a change to a cell |
 | `make probes`| Runs the probe decks of the design review in build/probes                                                                |
 
 `make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
@@ -40,10 +40,10 @@ The kit is read from PDK_ROOT, which defaults to /opt/pdk and must hold ihp-sg13
 
 | Tool           | Version installed | Used by                 |
 | -------------- | ----------------- | ----------------------- |
-| signoff        | 1.6c              | `make check`            |
+| signoff        | 1.6c              | `make`, `make check`    |
 | Magic          | 8.3.629           | `make`, signoff         |
 | KLayout        | 0.30.8            | signoff                 |
-| ngspice        | 45                | signoff, `make probes`  |
+| ngspice        | 45                | `make`, signoff, `make probes` |
 | netgen         | 1.5.321           | signoff                 |
 | Yosys          | 0.69              | signoff                 |
 | Icarus Verilog | 13.0              | signoff                 |
@@ -52,7 +52,7 @@ The kit is read from PDK_ROOT, which defaults to /opt/pdk and must hold ihp-sg13
 
 `make` looks for `python3.12` on PATH, with PYENV_VERSION=3.12 set so that a pyenv installation of 3.12 is found as well. Another interpreter is given as `make PYTHON312=/path/to/python3.12`. uv never downloads an interpreter of its own here. It installs the packages of requirements.txt and then ihp-gdsfactory 2.0.1 from requirements-nodeps.txt with --no-deps, because ihp-gdsfactory requires gdsfactoryplus, which cannot be resolved from the package index. The venv is remade when either file changes. Where uv is missing, `python3 -m pip install uv` installs it. A `PYTHON=...` on the make command line uses that interpreter as it is, without the venv.
 
-The venv is installed with --compile-bytecode, because the project machines set PYTHONDONTWRITEBYTECODE. Without it no module of the venv is ever cached, and every process pays the full import of gdsfactory and ihp again (see the Exsumma Specification, section 8, for the time measured).
+The venv is installed with --compile-bytecode, because the project machines set PYTHONDONTWRITEBYTECODE. Without it no module of the venv is ever cached, and every process pays the full import of gdsfactory and ihp again (see the Exsumma Specification, section 9, for the time measured).
 
 klayout-pex is not installed in this release, because nothing uses it yet. It will be added for the ripple-carry study, which is a later part of the project.
 
@@ -65,13 +65,14 @@ The repository is organised as follows.
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
 | cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell              |
-| exsumma/        | Python package: cell template and layout generator                          |
+| exsumma/        | Python package: cell template, layout generator, characteriser and Verilog specify writer |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
-| verilog/        | Verilog models of the cells                                                 |
+| lib/            | Committed Liberty of the library at tt and ss                               |
+| verilog/        | Verilog models of the cells, with specify blocks from the tt Liberty        |
 | benches/probes/ | ngspice probe decks of the design review (`make probes`)                    |
 | signoff/        | Sign-off configuration, locked limits and the pending list                  |
 | doc/            | Specification and design review                                             |
 | tests/          | pytest tests of the project's own code                                      |
 | tests/cases/    | Test inputs written for the tests                                           |
 | tests/faults/   | Patches that plant deliberate test bugs for signoff's fault check           |
-| build/          | Generated GDS, LEF and extracted netlists, never committed                  |
+| build/          | Generated GDS, LEF, extracted netlists, Liberty, Verilog and the characterisation runs, never committed |
