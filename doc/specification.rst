@@ -377,8 +377,8 @@ copies pass back to their inputs.
 9 Results
 =========
 
-The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit e31fac2, on
-the 8-core project machine (2026-12-19). The area and the wiring capacitance are signoff's figures of that run.
+The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit 7b26513, on
+the 8-core project machine (2026-12-20). The area and the wiring capacitance are signoff's figures of that run.
 
 =====================================  ==========  =============================================
 Figure                                 Value       Source
@@ -387,27 +387,51 @@ exs_fa_mirror_1 area                   36.288 um2  signoff lvs (goal at most 38.
 exs_fa_mirror_1 wiring capacitance     7.00 fF     signoff pex
 =====================================  ==========  =============================================
 
+In the same run the logic, liberty and arcs items of exs_fa_mirror_1 passed at tt and ss, and so did the rebuilt
+check of its LEF, Liberty and Verilog. The items of the four cells that are not drawn yet failed and are on the
+pending list.
+
+The characterisation runs of each cell and corner are given below, from the report that ``make`` writes next to
+each Liberty (build/lib/tt.runs and build/lib/ss.runs). The wall time is that of the cell's whole run with 8
+workers.
+
+===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
+Cell             Corner  Leakage  Pins   Side states  Tables  Bends  Hold   Runs in total  Wall time (s)
+===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
+exs_fa_mirror_1  tt      8        12     12           343     79     126    580            49.8
+exs_fa_mirror_1  ss      8        12     12           343     65     0      440            57.3
+===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
+
+Seven pairs of input and side state were tabulated at each corner, because the four tables of one input (rise and
+fall of CO and S) are not all slowest in the same state. At tt these were two states for A and for CI and three for
+B. The plan budgets about 3,000 runs and 10 minutes on 8 cores for the two corners
+of five cells, and 3 minutes for the hold tables. exs_fa_mirror_1 took 1,020 runs and 107 s in all, which, taken
+five times, stays within the 13 minutes of both rows, though with more runs per cell than the plan assumed.
+
 The wall time of each CI step in the same run is given below. The tests and the sign-off run inside
 ``make check``, whose own share is listed under it.
 
 =========================================  ===========
 Step                                       Time (s)
 =========================================  ===========
-Tools (uv installed, make and git found)   3
-make (venv, GDS and LEF of the library)    29
-make check                                 63
-\   pytest (299 tests)                     19
-\   signoff drc                            9
-\   signoff abutment                       9
-\   signoff faults                         31
+Tools (make, git and uv found)             0
+make (venv, GDS, LEF, extraction, Liberty  140
+and Verilog of the library)
+make check                                 64
+\   pytest (375 tests)                     18
+\   signoff arcs                           9
+\   signoff drc                            6
+\   signoff abutment                       7
+\   signoff logic                          5
+\   signoff faults                         35
 =========================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 1 s or less. The CI budget allows 4 minutes for the venv, 2 for the library build, 2
-for the tests and 10 for the sign-off of the drawn cells, within 60 minutes on 8 cores, so every step that exists
-is well inside its share. Characterisation, the benches, place and route and the ripple study are not built yet,
-and their steps are not timed.
+time. Every other check took 1 s or less. The CI budget allows 4 minutes for the venv, 2 for the library build,
+13 for characterisation, 2 for the tests and 10 for the sign-off of the drawn cells, within 60 minutes on 8 cores,
+so every step that exists is well inside its share. The benches, place and route and the ripple study are not
+built yet, and their steps are not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
-same machine and day, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of that CI run, and
-23.6 to 29.4 s in three runs with a venv of the same packages installed without bytecode.
+project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI
+run, and 23.6 to 29.4 s in three runs with a venv of the same packages installed without bytecode.

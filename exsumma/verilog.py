@@ -24,7 +24,7 @@ DELAY_VARIABLES = {
 INDENT = "  "
 
 
-class LibertyError(ValueError):
+class SourceError(ValueError):
     def __init__(self, path, line, message):
         super().__init__(f"{path}:{line}: {message}")
         self.path = path
@@ -32,12 +32,12 @@ class LibertyError(ValueError):
         self.message = message
 
 
-class ModelError(ValueError):
-    def __init__(self, path, line, message):
-        super().__init__(f"{path}:{line}: {message}")
-        self.path = path
-        self.line = line
-        self.message = message
+class LibertyError(SourceError):
+    pass
+
+
+class ModelError(SourceError):
+    pass
 
 
 # ----------------------------------------------------------------------------

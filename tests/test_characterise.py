@@ -13,6 +13,7 @@ from exsumma import characterise as C
 from exsumma import liberty as L
 from exsumma import logic
 from exsumma.measure import MeasureError, Waveform, crossings, edge, integral, read_wrdata, settled
+from exsumma.verilog import INPUT_TRANSITION, OUTPUT_LOAD, default_arcs, read_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -62,34 +63,23 @@ def test_fall_slew_by_hand():
     assert slew == pytest.approx(120e-12)
 
 
-@pytest.mark.parametrize("top, passes", [(0.81 * VDD, True), (0.79 * VDD, False)])
-def test_rise_just_past_upper_threshold(top, passes):
-    wave = ramp([0.0, top, top])
+@pytest.mark.parametrize("levels, rising, passes, threshold", [
+    ((0.0, 0.81 * VDD, 0.81 * VDD), True, True, "80%"),
+    ((0.0, 0.79 * VDD, 0.79 * VDD), True, False, "80%"),
+    ((0.19 * VDD, VDD, VDD), True, True, "20%"),
+    ((0.21 * VDD, VDD, VDD), True, False, "20%"),
+    ((VDD, 0.19 * VDD, 0.19 * VDD), False, True, "20%"),
+    ((VDD, 0.21 * VDD, 0.21 * VDD), False, False, "20%"),
+    ((0.81 * VDD, 0.0, 0.0), False, True, "80%"),
+    ((0.79 * VDD, 0.0, 0.0), False, False, "80%"),
+])
+def test_slew_just_past_threshold(levels, rising, passes, threshold):
+    wave = ramp(levels)
     if passes:
-        edge(wave, "y", VDD, True, 0, 2e-10)
+        edge(wave, "y", VDD, rising, 0, 2e-10)
     else:
-        with pytest.raises(MeasureError, match="80%"):
-            edge(wave, "y", VDD, True, 0, 2e-10)
-
-
-@pytest.mark.parametrize("bottom, passes", [(0.19 * VDD, True), (0.21 * VDD, False)])
-def test_fall_just_past_lower_threshold(bottom, passes):
-    wave = ramp([VDD, bottom, bottom])
-    if passes:
-        edge(wave, "y", VDD, False, 0, 2e-10)
-    else:
-        with pytest.raises(MeasureError, match="20%"):
-            edge(wave, "y", VDD, False, 0, 2e-10)
-
-
-@pytest.mark.parametrize("start, passes", [(0.19 * VDD, True), (0.21 * VDD, False)])
-def test_rise_just_past_lower_threshold(start, passes):
-    wave = ramp([start, VDD, VDD])
-    if passes:
-        edge(wave, "y", VDD, True, 0, 2e-10)
-    else:
-        with pytest.raises(MeasureError, match="20%"):
-            edge(wave, "y", VDD, True, 0, 2e-10)
+        with pytest.raises(MeasureError, match=threshold):
+            edge(wave, "y", VDD, rising, 0, 2e-10)
 
 
 def test_last_edge_after_glitch():
@@ -260,6 +250,25 @@ def test_capacitance_range_in_either_order(rises):
     assert 'when : "!A";' in text
 
 
+@pytest.mark.parametrize("name, message", [
+    ("exs_fa_no_assign.v", "no assign"),
+    ("exs_fa_stray_input.v", "not inputs"),
+    ("exs_fa_missing.v", "no such"),
+])
+def test_model_refused(name, message):
+    with pytest.raises(logic.FunctionError, match=message):
+        logic.read_model(CASES / name)
+
+
+def test_model_of_the_adder():
+    name, inputs, outputs, functions = logic.read_model(ROOT / "verilog" / "exs_fa_mirror_1.v")
+    assert (name, inputs, outputs) == ("exs_fa_mirror_1", ["A", "B", "CI"], ["CO", "S"])
+    for values in logic.states(inputs):
+        total = sum(values.values())
+        assert logic.evaluate(functions["S"], values) == total % 2
+        assert logic.evaluate(functions["CO"], values) == (total >= 2)
+
+
 def test_table_shape():
     with pytest.raises(ValueError):
         L.Table([0.1, 0.2], [0.01], [[1.0]])
@@ -300,6 +309,19 @@ def test_leakage_without_current(tmp_path, monkeypatch):
         C.leakage_job(cell, C.CORNERS["tt"], {"A": 0, "B": 0, "CI": 0}, tmp_path, "")
 
 
+def test_garbled_waveform_gives_no_table(tmp_path, monkeypatch):
+    def garbled(folder, deck, init):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "wave.txt").write_text((CASES / "wave_text.txt").read_text())
+        return ""
+
+    monkeypatch.setattr(C, "ngspice", garbled)
+    cell = adder()
+    run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
+    with pytest.raises(C.CharacteriseError, match="header"):
+        C.arc_job(cell, C.CORNERS["tt"], run, tmp_path / "run", "", {})
+
+
 def test_output_stuck(tmp_path):
     # S of the adder must fall when A rises with B = 1, CI = 0; here it stays high
     cell = adder()
@@ -321,21 +343,6 @@ def test_output_stuck(tmp_path):
 
 LIB_TT = ROOT / "build" / "lib" / "exsumma_tt_1p20V_25C.lib"
 NETLIST = ROOT / "build" / "extracted" / "exs_fa_mirror_1.spice"
-
-
-def table_entry(text, output, pin, table, slew, load):
-    """One value of the default timing group of an arc, read from Liberty text."""
-    pin_body = text.split(f"pin ({output})", 1)[1]
-    for group in pin_body.split("timing ()")[1:]:
-        group = group.split("internal_power", 1)[0]
-        if f'related_pin : "{pin}"' not in group or "when :" in group:
-            continue
-        body = group.split(f"{table} (", 1)[1]
-        slews = [float(value) for value in re.search(r'index_1 \("([^"]+)"\)', body).group(1).split(",")]
-        loads = [float(value) for value in re.search(r'index_2 \("([^"]+)"\)', body).group(1).split(",")]
-        rows = re.findall(r'"([-\d., e+]+)"', body.split("values", 1)[1])
-        return float(rows[slews.index(slew)].split(",")[loads.index(load)])
-    raise AssertionError(f"no {pin} to {output} arc")
 
 
 def meas_deck(side, slew, load, step):
@@ -365,9 +372,12 @@ def meas_deck(side, slew, load, step):
 
 
 def test_table_entry_against_half_step(tmp_path):
+    # the entry is the one that the specify block of the model takes
     assert LIB_TT.is_file() and NETLIST.is_file(), "run make first: the tt Liberty and the netlist are built by it"
-    slew, load = 0.0966, 0.0234
-    table = table_entry(LIB_TT.read_text(), "CO", "CI", "cell_rise", slew, load)
+    library = read_liberty(LIB_TT)
+    arcs = default_arcs(library, library.child("cell", "exs_fa_mirror_1"))
+    table = float(next(arc.rise for arc in arcs if (arc.source, arc.sink) == ("CI", "CO")))
+    slew, load = float(INPUT_TRANSITION), float(OUTPUT_LOAD)
 
     # the table must hold the slower of the two side states that pass CI to CO
     delays = []
