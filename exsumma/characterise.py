@@ -472,10 +472,7 @@ def characterise_cell(cell, corner, pool):
 
     # pin capacitance, every output at the lightest load
     cap_runs = [ArcRun(pin, side, CAP_SLEW, loads(LOADS[0])) for pin in cell.inputs for side in side_states(cell, pin)]
-    capacitance = {}
-    for run, results in zip(cap_runs, arcs("capacitance", cap_runs)):
-        rise, fall = results[1].charge / corner.vdd, results[0].charge / corner.vdd
-        capacitance.setdefault(run.pin, []).append((rise, fall))
+    capacitance = pin_capacitance(cap_runs, arcs("capacitance", cap_runs), corner.vdd)
 
     # side states ranked at the probe point
     probe_runs = [ArcRun(pin, side, PROBE_SLEW, loads(PROBE_LOAD)) for pin in cell.inputs
@@ -546,6 +543,14 @@ def characterise_cell(cell, corner, pool):
             hold[(arc, slew, load)] = results
 
     return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors)
+
+
+def pin_capacitance(runs, results, vdd):
+    """Rise and fall charge over swing of each run, listed by input pin."""
+    capacitance = {}
+    for run, edges in zip(runs, results):
+        capacitance.setdefault(run.pin, []).append((edges[1].charge / vdd, edges[0].charge / vdd))
+    return capacitance
 
 
 def timing(results, output, rising):

@@ -92,7 +92,7 @@ def crossings(wave, name, level, rising, start, stop):
     time, values = wave.time, wave[name]
     found = []
     for index in range(1, len(time)):
-        if time[index] <= start or time[index - 1] >= stop:
+        if time[index] < start or time[index - 1] > stop:
             continue
         before, after = values[index - 1], values[index]
         if rising and before < level <= after or not rising and before > level >= after:

@@ -90,7 +90,7 @@ def test_last_edge_after_glitch():
     assert slew == pytest.approx(0.72 / 1.1 * 1e-10)
 
 
-@pytest.mark.parametrize("value, passes", [(0.019 * VDD, True), (0.021 * VDD, False)])
+@pytest.mark.parametrize("value, passes", [(0.0199 * VDD, True), (0.02 * VDD, True), (0.0201 * VDD, False)])
 def test_settled_just_past_margin(value, passes):
     wave = ramp([value, value])
     if passes:
@@ -103,8 +103,36 @@ def test_settled_just_past_margin(value, passes):
 def test_integral_by_hand():
     # triangle of 1 mA peak over 100 ps holds 50 fC
     wave = ramp([0.0, 1e-3, 0.0], step=0.5e-10)
-    assert integral(wave, "y", 0, 1e-10) == pytest.approx(50e-15)
-    assert integral(wave, "y", 0.25e-10, 0.75e-10) == pytest.approx(37.5e-15)
+    assert integral(wave, "y", 0, 1e-10) * 1e15 == pytest.approx(50)
+    assert integral(wave, "y", 0.25e-10, 0.75e-10) * 1e15 == pytest.approx(37.5)
+    negative = ramp([0.0, -1e-3, 0.0], step=0.5e-10)
+    assert integral(negative, "y", 0, 1e-10) * 1e15 == pytest.approx(-50)
+
+
+def test_integral_of_no_span():
+    with pytest.raises(MeasureError, match="outside"):
+        integral(ramp([0.0, 1.0]), "y", 0.5e-10, 0.5e-10)
+
+
+def test_crossing_on_a_sample():
+    assert crossings(ramp([0.0, 0.6, 0.6, 1.2]), "y", 0.6, True, 0, 3e-10) == [pytest.approx(1e-10)]
+    assert crossings(ramp([0.0, 0.6, 1.2]), "y", 0.6, True, 0, 2e-10) == [pytest.approx(1e-10)]
+    assert crossings(ramp([1.2, 0.6, 0.0]), "y", 0.6, False, 0, 2e-10) == [pytest.approx(1e-10)]
+
+
+def test_crossing_at_span_ends():
+    # a crossing exactly at either end of the span belongs to it
+    assert crossings(ramp([0.0, 1.2]), "y", 0.6, True, 0.5e-10, 1e-10) == [pytest.approx(0.5e-10)]
+    assert crossings(ramp([0.0, 1.2]), "y", 0.6, True, 0, 0.5e-10) == [pytest.approx(0.5e-10)]
+    assert crossings(ramp([0.0, 0.6, 1.2]), "y", 0.6, True, 1e-10, 2e-10) == [pytest.approx(1e-10)]
+    assert crossings(ramp([0.0, 1.2]), "y", 0.6, True, 0.6e-10, 1e-10) == []
+
+
+def test_slew_ends_at_first_upper_crossing():
+    # ringing back below 80% after the edge must not stretch the slew
+    half, slew = edge(ramp([0.0, 1.2, 0.9, 1.2]), "y", VDD, True, 0, 3e-10)
+    assert half == pytest.approx(50e-12)
+    assert slew == pytest.approx(60e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -120,6 +148,12 @@ def test_wrdata_read():
     assert wave["Y"] == [1.2, 1.2, 0.0]
 
 
+def test_wrdata_repeated_time_and_upper_case():
+    wave = read_wrdata(CASES / "wave_repeated_time.txt", PROBES)
+    assert wave.time == [0, 1e-10, 1e-10, 2e-10]
+    assert wave["Y"][2] == 1.1
+
+
 @pytest.mark.parametrize("name, message", [
     ("wave_text.txt", "not a row of numbers"),
     ("wave_short_row.txt", "columns"),
@@ -127,6 +161,9 @@ def test_wrdata_read():
     ("wave_backwards.txt", "backwards"),
     ("wave_empty.txt", "empty"),
     ("wave_missing.txt", "no waveform"),
+    ("wave_extra_column.txt", "columns"),
+    ("wave_infinite.txt", "not finite"),
+    ("wave_one_row.txt", "fewer than two"),
 ])
 def test_wrdata_garbled(name, message):
     with pytest.raises(MeasureError, match=message):
@@ -217,6 +254,16 @@ def test_bend_limit_keeps_the_worst(reverse):
     assert worst == [4.5]
 
 
+@pytest.mark.parametrize("share, expected", [(0.5, []), (0.49, [0.5, 1.5])])
+def test_bend_at_exactly_the_limit(share, expected):
+    # the quadratic through 0, 1, 0 leaves both chords by exactly half
+    assert C.bends([0.0, 1.0, 2.0], [[0.0, 1.0, 0.0]], share=share) == expected
+
+
+def test_bend_tie_takes_the_first():
+    assert C.bends(AXIS, [[0.0, 1e-9, 0.0, 1e-9]], limit=1) == [0.5]
+
+
 def test_bends_limited_by_count():
     curve = [0.0, 1e-9, 0.0, 1e-9]
     assert len(C.bends(AXIS, [curve], limit=2)) == 2
@@ -267,6 +314,48 @@ def test_model_of_the_adder():
         total = sum(values.values())
         assert logic.evaluate(functions["S"], values) == total % 2
         assert logic.evaluate(functions["CO"], values) == (total >= 2)
+
+
+def test_function_binds_like_verilog():
+    assert logic.evaluate(logic.parse("A | B ^ C"), {"A": 1, "B": 1, "C": 1}) == 1
+    assert logic.evaluate(logic.parse("~A & B"), {"A": 0, "B": 0}) == 0
+
+
+def liberty_text(timing=(), falls=(0.001, 0.003)):
+    pin = L.InputPin("A", [0.002, 0.002], list(falls))
+    table = L.Table([0.1], [0.01, 0.02], [[1.0, 2.0]])
+    groups = [L.Timing("A", "negative_unate", when, {"cell_rise": table}) for when in timing]
+    output = L.OutputPin("Y", "!A", groups, [])
+    view = L.CellView("exs_test", 1.0, [pin], [output],
+                      [({"A": 0, "B": 1}, 1.0), ({"A": 1, "B": 0}, 3.0)])
+    return L.library(C.CORNERS["tt"], [view])
+
+
+def test_liberty_input_pin():
+    text = liberty_text()
+    assert "fall_capacitance : 0.002;" in text
+    assert "fall_capacitance_range (0.001, 0.003);" in text
+    assert "\n      capacitance : 0.002;" in text
+
+
+def test_liberty_leakage_states():
+    text = liberty_text()
+    assert 'value : 1;\n      when : "!A&B";' in text
+    assert 'value : 3;\n      when : "A&!B";' in text
+
+
+def test_liberty_when_and_sdf_cond():
+    text = liberty_text(timing=[None, {"B": 0, "C": 1}])
+    assert text.count("sdf_cond") == 1
+    assert 'sdf_cond : "(B == 1\'b0) && (C == 1\'b1)";' in text
+    assert 'when : "!B&C";' in text
+
+
+def test_liberty_table_rows():
+    lines = liberty_text(timing=[None]).splitlines()
+    row = next(index for index, line in enumerate(lines) if line.strip().startswith('"1, 2"'))
+    assert lines[row].endswith('"1, 2" \\')
+    assert lines[row + 1].strip() == ");"
 
 
 def test_table_shape():
@@ -320,6 +409,136 @@ def test_garbled_waveform_gives_no_table(tmp_path, monkeypatch):
     run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
     with pytest.raises(C.CharacteriseError, match="header"):
         C.arc_job(cell, C.CORNERS["tt"], run, tmp_path / "run", "", {})
+
+
+def test_ramp_and_windows():
+    run = C.ArcRun("A", (), 0.3, (("CO", 0.001), ("S", 0.3)))
+    assert run.ramp == pytest.approx(0.5e-9)
+    rise, fall, stop = C.windows(run, C.CORNERS["tt"])
+    assert (rise, fall, stop) == pytest.approx((0.1e-9, 13.1e-9, 26.1e-9))
+    rise, fall, stop = C.windows(run, C.CORNERS["ss"])
+    assert stop == pytest.approx(0.1e-9 + 2 * (0.5e-9 + 1.8 * 12.5e-9))
+
+
+class Done:
+    def __init__(self, returncode, stdout):
+        self.returncode = returncode
+        self.stdout = stdout
+
+
+@pytest.mark.parametrize("returncode, log, fails", [
+    (0, "ngspice-45 done\n", False),
+    (0, "doAnalyses: TRAN:  Timestep too small\n", True),
+    (1, "ngspice-45 done\n", True),
+    (0, "  ERROR: x\n", True),
+])
+def test_ngspice_failures(tmp_path, monkeypatch, returncode, log, fails):
+    monkeypatch.setattr(C.subprocess, "run", lambda *args, **options: Done(returncode, log))
+    if fails:
+        with pytest.raises(C.CharacteriseError, match="ngspice failed"):
+            C.ngspice(tmp_path / "run", "* deck\n", "")
+    else:
+        assert C.ngspice(tmp_path / "run", "* deck\n", "") == log
+
+
+def test_incomplete_run():
+    stop = 1e-9
+    C.check_complete(Waveform([0, stop], {}), stop, "run")
+    with pytest.raises(C.CharacteriseError, match="stopped at"):
+        C.check_complete(Waveform([0, 0.9 * stop], {}), stop, "run")
+
+
+def test_short_waveform_gives_no_table(tmp_path, monkeypatch):
+    def short(folder, deck, init):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "wave.txt").write_text((CASES / "wave_short.txt").read_text())
+        return ""
+
+    monkeypatch.setattr(C, "ngspice", short)
+    run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
+    with pytest.raises(C.CharacteriseError, match="stopped at"):
+        C.arc_job(adder(), C.CORNERS["tt"], run, tmp_path / "run", "", {})
+
+
+def test_leakage_sign(tmp_path, monkeypatch):
+    monkeypatch.setattr(C, "ngspice", lambda folder, deck, init: "i(vsupply) = -1.000000e-09\n")
+    power = C.leakage_job(adder(), C.CORNERS["tt"], {"A": 0, "B": 0, "CI": 0}, tmp_path, "")
+    assert power == pytest.approx(1.2e-9)
+
+
+def two_edge_wave(run, corner, supply, peak):
+    """A, CO and S of the adder with B = 1 and CI = 0, both edges at the ramp's middle."""
+    rise, fall, stop = C.windows(run, corner)
+    ramp_time = run.ramp
+    time = [0, rise, rise + ramp_time / 2, rise + ramp_time, fall, fall + ramp_time / 2, fall + ramp_time, stop]
+    up = [0, 0, VDD / 2, VDD, VDD, VDD / 2, 0, 0]
+    return Waveform(time, {
+        "A": up, "B": [VDD] * 8, "CI": [0] * 8, "CO": up, "S": [VDD - value for value in up],
+        "supply": [-supply] * 8, "input": [0, 0, peak, 0, 0, -peak, 0, 0],
+    })
+
+
+def test_energy_and_charge_by_hand():
+    corner = C.CORNERS["tt"]
+    cell = adder()
+    run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.3, (("CO", 0.01), ("S", 0.02)))
+    supply, peak = 1e-4, 2e-3
+    wave = two_edge_wave(run, corner, supply, peak)
+    leakage = {C.key(values, cell): 0.0 for values in logic.states(cell.inputs)}
+    leakage[(0, 1, 0)], leakage[(1, 1, 0)] = 1e-6, 3e-6
+
+    results = C.measure_arc(wave, cell, corner, run, leakage)
+    rise, fall, stop = C.windows(run, corner)
+    first, second = fall - rise, stop - fall
+    assert results[1].energy * 1e15 == pytest.approx((VDD * supply * first - 2e-6 * first - 0.01e-12 * VDD ** 2) * 1e15)
+    assert results[0].energy * 1e15 == pytest.approx((VDD * supply * second - 2e-6 * second - 0.02e-12 * VDD ** 2) * 1e15)
+    assert results[1].charge * 1e15 == pytest.approx(peak * run.ramp / 2 * 1e15)
+    assert results[0].charge * 1e15 == pytest.approx(peak * run.ramp / 2 * 1e15)
+    assert results[1].outputs == {"CO": (True, pytest.approx(0), pytest.approx(0.6 * run.ramp)),
+                                  "S": (False, pytest.approx(0), pytest.approx(0.6 * run.ramp))}
+
+
+def test_output_switching_twice():
+    both = {level: C.EdgeResult(outputs={"CO": (True, 1e-10, 1e-10)}) for level in (0, 1)}
+    with pytest.raises(C.CharacteriseError, match="rises 2 times"):
+        C.output_edge(both, "CO", True)
+
+
+def test_pin_capacitance_windows():
+    runs = [C.ArcRun("A", (), 0.1, ())]
+    results = [{1: C.EdgeResult(charge=2.4e-15), 0: C.EdgeResult(charge=0.0)}]
+    assert C.pin_capacitance(runs, results, VDD) == {"A": [(pytest.approx(2e-15), 0.0)]}
+
+
+def test_table_units_by_hand():
+    # an inverter, one grid point: 100 ps fall and 120 ps rise, 1 fJ and 2 fJ
+    cell = C.Cell("exs_test_inv", ["Y", "A", "VDD", "VSS"], ["A"], ["Y"], {"Y": logic.parse("~A")}, 1.0,
+                  Path("none.spice"))
+    state = ("A", ())
+    grid = {(state, 0.1, 0.01): {
+        1: C.EdgeResult(outputs={"Y": (False, 100e-12, 50e-12)}, energy=1e-15),
+        0: C.EdgeResult(outputs={"Y": (True, 120e-12, 60e-12)}, energy=2e-15),
+    }}
+    arcs = {("A", "Y"): {"sense": "negative_unate", "rise": (), "fall": (), "hold": ()}}
+    view = C.build_tables(cell, C.CORNERS["ss"], arcs, {state: ([0.1], [0.01])}, grid, {},
+                          {"A": [(1e-15, 3e-15)]}, {(0,): 1e-9, (1,): 3e-9}, logic.states(["A"]))
+    group = view.outputs[0].timing[0]
+    assert group.tables["cell_fall"].values == [[pytest.approx(0.1)]]
+    assert group.tables["cell_rise"].values == [[pytest.approx(0.12)]]
+    assert group.tables["fall_transition"].values == [[pytest.approx(0.05)]]
+    assert group.tables["rise_transition"].values == [[pytest.approx(0.06)]]
+    power = view.outputs[0].power[0]
+    assert power.tables["fall_power"].values == [[pytest.approx(0.001)]]
+    assert power.tables["rise_power"].values == [[pytest.approx(0.002)]]
+    assert view.inputs[0].rises == [pytest.approx(0.001)] and view.inputs[0].falls == [pytest.approx(0.003)]
+    assert [power for _, power in view.leakage] == [pytest.approx(1000), pytest.approx(3000)]
+
+
+def test_energy_shared_by_switching_outputs():
+    both = {1: C.EdgeResult(outputs={"CO": (True, 1e-10, 1e-10), "S": (False, 1e-10, 1e-10)}, energy=4e-15),
+            0: C.EdgeResult(outputs={"CO": (False, 1e-10, 1e-10)}, energy=3e-15)}
+    assert C.energy(both, "CO", True) == pytest.approx(2e-15)
+    assert C.energy(both, "CO", False) == pytest.approx(3e-15)
 
 
 def test_output_stuck(tmp_path):
