@@ -31,8 +31,11 @@ VERILOG   := $(CELLS:%=build/verilog/%.v)
 LIB_TT    := build/lib/exsumma_tt_1p20V_25C.lib
 LIB_SS    := build/lib/exsumma_ss_1p08V_125C.lib
 CHARACTERISER := exsumma/characterise.py exsumma/measure.py exsumma/liberty.py exsumma/logic.py
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+BENCH_STAMP := build/benches/written
 
-.PHONY: all build views check test signoff probes clean
+.PHONY: all build views check test signoff reference probes convergence clean
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -41,7 +44,7 @@ CHARACTERISER := exsumma/characterise.py exsumma/measure.py exsumma/liberty.py e
 
 all: build
 
-build: $(GDS) $(LEF) $(EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG)
+build: $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP)
 
 # One generator process draws every cell, because each start pays the import
 # of gdsfactory and ihp again.
@@ -55,6 +58,10 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl lef/write_lef.tcl
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/exsumma.toml $*
 
+# Kit cells of the benches, for runs outside signoff
+$(KIT_EXTRACTED) &:
+	signoff extract signoff/exsumma.toml $(KIT_CELLS)
+
 # Each corner runs every cell in one process, whose pool takes every core,
 # so the two corners must not run side by side.
 $(LIB_TT): $(EXTRACTED) $(LEF) $(MODELS) $(CHARACTERISER) | $(SETUP)
@@ -66,12 +73,17 @@ $(LIB_SS): $(EXTRACTED) $(LEF) $(MODELS) $(CHARACTERISER) | $(SETUP) $(LIB_TT)
 $(VERILOG) &: $(MODELS) $(LIB_TT) exsumma/verilog.py | $(SETUP)
 	$(PYTHON) -m exsumma.verilog --lib $(LIB_TT) --out build/verilog $(MODELS)
 
+$(BENCH_STAMP): exsumma/benches.py benches/bench.sp.in | $(SETUP)
+	$(PYTHON) -m exsumma.benches --out build/benches
+	touch $@
+
 # The committed views are refreshed only here and never by make or make
 # check, so that signoff compares them with a fresh build.
-views: $(LEF) $(LIB_TT) $(LIB_SS) $(VERILOG)
+views: $(LEF) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP)
 	cp $(LEF) lef/
 	cp $(LIB_TT) $(LIB_SS) lib/
 	cp $(VERILOG) verilog/
+	cp build/benches/*.sp benches/
 
 # ----------------------------------------------------------------------------
 # Python venv
@@ -92,7 +104,7 @@ $(VENV)/installed: requirements.txt requirements-nodeps.txt
 # Checks
 # ----------------------------------------------------------------------------
 
-check: build test signoff
+check: build test signoff reference
 
 test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
@@ -100,8 +112,20 @@ test: | $(SETUP)
 signoff: build
 	signoff run signoff/exsumma.toml
 
+# signoff refuses a binding row on a bench of kit cells only, so the rows of
+# the kit reference are judged here from the figures that its benches printed.
+reference: signoff | $(SETUP)
+	$(PYTHON) -m exsumma.reference
+
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Time-step convergence of the benches, outside CI
+# ----------------------------------------------------------------------------
+
+convergence: $(EXTRACTED) $(KIT_EXTRACTED) $(BENCH_STAMP) | $(SETUP)
+	$(PYTHON) -m exsumma.convergence fig2c_mirror_1 fig2c_kit fanout_mirror_1 fanout_kit chain32_mirror_1 chain32_kit
 
 # ----------------------------------------------------------------------------
 # Probes of the design review

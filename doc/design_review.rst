@@ -116,7 +116,7 @@ crash.
 ===============================
 
 A second reading of the design raised the four findings below. None of the parts they concern was built at the
-time, so each rule went into the Exsumma Specification (sections 7.1 and 8.1) and the part stayed on the pending
+time, so each rule went into the Exsumma Specification (sections 7.1 and 8.6) and the part stayed on the pending
 list. The hold groups of R12 are now built, and the tt Liberty of exs_fa_mirror_1 has one for each arc, which the
 signoff arcs check simulates again. R11 and R12 were
 simulated with the decks in benches/probes (``make probes``, ngspice at tt, with the kit's schematic netlists for
@@ -156,7 +156,7 @@ not drawn yet.
      - Five copies of exs_fa_tg_1 on one input drive all pass their output loads back to it, so the FO4 copy
        sees the drive slowed by all 124 inverters.
      - Not simulated (exs_fa_tg_1 is not drawn).
-     - Each copy has its own input drive (section 8.1).
+     - Each copy has its own input drive (section 8.6).
 
 3 Findings after the first cell
 ===============================

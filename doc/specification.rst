@@ -360,15 +360,100 @@ written.
 ns. The delays are the default timing group of the tt Liberty at the index values nearest 0.0966 ns and
 0.0234 pF. The hold groups are not written into the model.
 
-8 Benches still to come
-=======================
+8 Benches
+=========
 
-The benches and the datasheets are not written yet. The rule below is fixed ahead of them, because the second
-review of the design showed that a shared drive would hide a real load. The cases that were simulated are listed
-in the design review with their runs.
+The benches rebuild the review's comparison on extracted layout. Each is a plain ngspice deck, written by
+``exsumma.benches`` from one template (benches/bench.sp.in) and committed in benches/. ``signoff run`` runs every
+deck at tt and ss, on the extracted netlist of each cell, and a post script reads the waveform that the deck writes
+and prints the figures. Every bench is run for exs_fa_mirror_1 (tag mirror_1) and for the kit reference (tag kit).
 
-8.1 Fan-out sweep
+8.1 Drives, loads and supplies
+------------------------------
+
+Each input of a cell under test is driven from an ideal source with 20 ps edges through two sg13g2_inv_1, which
+shape the edge. The second inverter of every drive and the cell under test share the supply vdut, on which power
+is measured, because a pass-transistor output draws its load charge through its inputs. Every other kit cell runs
+from its own supply. Delays are taken from the 50% point of the cell's input pin to the 50% point of its output.
+
+Under ``signoff run`` every cell of a deck, the kit's included, is simulated from the netlist that ``signoff
+extract`` writes. ``signoff sim --schematic`` takes the kit's SPICE netlists instead, which are pre-layout, so
+figures of that mode are not compared with the limits. The project's own runs outside signoff (the convergence runs
+and the tests) include the extracted netlists from build/extracted, kit cells included.
+
+8.2 Kit reference
 -----------------
+
+The kit reference adder (exs_ref_fa) is the netlist that Yosys maps a one-bit full adder to with the kit's typical
+Liberty (``synth``, then ``abc``): two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1. Yosys joins A and CI
+in the first stage, so its CI reaches CO through two cells. The reference exchanges B and CI, which the symmetric
+function allows, so that the carry takes the one-cell path through the a21o, as a mapped ripple chain would. A test
+runs Yosys and holds the reference equal to its netlist with that exchange.
+
+8.3 Benches
+-----------
+
+The benches are listed below. The code sequence of the Fig. 2c and fan-out benches counts up from 000 to 111 (A
+is the most significant input) and then takes every one-input step between codes once, ending at 111, which is 32
+codes in all. Only the one-input steps count for delay.
+
+==============  =====================================================  ==========  =========================
+Bench           Cells and loads                                        Hold        Figures
+==============  =====================================================  ==========  =========================
+fig2c_TAG       one cell, each output driving one sg13g2_buf_1         2 ns        delay_ps, power_uw,
+                                                                                   pdp_aj, swing_pct, errors
+fanout_TAG      five cells, each with its own drives, whose outputs    10 ns       delay_fo4_ps to
+                each drive N sg13g2_inv_1 (N = 4, 8, 16, 32, 64)                   delay_fo64_ps,
+                                                                                   swing_pct, errors
+chainN_TAG      N cells as a ripple chain (N = 4, 8, 16, 32), each S   20 ns       delay_ps, power_uw,
+                and the last carry driving one sg13g2_inv_1, every A,              pdp_fj, swing_pct, alive
+                B and the first carry with its own drive
+==============  =====================================================  ==========  =========================
+
+The chain vectors are the propagate pattern (A all ones, B all zeros) with the carry-in low, high and low again,
+the same with A and B exchanged and the carry-in high and then low, a generate and a kill pattern, and four random
+vectors from the fixed seed 2021, which is 11 vectors of 20 ns. The chain delay is the worst time from a carry-in
+edge to the last 50% crossing of any carry or sum node in that step. Chain decks save only the carry and sum nodes
+and the vdut current.
+
+Power is the mean power on vdut over the whole run. An error is a step at whose end an output is on the wrong side
+of VDD/2. swing_pct is the least of (lowest high level less highest low level) / VDD over the outputs at the ends
+of the steps, and for a chain over the carries.
+
+8.4 Swing criterion
+-------------------
+
+``exsumma.chain`` gives the verdict of a chain. The chain is alive (alive = 1) when every carry and sum node lies
+within 10% of VDD of its correct rail at the end of every step, and the last carry crosses VDD/2 before the end of
+every step in which it switches. It also prints the swing of each carry (swing_cK_pct), the number of dead nodes
+and the number of late carries. Its tests hold nodes 1 mV either side of both margins and a last carry crossing
+just before and just after the end of its step.
+
+8.5 Time step
+-------------
+
+Each kind of bench has one maximum time step. It is the coarsest step whose delays lie within 1% of a run at half
+the step, found with ``python -m exsumma.convergence`` at tt on the extracted netlists. The runs that chose each
+step are given below, from runs on 2026-12-20 with the cells of commit 4d9177a. Each fan-out row is the figure
+that changed most of the five loads. A run of the 32-bit chain took 6 to 7 minutes at 20 ps and 10 to 12 minutes
+at 10 ps, with other runs sharing the 8 cores.
+
+======  =========  ============================  ===========  ================  ======
+Bench   Step (ps)  Figure                        At the step  At half the step  Change
+======  =========  ============================  ===========  ================  ======
+fig2c   10         fig2c_mirror_1 delay_ps       198.2 ps     198.1 ps          0.07%
+fig2c   10         fig2c_kit delay_ps            228.5 ps     228.3 ps          0.09%
+fanout  20         fanout_mirror_1 delay_fo4_ps  228.2 ps     226.7 ps          0.66%
+fanout  20         fanout_kit delay_fo4_ps       274.2 ps     271.9 ps          0.84%
+chain   20         chain32_mirror_1 delay_ps     4,292.9 ps   4,273.1 ps        0.46%
+chain   20         chain32_kit delay_ps          3,635.7 ps   3,608.0 ps        0.77%
+======  =========  ============================  ===========  ================  ======
+
+The 32-bit chain of exs_fa_mirror_1 also gave 4,268.4 ps at a 5 ps step, in a ``signoff sim`` run of 18.5 minutes,
+against 4,273.1 ps at 10 ps and 4,292.9 ps at 20 ps.
+
+8.6 Fan-out drives
+------------------
 
 The five copies of the cell in the fan-out deck (FO4 to FO64) each have their own two-inverter drive on A, B and
 CI. A shared drive would load the FO4 copy of a transmission-gate cell with all 124 inverters that the five

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+from bisect import bisect_left, bisect_right
 from pathlib import Path
 
 DELAY_THRESHOLD = 0.5
@@ -91,7 +92,9 @@ def crossings(wave, name, level, rising, start, stop):
     """Times at which a signal passes a level in one direction, within a span."""
     time, values = wave.time, wave[name]
     found = []
-    for index in range(1, len(time)):
+    first = max(1, bisect_left(time, start))
+    last = min(len(time), bisect_right(time, stop) + 1)
+    for index in range(first, last):
         if time[index] < start or time[index - 1] > stop:
             continue
         before, after = values[index - 1], values[index]

@@ -1,0 +1,285 @@
+# ----------------------------------------------------------------------------
+# benches.py  Fig. 2c, fan-out and ripple-chain decks
+# ----------------------------------------------------------------------------
+
+import argparse
+import random
+import sys
+from pathlib import Path
+from string import Template
+
+TEMPLATE = Path(__file__).resolve().parents[1] / "benches" / "bench.sp.in"
+
+# bench tag and the subcircuit under test
+DESIGNS = {
+    "mirror_1": "exs_fa_mirror_1",
+    "kit":      "exs_ref_fa",
+}
+
+INPUTS        = ("A", "B", "CI")
+FANOUTS       = (4, 8, 16, 32, 64)
+CHAIN_LENGTHS = (4, 8, 16, 32)
+CHAIN_SEED    = 2021
+RANDOM_VECTORS = 4
+
+FIG2C_HOLD  = 2e-9
+FANOUT_HOLD = 10e-9
+CHAIN_HOLD  = 20e-9
+SOURCE_EDGE = 20e-12
+
+# maximum time step of each kind of bench
+STEP = {
+    "fig2c":  10e-12,
+    "fanout": 20e-12,
+    "chain":  20e-12,
+}
+
+# The kit reference is the netlist that Yosys maps a one-bit full adder to
+# with the kit's typical Liberty (synth, then abc), with its inputs b and ci
+# exchanged. Yosys joins a and ci first, so its ci reaches co through two
+# cells. The function is symmetric, and the exchange gives the carry the
+# one-cell path, as a mapped ripple chain would.
+REFERENCE = """
+* kit reference adder
+.subckt exs_ref_fa CO S A B CI VDD VSS
+xg  g  A  B    VDD VSS sg13g2_and2_1
+xp  p  A  B    VDD VSS sg13g2_xor2_1
+xco CO CI p  g VDD VSS sg13g2_a21o_1
+xs  S  CI p    VDD VSS sg13g2_xor2_1
+.ends
+"""
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def adder(values):
+    """Expected S and CO of a code (A, B, CI)."""
+    total = sum(values)
+    return {"S": total % 2, "CO": int(total >= 2)}
+
+
+def codes():
+    """The eight codes counted up, then every one-input step once (an Euler
+    circuit of the cube from 111), first input most significant."""
+    counted = [tuple((value >> shift) & 1 for shift in (2, 1, 0)) for value in range(8)]
+    unused = {code: [tuple(bit ^ (position == index) for position, bit in enumerate(code)) for index in range(3)]
+              for code in counted}
+    path, stack = [], [counted[-1]]
+    while stack:
+        code = stack[-1]
+        if unused[code]:
+            stack.append(unused[code].pop(0))
+        else:
+            path.append(stack.pop())
+    return counted + path[::-1][1:]
+
+
+def chain_vectors(bits):
+    """(A bits, B bits, CI) of a chain, lowest bit first."""
+    ones, zeros = [1] * bits, [0] * bits
+    vectors = [
+        (ones, zeros, 0), (ones, zeros, 1), (ones, zeros, 0),
+        (zeros, ones, 1), (zeros, ones, 0),
+        (ones, ones, 0), (zeros, zeros, 1),
+    ]
+    draw = random.Random(CHAIN_SEED)
+    for _ in range(RANDOM_VECTORS):
+        a = [draw.randint(0, 1) for _ in range(bits)]
+        b = [draw.randint(0, 1) for _ in range(bits)]
+        vectors.append((a, b, draw.randint(0, 1)))
+    return vectors
+
+
+def chain_sums(vector):
+    """Expected carries c0 to cN and sums of a chain vector."""
+    a, b, carry = vector
+    carries, sums = [carry], []
+    for x, y in zip(a, b):
+        sums.append(x ^ y ^ carry)
+        carry = int(x + y + carry >= 2)
+        carries.append(carry)
+    return carries, sums
+
+
+def pwl(levels, hold):
+    """Ideal source through levels of 0 or 1, each held for hold."""
+    points = [f"0 {'{vdd}' if levels[0] else 0}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = index * hold
+            points.append(f"{start * 1e9:.4f}n {'{vdd}' if levels[index - 1] else 0}")
+            points.append(f"{(start + SOURCE_EDGE) * 1e9:.4f}n {'{vdd}' if levels[index] else 0}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def drive(node, source):
+    """Two sg13g2_inv_1 from an ideal source; the second one on vdut."""
+    return [f"xd1_{node} {node}_n {source} vdd  vss sg13g2_inv_1",
+            f"xd2_{node} {node}   {node}_n vdut vss sg13g2_inv_1"]
+
+
+def fig2c(tag):
+    sequence = codes()
+    cell = DESIGNS[tag]
+    sources, drives = [], []
+    for index, name in enumerate(INPUTS):
+        node = name.lower()
+        sources.append(f"v{node} {node}_in 0 {pwl([code[index] for code in sequence], FIG2C_HOLD)}")
+        drives += drive(node, f"{node}_in")
+    return {
+        "description": f"Fig. 2c bench of {cell}",
+        "sources": sources,
+        "drives": drives,
+        "cells": [f"xdut co s a b ci vdut vss {cell}"],
+        "loads": ["xls ls s  vdd vss sg13g2_buf_1", "xlc lc co vdd vss sg13g2_buf_1"],
+        "saves": ["v(a)", "v(b)", "v(ci)", "v(s)", "v(co)", "i(vdut)"],
+        "stop": len(sequence) * FIG2C_HOLD,
+        "step": STEP["fig2c"],
+    }
+
+
+def fanout(tag):
+    sequence = codes()
+    cell = DESIGNS[tag]
+    sources, drives, cells, loads, saves = [], [], [], [], []
+    for index, name in enumerate(INPUTS):
+        node = name.lower()
+        sources.append(f"v{node} {node}_in 0 {pwl([code[index] for code in sequence], FANOUT_HOLD)}")
+    for count in FANOUTS:
+        for name in INPUTS:
+            node = f"{name.lower()}{count}"
+            drives += drive(node, f"{name.lower()}_in")
+        cells.append(f"xdut{count} co{count} s{count} a{count} b{count} ci{count} vdut vss {cell}")
+        for output in ("s", "co"):
+            for load in range(count):
+                loads.append(f"xl{output}{count}_{load} l{output}{count}_{load} {output}{count} vdd vss sg13g2_inv_1")
+        saves += [f"v({name}{count})" for name in ("a", "b", "ci", "s", "co")]
+    return {
+        "description": f"fan-out bench of {cell}, FO4 to FO64",
+        "sources": sources,
+        "drives": drives,
+        "cells": cells,
+        "loads": loads,
+        "saves": saves,
+        "stop": len(sequence) * FANOUT_HOLD,
+        "step": STEP["fanout"],
+    }
+
+
+def chain(tag, bits):
+    vectors = chain_vectors(bits)
+    cell = DESIGNS[tag]
+    sources, drives, cells, loads = [], [], [], []
+    sources.append(f"vc0 c0_in 0 {pwl([vector[2] for vector in vectors], CHAIN_HOLD)}")
+    drives += drive("c0", "c0_in")
+    for bit in range(bits):
+        for name, column in (("a", 0), ("b", 1)):
+            sources.append(f"v{name}{bit} {name}{bit}_in 0 {pwl([vector[column][bit] for vector in vectors], CHAIN_HOLD)}")
+            drives += drive(f"{name}{bit}", f"{name}{bit}_in")
+        cells.append(f"xbit{bit} c{bit + 1} s{bit} a{bit} b{bit} c{bit} vdut vss {cell}")
+        loads.append(f"xls{bit} ls{bit} s{bit} vdd vss sg13g2_inv_1")
+    loads.append(f"xlc lc c{bits} vdd vss sg13g2_inv_1")
+    saves = [f"v(c{bit})" for bit in range(bits + 1)] + [f"v(s{bit})" for bit in range(bits)] + ["i(vdut)"]
+    return {
+        "description": f"{bits}-bit ripple chain of {cell}",
+        "sources": sources,
+        "drives": drives,
+        "cells": cells,
+        "loads": loads,
+        "saves": saves,
+        "stop": len(vectors) * CHAIN_HOLD,
+        "step": STEP["chain"],
+    }
+
+
+def bench_names():
+    names = []
+    for tag in DESIGNS:
+        names += [f"fig2c_{tag}", f"fanout_{tag}"] + [f"chain{bits}_{tag}" for bits in CHAIN_LENGTHS]
+    return names
+
+
+def parts(name):
+    """Kind, tag and chain length of a bench name."""
+    kind, tag = name.split("_", 1)
+    if tag not in DESIGNS:
+        raise ValueError(f"{name}: no design tagged {tag}")
+    if kind in ("fig2c", "fanout"):
+        return kind, tag, None
+    if kind.startswith("chain") and kind[5:].isdigit() and int(kind[5:]) in CHAIN_LENGTHS:
+        return "chain", tag, int(kind[5:])
+    raise ValueError(f"{name}: not a bench of this library")
+
+
+def deck(name, step=None):
+    kind, tag, bits = parts(name)
+    fields = chain(tag, bits) if kind == "chain" else {"fig2c": fig2c, "fanout": fanout}[kind](tag)
+    step = fields["step"] if step is None else step
+    return Template(TEMPLATE.read_text()).substitute(
+        title=fields["description"],
+        name=name,
+        description=fields["description"],
+        reference=REFERENCE if tag == "kit" else "",
+        sources="\n".join(fields["sources"]),
+        drives="\n".join(fields["drives"]),
+        cells="\n".join(fields["cells"]),
+        loads="\n".join(fields["loads"]),
+        saves=" ".join(fields["saves"]),
+        wave="wave.txt",
+        step=f"{step * 1e12:g}p",
+        stop=f"{fields['stop'] * 1e9:g}n",
+    )
+
+
+# ----------------------------------------------------------------------------
+# Runs outside signoff
+# ----------------------------------------------------------------------------
+
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1")
+
+
+def standalone(name, corner, netlists, step=None):
+    """A deck that runs without signoff: the corner's models and the cells
+    that signoff extract wrote, kit cells included."""
+    _, tag, _ = parts(name)
+    cells = list(KIT_CELLS) + ([] if tag == "kit" else [DESIGNS[tag]])
+    title, body = deck(name, step).split("\n", 1)
+    header = [title, f".lib cornerMOSlv.lib {corner.process}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    for cell in cells:
+        netlist = Path(netlists).resolve() / f"{cell}.spice"
+        if not netlist.is_file():
+            raise ValueError(f"{netlist}: no extracted netlist; run signoff extract first")
+        header.append(f".include {netlist}")
+    return "\n".join(header) + "\n" + body
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsumma.benches")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("names", nargs="*", help="benches to write (default: all)")
+    options = parser.parse_args(argv)
+    names = options.names or bench_names()
+    try:
+        decks = {name: deck(name) for name in names}
+    except (ValueError, KeyError) as error:
+        print(f"exsumma.benches: {error}", file=sys.stderr)
+        return 1
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in decks.items():
+        (out / f"{name}.sp").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# convergence.py  bench delays at a time step and at half of it
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from exsumma import benches, chain, figures
+from exsumma.characterise import CORNERS, CharacteriseError, ngspice, spiceinit
+from exsumma.measure import MeasureError, read_wrdata
+
+LIMIT = 0.01
+
+
+def bench_run(name, corner, step, folder, netlists, init):
+    """Figures of one bench run outside signoff, and its wall time."""
+    kind, _, bits = benches.parts(name)
+    started = time.monotonic()
+    ngspice(folder, benches.standalone(name, corner, netlists, step), init)
+    if kind == "chain":
+        wave = read_wrdata(Path(folder) / "wave.txt", chain.probes(bits))
+        found = chain.chain_figures(wave, bits, corner.vdd)
+    else:
+        wave = read_wrdata(Path(folder) / "wave.txt", figures.probes(kind))
+        found = (figures.fig2c_figures if kind == "fig2c" else figures.fanout_figures)(wave, corner.vdd)
+    (Path(folder) / "wave.txt").unlink()
+    return found, time.monotonic() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsumma.convergence")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--step", type=float, help="maximum time step in ps (default: the bench's own)")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--work", default="build/convergence")
+    options = parser.parse_args(argv)
+    corner = CORNERS[options.corner]
+
+    try:
+        jobs = []
+        for name in options.benches:
+            kind, _, _ = benches.parts(name)
+            step = options.step if options.step is not None else benches.STEP[kind] * 1e12
+            jobs += [(name, step), (name, step / 2)]
+        init = spiceinit()
+        with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count())) as pool:
+            futures = [pool.submit(bench_run, name, corner, step * 1e-12,
+                                   Path(options.work) / f"{name}_{step:g}ps", options.netlists, init)
+                       for name, step in jobs]
+            results = [future.result() for future in futures]
+    except (CharacteriseError, MeasureError, ValueError) as error:
+        print(f"exsumma.convergence: {error}", file=sys.stderr)
+        return 1
+
+    failed = False
+    print(f"{'bench':<20} {'figure':<16} {'step_ps':>8} {'value':>10} {'wall_s':>8} {'change':>8}")
+    for index in range(0, len(jobs), 2):
+        (name, step), (coarse, seconds) = jobs[index], results[index]
+        (_, half), (fine, fine_seconds) = jobs[index + 1], results[index + 1]
+        for figure in sorted(key for key in coarse if key.startswith("delay")):
+            change = abs(coarse[figure] - fine[figure]) / fine[figure]
+            failed |= change > LIMIT
+            print(f"{name:<20} {figure:<16} {step:>8g} {coarse[figure]:>10.1f} {seconds:>8.0f}")
+            print(f"{name:<20} {figure:<16} {half:>8g} {fine[figure]:>10.1f} {fine_seconds:>8.0f} {100 * change:>7.2f}%")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

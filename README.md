@@ -27,10 +27,11 @@ make check
 
 | Command      | Action                                                                                                                  |
 | ------------ | ----------------------------------------------------------------------------------------------------------------------- |
-| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell with `signoff extract`, characterises the library at tt and ss into build/lib and writes the Verilog models with their specify blocks to build/verilog |
+| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell and the kit cells of the benches with `signoff extract`, characterises the library at tt and ss into build/lib, writes the Verilog models with their specify blocks to build/verilog and the bench decks to build/benches |
 | `make check` | Builds what is missing, runs the tests with pytest and runs the sign-off with `signoff run signoff/exsumma.toml`         |
-| `make views` | Copies the built LEF, Liberty and Verilog over the committed views in lef/, lib/ and verilog/, after a change to a cell |
+| `make views` | Copies the built LEF, Liberty, Verilog and bench decks over the committed files in lef/, lib/, verilog/ and benches/, after a change |
 | `make probes`| Runs the probe decks of the design review in build/probes                                                                |
+| `make convergence` | Runs the Fig. 2c, fan-out and 32-bit chain benches at their time step and at half of it, outside CI |
 
 `make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
 
@@ -65,10 +66,11 @@ The repository is organised as follows.
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
 | cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell              |
-| exsumma/        | Python package: cell template, layout generator, characteriser and Verilog specify writer |
+| exsumma/        | Python package: cell template, layout generator, characteriser, Verilog specify writer, bench generator and bench figures |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
 | lib/            | Committed Liberty of the library at tt and ss                               |
 | verilog/        | Verilog models of the cells, with specify blocks from the tt Liberty        |
+| benches/        | Bench decks written by exsumma.benches from bench.sp.in, run by signoff     |
 | benches/probes/ | ngspice probe decks of the design review (`make probes`)                    |
 | signoff/        | Sign-off configuration, locked limits and the pending list                  |
 | doc/            | Specification and design review                                             |
