@@ -35,7 +35,7 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 BENCH_STAMP := build/benches/written
 
-.PHONY: all build views check test signoff reference probes convergence clean
+.PHONY: all build views check test signoff reference results probes convergence clean
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -119,6 +119,14 @@ reference: signoff | $(SETUP)
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Bench result tables and plots of doc/, from the last signoff run
+# ----------------------------------------------------------------------------
+
+results: | $(SETUP)
+	@test -n "$(RUN)" || { echo "make: name the signoff run, as RUN=\"...\"" >&2; exit 1; }
+	$(PYTHON) -m exsumma.results --run "$(RUN)"
 
 # ----------------------------------------------------------------------------
 # Time-step convergence of the benches, outside CI

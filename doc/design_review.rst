@@ -73,8 +73,8 @@ finding with its fix and the test or signoff check that covers it in this projec
      - medium
      - The last inverter of each input drive shares the DUT's measured supply, for every cell and for the kit
        reference.
-     - Not covered yet. It comes with the Fig. 2c bench, in which the last inverter of each input drive shares
-       the DUT's measured supply.
+     - Every bench puts the second inverter of each input drive on vdut, the supply of the cell under test, for
+       exs_fa_mirror_1 and for the kit reference alike (Exsumma Specification, section 8.1).
    * - R7
      - The chain benches broke the CI time budget. One deck with all four lengths and 22 vectors took 1,149 s
        at a 50 ps step, about 2.8 h at 5 ps, and wrote about 7 GB when it saved every node. A 1 ns step gave a
@@ -83,9 +83,9 @@ finding with its fix and the test or signoff check that covers it in this projec
      - One deck per chain length with 10 vectors of 20 ns, only carry and sum nodes saved, and the maximum step
        chosen by a convergence run (delay within 1% of a run at half the step). The klayout-pex ripple study
        runs at tt only, and the CI budget is restated from measured runs.
-     - Not covered yet. It comes with the chain benches, which use one deck per length and save the carry and
-       sum nodes only. The CI wall time of each step that exists is recorded in the results of the Exsumma
-       Specification.
+     - One chain deck per length, 11 vectors of 20 ns (the first sets the starting state), the carry and sum
+       nodes and the vdut current saved, and a 20 ps step chosen by a convergence run (Exsumma Specification,
+       sections 8.3 and 8.5). The CI wall time of each step is in the results of the specification (section 9).
    * - R8
      - Characterisation needed about twice its time budget, at about 6,400 runs of 1.2 to 1.9 s each.
      - high
@@ -101,9 +101,10 @@ finding with its fix and the test or signoff check that covers it in this projec
      - medium
      - The goal for exs_fa_mirror_1 is 1.15. Drive is compared at FO64, where exs_fa_mirror_2 must be at least
        1.5 times as fast as the kit reference and 1.4 times as fast as exs_fa_mirror_1.
-     - The goals mirror_1_speedup, mirror_2_fo64_gain and mirror_2_drive_gain are locked in the specification's
-       limits (Exsumma Specification, section 5). They are judged once the benches exist and stay on the
-       pending list until then.
+     - The goals are locked in the specification's limits (Exsumma Specification, section 5). In the run of
+       section 9, mirror_1_speedup came to 1.14 at ss, under its goal of 1.15, so it stays on the pending list
+       with that figure until the sizing sweep. mirror_2_fo64_gain and mirror_2_drive_gain wait for
+       exs_fa_mirror_2.
 
 The design review found the rest of what it checked sound. The rails, taps, NWell and pSD of the template match
 the kit's rows, pdngen in OpenROAD 26Q2 places followpins on ExsDoubleSite rows, the Metal2 pitch is 0.42 um and
@@ -180,16 +181,18 @@ them.
        ratio was flattered by about 10%.
      - Kit cells are compared extracted. Under signoff run every kit cell of a bench is its extracted layout,
        and the project's own runs take kit cells from signoff extract.
-     - Not covered yet. It comes with the Fig. 2c, fan-out and chain benches, which signoff runs on the
-       extracted kit cells, and with the sizing sweep.
+     - signoff runs every bench on the extracted kit cells, and the project's own runs (the convergence runs and
+       the tests) take the kit cells from signoff extract (Exsumma Specification, section 8.1). The sizing sweep
+       is still to come.
    * - R15
      - The mirror adder was sized for one bit only. Against the extracted kit, the first exs_fa_mirror_1 was
        1.17 times faster on the Fig. 2c bench but 0.88 times as fast in a 16-bit chain at tt, because its
        minimum CO inverter drives the six CI gates of the next cell.
      - The sizing sweep covers the carry path and keeps only sizes that meet the 32-bit chain goal.
      - Not covered yet. exs_fa_mirror_1 still has its first-drawn widths (Exsumma Specification, section 6).
-       The sweep and the redrawn cell come after the Liberty and bench work, and the goal
-       chain32_mirror_1_speedup stays on the pending list until then.
+       The chain benches repeat the finding: in the run of section 9 of the specification the 32-bit chain of
+       exs_fa_mirror_1 took 6,780 ps at ss against 5,811 ps for the kit's, a ratio of 0.86 against the goal of
+       1.1. The goal chain32_mirror_1_speedup stays on the pending list until the sweep.
 
 4 Findings on the changed design
 ================================
@@ -239,5 +242,5 @@ not repeated them.
        pre-layout.
      - The bench definitions state what each mode simulates, and the project's own runs outside signoff run
        take kit cells from signoff extract.
-     - Not covered yet. It comes with the bench definitions in the specification. The probes of section 2 use
-       the kit's schematic netlists for drives and loads, and compare cases within one run only.
+     - The Exsumma Specification (section 8.1) states what each mode simulates. The probes of section 2 still
+       use the kit's schematic netlists for drives and loads, and compare cases within one run only.

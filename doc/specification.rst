@@ -235,9 +235,10 @@ chain and N is the chain length in bits.
 | chain32_alt_pdp_gain          | chain32 pdp_fj, kit over alt                 | min 1.5                        | goal    |
 +-------------------------------+----------------------------------------------+--------------------------------+---------+
 
-The bench definitions (the Fig. 2c bench, the fan-out sweep, the ripple chains, the swing criterion and the kit
-reference) are not written yet and will follow in a later release of this specification, so until then every bench
-row that gates is on the pending list.
+The benches are defined in section 8. The rows of exs_fa_mirror_1 and of the kit reference are judged in every CI
+run, while the rows of the cells that are not drawn yet and of the alternating chain stay on the pending list. The
+binding rows of the kit reference are judged by exsumma.reference, because signoff refuses a binding row on a
+bench that holds only kit cells.
 
 6 exs_fa_mirror_1
 =================
@@ -462,7 +463,7 @@ copies pass back to their inputs.
 9 Results
 =========
 
-The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit 7b26513, on
+The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit bbaf34e, on
 the 8-core project machine (2026-12-20). The area and the wiring capacitance are signoff's figures of that run.
 
 =====================================  ==========  =============================================
@@ -473,8 +474,15 @@ exs_fa_mirror_1 wiring capacitance     7.00 fF     signoff pex
 =====================================  ==========  =============================================
 
 In the same run the logic, liberty and arcs items of exs_fa_mirror_1 passed at tt and ss, and so did the rebuilt
-check of its LEF, Liberty and Verilog. The items of the four cells that are not drawn yet failed and are on the
-pending list.
+check of its LEF, Liberty, Verilog and bench decks. The binding bench rows of exs_fa_mirror_1 held at both corners,
+and exsumma.reference found the 16 binding rows of the kit reference held as well. The items of the four cells
+that are not drawn yet failed and are on the pending list. Every bench figure of the run, the ratios of the goals
+and the carry swing plots are in the Exsumma Bench Results.
+
+Two goals are not met. mirror_1_speedup came to 1.14 at ss (365.7 ps for the kit reference against 319.8 ps),
+under its goal of 1.15, and chain32_mirror_1_speedup to 0.86 (5,811 ps against 6,780 ps), under its goal of 1.1.
+mirror_1_pdp_gain came to 1.49, over its goal of 1.3. Both misses stay on the pending list with their figures until
+the sizing sweep.
 
 The characterisation runs of each cell and corner are given below, from the report that ``make`` writes next to
 each Liberty (build/lib/tt.runs and build/lib/ss.runs). The wall time is that of the cell's whole run with 8
@@ -483,39 +491,41 @@ workers.
 ===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
 Cell             Corner  Leakage  Pins   Side states  Tables  Bends  Hold   Runs in total  Wall time (s)
 ===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
-exs_fa_mirror_1  tt      8        12     12           343     79     126    580            49.8
-exs_fa_mirror_1  ss      8        12     12           343     65     0      440            57.3
+exs_fa_mirror_1  tt      8        12     12           343     79     126    580            44.5
+exs_fa_mirror_1  ss      8        12     12           343     65     0      440            46.5
 ===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
 
 Seven pairs of input and side state were tabulated at each corner, because the four tables of one input (rise and
 fall of CO and S) are not all slowest in the same state. At tt these were two states for A and for CI and three for
-B. The plan budgets about 3,000 runs and 10 minutes on 8 cores for the two corners
-of five cells, and 3 minutes for the hold tables. exs_fa_mirror_1 took 1,020 runs and 107 s in all, which, taken
-five times, stays within the 13 minutes of both rows, though with more runs per cell than the plan assumed.
+B. The plan budgets about 3,000 runs and 10 minutes on 8 cores for the two corners of five cells, and 3 minutes for
+the hold tables. exs_fa_mirror_1 took 1,020 runs and 91 s in all, which, taken five times, stays within the 13
+minutes of both rows, though with more runs per cell than the plan assumed.
 
 The wall time of each CI step in the same run is given below. The tests and the sign-off run inside
 ``make check``, whose own share is listed under it.
 
-=========================================  ===========
-Step                                       Time (s)
-=========================================  ===========
-Tools (make, git and uv found)             0
-make (venv, GDS, LEF, extraction, Liberty  140
-and Verilog of the library)
-make check                                 64
-\   pytest (375 tests)                     18
-\   signoff arcs                           9
-\   signoff drc                            6
-\   signoff abutment                       7
-\   signoff logic                          5
-\   signoff faults                         35
-=========================================  ===========
+===============================================  ===========
+Step                                             Time (s)
+===============================================  ===========
+Tools (make, git and uv found)                   0
+make (venv, GDS, LEF, extraction, Liberty,       124
+Verilog and bench decks)
+make check                                       776
+\   pytest (453 tests)                           39
+\   signoff spec (24 bench runs)                 683
+\   signoff faults                               49
+\   signoff arcs                                 29
+\   signoff logic                                18
+\   signoff drc                                  17
+\   signoff abutment                             15
+===============================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 1 s or less. The CI budget allows 4 minutes for the venv, 2 for the library build,
-13 for characterisation, 2 for the tests and 10 for the sign-off of the drawn cells, within 60 minutes on 8 cores,
-so every step that exists is well inside its share. The benches, place and route and the ripple study are not
-built yet, and their steps are not timed.
+time. Every other check took 2 s or less. signoff ran up to eight bench decks at a time. The longest single runs
+were the fan-out decks (291 to 322 s) and the 32-bit chains (316 to 357 s), and the wall time of every run is in
+the Exsumma Bench Results. The whole CI run took 900 s, against the 60 minutes allowed. The benches came to 11.4
+minutes against the 16 of the budget. Place and route and the ripple study are not built yet, and their steps
+are not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI

@@ -28,10 +28,11 @@ make check
 | Command      | Action                                                                                                                  |
 | ------------ | ----------------------------------------------------------------------------------------------------------------------- |
 | `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell and the kit cells of the benches with `signoff extract`, characterises the library at tt and ss into build/lib, writes the Verilog models with their specify blocks to build/verilog and the bench decks to build/benches |
-| `make check` | Builds what is missing, runs the tests with pytest and runs the sign-off with `signoff run signoff/exsumma.toml`         |
+| `make check` | Builds what is missing, runs the tests with pytest, runs the sign-off with `signoff run signoff/exsumma.toml` and then judges the binding rows of the kit reference benches with exsumma.reference, which signoff refuses to judge |
 | `make views` | Copies the built LEF, Liberty, Verilog and bench decks over the committed files in lef/, lib/, verilog/ and benches/, after a change |
 | `make probes`| Runs the probe decks of the design review in build/probes                                                                |
 | `make convergence` | Runs the Fig. 2c, fan-out and 32-bit chain benches at their time step and at half of it, outside CI |
+| `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the bench logs of the last signoff run, which RUN names |
 
 `make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
 
