@@ -2,13 +2,10 @@
 # chain.py  swing verdict and figures of a ripple chain
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 from exsumma import benches
-from exsumma.figures import mean_power, step_ends
+from exsumma.figures import mean_power, post_script, step_ends
 from exsumma.measure import DELAY_THRESHOLD, MeasureError, crossings, read_wrdata
 
 RAIL_MARGIN = 0.1
@@ -146,29 +143,10 @@ def probes(bits):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m exsumma.chain")
-    parser.add_argument("bench")
-    parser.add_argument("--wave", help="waveform file (default: wave.txt in SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply (default: SIGNOFF_VDD)")
-    options = parser.parse_args(argv)
-    try:
-        kind, _, bits = benches.parts(options.bench)
-        if kind != "chain":
-            raise MeasureError(f"{options.bench} is not a chain bench")
-        wave_path = Path(options.wave or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt")
-        vdd = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        figures = chain_figures(read_wrdata(wave_path, probes(bits)), bits, vdd)
-    except (MeasureError, ValueError, KeyError) as error:
-        print(f"exsumma.chain: {options.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    def compute(kind, bits, wave_path, vdd):
+        return chain_figures(read_wrdata(wave_path, probes(bits)), bits, vdd)
 
-    # a signoff run's waveform goes once it is read, because signoff copies
-    # the build folder for every fault
-    if options.wave is None:
-        wave_path.unlink()
-    return 0
+    return post_script("chain", argv, ("chain",), compute)
 
 
 if __name__ == "__main__":

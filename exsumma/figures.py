@@ -150,22 +150,23 @@ def probes(kind):
 # Command line
 # ----------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m exsumma.figures")
+def post_script(module, argv, kinds, compute):
+    """Command line of a post script: compute(kind, bits, wave path, vdd)
+    gives the figures of the bench's waveform, which are printed."""
+    parser = argparse.ArgumentParser(prog=f"python -m exsumma.{module}")
     parser.add_argument("bench")
     parser.add_argument("--wave", help="waveform file (default: wave.txt in SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: SIGNOFF_VDD)")
     options = parser.parse_args(argv)
     try:
-        kind, _, _ = benches.parts(options.bench)
-        if kind not in ("fig2c", "fanout"):
-            raise MeasureError(f"{options.bench} is not a Fig. 2c or fan-out bench")
+        kind, _, bits = benches.parts(options.bench)
+        if kind not in kinds:
+            raise MeasureError(f"{options.bench} is not a {' or '.join(kinds)} bench")
         wave_path = Path(options.wave or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt")
         vdd = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        wave = read_wrdata(wave_path, probes(kind))
-        figures = (fig2c_figures if kind == "fig2c" else fanout_figures)(wave, vdd)
+        figures = compute(kind, bits, wave_path, vdd)
     except (MeasureError, ValueError, KeyError) as error:
-        print(f"exsumma.figures: {options.bench}: {error}", file=sys.stderr)
+        print(f"exsumma.{module}: {options.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -175,6 +176,14 @@ def main(argv=None):
     if options.wave is None:
         wave_path.unlink()
     return 0
+
+
+def main(argv=None):
+    def compute(kind, bits, wave_path, vdd):
+        wave = read_wrdata(wave_path, probes(kind))
+        return (fig2c_figures if kind == "fig2c" else fanout_figures)(wave, vdd)
+
+    return post_script("figures", argv, ("fig2c", "fanout"), compute)
 
 
 if __name__ == "__main__":

@@ -398,13 +398,18 @@ def test_leakage_without_current(tmp_path, monkeypatch):
         C.leakage_job(cell, C.CORNERS["tt"], {"A": 0, "B": 0, "CI": 0}, tmp_path, "")
 
 
-def test_garbled_waveform_gives_no_table(tmp_path, monkeypatch):
-    def garbled(folder, deck, init):
+def ngspice_writing(case):
+    """A stand-in for ngspice that leaves a waveform case in the run folder."""
+    def run(folder, deck, init):
         Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "wave.txt").write_text((CASES / "wave_text.txt").read_text())
+        (Path(folder) / "wave.txt").write_text((CASES / case).read_text())
         return ""
 
-    monkeypatch.setattr(C, "ngspice", garbled)
+    return run
+
+
+def test_garbled_waveform_gives_no_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(C, "ngspice", ngspice_writing("wave_text.txt"))
     cell = adder()
     run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
     with pytest.raises(C.CharacteriseError, match="header"):
@@ -449,12 +454,7 @@ def test_incomplete_run():
 
 
 def test_short_waveform_gives_no_table(tmp_path, monkeypatch):
-    def short(folder, deck, init):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "wave.txt").write_text((CASES / "wave_short.txt").read_text())
-        return ""
-
-    monkeypatch.setattr(C, "ngspice", short)
+    monkeypatch.setattr(C, "ngspice", ngspice_writing("wave_short.txt"))
     run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
     with pytest.raises(C.CharacteriseError, match="stopped at"):
         C.arc_job(adder(), C.CORNERS["tt"], run, tmp_path / "run", "", {})
