@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT
 
@@ -34,8 +35,10 @@ CHARACTERISER := exsumma/characterise.py exsumma/measure.py exsumma/liberty.py e
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 BENCH_STAMP := build/benches/written
+BLOCK_RTL := build/block/exs_demo.v
+BLOCK     := build/block/results/ihp-sg13g2/exs_demo/base/6_final.odb
 
-.PHONY: all build views check test signoff reference results probes convergence clean
+.PHONY: all build views check test signoff reference results block-report probes convergence clean
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -44,7 +47,7 @@ BENCH_STAMP := build/benches/written
 
 all: build
 
-build: $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP)
+build: $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP) $(BLOCK)
 
 # One generator process draws every cell, because each start pays the import
 # of gdsfactory and ihp again.
@@ -76,6 +79,26 @@ $(VERILOG) &: $(MODELS) $(LIB_TT) exsumma/verilog.py | $(SETUP)
 $(BENCH_STAMP): exsumma/benches.py benches/bench.sp.in | $(SETUP)
 	$(PYTHON) -m exsumma.benches --out build/benches
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+$(BLOCK_RTL): exsumma/block.py | $(SETUP)
+	$(PYTHON) -m exsumma.block --out $@ $(CELLS)
+
+# The block reads the committed LEF and Liberty, which signoff holds equal to
+# a fresh build, and the GDS just drawn.
+$(BLOCK): $(BLOCK_RTL) blocks/exs_demo/config.mk blocks/exs_demo/exs_demo.sdc $(GDS) \
+          lef/ExsDoubleSite.lef $(CELLS:%=lef/%.lef) lib/exsumma_tt_1p20V_25C.lib lib/exsumma_ss_1p08V_125C.lib
+	cd build/block && start=$$(date +%s) && \
+	    $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath blocks/exs_demo/config.mk) \
+	    CELLS="$(CELLS)" NUM_CORES=$(shell nproc) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
+	    echo $$(( $$(date +%s) - start )) > flow_seconds
+
+# ----------------------------------------------------------------------------
+# Committed views
+# ----------------------------------------------------------------------------
 
 # The committed views are refreshed only here and never by make or make
 # check, so that signoff compares them with a fresh build.
@@ -127,6 +150,10 @@ clean:
 results: | $(SETUP)
 	@test -n "$(RUN)" || { echo "make: name the signoff run, as RUN=\"...\"" >&2; exit 1; }
 	$(PYTHON) -m exsumma.results --run "$(RUN)"
+
+block-report: | $(SETUP)
+	@test -n "$(RUN)" || { echo "make: name the flow run, as RUN=\"...\"" >&2; exit 1; }
+	$(PYTHON) -m exsumma.block --report build/block --run "$(RUN)"
 
 # ----------------------------------------------------------------------------
 # Time-step convergence of the benches, outside CI

@@ -46,7 +46,7 @@ finding with its fix and the test or signoff check that covers it in this projec
      - library.abuts names the kit cells to abut. With them named, a probe showed that signoff judges them
        (15 junctions in 6 rows, clean).
      - The signoff abutment check, with library.abuts in signoff/exsumma.toml naming sg13g2_inv_1,
-       sg13g2_fill_1 and sg13g2_a21o_1. In the run of the Exsumma Specification (section 9) it placed
+       sg13g2_fill_1 and sg13g2_a21o_1. In the run of the Exsumma Specification (section 10) it placed
        exs_fa_mirror_1 beside itself and the three kit cells, and found no violation on 15 side-by-side
        junctions in 7 rows.
    * - R4
@@ -85,14 +85,14 @@ finding with its fix and the test or signoff check that covers it in this projec
        runs at tt only, and the CI budget is restated from measured runs.
      - One chain deck per length, 11 vectors of 20 ns (the first sets the starting state), the carry and sum
        nodes and the vdut current saved, and a 20 ps step chosen by a convergence run (Exsumma Specification,
-       sections 8.3 and 8.5). The CI wall time of each step is in the results of the specification (section 9).
+       sections 8.3 and 8.5). The CI wall time of each step is in the results of the specification (section 10).
    * - R8
      - Characterisation needed about twice its time budget, at about 6,400 runs of 1.2 to 1.9 s each.
      - high
      - Both edges of an arc come from one run, which gives about 3,000 runs or 10 min on 8 cores. A 2-core
        machine cannot meet the 60-minute CI, and this is stated as a known limit.
      - exsumma.characterise takes both edges of an arc from one run. The run count and wall time of
-       exs_fa_mirror_1 at each corner are in the results of the Exsumma Specification (section 9).
+       exs_fa_mirror_1 at each corner are in the results of the Exsumma Specification (section 10).
    * - R9
      - The speed goals were out of reach on the Fig. 2c bench. The best legal mirror adder gave 205 ps (tt) and
        337 ps (ss) against 251 ps and 396 ps for the kit reference, a ratio of 1.18 at the worst corner against
@@ -102,7 +102,7 @@ finding with its fix and the test or signoff check that covers it in this projec
      - The goal for exs_fa_mirror_1 is 1.15. Drive is compared at FO64, where exs_fa_mirror_2 must be at least
        1.5 times as fast as the kit reference and 1.4 times as fast as exs_fa_mirror_1.
      - The goals are locked in the specification's limits (Exsumma Specification, section 5). In the run of
-       section 9, mirror_1_speedup came to 1.14 at ss, under its goal of 1.15, so it stays on the pending list
+       section 10, mirror_1_speedup came to 1.14 at ss, under its goal of 1.15, so it stays on the pending list
        with that figure until the sizing sweep. mirror_2_fo64_gain and mirror_2_drive_gain wait for
        exs_fa_mirror_2.
 
@@ -190,7 +190,7 @@ them.
        minimum CO inverter drives the six CI gates of the next cell.
      - The sizing sweep covers the carry path and keeps only sizes that meet the 32-bit chain goal.
      - Not covered yet. exs_fa_mirror_1 still has its first-drawn widths (Exsumma Specification, section 6).
-       The chain benches repeat the finding: in the run of section 9 of the specification the 32-bit chain of
+       The chain benches repeat the finding: in the run of section 10 of the specification the 32-bit chain of
        exs_fa_mirror_1 took 6,780 ps at ss against 5,811 ps for the kit's, a ratio of 0.86 against the goal of
        1.1. The goal chain32_mirror_1_speedup stays on the pending list until the sweep.
 
@@ -227,7 +227,7 @@ not repeated them.
        times one copy), so CI came to about 66 minutes.
      - Fast side-state tables at tt only, with a coarser load axis, and the ripple study moved out of CI.
      - exsumma.characterise builds the hold groups at tt only, on three loads (Exsumma Specification, section
-       7.2). The run count and wall time of exs_fa_mirror_1 at each corner are in its results (section 9).
+       7.2). The run count and wall time of exs_fa_mirror_1 at each corner are in its results (section 10).
    * - R19
      - The alternating pair misses its PDP goal as well. At 1.60 times the speed and 1.25 times the power of the
        kit, the PDP gain is 1.28 against 1.5.

@@ -460,8 +460,32 @@ The five copies of the cell in the fan-out deck (FO4 to FO64) each have their ow
 CI. A shared drive would load the FO4 copy of a transmission-gate cell with all 124 inverters that the five
 copies pass back to their inputs.
 
-9 Results
-=========
+9 Routed block
+==============
+
+The block exs_demo shows that the cells place and route beside kit cells. ``exsumma.block`` writes its RTL from
+the cell list of the Makefile: registered inputs A, B and CI, one 8-bit ripple adder of each drawn full adder, and
+registered outputs, whose flip-flops synthesis maps to kit cells. A cell that is not a full adder of the library,
+or a cell listed twice, is refused. OpenROAD-flow-scripts places and routes it on the ihp-sg13g2 platform with the
+set-up below, and signoff judges the routed block under [routed].
+
+=========================  ==========================================================================
+Setting                    Value
+=========================  ==========================================================================
+Library views              the committed LEF (the site LEF first) and Liberty, the GDS of build/gds
+Liberty per corner         ADDITIONAL_TYP_LIBS (tt) and ADDITIONAL_SLOW_LIBS (ss), because the platform
+                           does not read ADDITIONAL_LIBS
+Sites                      ADDITIONAL_SITES = ExsDoubleSite
+Die and core               158.76 um square die, core from (22.68, 22.68) um over 30 single rows
+Clock                      5 ns, with 1 ns input and output delays
+=========================  ==========================================================================
+
+The core starts on the 7.56 um grid and spans an even number of single rows, because the floorplan snaps a
+double-height core to that grid and an odd row count leaves half a double row. The area, utilisation, router
+violations and wall time of the flow are in the exs_demo Place and Route Report, with the run that made them.
+
+10 Results
+==========
 
 The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit bbaf34e, on
 the 8-core project machine (2026-12-20). The area and the wiring capacitance are signoff's figures of that run.

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# block.py  structural RTL of the routed block exs_demo
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import re
+import shutil
+import sys
+from pathlib import Path
+
+BITS = 8
+
+# the full adders of the library, each ripple-chained in the block
+ADDERS = ("exs_fa_mirror_1", "exs_fa_mirror_2", "exs_fa_tg_1")
+
+
+class BlockError(Exception):
+    pass
+
+
+def tag(cell):
+    return cell.removeprefix("exs_fa_")
+
+
+def check_cells(cells):
+    if not cells:
+        raise BlockError("no cell to place")
+    seen = set()
+    for cell in cells:
+        if cell not in ADDERS:
+            raise BlockError(f"{cell} is not a full adder of the library ({', '.join(ADDERS)})")
+        if cell in seen:
+            raise BlockError(f"{cell} is listed twice")
+        seen.add(cell)
+
+
+def verilog(cells):
+    """The block: registered inputs, one 8-bit ripple adder of each cell and
+    registered outputs. The registers are left to synthesis, which maps them
+    to kit flip-flops."""
+    check_cells(cells)
+    top = BITS - 1
+    lines = [
+        "// ----------------------------------------------------------------------------",
+        "// exs_demo.v  routed block of the library's full adders",
+        "// ----------------------------------------------------------------------------",
+        "// Written by exsumma.block from the cell list of the Makefile; regenerate, never edit.",
+        "",
+        "module exs_demo (",
+        "  input  wire        clk,",
+        f"  input  wire [{top}:0]  a,",
+        f"  input  wire [{top}:0]  b,",
+        "  input  wire        ci,",
+    ]
+    ports = []
+    for cell in cells:
+        ports += [f"  output reg  [{top}:0]  s_{tag(cell)}", f"  output reg         co_{tag(cell)}"]
+    lines += [",\n".join(ports), ");", ""]
+    lines += [f"  reg  [{top}:0] a_q;", f"  reg  [{top}:0] b_q;", "  reg        ci_q;", ""]
+    lines += ["  always @(posedge clk) begin", "    a_q  <= a;", "    b_q  <= b;", "    ci_q <= ci;", "  end", ""]
+
+    for cell in cells:
+        name = tag(cell)
+        lines += [f"  // {BITS}-bit ripple adder of {cell}",
+                  f"  wire [{BITS}:0] c_{name};", f"  wire [{top}:0] sum_{name};",
+                  f"  assign c_{name}[0] = ci_q;"]
+        for bit in range(BITS):
+            lines.append(f"  {cell} u_{name}_{bit} (.CO(c_{name}[{bit + 1}]), .S(sum_{name}[{bit}]), "
+                         f".A(a_q[{bit}]), .B(b_q[{bit}]), .CI(c_{name}[{bit}]));")
+        lines += ["", "  always @(posedge clk) begin", f"    s_{name}  <= sum_{name};",
+                  f"    co_{name} <= c_{name}[{BITS}];", "  end", ""]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def instances(text):
+    """Cell of each adder instance in generated RTL."""
+    return re.findall(r"^\s*(exs_\w+)\s+u_\w+\s*\(", text, re.M)
+
+
+# ----------------------------------------------------------------------------
+# Report of a flow run
+# ----------------------------------------------------------------------------
+
+FLOW = "ihp-sg13g2/exs_demo/base"
+
+
+def flow_figures(work):
+    """Figures of a finished flow run in its work folder."""
+    work = Path(work)
+    metrics = work / "logs" / FLOW / "6_report.json"
+    route_log = work / "logs" / FLOW / "5_2_route.log"
+    netlist = work / "results" / FLOW / "6_final.v"
+    seconds = work / "flow_seconds"
+    for path in (metrics, route_log, netlist, seconds):
+        if not path.is_file():
+            raise BlockError(f"{path}: missing; run the flow first")
+    try:
+        data = json.loads(metrics.read_text())
+        figures = {
+            "die_um2": data["finish__design__die__area"],
+            "core_um2": data["finish__design__core__area"],
+            "cells_um2": data["finish__design__instance__area__stdcell"],
+            "utilisation": data["finish__design__instance__utilization"],
+            "setup_ns": data["finish__timing__setup__ws"],
+            "hold_ns": data["finish__timing__hold__ws"],
+            "single_rows": data["finish__design__rows:CoreSite"],
+            "double_rows": data["finish__design__rows:ExsDoubleSite"],
+        }
+        figures["seconds"] = int(seconds.read_text().split()[0])
+    except (ValueError, KeyError, IndexError) as error:
+        raise BlockError(f"{work}: unreadable flow figure ({error})") from None
+    violations = re.findall(r"Number of violations = (\d+)", route_log.read_text())
+    if not violations:
+        raise BlockError(f"{route_log}: no violation count of the detailed router")
+    figures["violations"] = int(violations[-1])
+    figures["adders"] = {}
+    for cell in instances(netlist.read_text()):
+        figures["adders"][cell] = figures["adders"].get(cell, 0) + 1
+    return figures
+
+
+def report(figures, run):
+    lines = [
+        ".. Generated by exsumma.block from the flow's reports of exs_demo; do not edit.",
+        "",
+        "=============================",
+        "exs_demo Place and Route Report",
+        "=============================",
+        "",
+        "exs_demo holds one 8-bit ripple adder of each drawn full adder of the library, with registered inputs and",
+        f"outputs in kit flip-flops. The figures below come from {run}.",
+        "",
+        "======================================  ==============================",
+        "Figure                                  Value",
+        "======================================  ==============================",
+    ]
+    lines[2] = lines[4] = "=" * len(lines[3])
+    rows = [
+        ("Die area", f"{figures['die_um2']:,.1f} um2"),
+        ("Core area", f"{figures['core_um2']:,.1f} um2"),
+        ("Cell area, fill excluded", f"{figures['cells_um2']:,.1f} um2"),
+        ("Utilisation", f"{100 * figures['utilisation']:.1f}%"),
+        ("Rows", f"{figures['single_rows']} CoreSite, {figures['double_rows']} ExsDoubleSite"),
+        ("Detailed router violations", f"{figures['violations']}"),
+        ("Worst setup and hold slack", f"{figures['setup_ns']:.2f} ns, {figures['hold_ns']:.2f} ns"),
+        ("Flow wall time, 8 cores", f"{figures['seconds']} s"),
+    ]
+    rows += [(f"Instances of {cell}", str(count)) for cell, count in sorted(figures["adders"].items())]
+    lines += [f"{name:<38}  {value}" for name, value in rows]
+    lines += ["======================================  ==============================", "",
+              ".. figure:: plots/exs_demo_placement.png", "",
+              "   The placed block, from the flow's final placement picture.", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsumma.block")
+    parser.add_argument("--out", help="RTL to write")
+    parser.add_argument("--report", help="flow work folder to report on")
+    parser.add_argument("--run", help="the run, as the report names it")
+    parser.add_argument("--doc", default="doc")
+    parser.add_argument("cells", nargs="*")
+    options = parser.parse_args(argv)
+    try:
+        if options.report:
+            if not options.run:
+                raise BlockError("--report needs --run")
+            text = report(flow_figures(options.report), options.run)
+            picture = Path(options.report) / "reports" / FLOW / "final_placement.webp.png"
+            if not picture.is_file():
+                raise BlockError(f"{picture}: missing")
+            (Path(options.doc) / "plots").mkdir(parents=True, exist_ok=True)
+            (Path(options.doc) / "exs_demo.rst").write_text(text + "\n")
+            shutil.copy(picture, Path(options.doc) / "plots" / "exs_demo_placement.png")
+            return 0
+        if not options.out:
+            raise BlockError("give --out for the RTL or --report for a flow run")
+        text = verilog(options.cells)
+    except BlockError as error:
+        print(f"exsumma.block: {error}", file=sys.stderr)
+        return 1
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -27,18 +27,19 @@ make check
 
 | Command      | Action                                                                                                                  |
 | ------------ | ----------------------------------------------------------------------------------------------------------------------- |
-| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell and the kit cells of the benches with `signoff extract`, characterises the library at tt and ss into build/lib, writes the Verilog models with their specify blocks to build/verilog and the bench decks to build/benches |
+| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell and the kit cells of the benches with `signoff extract`, characterises the library at tt and ss into build/lib, writes the Verilog models with their specify blocks to build/verilog and the bench decks to build/benches, and places and routes the block exs_demo with OpenROAD-flow-scripts in build/block |
 | `make check` | Builds what is missing, runs the tests with pytest, runs the sign-off with `signoff run signoff/exsumma.toml` and then judges the binding rows of the kit reference benches with exsumma.reference, which signoff refuses to judge |
 | `make views` | Copies the built LEF, Liberty, Verilog and bench decks over the committed files in lef/, lib/, verilog/ and benches/, after a change |
 | `make probes`| Runs the probe decks of the design review in build/probes                                                                |
 | `make convergence` | Runs the Fig. 2c, fan-out and 32-bit chain benches at their time step and at half of it, outside CI |
 | `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the bench logs of the last signoff run, which RUN names |
+| `make block-report RUN="..."` | Writes doc/exs_demo.rst and the placement picture from the last flow run of exs_demo, which RUN names |
 
 `make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
 
 ## 3. Set-up
 
-The kit is read from PDK_ROOT, which defaults to /opt/pdk and must hold ihp-sg13g2. The tools below must be on PATH. The project installs none of them.
+The kit is read from PDK_ROOT, which defaults to /opt/pdk and must hold ihp-sg13g2, and OpenROAD-flow-scripts from FLOW_HOME, which defaults to /opt/orfs/flow. The tools below must be on PATH. The project installs none of them.
 
 | Tool           | Version installed | Used by                 |
 | -------------- | ----------------- | ----------------------- |
@@ -47,14 +48,15 @@ The kit is read from PDK_ROOT, which defaults to /opt/pdk and must hold ihp-sg13
 | KLayout        | 0.30.8            | signoff                 |
 | ngspice        | 45                | `make`, signoff, `make probes` |
 | netgen         | 1.5.321           | signoff                 |
-| Yosys          | 0.69              | signoff                 |
+| Yosys          | 0.69              | `make` (the block), signoff |
+| OpenROAD       | 26Q2              | `make` (the block)      |
 | Icarus Verilog | 13.0              | signoff                 |
 | uv             | any               | `make` (the venv)       |
 | Python 3.12    | 3.12.1            | `make` (the venv)       |
 
 `make` looks for `python3.12` on PATH, with PYENV_VERSION=3.12 set so that a pyenv installation of 3.12 is found as well. Another interpreter is given as `make PYTHON312=/path/to/python3.12`. uv never downloads an interpreter of its own here. It installs the packages of requirements.txt and then ihp-gdsfactory 2.0.1 from requirements-nodeps.txt with --no-deps, because ihp-gdsfactory requires gdsfactoryplus, which cannot be resolved from the package index. The venv is remade when either file changes. Where uv is missing, `python3 -m pip install uv` installs it. A `PYTHON=...` on the make command line uses that interpreter as it is, without the venv.
 
-The venv is installed with --compile-bytecode, because the project machines set PYTHONDONTWRITEBYTECODE. Without it no module of the venv is ever cached, and every process pays the full import of gdsfactory and ihp again (see the Exsumma Specification, section 9, for the time measured).
+The venv is installed with --compile-bytecode, because the project machines set PYTHONDONTWRITEBYTECODE. Without it no module of the venv is ever cached, and every process pays the full import of gdsfactory and ihp again (see the Exsumma Specification, section 10, for the time measured).
 
 klayout-pex is not installed in this release, because nothing uses it yet. It will be added for the ripple-carry study, which is a later part of the project.
 
@@ -67,10 +69,11 @@ The repository is organised as follows.
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
 | cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell              |
-| exsumma/        | Python package: cell template, layout generator, characteriser, Verilog specify writer, bench generator and bench figures |
+| exsumma/        | Python package: cell template, layout generator, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
 | lib/            | Committed Liberty of the library at tt and ss                               |
 | verilog/        | Verilog models of the cells, with specify blocks from the tt Liberty        |
+| blocks/exs_demo/| Flow set-up (config.mk) and SDC of the routed block; its RTL is written by exsumma.block |
 | benches/        | Bench decks written by exsumma.benches from bench.sp.in, run by signoff     |
 | benches/probes/ | ngspice probe decks of the design review (`make probes`)                    |
 | signoff/        | Sign-off configuration, locked limits and the pending list                  |
