@@ -525,31 +525,39 @@ B. The plan budgets about 3,000 runs and 10 minutes on 8 cores for the two corne
 the hold tables. exs_fa_mirror_1 took 1,020 runs and 91 s in all, which, taken five times, stays within the 13
 minutes of both rows, though with more runs per cell than the plan assumed.
 
-The wall time of each CI step in the same run is given below. The tests and the sign-off run inside
+The routed block was added in commit b3754ef, and the CI run on a fresh clone of that commit (empty HOME, same
+machine and day) judged it. signoff's routed check passed LVS (2,992 devices match) and KLayout DRC with no
+violation, and found every instance of exs_fa_mirror_1 as now drawn. The items of the four undrawn cells failed
+and are on the pending list. The flow figures of that run are in the exs_demo Place and Route Report. Every other
+verdict of that run was the one given above for bbaf34e.
+
+The wall time of each CI step of the b3754ef run is given below. The tests and the sign-off run inside
 ``make check``, whose own share is listed under it.
 
 ===============================================  ===========
 Step                                             Time (s)
 ===============================================  ===========
 Tools (make, git and uv found)                   0
-make (venv, GDS, LEF, extraction, Liberty,       124
-Verilog and bench decks)
-make check                                       776
-\   pytest (453 tests)                           39
-\   signoff spec (24 bench runs)                 683
-\   signoff faults                               49
-\   signoff arcs                                 29
-\   signoff logic                                18
-\   signoff drc                                  17
-\   signoff abutment                             15
+make (venv, GDS, LEF, extraction, Liberty,       236
+Verilog, bench decks and the routed block)
+\   characterisation at tt and ss                117
+\   place and route of exs_demo                  78
+make check                                       671
+\   pytest (461 tests)                           37
+\   signoff spec (24 bench runs)                 599
+\   signoff arcs                                 45
+\   signoff faults                               31
+\   signoff routed                               26
+\   signoff logic                                20
+\   signoff abutment                             10
+\   signoff drc                                  9
 ===============================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 2 s or less. signoff ran up to eight bench decks at a time. The longest single runs
-were the fan-out decks (291 to 322 s) and the 32-bit chains (316 to 357 s), and the wall time of every run is in
-the Exsumma Bench Results. The whole CI run took 900 s, against the 60 minutes allowed. The benches came to 11.4
-minutes against the 16 of the budget. Place and route and the ripple study are not built yet, and their steps
-are not timed.
+time. Every other check took 1 s or less. signoff ran up to eight bench decks at a time. In the bbaf34e run the longest
+single runs were the fan-out decks and the 32-bit chains, at 291 to 357 s each. The whole b3754ef run took 907 s,
+against the 60 minutes allowed, with the benches at 10 minutes against the 16 of the budget and place and route
+at 1.3 minutes against its 6. The ripple study is not built yet, and its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI
