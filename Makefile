@@ -36,9 +36,10 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 BENCH_STAMP := build/benches/written
 BLOCK_RTL := build/block/exs_demo.v
+BLOCK_CELLS := build/block/cells
 BLOCK     := build/block/results/ihp-sg13g2/exs_demo/base/6_final.odb
 
-.PHONY: all build views check test signoff reference results block-report probes convergence clean
+.PHONY: all build views check test signoff reference results block-report probes convergence sweep clean FORCE
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -51,7 +52,7 @@ build: $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG
 
 # One generator process draws every cell, because each start pays the import
 # of gdsfactory and ihp again.
-$(GDS) &: $(RECIPES) exsumma/layout.py exsumma/template.py | $(SETUP)
+$(GDS) &: $(RECIPES) exsumma/layout.py exsumma/mirror.py exsumma/template.py | $(SETUP)
 	$(PYTHON) -m exsumma.layout --out build/gds $(CELLS:%=cells/%)
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl lef/write_lef.tcl
@@ -84,13 +85,22 @@ $(BENCH_STAMP): exsumma/benches.py benches/bench.sp.in | $(SETUP)
 # Routed block
 # ----------------------------------------------------------------------------
 
-$(BLOCK_RTL): exsumma/block.py | $(SETUP)
+# The cell list is kept in a file that changes only with the list, so that
+# adding or removing a cell writes the RTL again.
+$(BLOCK_CELLS): FORCE
+	@mkdir -p $(dir $@)
+	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
+
+$(BLOCK_RTL): exsumma/block.py $(BLOCK_CELLS) | $(SETUP)
 	$(PYTHON) -m exsumma.block --out $@ $(CELLS)
 
 # The block reads the committed LEF and Liberty, which signoff holds equal to
-# a fresh build, and the GDS just drawn.
+# a fresh build, and the GDS just drawn. The flow's own folders are removed
+# first, because its KLayout technology file lists the cell LEFs of the run
+# that wrote it and is not rewritten when the cell list changes.
 $(BLOCK): $(BLOCK_RTL) blocks/exs_demo/config.mk blocks/exs_demo/exs_demo.sdc $(GDS) \
           lef/ExsDoubleSite.lef $(CELLS:%=lef/%.lef) lib/exsumma_tt_1p20V_25C.lib lib/exsumma_ss_1p08V_125C.lib
+	rm -rf build/block/objects build/block/results build/block/logs build/block/reports
 	cd build/block && start=$$(date +%s) && \
 	    $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath blocks/exs_demo/config.mk) \
 	    CELLS="$(CELLS)" NUM_CORES=$(shell nproc) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
@@ -161,6 +171,16 @@ block-report: | $(SETUP)
 
 convergence: $(EXTRACTED) $(KIT_EXTRACTED) $(BENCH_STAMP) | $(SETUP)
 	$(PYTHON) -m exsumma.convergence fig2c_mirror_1 fig2c_kit fanout_mirror_1 fanout_kit chain32_mirror_1 chain32_kit
+
+# ----------------------------------------------------------------------------
+# Sizing sweep of the mirror adder, outside CI
+# ----------------------------------------------------------------------------
+
+# Drive 2 keeps the core of the drive-1 pick, which it reads from the
+# drive-1 table, so the two sweeps run in this order.
+sweep: | $(SETUP)
+	$(PYTHON) -m exsumma.sweep --drive 1 --table cells/exs_fa_mirror_1/sweep.rst
+	$(PYTHON) -m exsumma.sweep --drive 2 --table cells/exs_fa_mirror_2/sweep.rst --core cells/exs_fa_mirror_1/sweep.rst
 
 # ----------------------------------------------------------------------------
 # Probes of the design review

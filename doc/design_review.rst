@@ -101,10 +101,11 @@ finding with its fix and the test or signoff check that covers it in this projec
      - medium
      - The goal for exs_fa_mirror_1 is 1.15. Drive is compared at FO64, where exs_fa_mirror_2 must be at least
        1.5 times as fast as the kit reference and 1.4 times as fast as exs_fa_mirror_1.
-     - The goals are locked in the specification's limits (Exsumma Specification, section 5). In the run of
-       section 10, mirror_1_speedup came to 1.14 at ss, under its goal of 1.15, so it stays on the pending list
-       with that figure until the sizing sweep. mirror_2_fo64_gain and mirror_2_drive_gain wait for
-       exs_fa_mirror_2.
+     - The goals are locked in the specification's limits (Exsumma Specification, section 5). In the sign-off run
+       of section 10, mirror_2_fo64_gain came to 1.78 and mirror_2_drive_gain to 1.58 at ss, over their goals.
+       mirror_1_speedup came to 0.95 at ss, because the sum stage was sized down for the ripple chain, and it stays
+       on the pending list with that figure. The first drawn cell had reached 1.14, and the widest sum stage that
+       the recipe draws reaches 1.148 (section 6.5).
 
 The design review found the rest of what it checked sound. The rails, taps, NWell and pSD of the template match
 the kit's rows, pdngen in OpenROAD 26Q2 places followpins on ExsDoubleSite rows, the Metal2 pitch is 0.42 um and
@@ -183,16 +184,23 @@ them.
        and the project's own runs take kit cells from signoff extract.
      - signoff runs every bench on the extracted kit cells, and the project's own runs (the convergence runs and
        the tests) take the kit cells from signoff extract (Exsumma Specification, section 8.1). The sizing sweep
-       is still to come.
+       compares schematic with schematic, every kit cell of its benches from the kit's SPICE netlists, and
+       tests/test_sweep.py runs one sweep point against signoff sim --schematic on the same netlist (equal to the
+       printed digit on 2026-12-20). The sweep's pick and five other points were run extracted against the
+       extracted kit (Exsumma Specification, sections 6.4 and 6.5). The extracted runs did not keep the schematic
+       order of Fig. 2c PDP, which repeats the finding for the cell's own wiring.
    * - R15
      - The mirror adder was sized for one bit only. Against the extracted kit, the first exs_fa_mirror_1 was
        1.17 times faster on the Fig. 2c bench but 0.88 times as fast in a 16-bit chain at tt, because its
        minimum CO inverter drives the six CI gates of the next cell.
      - The sizing sweep covers the carry path and keeps only sizes that meet the 32-bit chain goal.
-     - Not covered yet. exs_fa_mirror_1 still has its first-drawn widths (Exsumma Specification, section 6).
-       The chain benches repeat the finding: in the run of section 10 of the specification the 32-bit chain of
-       exs_fa_mirror_1 took 6,780 ps at ss against 5,811 ps for the kit's, a ratio of 0.86 against the goal of
-       1.1. The goal chain32_mirror_1_speedup stays on the pending list until the sweep.
+     - The sizing sweep of the Exsumma Specification, section 6.4 (cells/exs_fa_mirror_1/sweep.rst, run on
+       2026-12-20), covers the carry stage, the CO and S inverters and the sum stage. No drawable point meets the
+       32-bit chain goal, so the pick is the point of greatest chain speedup, with a 0.30/0.40 um sum stage that
+       takes load off the carry path. In the sign-off run of section 10 the 32-bit chain of exs_fa_mirror_1 took
+       6,141 ps at ss against 5,811 ps for the kit's, a ratio of 0.95 (0.86 before the sweep) against the goal of
+       1.1, so chain32_mirror_1_speedup stays on the pending list. The CI devices share the carry island and are
+       not sized apart, and a 1.24 um carry PMOS, which the recipe cannot draw, reached only 0.99 on the schematic.
 
 4 Findings on the changed design
 ================================

@@ -235,23 +235,25 @@ chain and N is the chain length in bits.
 | chain32_alt_pdp_gain          | chain32 pdp_fj, kit over alt                 | min 1.5                        | goal    |
 +-------------------------------+----------------------------------------------+--------------------------------+---------+
 
-The benches are defined in section 8. The rows of exs_fa_mirror_1 and of the kit reference are judged in every CI
-run, while the rows of the cells that are not drawn yet and of the alternating chain stay on the pending list. The
-binding rows of the kit reference are judged by exsumma.reference, because signoff refuses a binding row on a
-bench that holds only kit cells.
+The benches are defined in section 8. The rows of exs_fa_mirror_1, exs_fa_mirror_2 and the kit reference are judged
+in every CI run, while the rows of the cells that are not drawn yet and of the alternating chain stay on the
+pending list. The binding rows of the kit reference are judged by exsumma.reference, because signoff refuses a
+binding row on a bench that holds only kit cells.
 
-6 exs_fa_mirror_1
-=================
+6 Mirror adders
+===============
 
-exs_fa_mirror_1 is the 24-transistor mirror adder followed by two static output inverters. The carry stage, the CO
-inverter and the S inverter are placed in the lower row, and the sum stage in the upper row. The cell is 10 sites
-wide (4.80 um, 36.29 um2).
+exs_fa_mirror_1 and exs_fa_mirror_2 are the 24-transistor mirror adder followed by two static output inverters.
+Both are drawn by one recipe, ``exsumma.mirror``, as a function of their device widths, and each cell's
+layout.py gives only its widths and finger counts. The carry stage, the CO inverter and the S inverter are placed
+in the lower row, and the sum stage in the upper row. The CI devices and the CO inverter share the island of the
+carry stage, so they take its widths.
 
-Five nets cross between the rows in GatPoly. CO_N, B, A and CI cross side by side at x = 0.60 to 2.13, and S_N
-crosses at x = 4.20. CO_N leaves the carry stage as the gate of the CO inverter and continues upward as the gate of
-the sum stage's CO_N devices. A, B and CI each gate one device in every band on their crossing column, and S_N
-comes down from the sum stage to the gate of the S inverter. Each input has a second gate in each row, which is
-joined to its crossing as follows.
+Five nets cross between the rows in GatPoly. In exs_fa_mirror_1, CO_N, B, A and CI cross side by side at x = 0.60
+to 2.13, and S_N crosses at x = 4.20. CO_N leaves the carry stage as the gate of the CO inverter and continues
+upward as the gate of the sum stage's CO_N devices. A, B and CI each gate one device in every band on their
+crossing column, and S_N comes down from the sum stage to the gate of the S inverter. Each input has a second gate
+in each row, which is joined to its crossing as follows.
 
 =====  ==========================================  ==========================================
 Net    Lower row                                   Upper row
@@ -261,24 +263,139 @@ B      GatPoly strap below the lower NMOS          the B pin, Metal1 between the
 CI     one gate only                               GatPoly strap below the upper PMOS
 =====  ==========================================  ==========================================
 
-The well tap keeps five contacts outside the crossings, which is the number that a 10-site cell needs. Device
-widths are given below, at the single length of 0.13 um.
+The series stack of the sum stage has CI next to S_N, so that a late carry switches the device nearest the output.
+The SUM_P and SUM_N nodes of the sum stage are joined by Metal1 straps that run beside the islands where the
+devices are narrow, so the sum stage can be made as small as 0.30 um. The pins lie on Metal1 bars that meet the
+template's pin rule. CO, S, A and CI are in the lower row, and B in the upper row.
 
-==========  ==========  ==================================
-Band        Width (um)  Devices
-==========  ==========  ==================================
-Lower NMOS  0.72        carry stage and both inverters
-Lower PMOS  0.92        carry stage and both inverters
-Upper PMOS  0.74        sum stage
-Upper NMOS  0.64        sum stage
-==========  ==========  ==================================
+6.1 Folding
+-----------
 
-The widths fill each band less the room taken by the GatPoly straps and the Metal1 that runs beside it. They are
-the widths of the first drawn cell, not yet the result of the sizing sweep for least PDP. The series stack of the
-sum stage has CI next to S_N, so that a late carry switches the device nearest the output.
+A folded inverter has two fingers of the same width side by side, which share their output contact. The CO
+inverter of exs_fa_mirror_2 takes a second CO_N gate at the left end of the carry island, and everything to its
+right moves by one gate pitch of 0.51 um. The S inverter takes a second S_N gate at the right end of its island.
+Each second gate is joined to its crossing by a GatPoly strap below the lower NMOS. The cell widths that follow
+are given below.
 
-The pins lie on Metal1 bars that meet the template's pin rule. CO, S, A and CI are in the lower row, and B in the
-upper row.
+==========  ===========  =====  ===========
+CO fingers  S fingers    Sites  Width (um)
+==========  ===========  =====  ===========
+1           1            10     4.80
+1 or 2      2 or 1       11     5.28
+2           2            12     5.76
+==========  ===========  =====  ===========
+
+The well tap keeps five contacts outside the crossings in a 10-site cell and seven in a 12-site cell, against the
+five and six that they need.
+
+6.2 Width range
+---------------
+
+The recipe draws the widths below, in steps of 10 nm, and refuses any other. Each bound is set by the Metal1 or
+GatPoly that runs beside the island, as the table says.
+
+==========================  ==============  ==============================================================
+Width                       Range (um)      Bound set by
+==========================  ==============  ==============================================================
+Carry stage NMOS            0.72 only       CARRY_N strap above the VSS contacts, B strap below the island
+Carry stage PMOS            0.72 to 0.93    CO pin below the VDD contacts, A contacts above the island
+Sum stage NMOS              0.30 to 0.64    CI gate ends below the A strap
+Sum stage PMOS              0.30 to 0.74    SUM_P and S_N contacts below the B pin
+S inverter NMOS finger      0.30 to 0.96    lower NMOS band
+S inverter PMOS finger      0.30 to 1.24    lower PMOS band
+==========================  ==============  ==============================================================
+
+Six cells drawn in a scratch copy of the project on 2026-12-20, in both finger counts and between them at every
+bound of the table, were judged by ``signoff run --only drc,lvs,abutment,lef``, which found them clean. Two earlier
+bounds failed there and were narrowed: a carry PMOS of 0.97 um moved the A pin to 0.18 um from the VDD rail, where
+M1.e asks 0.22 um beside a run over 1 um, and a sum PMOS of 0.79 um brought the SUM_P contacts within 0.13 um of
+the B pin (M1.b). The tests of exsumma.mirror draw every bound and refuse one step past it.
+
+6.3 Widths
+----------
+
+The widths of both cells are given below, at the single length of 0.13 um. Each is the pick of the sizing sweep
+of section 6.4.
+
+=========================  ===============  ===============
+Devices                    exs_fa_mirror_1  exs_fa_mirror_2
+=========================  ===============  ===============
+Carry stage and CI, n/p    0.72/0.92        0.72/0.92
+CO inverter, n/p           0.72/0.92        2 x 0.72/0.92
+Sum stage, n/p             0.30/0.40        0.30/0.40
+S inverter, n/p            0.48/0.62        2 x 0.48/0.62
+Sites                      10               12
+Area (um2)                 36.29            43.55
+=========================  ===============  ===============
+
+exs_fa_mirror_1 stays at 10 sites. Its lower row holds seven gate columns in two islands, which with their end
+regions and the Activ spacing take 4.61 um. A 9-site cell (4.32 um) would need the S inverter in the carry island,
+which its diffusion path allows only with a folded CO inverter. That island holds eight gate columns in 4.18 um and
+leaves 0.07 um at each cell edge, less than the 0.105 um that abutment needs.
+
+6.4 Sizing sweep
+----------------
+
+The widths are chosen by ``exsumma.sweep`` (``make sweep``, outside CI). It runs a grid of fixed steps on the
+schematic netlist of the cell, with every kit cell of the benches (drives, loads and the kit reference) taken from
+the kit's own SPICE netlists, so schematic is compared with schematic. Each point is judged at tt and ss. The
+table of every point, with its figures and verdict, is kept beside the cell as cells/exs_fa_mirror_1/sweep.rst and
+cells/exs_fa_mirror_2/sweep.rst, and each names its generator.
+
+For exs_fa_mirror_1 the grid covers the carry stage PMOS (0.82, 0.92 and 1.24 um, the last beyond the recipe's
+reach), the sum stage (0.30/0.40 to 0.64/0.74 um in four steps) and the S inverter (0.48/0.62 and 0.72/0.92 um),
+24 points in all. Each point runs the Fig. 2c bench and the 32-bit chain. A point holds when the binding rows of
+both benches and chain32_mirror_1_speedup are met at both corners, and mirror_1_pdp_gain, which the cell met
+before the sweep, is judged with the binding rows. The pick is the holding point of least Fig. 2c PDP at tt. No
+point reached the chain goal, so the pick is the drawable point of greatest worst-corner chain speedup. For
+exs_fa_mirror_2 the core of that pick is kept, both inverters are folded into two fingers and the S inverter
+finger is swept (0.48/0.62, 0.72/0.92 and 0.96/1.24 um). Each point runs the Fig. 2c and fan-out benches, and
+holds when their binding rows and the two FO64 goals are met at both corners.
+
+The sweeps of 2026-12-20 in /work/main are summarised below (schematic figures, worst corner).
+
+===============  ===========  ======================================  ==========================  ============
+Cell             Points       Pick                                    Figures of the pick         Wall time
+===============  ===========  ======================================  ==========================  ============
+exs_fa_mirror_1  24, 100      point 8, least PDP and best chain       chain32 speedup 0.913,      1,916 s on 7
+                 runs                                                 Fig. 2c PDP 2,164 aJ at tt  workers
+exs_fa_mirror_2  3, 16 runs   point 0, least PDP                      FO64 gain 1.84, drive       341 s on 8
+                                                                      gain 1.62                   workers
+===============  ===========  ======================================  ==========================  ============
+
+The sum stage carries most of the chain's gain, because it loads the carry output of every bit with four CI gates
+and the CO_N node with two. Shrinking it from 0.64/0.74 to 0.30/0.40 um (point 14 to point 8) lifted the
+worst-corner chain speedup from 0.79 to 0.91 and lowered the Fig. 2c PDP at tt from 2,536 to 2,164 aJ. A carry
+PMOS of 1.24 um (point 16) would lift the speedup to 0.99, still short of 1.1, but the recipe cannot draw it. The A
+contacts and pin lie above the lower PMOS, and the well tap has no room for a second A crossing. The extracted
+figures of both cells are in section 10.
+
+6.5 Confirmation on extracted layout
+------------------------------------
+
+The schematic sweep leaves out the wiring, which weighs most on small devices. Five drawable points of the grid
+(every sum stage step with the 0.48/0.62 um S inverter, and the pick's sum stage with the 0.72/0.92 um one) and the
+first drawn widths were therefore drawn by the recipe, extracted with ``signoff extract`` and run on the Fig. 2c
+bench and the 32-bit chain at ss, with the extracted kit cells of ``make`` (standalone runs in a scratch copy of
+the project, 2026-12-20, outside ``make sweep``). Their figures are given below. The ratios are the kit reference's
+365.7 ps and 5,811 ps of the same corner over the cell's, as in mirror_1_speedup and chain32_mirror_1_speedup.
+
+==============  =========  ============  ========  =============  ==========  ===========
+Sum stage (um)  S (um)     Fig. 2c (ps)  PDP (aJ)  Fig. 2c ratio  Chain (ps)  Chain ratio
+==============  =========  ============  ========  =============  ==========  ===========
+0.30/0.40       0.48/0.62  386.2         2,825     0.947          6,141       0.946
+0.40/0.52       0.48/0.62  340.5         2,603     1.074          6,338       0.917
+0.50/0.64       0.48/0.62  329.2         2,626     1.111          6,546       0.888
+0.64/0.74       0.48/0.62  318.5         2,664     1.148          6,789       0.856
+0.30/0.40       0.72/0.92  401.1         3,073     0.912          6,143       0.946
+0.64/0.74       0.72/0.92  319.8         2,782     1.143          6,780       0.857
+==============  =========  ============  ========  =============  ==========  ===========
+
+The pick keeps the greatest chain speedup on the extracted layout as well, so it is drawn. The extracted figures do
+not keep the schematic order of Fig. 2c PDP. With the wiring, the 0.30/0.40 um sum stage drives the long S_N route
+slowly, and its Fig. 2c delay is a fifth longer than that of the first drawn cell (last row). The sum stage trades
+the two speed goals against each other, and no drawable width meets either. The widest sum stage comes within 0.2%
+of mirror_1_speedup and is the slowest in the chain.
 
 7 Liberty and Verilog
 =====================
@@ -293,8 +410,8 @@ Liberty.
 
 Liberty follows the kit's conventions: units of 1 ns and 1 pF, 50% delay thresholds, 20% to 80% slews and the
 kit's 7 by 7 index grid, with points added where a table bends sharply. Both edges of an arc come from one run, and
-the arcs of S are non-unate. Each timing group is the slowest side state that its ``when`` allows. The further
-rules are listed below.
+the arcs of S are non-unate. Each point of a timing group's tables is the slowest side state that its ``when``
+allows at that point. The further rules are listed below.
 
 ===================  ==========================================================================================
 Case                 Rule
@@ -311,8 +428,8 @@ Pass-through load    Pin capacitance is published as signoff measures it, with e
                      its outputs bounds that load, and the flow buffers every hop that exceeds it.
 ===================  ==========================================================================================
 
-The loaded-carry and pass-through rules apply to cells that are not drawn yet. exs_fa_mirror_1 buffers both of its
-outputs, so its S tables are two-dimensional.
+The loaded-carry and pass-through rules apply to cells that are not drawn yet. exs_fa_mirror_1 and
+exs_fa_mirror_2 buffer both of their outputs, so their S tables are two-dimensional.
 
 7.2 Characterisation runs
 -------------------------
@@ -329,7 +446,7 @@ Parameter                  Value
 Input transition (ns)      0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
 Load (pF)                  0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3
 Hold table load (pF)       0.001, 0.0648, 0.3
-Side-state ranking point   0.3294 ns, 0.0648 pF
+Hold ranking point         0.3294 ns, 0.0648 pF
 Pin capacitance point      0.0966 ns, every output at 0.001 pF
 Maximum time step          10 ps
 Settling time              (0.5 ns + 40 ns/pF times the load) after each ramp, 1.8 times that at ss
@@ -337,11 +454,14 @@ Added points               at most two per axis, where the quadratic through thr
                            straight line by more than 2.5% and 1 ps at an interval's midpoint
 =========================  ===========================================================================
 
-The side states of each arc are ranked in one run per state at the ranking point. The slowest state for an output
-rise and the slowest for an output fall are then tabulated over the whole grid, so the rise and fall tables of a
-non-unate arc may come from different states. At tt the state with the least sum of rise and fall delay is
-tabulated a second time, with the other output unloaded, for the hold group. A tie is settled by the order of the
-side states, with the lowest binary value first.
+Every side state in which the input switches the output is tabulated over the whole grid, and each table point
+takes the state whose output edge is slowest there, with its delay, transition and energy. The rise and fall tables
+of a non-unate arc, and different points of one table, may therefore come from different states. A state chosen at
+one ranking point was tried first, and signoff's arcs check found the S rise of exs_fa_mirror_1 at 1.263 ns and
+0.0234 pF 6.2% faster than the slowest state there, once the sum stage was sized down. Added points are shared by
+every state of an input, so that its tables keep one pair of axes. At tt the state with the least sum of rise and
+fall delay at the ranking point is tabulated a second time, with the other output unloaded, for the hold group. A
+tie is settled by the order of the side states, with the lowest binary value first.
 
 Internal energy is the energy drawn from VDD in the half of the run that holds the edge, less the leakage of the
 two states over that time and less the load's CV\ :sup:`2` where the output rises. Where both outputs switch on

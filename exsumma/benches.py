@@ -13,6 +13,7 @@ TEMPLATE = Path(__file__).resolve().parents[1] / "benches" / "bench.sp.in"
 # bench tag and the subcircuit under test
 DESIGNS = {
     "mirror_1": "exs_fa_mirror_1",
+    "mirror_2": "exs_fa_mirror_2",
     "kit":      "exs_ref_fa",
 }
 
@@ -244,18 +245,21 @@ def deck(name, step=None):
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1")
 
 
-def standalone(name, corner, netlists, step=None):
+def standalone(name, corner, netlists, step=None, given=None):
     """A deck that runs without signoff: the corner's models and the cells
-    that signoff extract wrote, kit cells included."""
+    that signoff extract wrote, kit cells included. given maps a cell to a
+    netlist of its own, which is included in place of the extracted one."""
     _, tag, _ = parts(name)
     cells = list(KIT_CELLS) + ([] if tag == "kit" else [DESIGNS[tag]])
+    given = given or {}
     title, body = deck(name, step).split("\n", 1)
     header = [title, f".lib cornerMOSlv.lib {corner.process}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     for cell in cells:
-        netlist = Path(netlists).resolve() / f"{cell}.spice"
+        netlist = Path(given[cell] if cell in given else Path(netlists) / f"{cell}.spice").resolve()
         if not netlist.is_file():
-            raise ValueError(f"{netlist}: no extracted netlist; run signoff extract first")
-        header.append(f".include {netlist}")
+            raise ValueError(f"{netlist}: no netlist of {cell}; run signoff extract first")
+        if f".include {netlist}" not in header:
+            header.append(f".include {netlist}")
     return "\n".join(header) + "\n" + body
 
 

@@ -495,14 +495,14 @@ def characterise_cell(cell, corner, pool):
             senses = {toggles(cell, pin, side, output)[1] for side in sides}
             arcs_of[(pin, output)] = {
                 "sense": "non_unate" if len(senses) > 1 else ("positive_unate" if True in senses else "negative_unate"),
-                "rise": slowest(ranked[True]),
-                "fall": slowest(ranked[False]),
+                "sides": sides,
                 "hold": fastest([(side, rise, fall) for (side, rise), (_, fall) in zip(ranked[True], ranked[False])]),
             }
 
-    # tables of the chosen side states, both outputs at the point's load
-    tabulated = sorted({(pin, arc[direction]) for (pin, _), arc in arcs_of.items() for direction in ("rise", "fall")})
-    axes = {state: (list(SLEWS), list(LOADS)) for state in tabulated}
+    # Every side state of an arc is tabulated, and each table point takes the
+    # slowest of them there, because the slowest state at the probe point is
+    # not the slowest over the whole grid.
+    tabulated = sorted({(pin, side) for (pin, _), arc in arcs_of.items() for side in arc["sides"]})
     grid = {}
 
     def fill(stage, points):
@@ -512,23 +512,28 @@ def characterise_cell(cell, corner, pool):
 
     fill("tables", [(state, slew, load) for state in tabulated for slew in SLEWS for load in LOADS])
 
-    added = []
-    for state in tabulated:
-        slews, caps = axes[state]
+    # added points, shared by every state of an input so that its tables
+    # keep one pair of axes
+    axes, added = {}, []
+    for pin in cell.inputs:
+        states_of_pin = [state for state in tabulated if state[0] == pin]
+        if not states_of_pin:
+            continue
         curves_by_load, curves_by_slew = [], []
-        for output in cell.outputs:
-            for rising in (True, False):
-                try:
-                    table = [[timing(grid[(state, slew, load)], output, rising) for load in caps] for slew in slews]
-                except CharacteriseError:
-                    continue
-                for column in (0, 1):
-                    curves_by_load += [[point[column] for point in row] for row in table]
-                    curves_by_slew += [[row[index][column] for row in table] for index in range(len(caps))]
-        new_slews = bends(slews, curves_by_slew)
-        new_loads = bends(caps, curves_by_load)
-        axes[state] = (sorted(slews + new_slews), sorted(caps + new_loads))
-        added += [(state, slew, load) for slew in axes[state][0] for load in axes[state][1]
+        for state in states_of_pin:
+            for output in cell.outputs:
+                for rising in (True, False):
+                    try:
+                        table = [[timing(grid[(state, slew, load)], output, rising) for load in LOADS]
+                                 for slew in SLEWS]
+                    except CharacteriseError:
+                        continue
+                    for column in (0, 1):
+                        curves_by_load += [[point[column] for point in row] for row in table]
+                        curves_by_slew += [[row[index][column] for row in table] for index in range(len(LOADS))]
+        axes[pin] = (sorted(list(SLEWS) + bends(SLEWS, curves_by_slew)),
+                     sorted(list(LOADS) + bends(LOADS, curves_by_load)))
+        added += [(state, slew, load) for state in states_of_pin for slew in axes[pin][0] for load in axes[pin][1]
                   if (state, slew, load) not in grid]
     if added:
         fill("bends", added)
@@ -543,6 +548,13 @@ def characterise_cell(cell, corner, pool):
             hold[(arc, slew, load)] = results
 
     return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors)
+
+
+def slowest_at(grid, pin, sides, slew, load, output, rising):
+    """Results of the side state whose output edge is slowest at one table
+    point; the first listed wins a tie."""
+    delays = [(side, timing(grid[((pin, side), slew, load)], output, rising)[0]) for side in sides]
+    return grid[((pin, slowest(delays)), slew, load)]
 
 
 def pin_capacitance(runs, results, vdd):
@@ -579,11 +591,11 @@ def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, 
             if not arc:
                 continue
             tables = {}
+            slews, caps = axes[pin]
             for rising, delay_name, slew_name, power_name in ((True, "cell_rise", "rise_transition", "rise_power"),
                                                               (False, "cell_fall", "fall_transition", "fall_power")):
-                state = (pin, arc["rise" if rising else "fall"])
-                slews, caps = axes[state]
-                points = [[grid[(state, slew, load)] for load in caps] for slew in slews]
+                points = [[slowest_at(grid, pin, arc["sides"], slew, load, output, rising) for load in caps]
+                          for slew in slews]
                 tables[delay_name] = liberty.Table(slews, caps, [[timing(p, output, rising)[0] * ns for p in row] for row in points])
                 tables[slew_name] = liberty.Table(slews, caps, [[timing(p, output, rising)[1] * ns for p in row] for row in points])
                 tables[power_name] = liberty.Table(slews, caps, [[energy(p, output, rising) * pj for p in row] for row in points])

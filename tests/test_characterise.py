@@ -519,8 +519,8 @@ def test_table_units_by_hand():
         1: C.EdgeResult(outputs={"Y": (False, 100e-12, 50e-12)}, energy=1e-15),
         0: C.EdgeResult(outputs={"Y": (True, 120e-12, 60e-12)}, energy=2e-15),
     }}
-    arcs = {("A", "Y"): {"sense": "negative_unate", "rise": (), "fall": (), "hold": ()}}
-    view = C.build_tables(cell, C.CORNERS["ss"], arcs, {state: ([0.1], [0.01])}, grid, {},
+    arcs = {("A", "Y"): {"sense": "negative_unate", "sides": [()], "hold": ()}}
+    view = C.build_tables(cell, C.CORNERS["ss"], arcs, {"A": ([0.1], [0.01])}, grid, {},
                           {"A": [(1e-15, 3e-15)]}, {(0,): 1e-9, (1,): 3e-9}, logic.states(["A"]))
     group = view.outputs[0].timing[0]
     assert group.tables["cell_fall"].values == [[pytest.approx(0.1)]]
@@ -612,3 +612,55 @@ def test_table_entry_against_half_step(tmp_path):
         delays.append(float(match.group(1)) * 1e9)
 
     assert table == pytest.approx(max(delays), rel=0.01)
+
+
+
+# ----------------------------------------------------------------------------
+# Slowest side state at each table point
+# ----------------------------------------------------------------------------
+
+def edge_pair(fall, rise):
+    return {1: C.EdgeResult(outputs={"Y": (False, fall, 10e-12)}, energy=1e-15),
+            0: C.EdgeResult(outputs={"Y": (True, rise, 20e-12)}, energy=2e-15)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_taken_at_each_point(order):
+    # state B=0 is slower at the first load, state B=1 at the second
+    sides = [(("B", 0),), (("B", 1),)]
+    sides = [sides[index] for index in order]
+    grid = {
+        (("A", (("B", 0),)), 0.1, 0.01): edge_pair(100e-12, 130e-12),
+        (("A", (("B", 1),)), 0.1, 0.01): edge_pair(90e-12, 120e-12),
+        (("A", (("B", 0),)), 0.1, 0.02): edge_pair(150e-12, 170e-12),
+        (("A", (("B", 1),)), 0.1, 0.02): edge_pair(160e-12, 180e-12),
+    }
+    assert C.slowest_at(grid, "A", sides, 0.1, 0.01, "Y", False) is grid[(("A", (("B", 0),)), 0.1, 0.01)]
+    assert C.slowest_at(grid, "A", sides, 0.1, 0.01, "Y", True) is grid[(("A", (("B", 0),)), 0.1, 0.01)]
+    assert C.slowest_at(grid, "A", sides, 0.1, 0.02, "Y", False) is grid[(("A", (("B", 1),)), 0.1, 0.02)]
+    assert C.slowest_at(grid, "A", sides, 0.1, 0.02, "Y", True) is grid[(("A", (("B", 1),)), 0.1, 0.02)]
+
+
+def test_tables_take_the_slowest_state_per_point():
+    cell = C.Cell("exs_test_nand", ["Y", "A", "B", "VDD", "VSS"], ["A", "B"], ["Y"], {"Y": logic.parse("~(A & B)")},
+                  1.0, Path("none.spice"))
+    slow, fast = (("B", 1),), (("B", 0),)
+    grid = {
+        (("A", slow), 0.1, 0.01): edge_pair(100e-12, 130e-12),
+        (("A", fast), 0.1, 0.01): edge_pair(90e-12, 140e-12),
+        (("A", slow), 0.1, 0.02): edge_pair(150e-12, 170e-12),
+        (("A", fast), 0.1, 0.02): edge_pair(160e-12, 160e-12),
+    }
+    arcs = {("A", "Y"): {"sense": "negative_unate", "sides": [fast, slow], "hold": ()}}
+    view = C.build_tables(cell, C.CORNERS["ss"], arcs, {"A": ([0.1], [0.01, 0.02])}, grid, {},
+                          {"A": [(1e-15, 1e-15)], "B": [(1e-15, 1e-15)]}, {(a, b): 1e-9 for a in (0, 1) for b in (0, 1)},
+                          logic.states(["A", "B"]))
+    tables = view.outputs[0].timing[0].tables
+    assert tables["cell_fall"].values == [[pytest.approx(0.1), pytest.approx(0.16)]]
+    assert tables["cell_rise"].values == [[pytest.approx(0.14), pytest.approx(0.17)]]
+
+
+def test_slowest_at_a_missing_point_fails():
+    grid = {(("A", ()), 0.1, 0.01): edge_pair(100e-12, 130e-12)}
+    with pytest.raises(KeyError):
+        C.slowest_at(grid, "A", [()], 0.1, 0.02, "Y", True)

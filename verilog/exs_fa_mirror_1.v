@@ -17,12 +17,12 @@ module exs_fa_mirror_1 (CO, S, A, B, CI);
 
   specify
     // written by exsumma.verilog from the tt Liberty exsumma_tt_1p20V_25C at 0.0966 ns input transition and 0.0234 pF load
-    (A => CO) = (0.195, 0.213);
-    (B => CO) = (0.194, 0.210);
-    (CI => CO) = (0.189, 0.203);
-    (A => S) = (0.289, 0.272);
-    (B => S) = (0.286, 0.282);
-    (CI => S) = (0.276, 0.274);
+    (A => CO) = (0.189, 0.202);
+    (B => CO) = (0.189, 0.200);
+    (CI => CO) = (0.183, 0.192);
+    (A => S) = (0.351, 0.350);
+    (B => S) = (0.347, 0.366);
+    (CI => S) = (0.337, 0.350);
   endspecify
 endmodule
 `endcelldefine

@@ -1,127 +1,15 @@
 # ----------------------------------------------------------------------------
 # layout.py  exs_fa_mirror_1 layout recipe
 # ----------------------------------------------------------------------------
-# Lower row: carry stage with the CO inverter, and the S inverter on its own.
-# Upper row: sum stage. CO_N, B, A and CI cross between the rows in GatPoly at
-# x = 0.60 to 2.13, and S_N crosses down to the S inverter at x = 4.20.
-# The second gate of A, B and CI in each row is joined to its crossing by a
-# GatPoly strap beyond the outer gate ends or by the net's pin, so that Metal1
-# stays free for the diffusion nets.
 
-SITES = 10
+from exsumma.mirror import Sizes, recipe
 
-# ----------------------------------------------------------------------------
-# Gate columns
-# ----------------------------------------------------------------------------
+# widths in nm, the pick of the sizing sweep in sweep.rst
+SIZES = Sizes(carry_n=720, carry_p=920, co_fingers=1,
+              sum_n=300, sum_p=400,
+              s_n=480, s_p=620, s_fingers=1)
 
-CARRY_GATES = [(0.60, "CO_N"), (1.11, "B"), (1.62, "A"), (2.13, "CI"), (2.64, "A"), (3.15, "B")]
-SUM_GATES = [(0.60, "CO_N"), (1.11, "B"), (1.62, "A"), (2.13, "CI"), (2.64, "A"), (3.15, "B"), (3.66, "CI")]
-INVERTER_GATE = [(4.20, "S_N")]
-
-# ----------------------------------------------------------------------------
-# Diffusion islands
-# ----------------------------------------------------------------------------
-
-ISLANDS = [
-    # lower row
-    dict(band="nl", bottom=0.72, width=0.72, gates=CARRY_GATES,
-         diffusion=["CO", ("VSS", 0.79, 0.95), None, "CO_N",
-                    ("CARRY_N", 1.21, 1.37), ("VSS", 0.79, 0.95), ("CARRY_N", 1.21, 1.37)]),
-    dict(band="pl", bottom=2.06, width=0.92, gates=CARRY_GATES,
-         diffusion=["CO", ("VDD", 2.75, 2.91), None, ("CO_N", 2.13, 2.63),
-                    ("CARRY_P", 2.13, 2.29), ("VDD", 2.75, 2.91), ("CARRY_P", 2.13, 2.29)]),
-    dict(band="nl", bottom=0.72, width=0.72, gates=INVERTER_GATE, diffusion=[("VSS", 0.79, 0.95), "S"]),
-    dict(band="pl", bottom=2.06, width=0.92, gates=INVERTER_GATE, diffusion=[("VDD", 2.75, 2.91), "S"]),
-
-    # upper row
-    dict(band="pu", bottom=4.49, width=0.74, gates=SUM_GATES,
-         diffusion=[("S_N", 5.00, 5.16), ("SUM_P", 5.00, 5.16), ("VDD", 4.56, 4.72), ("SUM_P", 5.00, 5.16),
-                    ("VDD", 4.56, 4.72), None, None, ("S_N", 5.00, 5.16)]),
-    dict(band="nu", bottom=6.12, width=0.64, gates=SUM_GATES,
-         diffusion=[("S_N", 6.19, 6.35), ("SUM_N", 6.19, 6.35, "h"), ("VSS", 6.53, 6.69, "h"),
-                    ("SUM_N", 6.19, 6.35, "h"), ("VSS", 6.53, 6.69, "h"), None, None, ("S_N", 6.19, 6.35)]),
-]
-
-# ----------------------------------------------------------------------------
-# GatPoly
-# ----------------------------------------------------------------------------
-
-POLY = [
-    # row crossings
-    ("column", "CO_N", 0.60, 0.54, 6.94),
-    ("column", "B",    1.11, 0.23, 6.94),
-    ("column", "A",    1.62, 0.54, 7.25),
-    ("column", "CI",   2.13, 0.54, 6.94),
-    ("column", "S_N",  4.20, 0.54, 5.95),
-
-    # lower row only
-    ("column", "A",    2.64, 0.54, 3.36),
-    ("column", "B",    3.15, 0.23, 3.16),
-    ("box",    "B",    1.045, 0.23, 3.215, 0.36),
-
-    # upper row only
-    ("column", "A",    2.64, 4.31, 7.25),
-    ("column", "B",    3.15, 4.31, 6.94),
-    ("column", "CI",   3.66, 4.00, 6.94),
-    ("box",    "A",    1.555, 7.12, 2.705, 7.25),
-    ("box",    "CI",   2.065, 4.00, 3.725, 4.13),
-]
-
-POLY_CONTACTS = [
-    ("CO_N", 0.60, 1.75, 0.105),
-    ("CI",   2.13, 1.75, 0.105),
-    ("A",    1.62, 3.21),
-    ("A",    2.64, 3.21, -0.105),
-    ("B",    1.11, 5.52),
-    ("B",    3.15, 5.52),
-    ("S_N",  4.20, 5.80),
-]
-
-# ----------------------------------------------------------------------------
-# Metal1
-# ----------------------------------------------------------------------------
-
-METAL1 = [
-    # lower rails
-    ("box",  "VSS", 0.775, 0.00, 0.935, 0.90),
-    ("box",  "VSS", 2.815, 0.00, 2.975, 0.90),
-    ("box",  "VSS", 3.865, 0.00, 4.025, 0.90),
-    ("box",  "VDD", 0.775, 2.80, 0.935, 3.78),
-    ("box",  "VDD", 2.815, 2.80, 2.975, 3.78),
-    ("box",  "VDD", 3.865, 2.80, 4.025, 3.78),
-
-    # carry stage and inverters
-    ("path", "CARRY_N", 0.16, [(2.385, 1.29), (3.405, 1.29)]),
-    ("path", "CARRY_P", 0.16, [(2.385, 2.21), (3.405, 2.21)]),
-    ("path", "CO_N",    0.16, [(1.875, 0.87), (1.875, 2.55)]),
-    ("path", "CO_N",    0.16, [(1.875, 1.75), (0.705, 1.75)]),
-    ("path", "CO",      0.16, [(0.345, 0.87), (0.345, 2.69)]),
-    ("path", "S",       0.16, [(4.455, 0.87), (4.455, 2.69)]),
-
-    # upper rails
-    ("box",  "VDD", 1.285, 3.78, 1.445, 4.66),
-    ("box",  "VDD", 2.305, 3.78, 2.465, 4.66),
-    ("box",  "VSS", 1.285, 6.60, 1.445, 7.56),
-    ("box",  "VSS", 2.305, 6.60, 2.465, 7.56),
-
-    # sum stage
-    ("path", "SUM_P", 0.16, [(0.855, 5.08), (1.875, 5.08)]),
-    ("path", "SUM_N", 0.16, [(0.855, 6.27), (1.875, 6.27)]),
-    ("path", "S_N",   0.16, [(0.345, 5.08), (0.345, 6.27)]),
-    ("path", "S_N",   0.16, [(3.915, 5.08), (3.915, 6.27)]),
-    ("path", "S_N",   0.16, [(0.345, 5.91), (4.20, 5.91)]),
-    ("box",  "S_N",   3.835, 5.67, 4.28, 5.99),
-    ("path", "B",     0.16, [(1.11, 5.52), (3.15, 5.52)]),
-]
-
-# ----------------------------------------------------------------------------
-# Pins
-# ----------------------------------------------------------------------------
-
-PINS = {
-    "CO": (0.265, 2.06, 0.975, 2.32),
-    "CI": (2.155, 1.62, 2.865, 1.88),
-    "S":  (3.825, 1.62, 4.535, 1.88),
-    "A":  (1.54,  3.08, 2.615, 3.34),
-    "B":  (1.03,  5.39, 3.23,  5.65),
-}
+RECIPE = recipe("exs_fa_mirror_1", SIZES)
+NAME, SITES = RECIPE["NAME"], RECIPE["SITES"]
+ISLANDS, POLY, POLY_CONTACTS = RECIPE["ISLANDS"], RECIPE["POLY"], RECIPE["POLY_CONTACTS"]
+METAL1, PINS = RECIPE["METAL1"], RECIPE["PINS"]

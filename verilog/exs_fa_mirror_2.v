@@ -1,0 +1,28 @@
+// ----------------------------------------------------------------------------
+// exs_fa_mirror_2.v  mirror full adder, drive 2, functional model
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+`celldefine
+module exs_fa_mirror_2 (CO, S, A, B, CI);
+  output CO;
+  output S;
+  input  A;
+  input  B;
+  input  CI;
+
+  assign S  = A ^ B ^ CI;
+  assign CO = (A & B) | (A & CI) | (B & CI);
+
+  specify
+    // written by exsumma.verilog from the tt Liberty exsumma_tt_1p20V_25C at 0.0966 ns input transition and 0.0234 pF load
+    (A => CO) = (0.161, 0.193);
+    (B => CO) = (0.161, 0.191);
+    (CI => CO) = (0.156, 0.183);
+    (A => S) = (0.349, 0.352);
+    (B => S) = (0.345, 0.369);
+    (CI => S) = (0.336, 0.353);
+  endspecify
+endmodule
+`endcelldefine

@@ -4,12 +4,12 @@ Exsumma is a full-adder cell library for the IHP SG13G2 process. The cells run a
 
 ## 1. Cells
 
-Release 1 contains the five cells below. Only exs_fa_mirror_1 is drawn so far, and the open checks of the other cells are listed on signoff/pending.
+Release 1 contains the five cells below. exs_fa_mirror_1 and exs_fa_mirror_2 are drawn so far, and the open checks of the other cells are listed on signoff/pending.
 
 | Cell            | Drawn |
 | --------------- | ----- |
 | exs_fa_mirror_1 | yes   |
-| exs_fa_mirror_2 | no    |
+| exs_fa_mirror_2 | yes   |
 | exs_fa_tg_1     | no    |
 | exs_fa_cin_n_1  | no    |
 | exs_fa_con_n_1  | no    |
@@ -34,6 +34,7 @@ make check
 | `make convergence` | Runs the Fig. 2c, fan-out and 32-bit chain benches at their time step and at half of it, outside CI |
 | `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the bench logs of the last signoff run, which RUN names |
 | `make block-report RUN="..."` | Writes doc/exs_demo.rst and the placement picture from the last flow run of exs_demo, which RUN names |
+| `make sweep` | Runs the sizing sweep of the mirror adders on their schematics, outside CI, and writes cells/exs_fa_mirror_1/sweep.rst and cells/exs_fa_mirror_2/sweep.rst |
 
 `make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
 
@@ -68,8 +69,8 @@ The repository is organised as follows.
 
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
-| cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell              |
-| exsumma/        | Python package: cell template, layout generator, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
+| cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell, and the sizing sweep table (sweep.rst) where the cell has one |
+| exsumma/        | Python package: cell template, layout generator, mirror adder recipe, sizing sweep, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
 | lib/            | Committed Liberty of the library at tt and ss                               |
 | verilog/        | Verilog models of the cells, with specify blocks from the tt Liberty        |
