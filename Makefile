@@ -176,11 +176,19 @@ convergence: $(EXTRACTED) $(KIT_EXTRACTED) $(BENCH_STAMP) | $(SETUP)
 # Sizing sweep of the mirror adder, outside CI
 # ----------------------------------------------------------------------------
 
-# Drive 2 keeps the core of the drive-1 pick, which it reads from the
-# drive-1 table, so the two sweeps run in this order.
-sweep: | $(SETUP)
+# Each sweep on the schematic is followed by the extracted runs of a few of
+# its points: the pick, the other sum stages and S inverter of drive 1 with
+# the first drawn widths (point 15), and every point of drive 2. Drive 2
+# keeps the core of the extracted drive-1 pick, so the steps run in order.
+CONFIRM_1 := 8,9,10,12,14,15
+CONFIRM_2 := 0,1,2
+
+sweep: $(KIT_EXTRACTED) | $(SETUP)
 	$(PYTHON) -m exsumma.sweep --drive 1 --table cells/exs_fa_mirror_1/sweep.rst
-	$(PYTHON) -m exsumma.sweep --drive 2 --table cells/exs_fa_mirror_2/sweep.rst --core cells/exs_fa_mirror_1/sweep.rst
+	$(PYTHON) -m exsumma.sweep --drive 1 --table cells/exs_fa_mirror_1/extracted.rst --confirm $(CONFIRM_1)
+	$(PYTHON) -m exsumma.sweep --drive 2 --table cells/exs_fa_mirror_2/sweep.rst --core cells/exs_fa_mirror_1/extracted.rst
+	$(PYTHON) -m exsumma.sweep --drive 2 --table cells/exs_fa_mirror_2/extracted.rst --core cells/exs_fa_mirror_1/extracted.rst \
+	    --confirm $(CONFIRM_2)
 
 # ----------------------------------------------------------------------------
 # Probes of the design review

@@ -343,14 +343,14 @@ table of every point, with its figures and verdict, is kept beside the cell as c
 cells/exs_fa_mirror_2/sweep.rst, and each names its generator.
 
 For exs_fa_mirror_1 the grid covers the carry stage PMOS (0.82, 0.92 and 1.24 um, the last beyond the recipe's
-reach), the sum stage (0.30/0.40 to 0.64/0.74 um in four steps) and the S inverter (0.48/0.62 and 0.72/0.92 um),
-24 points in all. Each point runs the Fig. 2c bench and the 32-bit chain. A point holds when the binding rows of
-both benches and chain32_mirror_1_speedup are met at both corners, and mirror_1_pdp_gain, which the cell met
-before the sweep, is judged with the binding rows. The pick is the holding point of least Fig. 2c PDP at tt. No
-point reached the chain goal, so the pick is the drawable point of greatest worst-corner chain speedup. For
-exs_fa_mirror_2 the core of that pick is kept, both inverters are folded into two fingers and the S inverter
-finger is swept (0.48/0.62, 0.72/0.92 and 0.96/1.24 um). Each point runs the Fig. 2c and fan-out benches, and
-holds when their binding rows and the two FO64 goals are met at both corners.
+reach), the sum stage (0.30/0.40 to 0.64/0.74 um in four steps) and the S inverter (0.48/0.62 and 0.72/0.92 um), 24
+points in all. Each point runs the Fig. 2c bench and the 32-bit chain. A point holds when the binding rows of both
+benches and chain32_mirror_1_speedup are met at both corners, and mirror_1_pdp_gain, which the cell met before the
+sweep, is judged with the binding rows. The pick is the holding point of least Fig. 2c PDP at tt. No point reached
+the chain goal, so the pick is the drawable point of greatest worst-corner chain speedup. For exs_fa_mirror_2 the
+core of that pick, as confirmed on extracted layout (section 6.5), is kept, both inverters are folded into two
+fingers and the S inverter finger is swept (0.48/0.62, 0.72/0.92 and 0.96/1.24 um). Each point runs the Fig. 2c and
+fan-out benches, and holds when their binding rows and the two FO64 goals are met at both corners.
 
 The sweeps of 2026-12-20 in /work/main are summarised below (schematic figures, worst corner).
 
@@ -359,7 +359,7 @@ Cell             Points       Pick                                    Figures of
 ===============  ===========  ======================================  ==========================  ============
 exs_fa_mirror_1  24, 100      point 8, least PDP and best chain       chain32 speedup 0.913,      1,916 s on 7
                  runs                                                 Fig. 2c PDP 2,164 aJ at tt  workers
-exs_fa_mirror_2  3, 16 runs   point 0, least PDP                      FO64 gain 1.84, drive       341 s on 8
+exs_fa_mirror_2  3, 16 runs   point 0, least PDP                      FO64 gain 1.84, drive       310 s on 8
                                                                       gain 1.62                   workers
 ===============  ===========  ======================================  ==========================  ============
 
@@ -373,29 +373,37 @@ figures of both cells are in section 10.
 6.5 Confirmation on extracted layout
 ------------------------------------
 
-The schematic sweep leaves out the wiring, which weighs most on small devices. Five drawable points of the grid
-(every sum stage step with the 0.48/0.62 um S inverter, and the pick's sum stage with the 0.72/0.92 um one) and the
-first drawn widths were therefore drawn by the recipe, extracted with ``signoff extract`` and run on the Fig. 2c
-bench and the 32-bit chain at ss, with the extracted kit cells of ``make`` (standalone runs in a scratch copy of
-the project, 2026-12-20, outside ``make sweep``). Their figures are given below. The ratios are the kit reference's
-365.7 ps and 5,811 ps of the same corner over the cell's, as in mirror_1_speedup and chain32_mirror_1_speedup.
+The schematic sweep leaves out the wiring, which weighs most on small devices. ``make sweep`` therefore draws
+listed points of each sweep with the recipe, extracts each with ``signoff extract`` in a folder of its own, and
+runs the same benches again at tt and ss with the kit cells that ``make`` extracts. The same rule picks among them,
+and the cell is drawn at that pick. The tables are cells/exs_fa_mirror_1/extracted.rst and
+cells/exs_fa_mirror_2/extracted.rst. For exs_fa_mirror_1 the points are the pick, each other sum stage with the
+same S inverter, the pick's sum stage with the 0.72/0.92 um S inverter, and the first drawn widths (point 15).
+Their figures from the run of 2026-12-20 are given below, with widths n/p in um. The ratios are those of
+mirror_1_speedup and chain32_mirror_1_speedup at ss, the kit reference's 365.65 ps and 5,811 ps over the cell's.
 
-==============  =========  ============  ========  =============  ==========  ===========
-Sum stage (um)  S (um)     Fig. 2c (ps)  PDP (aJ)  Fig. 2c ratio  Chain (ps)  Chain ratio
-==============  =========  ============  ========  =============  ==========  ===========
-0.30/0.40       0.48/0.62  386.2         2,825     0.947          6,141       0.946
-0.40/0.52       0.48/0.62  340.5         2,603     1.074          6,338       0.917
-0.50/0.64       0.48/0.62  329.2         2,626     1.111          6,546       0.888
-0.64/0.74       0.48/0.62  318.5         2,664     1.148          6,789       0.856
-0.30/0.40       0.72/0.92  401.1         3,073     0.912          6,143       0.946
-0.64/0.74       0.72/0.92  319.8         2,782     1.143          6,780       0.857
-==============  =========  ============  ========  =============  ==========  ===========
+================  =========  ==========  ================  ============  =============  ==============  ===========
+Point             Sum stage  S inverter  Fig. 2c, ss (ps)  PDP, tt (aJ)  Fig. 2c ratio  Chain, ss (ps)  Chain ratio
+================  =========  ==========  ================  ============  =============  ==============  ===========
+8 (pick)          0.30/0.40  0.48/0.62   386.2             2,166         0.947          6,141           0.946
+9                 0.30/0.40  0.72/0.92   401.1             2,374         0.912          6,143           0.946
+10                0.40/0.52  0.48/0.62   340.5             2,008         1.074          6,338           0.917
+12                0.50/0.64  0.48/0.62   329.2             2,038         1.111          6,546           0.888
+14                0.64/0.74  0.48/0.62   318.5             2,060         1.148          6,789           0.856
+15 (first drawn)  0.64/0.74  0.72/0.92   319.8             2,160         1.143          6,780           0.857
+================  =========  ==========  ================  ============  =============  ==============  ===========
 
-The pick keeps the greatest chain speedup on the extracted layout as well, so it is drawn. The extracted figures do
-not keep the schematic order of Fig. 2c PDP. With the wiring, the 0.30/0.40 um sum stage drives the long S_N route
-slowly, and its Fig. 2c delay is a fifth longer than that of the first drawn cell (last row). The sum stage trades
-the two speed goals against each other, and no drawable width meets either. The widest sum stage comes within 0.2%
-of mirror_1_speedup and is the slowest in the chain.
+The extracted runs pick point 8 again, so it is drawn, and its figures equal those of the sign-off run of section
+10 to the printed digit. The extracted runs do not keep the schematic order of Fig. 2c PDP. With the wiring, the
+0.30/0.40 um sum stage drives the long S_N route slowly, its Fig. 2c delay is a fifth longer than that of the first
+drawn cell, and point 10 has the least PDP at tt. The sum stage trades the two speed goals against each other, and
+no drawable width meets either. The widest sum stage (point 14) comes within 0.2% of mirror_1_speedup and is the
+slowest in the chain.
+
+For exs_fa_mirror_2 every point of its sweep was confirmed. All three hold on extracted layout as on the schematic,
+and point 0 (0.48/0.62 um S fingers) has the least Fig. 2c PDP at tt (2,871 aJ), so it is drawn. At ss its FO64
+gain is 1.78 and its drive gain 1.58, against 2.01 and 1.78 for the 0.72/0.92 um fingers, which cost 21% more Fig.
+2c PDP at tt. The extracted figures of point 0 equal those of the sign-off run of section 10.
 
 7 Liberty and Verilog
 =====================
@@ -607,77 +615,89 @@ violations and wall time of the flow are in the exs_demo Place and Route Report,
 10 Results
 ==========
 
-The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit bbaf34e, on
-the 8-core project machine (2026-12-20). The area and the wiring capacitance are signoff's figures of that run.
+The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit d6f8e29, on
+the 8-core project machine (2026-12-20). The areas and the wiring capacitance are signoff's figures of that run.
 
 =====================================  ==========  =============================================
 Figure                                 Value       Source
 =====================================  ==========  =============================================
 exs_fa_mirror_1 area                   36.288 um2  signoff lvs (goal at most 38.1 um2, met)
-exs_fa_mirror_1 wiring capacitance     7.00 fF     signoff pex
+exs_fa_mirror_2 area                   43.546 um2  signoff lvs (goal at most 45.4 um2, met)
+exs_fa_mirror_1 wiring capacitance     7.60 fF     signoff pex
+exs_fa_mirror_2 wiring capacitance     8.08 fF     signoff pex
 =====================================  ==========  =============================================
 
-In the same run the logic, liberty and arcs items of exs_fa_mirror_1 passed at tt and ss, and so did the rebuilt
-check of its LEF, Liberty, Verilog and bench decks. The binding bench rows of exs_fa_mirror_1 held at both corners,
-and exsumma.reference found the 16 binding rows of the kit reference held as well. The items of the four cells
-that are not drawn yet failed and are on the pending list. Every bench figure of the run, the ratios of the goals
-and the carry swing plots are in the Exsumma Bench Results.
+In the same run the drc, abutment, lvs, pex, lef and original items of both cells passed, their logic, liberty and
+arcs items passed at tt and ss, and so did the rebuilt check of their LEF, Liberty, Verilog and bench decks. The
+binding bench rows of both cells held at both corners, and exsumma.reference found the 16 binding rows of the kit
+reference held as well. Both faults failed the check that they name. The items of the three cells that are not
+drawn yet failed and are on the pending list. Every bench figure of the run, the ratios of the goals and the carry
+swing plots are in the Exsumma Bench Results.
 
-Two goals are not met. mirror_1_speedup came to 1.14 at ss (365.7 ps for the kit reference against 319.8 ps),
-under its goal of 1.15, and chain32_mirror_1_speedup to 0.86 (5,811 ps against 6,780 ps), under its goal of 1.1.
-mirror_1_pdp_gain came to 1.49, over its goal of 1.3. Both misses stay on the pending list with their figures until
-the sizing sweep.
+The goals of the run are given below, each at the worst corner (ss).
+
+========================  =============  =====  ===================================================
+Goal                      Bound          Value  Figures (ps or aJ)
+========================  =============  =====  ===================================================
+mirror_1_speedup          at least 1.15  0.947  Fig. 2c delay, kit 365.7 against 386.2
+mirror_1_pdp_gain         at least 1.3   1.47   Fig. 2c PDP, kit 4,157 against 2,825
+mirror_2_fo64_gain        at least 1.5   1.78   FO64 delay, kit 1,837.9 against 1,031.3
+mirror_2_drive_gain       at least 1.4   1.58   FO64 delay, exs_fa_mirror_1 1,624.2 against 1,031.3
+chain32_mirror_1_speedup  at least 1.1   0.946  32-bit chain delay, kit 5,811 against 6,141
+========================  =============  =====  ===================================================
+
+mirror_1_speedup and chain32_mirror_1_speedup are missed and stay on the pending list with their figures. Before
+the sizing sweep they were 1.14 and 0.86. The sweep gave the chain its gain by shrinking the sum stage, which
+slows the Fig. 2c arc that drives S (section 6.5). No width that the mirror recipe draws meets either goal.
 
 The characterisation runs of each cell and corner are given below, from the report that ``make`` writes next to
-each Liberty (build/lib/tt.runs and build/lib/ss.runs). The wall time is that of the cell's whole run with 8
-workers.
+each Liberty (build/lib/tt.runs and build/lib/ss.runs) and the progress lines of each stage. The wall time is that
+of the cell's whole run with 8 workers.
 
-===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
-Cell             Corner  Leakage  Pins   Side states  Tables  Bends  Hold   Runs in total  Wall time (s)
-===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
-exs_fa_mirror_1  tt      8        12     12           343     79     126    580            44.5
-exs_fa_mirror_1  ss      8        12     12           343     65     0      440            46.5
-===============  ======  =======  =====  ===========  ======  =====  =====  =============  ==============
+===============  ======  =======  ===========  ===========  ======  =====  =====  =============  ==============
+Cell             Corner  Leakage  Capacitance  Probe        Tables  Bends  Hold   Runs in total  Wall time (s)
+===============  ======  =======  ===========  ===========  ======  =====  =====  =============  ==============
+exs_fa_mirror_1  tt      8        12           12           588     148    126    894            77.8
+exs_fa_mirror_2  tt      8        12           12           588     140    126    886            72.5
+exs_fa_mirror_1  ss      8        12           12           588     148    0      768            80.0
+exs_fa_mirror_2  ss      8        12           12           588     168    0      788            103.9
+===============  ======  =======  ===========  ===========  ======  =====  =====  =============  ==============
 
-Seven pairs of input and side state were tabulated at each corner, because the four tables of one input (rise and
-fall of CO and S) are not all slowest in the same state. At tt these were two states for A and for CI and three for
-B. The plan budgets about 3,000 runs and 10 minutes on 8 cores for the two corners of five cells, and 3 minutes for
-the hold tables. exs_fa_mirror_1 took 1,020 runs and 91 s in all, which, taken five times, stays within the 13
-minutes of both rows, though with more runs per cell than the plan assumed.
+Every side state of every arc is tabulated, 12 pairs of input and state for a full adder, so each cell takes about
+890 runs at tt and 780 at ss. The plan budgets about 3,000 runs and 10 minutes on 8 cores for the two corners of
+five cells. Two cells took 3,336 runs and 334 s, so five cells would take about 8,300 runs and 14 minutes, over
+both figures of the plan.
 
-The routed block was added in commit b3754ef, and the CI run on a fresh clone of that commit (empty HOME, same
-machine and day) judged it. signoff's routed check passed LVS (2,992 devices match) and KLayout DRC with no
-violation, and found every instance of exs_fa_mirror_1 as now drawn. The items of the four undrawn cells failed
-and are on the pending list. The flow figures of that run are in the exs_demo Place and Route Report. Every other
-verdict of that run was the one given above for bbaf34e.
+The routed block exs_demo of the same run holds 8 instances of each cell. signoff's routed check passed LVS and
+KLayout DRC with no violation, and found every instance of both cells as now drawn. The flow figures of that run
+are in the exs_demo Place and Route Report.
 
-The wall time of each CI step of the b3754ef run is given below. The tests and the sign-off run inside
-``make check``, whose own share is listed under it.
+The wall time of each CI step of the run is given below. The tests and the sign-off run inside ``make check``,
+whose own share is listed under it.
 
 ===============================================  ===========
 Step                                             Time (s)
 ===============================================  ===========
 Tools (make, git and uv found)                   0
-make (venv, GDS, LEF, extraction, Liberty,       236
+make (venv, GDS, LEF, extraction, Liberty,       435
 Verilog, bench decks and the routed block)
-\   characterisation at tt and ss                117
-\   place and route of exs_demo                  78
-make check                                       671
-\   pytest (461 tests)                           37
-\   signoff spec (24 bench runs)                 599
-\   signoff arcs                                 45
-\   signoff faults                               31
-\   signoff routed                               26
-\   signoff logic                                20
-\   signoff abutment                             10
-\   signoff drc                                  9
+\   characterisation at tt and ss                334
+\   place and route of exs_demo                  70
+make check                                       695
+\   pytest (559 tests)                           35
+\   signoff spec (36 bench runs)                 629
+\   signoff arcs                                 43
+\   signoff faults                               27
+\   signoff abutment                             21
+\   signoff routed                               17
+\   signoff logic                                16
+\   signoff drc                                  6
 ===============================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 1 s or less. signoff ran up to eight bench decks at a time. In the bbaf34e run the longest
-single runs were the fan-out decks and the 32-bit chains, at 291 to 357 s each. The whole b3754ef run took 907 s,
-against the 60 minutes allowed, with the benches at 10 minutes against the 16 of the budget and place and route
-at 1.3 minutes against its 6. The ripple study is not built yet, and its step is not timed.
+time. Every other check took 1 s or less. signoff ran up to eight bench decks at a time. The whole run took
+1,130 s, against the 60 minutes allowed, with the benches at 10.5 minutes against the 16 of the budget and place
+and route at 1.2 minutes against its 6. The ripple study is not built yet, and its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI

@@ -591,6 +591,10 @@ def write_gds(drawing, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     component.write_gds(str(path), with_metadata=False)
+
+    # gdsfactory keeps every cell name for the life of the process, so the
+    # cell is dropped once written, and the same name can be drawn again
+    component.delete()
     return path
 
 

@@ -7,7 +7,9 @@ import itertools
 import math
 import os
 import re
+import shutil
 import string
+import subprocess
 import sys
 import textwrap
 import time
@@ -434,7 +436,7 @@ def bench_run(run, work, kit, init):
     """Figures of one bench run and its wall time. Every failure names the run."""
     kind, tag, bits = benches.parts(run.bench)
     folder = run.folder(work)
-    given = {cell: kit for cell in benches.KIT_CELLS}
+    given = {cell: kit[cell] if isinstance(kit, dict) else kit for cell in benches.KIT_CELLS}
     if tag != "kit":
         given[benches.DESIGNS[tag]] = run.netlist
     started = time.monotonic()
@@ -562,12 +564,14 @@ class Outcome:
     jobs:        int = None
 
 
-def document(outcome):
-    """The sweep table. Without a choice, no point met the binding rows."""
+def document(outcome, extracted=False):
+    """The sweep table, or with extracted the table of its confirmation.
+    Without a choice, no point met the binding rows."""
     drive, choice, goals = DRIVES[outcome.drive], outcome.choice, outcome.goals
     lead = goals[0]
-    title = f"{drive.cell} Sizing Sweep"
-    lines = [f".. Written by exsumma.sweep (python -m exsumma.sweep --drive {outcome.drive}) from its ngspice",
+    title = f"{drive.cell} Sizing Sweep" + (", Extracted" if extracted else "")
+    command = f"--drive {outcome.drive}" + (" --confirm" if extracted else "")
+    lines = [f".. Written by exsumma.sweep (python -m exsumma.sweep {command}) from its ngspice",
              ".. runs; do not edit."]
     if choice:
         lines.append(f".. pick: {outcome.points[choice.index].text()}")
@@ -577,12 +581,18 @@ def document(outcome):
              else f"{len(outcome.indices)} of the {outcome.grid_size} points")
     swept, run = (("transistor sizes", "The Fig. 2c bench and the 32-bit chain were") if outcome.drive == 1
                   else ("output inverters", "The Fig. 2c and fan-out benches were"))
-    paragraph(lines, f"The {swept} of {drive.cell} were swept at fixed steps on its schematic netlist, with the "
-                     f"kit cells of the benches taken from the kit's own SPICE netlists. {run} run at tt and ss "
-                     f"for {scope} of the grid. A point holds when it meets the binding rows of these benches and "
-                     f"the {'goal' if len(goals) == 1 else 'goals'} {' and '.join(goal.name for goal in goals)} "
-                     "at both corners. The pick is the holding point of least Fig. 2c PDP at tt, and it must be "
-                     "confirmed on the extracted layout." + kept_text(outcome.binding))
+    rule = (f"A point holds when it meets the binding rows of these benches and the "
+            f"{'goal' if len(goals) == 1 else 'goals'} {' and '.join(goal.name for goal in goals)} at both corners.")
+    if extracted:
+        paragraph(lines, f"{len(outcome.indices)} points of the sizing sweep of {drive.cell} were drawn by the mirror "
+                         "recipe, extracted with signoff extract in a folder of their own, and run again with the kit "
+                         f"cells that make extracts. {run} run at tt and ss. {rule} The pick is the holding point of "
+                         "least Fig. 2c PDP at tt, by the rule of the sweep." + kept_text(outcome.binding))
+    else:
+        paragraph(lines, f"The {swept} of {drive.cell} were swept at fixed steps on its schematic netlist, with the "
+                         f"kit cells of the benches taken from the kit's own SPICE netlists. {run} run at tt and ss "
+                         f"for {scope} of the grid. {rule} The pick is the holding point of least Fig. 2c PDP at tt, "
+                         "and it must be confirmed on the extracted layout." + kept_text(outcome.binding))
 
     heading(lines, "1 Pick")
     if choice is None:
@@ -658,7 +668,7 @@ def document(outcome):
 
     heading(lines, f"{section} Runs")
     total = sum(count for count, _ in outcome.runs.values())
-    paragraph(lines, f"The sweep made {total} ngspice runs on {outcome.jobs or os.cpu_count()} workers in "
+    paragraph(lines, f"{total} ngspice runs were made on {outcome.jobs or os.cpu_count()} workers in "
                      f"{outcome.seconds:,.0f} s of wall time. The runs of each bench and the longest of them are "
                      "given below.")
     rows = [[bench, str(count), f"{longest:,.0f}"] for bench, (count, longest) in outcome.runs.items()]
@@ -683,6 +693,102 @@ def read_core(path):
     if not match:
         raise SweepError(f"{path}: no pick line")
     return read_point(match.group(1))
+
+
+
+# ----------------------------------------------------------------------------
+# Confirmation on extracted layout
+# ----------------------------------------------------------------------------
+
+CONFIG = """include = "{limits}"
+
+[library]
+cells     = ["{cell}"]
+layout    = "build/gds/{{cell}}.gds"
+schematic = "cells/{{cell}}/{{cell}}.cdl"
+lef       = ["lef/{{cell}}.lef"]
+joined    = ["VSS"]
+"""
+
+
+def extracted_kit(netlists):
+    found = {}
+    for cell in benches.KIT_CELLS:
+        path = (Path(netlists) / f"{cell}.spice").resolve()
+        if not path.is_file():
+            raise SweepError(f"{path}: no extracted kit cell; run make first")
+        found[cell] = path
+    return found
+
+
+def extract(cell, point, folder, limits):
+    """Draw a point with the mirror recipe in a folder of its own, and
+    extract it there with signoff, as make does for the drawn cells."""
+    from exsumma import layout
+
+    reason = drawn(point)
+    if reason:
+        raise SweepError(f"{folder.name}: the mirror recipe cannot draw it ({reason})")
+    if folder.exists():
+        shutil.rmtree(folder)
+    (folder / "cells" / cell).mkdir(parents=True)
+    (folder / "cells" / cell / f"{cell}.cdl").write_text(cdl(cell, point))
+    (folder / "confirm.toml").write_text(CONFIG.format(limits=Path(limits).resolve(), cell=cell))
+    try:
+        layout.write_gds(layout.build(mirror.recipe(cell, sizes(point))), folder / "build" / "gds" / f"{cell}.gds")
+    except layout.RecipeError as error:
+        raise SweepError(f"{folder.name}: {error}") from None
+    done = subprocess.run(["signoff", "extract", "confirm.toml", cell], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "extract.log").write_text(done.stdout)
+    netlist = folder / "build" / "extracted" / f"{cell}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise SweepError(f"{folder}: signoff extract failed, see extract.log")
+    return netlist.resolve()
+
+
+def confirm(options):
+    """The listed points of a sweep, drawn, extracted and run again against
+    the extracted kit cells; the pick among them follows the same rule."""
+    started = time.monotonic()
+    drive = DRIVES[options.drive]
+    binding, goals = rules(options.limits, drive)
+    core = read_core(options.core) if options.drive == 2 else None
+    every = grid(options.drive, core)
+    indices = chosen(options.confirm, len(every))
+    points = [every[index] for index in indices]
+    work = Path(options.work) / "confirm"
+    kit = extracted_kit(options.netlists)
+    init = spiceinit()
+
+    runs = [Run("kit", bench, corner) for bench in drive.references for corner in CORNERS]
+    if options.drive == 2:
+        netlist = extract(DRIVES[1].cell, core, work / "drive2_core", options.limits)
+        runs += [Run("drive2_core", "fanout_mirror_1", corner, netlist) for corner in CORNERS]
+    labels = []
+    for index, point in zip(indices, points):
+        label = f"drive{options.drive}_point{index:02d}"
+        netlist = extract(drive.cell, point, work / label, options.limits)
+        labels.append(label)
+        runs += [Run(label, bench, corner, netlist) for bench in drive.benches for corner in CORNERS]
+    runs.sort(key=longest_first)
+
+    results = run_all(runs, work / "runs", kit, init, jobs=options.jobs)
+    figures_by_run = {(run.label, run.bench, run.corner): found for run, (found, _) in results.items()}
+    references = {corner: {f"{run.bench}.{key}": reading for run, (found, _) in results.items()
+                           if run.label in ("kit", "drive2_core") and run.corner == corner
+                           for key, reading in found.items()}
+                  for corner in CORNERS}
+    ratios = [rule for rule in binding + goals if rule.ratio]
+    figures_of = [point_figures(drive, ratios, label, references, figures_by_run) for label in labels]
+    counts = {}
+    for run, (_, seconds) in sorted(results.items(), key=lambda item: item[0].bench):
+        count, longest = counts.get(run.bench, (0, 0.0))
+        counts[run.bench] = (count + 1, max(longest, seconds))
+    outcome = Outcome(options.drive, points, indices, len(every), figures_of, references, binding, goals,
+                      pick(figures_of, binding, goals, drive.cost), counts, 0.0, core, options.core, options.jobs)
+    outcome.seconds = time.monotonic() - started
+    return outcome
 
 
 # ----------------------------------------------------------------------------
@@ -765,18 +871,20 @@ def main(argv=None):
     parser.add_argument("--points", help="point numbers to run, separated by commas (default: every point)")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    parser.add_argument("--confirm", help="point numbers to draw, extract and run again, separated by commas")
+    parser.add_argument("--netlists", default="build/extracted", help="extracted kit cells, for --confirm")
     options = parser.parse_args(argv)
     if options.drive == 2 and not options.core:
         parser.error("--drive 2 needs --core, the drive-1 sweep table")
 
     try:
-        outcome = sweep(options)
+        outcome = confirm(options) if options.confirm else sweep(options)
     except SweepError as error:
         print(f"exsumma.sweep: {error}", file=sys.stderr)
         return 1
     table_path = Path(options.table)
     table_path.parent.mkdir(parents=True, exist_ok=True)
-    table_path.write_text(document(outcome))
+    table_path.write_text(document(outcome, extracted=bool(options.confirm)))
     choice = outcome.choice
     verdict = "holds" if not choice.fallback else "misses the goals and is the best of those meeting the binding rows"
     print(f"sweep: the drive {options.drive} pick is point {outcome.indices[choice.index]}, which {verdict}; "

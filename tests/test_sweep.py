@@ -326,9 +326,44 @@ def test_kept_goal_missed_by_the_least_step_never_wins(first):
 @pytest.mark.parametrize("cell", ["exs_fa_mirror_1", "exs_fa_mirror_2"])
 def test_drawn_cell_is_the_pick(cell):
     folder = ROOT / "cells" / cell
-    picked = S.read_core(folder / "sweep.rst")
+    picked = S.read_core(folder / "extracted.rst")
     assert S.drawn(picked) is None
     recipe = runpy.run_path(str(folder / "layout.py"))
     assert recipe["SIZES"] == S.sizes(picked)
     written, committed = S.cdl(cell, picked), (folder / f"{cell}.cdl").read_text()
     assert devices(written) == devices(committed)
+
+
+# ----------------------------------------------------------------------------
+# Confirmation on extracted layout, which needs make and signoff
+# ----------------------------------------------------------------------------
+
+def test_confirm_refuses_an_undrawable_point(tmp_path):
+    point = replace(S.COMMITTED, carry_p=1240, ci_p=1240)
+    with pytest.raises(S.SweepError, match="cannot draw"):
+        S.extract("exs_fa_mirror_1", point, tmp_path / "point16", S.LIMITS)
+    assert not (tmp_path / "point16").exists()
+
+
+def test_confirm_needs_the_extracted_kit_cells(tmp_path):
+    with pytest.raises(S.SweepError, match="no extracted kit cell"):
+        S.extracted_kit(tmp_path)
+
+
+def test_confirm_fails_when_extraction_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "signoff").write_text("#!/bin/sh\necho 'extraction refused' >&2\nexit 1\n")
+    (fake / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(S.SweepError, match="signoff extract failed"):
+        S.extract("exs_fa_mirror_1", S.COMMITTED, tmp_path / "point08", S.LIMITS)
+    assert "extraction refused" in (tmp_path / "point08" / "extract.log").read_text()
+
+
+def test_confirm_extracts_what_make_extracts(tmp_path, ngspice_and_signoff):
+    made = ROOT / "build" / "extracted" / "exs_fa_mirror_1.spice"
+    assert made.is_file(), "run make first"
+    netlist = S.extract("exs_fa_mirror_1", S.COMMITTED, tmp_path / "point08", S.LIMITS)
+    body = lambda path: [line for line in path.read_text().splitlines() if not line.startswith("*")]
+    assert body(netlist) == body(made)

@@ -34,7 +34,7 @@ make check
 | `make convergence` | Runs the Fig. 2c, fan-out and 32-bit chain benches at their time step and at half of it, outside CI |
 | `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the bench logs of the last signoff run, which RUN names |
 | `make block-report RUN="..."` | Writes doc/exs_demo.rst and the placement picture from the last flow run of exs_demo, which RUN names |
-| `make sweep` | Runs the sizing sweep of the mirror adders on their schematics, outside CI, and writes cells/exs_fa_mirror_1/sweep.rst and cells/exs_fa_mirror_2/sweep.rst |
+| `make sweep` | Runs the sizing sweep of the mirror adders on their schematics and then a few of its points again on extracted layout, outside CI, and writes sweep.rst and extracted.rst in cells/exs_fa_mirror_1 and cells/exs_fa_mirror_2 |
 
 `make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
 
@@ -69,7 +69,7 @@ The repository is organised as follows.
 
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
-| cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell, and the sizing sweep table (sweep.rst) where the cell has one |
+| cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell, and the sizing sweep tables (sweep.rst, extracted.rst) where the cell has them |
 | exsumma/        | Python package: cell template, layout generator, mirror adder recipe, sizing sweep, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
 | lib/            | Committed Liberty of the library at tt and ss                               |
