@@ -328,10 +328,12 @@ Sites                      10               12
 Area (um2)                 36.29            43.55
 =========================  ===============  ===============
 
-exs_fa_mirror_1 stays at 10 sites. Its lower row holds seven gate columns in two islands, which with their end
-regions and the Activ spacing take 4.61 um. A 9-site cell (4.32 um) would need the S inverter in the carry island,
-which its diffusion path allows only with a folded CO inverter. That island holds eight gate columns in 4.18 um and
-leaves 0.07 um at each cell edge, less than the 0.105 um that abutment needs.
+exs_fa_mirror_1 stays at 10 sites. A 9-site cell was ruled out from the geometry below, without drawing it. Its
+lower row holds seven gate columns in two islands, which end at x = 4.605 um and with the 0.105 um edge margin need
+4.71 um, against the 4.32 um of 9 sites. One island would save the gap between them, but its diffusion path takes
+the S inverter only beside a folded CO inverter. That island holds eight gate columns in at least 4.18 um, even
+with the uncontacted region at its least pitch, and leaves 0.07 um at each cell edge, less than the 0.105 um that
+abutment needs.
 
 6.4 Sizing sweep
 ----------------
