@@ -354,7 +354,7 @@ core of that pick, as confirmed on extracted layout (section 6.5), is kept, both
 fingers and the S inverter finger is swept (0.48/0.62, 0.72/0.92 and 0.96/1.24 um). Each point runs the Fig. 2c and
 fan-out benches, and holds when their binding rows and the two FO64 goals are met at both corners.
 
-The sweeps of 2026-12-20 in /work/main are summarised below (schematic figures, worst corner).
+The sweeps of 2026-12-20 on the project machine are summarised below (schematic figures, worst corner).
 
 ===============  ===========  ======================================  ==========================  ============
 Cell             Points       Pick                                    Figures of the pick         Wall time

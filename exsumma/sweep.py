@@ -747,50 +747,6 @@ def extract(cell, point, folder, limits):
     return netlist.resolve()
 
 
-def confirm(options):
-    """The listed points of a sweep, drawn, extracted and run again against
-    the extracted kit cells; the pick among them follows the same rule."""
-    started = time.monotonic()
-    drive = DRIVES[options.drive]
-    binding, goals = rules(options.limits, drive)
-    core = read_core(options.core) if options.drive == 2 else None
-    every = grid(options.drive, core)
-    indices = chosen(options.confirm, len(every))
-    points = [every[index] for index in indices]
-    work = Path(options.work) / "confirm"
-    kit = extracted_kit(options.netlists)
-    init = spiceinit()
-
-    runs = [Run("kit", bench, corner) for bench in drive.references for corner in CORNERS]
-    if options.drive == 2:
-        netlist = extract(DRIVES[1].cell, core, work / "drive2_core", options.limits)
-        runs += [Run("drive2_core", "fanout_mirror_1", corner, netlist) for corner in CORNERS]
-    labels = []
-    for index, point in zip(indices, points):
-        label = f"drive{options.drive}_point{index:02d}"
-        netlist = extract(drive.cell, point, work / label, options.limits)
-        labels.append(label)
-        runs += [Run(label, bench, corner, netlist) for bench in drive.benches for corner in CORNERS]
-    runs.sort(key=longest_first)
-
-    results = run_all(runs, work / "runs", kit, init, jobs=options.jobs)
-    figures_by_run = {(run.label, run.bench, run.corner): found for run, (found, _) in results.items()}
-    references = {corner: {f"{run.bench}.{key}": reading for run, (found, _) in results.items()
-                           if run.label in ("kit", "drive2_core") and run.corner == corner
-                           for key, reading in found.items()}
-                  for corner in CORNERS}
-    ratios = [rule for rule in binding + goals if rule.ratio]
-    figures_of = [point_figures(drive, ratios, label, references, figures_by_run) for label in labels]
-    counts = {}
-    for run, (_, seconds) in sorted(results.items(), key=lambda item: item[0].bench):
-        count, longest = counts.get(run.bench, (0, 0.0))
-        counts[run.bench] = (count + 1, max(longest, seconds))
-    outcome = Outcome(options.drive, points, indices, len(every), figures_of, references, binding, goals,
-                      pick(figures_of, binding, goals, drive.cost), counts, 0.0, core, options.core, options.jobs)
-    outcome.seconds = time.monotonic() - started
-    return outcome
-
-
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -805,35 +761,43 @@ def chosen(text, count):
     return sorted(indices)
 
 
+def written(path, cell, point):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(spice(cdl(cell, point)))
+    return path.resolve()
+
+
 def sweep(options):
+    """Every point of the grid on the schematic, or with --confirm the listed
+    points drawn, extracted and run again against the extracted kit cells.
+    The pick follows the same rule in both."""
     started = time.monotonic()
     drive = DRIVES[options.drive]
     binding, goals = rules(options.limits, drive)
     core = read_core(options.core) if options.drive == 2 else None
     every = grid(options.drive, core)
-    indices = chosen(options.points, len(every)) if options.points else list(range(len(every)))
+    if options.confirm:
+        indices = chosen(options.confirm, len(every))
+        work, kit = Path(options.work) / "confirm", extracted_kit(options.netlists)
+        netlist = lambda label, cell, point: extract(cell, point, work / label, options.limits)
+    else:
+        indices = chosen(options.points, len(every)) if options.points else list(range(len(every)))
+        work, kit = Path(options.work), kit_netlist()
+        netlist = lambda label, cell, point: written(work / label / f"{cell}.spice", cell, point)
     points = [every[index] for index in indices]
-    work = Path(options.work)
-    kit = kit_netlist()
     init = spiceinit()
 
     # netlists, one folder per point
-    def written(label, cell, point):
-        path = work / label / f"{cell}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(spice(cdl(cell, point)))
-        return path.resolve()
-
     runs = [Run("kit", bench, corner) for bench in drive.references for corner in CORNERS]
     if options.drive == 2:
-        netlist = written("drive2_core", DRIVES[1].cell, core)
-        runs += [Run("drive2_core", "fanout_mirror_1", corner, netlist) for corner in CORNERS]
+        core_netlist = netlist("drive2_core", DRIVES[1].cell, core)
+        runs += [Run("drive2_core", "fanout_mirror_1", corner, core_netlist) for corner in CORNERS]
     labels = []
     for index, point in zip(indices, points):
         label = f"drive{options.drive}_point{index:02d}"
-        netlist = written(label, drive.cell, point)
+        point_netlist = netlist(label, drive.cell, point)
         labels.append(label)
-        runs += [Run(label, bench, corner, netlist) for bench in drive.benches for corner in CORNERS]
+        runs += [Run(label, bench, corner, point_netlist) for bench in drive.benches for corner in CORNERS]
     runs.sort(key=longest_first)
 
     results = run_all(runs, work, kit, init, jobs=options.jobs)
@@ -856,7 +820,7 @@ def sweep(options):
     except SweepError as error:
         outcome.seconds = time.monotonic() - started
         kept = work / f"drive{options.drive}_sweep.rst"
-        kept.write_text(document(outcome))
+        kept.write_text(document(outcome, extracted=bool(options.confirm)))
         raise SweepError(f"{error}; the figures are in {kept}") from None
     outcome.seconds = time.monotonic() - started
     return outcome
@@ -878,7 +842,7 @@ def main(argv=None):
         parser.error("--drive 2 needs --core, the drive-1 sweep table")
 
     try:
-        outcome = confirm(options) if options.confirm else sweep(options)
+        outcome = sweep(options)
     except SweepError as error:
         print(f"exsumma.sweep: {error}", file=sys.stderr)
         return 1

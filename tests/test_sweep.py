@@ -367,3 +367,22 @@ def test_confirm_extracts_what_make_extracts(tmp_path, ngspice_and_signoff):
     netlist = S.extract("exs_fa_mirror_1", S.COMMITTED, tmp_path / "point08", S.LIMITS)
     body = lambda path: [line for line in path.read_text().splitlines() if not line.startswith("*")]
     assert body(netlist) == body(made)
+
+
+@pytest.mark.parametrize("confirm", [False, True])
+def test_one_point_end_to_end(tmp_path, monkeypatch, confirm, ngspice_and_signoff):
+    # the Fig. 2c bench alone keeps the run short; its goal is a ratio of two
+    # Fig. 2c figures, as the chain goal is of two chain figures
+    quick = replace(S.DRIVES[1], benches=("fig2c_mirror_1",), references=("fig2c_kit",),
+                    goals=("mirror_1_speedup",), kept=(),
+                    columns=tuple(column for column in S.DRIVES[1].columns if column[1].startswith("fig2c")))
+    monkeypatch.setitem(S.DRIVES, 1, quick)
+    index = S.grid(1).index(S.COMMITTED)
+    table = tmp_path / "table.rst"
+    argv = ["--drive", "1", "--table", str(table), "--work", str(tmp_path / "work"), "--jobs", "2"]
+    argv += ["--confirm", str(index)] if confirm else ["--points", str(index)]
+    assert S.main(argv) == 0
+    assert S.read_core(table) == S.COMMITTED
+    text = table.read_text()
+    assert ("--confirm" in text) == confirm
+    assert "fig2c_kit" in text and "Point" in text
