@@ -170,7 +170,8 @@ block-report: | $(SETUP)
 # ----------------------------------------------------------------------------
 
 convergence: $(EXTRACTED) $(KIT_EXTRACTED) $(BENCH_STAMP) | $(SETUP)
-	$(PYTHON) -m exsumma.convergence fig2c_mirror_1 fig2c_kit fanout_mirror_1 fanout_kit chain32_mirror_1 chain32_kit
+	$(PYTHON) -m exsumma.convergence fig2c_mirror_1 fig2c_mirror_2 fig2c_kit fanout_mirror_1 fanout_mirror_2 fanout_kit \
+	    chain32_mirror_1 chain32_mirror_2 chain32_kit
 
 # ----------------------------------------------------------------------------
 # Sizing sweep of the mirror adder, outside CI

@@ -9,24 +9,19 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from exsumma import benches, chain, figures
+from exsumma import benches
 from exsumma.characterise import CORNERS, CharacteriseError, ngspice, spiceinit
-from exsumma.measure import MeasureError, read_wrdata
+from exsumma.measure import MeasureError
+from exsumma.sweep import measured
 
 LIMIT = 0.01
 
 
 def bench_run(name, corner, step, folder, netlists, init):
     """Figures of one bench run outside signoff, and its wall time."""
-    kind, _, bits = benches.parts(name)
     started = time.monotonic()
     ngspice(folder, benches.standalone(name, corner, netlists, step), init)
-    if kind == "chain":
-        wave = read_wrdata(Path(folder) / "wave.txt", chain.probes(bits))
-        found = chain.chain_figures(wave, bits, corner.vdd)
-    else:
-        wave = read_wrdata(Path(folder) / "wave.txt", figures.probes(kind))
-        found = (figures.fig2c_figures if kind == "fig2c" else figures.fanout_figures)(wave, corner.vdd)
+    found = measured(name, folder, corner.vdd)
     (Path(folder) / "wave.txt").unlink()
     return found, time.monotonic() - started
 

@@ -434,7 +434,7 @@ def kit_netlist():
 
 def bench_run(run, work, kit, init):
     """Figures of one bench run and its wall time. Every failure names the run."""
-    kind, tag, bits = benches.parts(run.bench)
+    _, tag, _ = benches.parts(run.bench)
     folder = run.folder(work)
     given = {cell: kit[cell] if isinstance(kit, dict) else kit for cell in benches.KIT_CELLS}
     if tag != "kit":
@@ -442,19 +442,24 @@ def bench_run(run, work, kit, init):
     started = time.monotonic()
     try:
         ngspice(folder, benches.standalone(run.bench, CORNERS[run.corner], work, given=given), init)
-        probes = chain.probes(bits) if kind == "chain" else figures.probes(kind)
-        wave = read_wrdata(folder / "wave.txt", probes)
-        check_complete(wave, stop_time(run.bench), folder)
-        vdd = CORNERS[run.corner].vdd
-        if kind == "chain":
-            found = chain.chain_figures(wave, bits, vdd)
-        else:
-            found = (figures.fig2c_figures if kind == "fig2c" else figures.fanout_figures)(wave, vdd)
+        found = measured(run.bench, folder, CORNERS[run.corner].vdd)
     except (CharacteriseError, MeasureError, ValueError, OSError) as error:
         message = str(error)
         raise SweepError(message if str(folder) in message else f"{folder}: {message}") from None
     (folder / "wave.txt").unlink()
     return found, time.monotonic() - started
+
+
+def measured(name, folder, vdd):
+    """Figures of a bench from the waveform that its run left in folder,
+    which must reach the bench's stop time."""
+    kind, _, bits = benches.parts(name)
+    probes = chain.probes(bits) if kind == "chain" else figures.probes(kind)
+    wave = read_wrdata(Path(folder) / "wave.txt", probes)
+    check_complete(wave, stop_time(name), folder)
+    if kind == "chain":
+        return chain.chain_figures(wave, bits, vdd)
+    return (figures.fig2c_figures if kind == "fig2c" else figures.fanout_figures)(wave, vdd)
 
 
 def run_all(runs, work, kit, init, log=sys.stderr, jobs=None):
