@@ -24,6 +24,10 @@ endif
 
 CELLS     := $(sort $(notdir $(patsubst %/,%,$(wildcard cells/*/))))
 RECIPES   := $(wildcard cells/*/layout.py)
+RECORDS   := $(wildcard cells/*/cell.toml)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+REGISTRY  := exsumma/registry.py $(RECORDS)
+SIGNOFF_CELLS := build/registry/cells.toml
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -48,7 +52,7 @@ BLOCK     := build/block/results/ihp-sg13g2/exs_demo/base/6_final.odb
 
 all: build
 
-build: $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP) $(BLOCK)
+build: $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP) $(SIGNOFF_CELLS) $(BLOCK)
 
 # One generator process draws every cell, because each start pays the import
 # of gdsfactory and ihp again.
@@ -77,9 +81,13 @@ $(LIB_SS): $(EXTRACTED) $(LEF) $(MODELS) $(CHARACTERISER) | $(SETUP) $(LIB_TT)
 $(VERILOG) &: $(MODELS) $(LIB_TT) exsumma/verilog.py | $(SETUP)
 	$(PYTHON) -m exsumma.verilog --lib $(LIB_TT) --out build/verilog $(MODELS)
 
-$(BENCH_STAMP): exsumma/benches.py benches/bench.sp.in | $(SETUP)
+$(BENCH_STAMP): exsumma/benches.py benches/bench.sp.in $(REGISTRY) $(SCHEMATICS) | $(SETUP)
 	$(PYTHON) -m exsumma.benches --out build/benches
 	touch $@
+
+# Cell and bench entries of the sign-off configuration
+$(SIGNOFF_CELLS): exsumma/benches.py $(REGISTRY) $(SCHEMATICS) | $(SETUP)
+	$(PYTHON) -m exsumma.registry --signoff $@
 
 # ----------------------------------------------------------------------------
 # Routed block
@@ -91,8 +99,8 @@ $(BLOCK_CELLS): FORCE
 	@mkdir -p $(dir $@)
 	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
 
-$(BLOCK_RTL): exsumma/block.py $(BLOCK_CELLS) | $(SETUP)
-	$(PYTHON) -m exsumma.block --out $@ $(CELLS)
+$(BLOCK_RTL): exsumma/block.py $(REGISTRY) $(BLOCK_CELLS) | $(SETUP)
+	$(PYTHON) -m exsumma.block --out $@
 
 # The block reads the committed LEF and Liberty, which signoff holds equal to
 # a fresh build, and the GDS just drawn. The flow's own folders are removed
@@ -104,7 +112,7 @@ $(BLOCK): $(BLOCK_RTL) blocks/exs_demo/config.mk blocks/exs_demo/exs_demo.sdc $(
 	cd build/block && start=$$(date +%s) && \
 	    $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath blocks/exs_demo/config.mk) \
 	    CELLS="$(CELLS)" NUM_CORES=$(shell nproc) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
-	    echo $$(( $$(date +%s) - start )) > flow_seconds
+	    echo $$(( $$(date +%s) - start )) $(shell nproc) > flow_seconds
 
 # ----------------------------------------------------------------------------
 # Committed views
@@ -112,11 +120,12 @@ $(BLOCK): $(BLOCK_RTL) blocks/exs_demo/config.mk blocks/exs_demo/exs_demo.sdc $(
 
 # The committed views are refreshed only here and never by make or make
 # check, so that signoff compares them with a fresh build.
-views: $(LEF) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP)
+views: $(LEF) $(LIB_TT) $(LIB_SS) $(VERILOG) $(BENCH_STAMP) $(SIGNOFF_CELLS)
 	cp $(LEF) lef/
 	cp $(LIB_TT) $(LIB_SS) lib/
 	cp $(VERILOG) verilog/
 	cp build/benches/*.sp benches/
+	cp $(SIGNOFF_CELLS) signoff/cells.toml
 
 # ----------------------------------------------------------------------------
 # Python venv
@@ -139,7 +148,8 @@ $(VENV)/installed: requirements.txt requirements-nodeps.txt
 
 check: build test signoff reference
 
-test: | $(SETUP)
+# Several tests read the built views and the extracted netlists
+test: build | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -169,27 +179,21 @@ block-report: | $(SETUP)
 # Time-step convergence of the benches, outside CI
 # ----------------------------------------------------------------------------
 
+# CORNER=ss runs the slow corner, in a work folder of its own
+CORNER ?= tt
+
 convergence: $(EXTRACTED) $(KIT_EXTRACTED) $(BENCH_STAMP) | $(SETUP)
-	$(PYTHON) -m exsumma.convergence fig2c_mirror_1 fig2c_mirror_2 fig2c_kit fanout_mirror_1 fanout_mirror_2 fanout_kit \
-	    chain32_mirror_1 chain32_mirror_2 chain32_kit
+	$(PYTHON) -m exsumma.convergence --corner $(CORNER) --work build/convergence/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Sizing sweep of the mirror adder, outside CI
 # ----------------------------------------------------------------------------
 
-# Each sweep on the schematic is followed by the extracted runs of a few of
-# its points: the pick, the other sum stages and S inverter of drive 1 with
-# the first drawn widths (point 15), and every point of drive 2. Drive 2
-# keeps the core of the extracted drive-1 pick, so the steps run in order.
-CONFIRM_1 := 8,9,10,12,14,15
-CONFIRM_2 := 0,1,2
-
+# Each cell's sweep on the schematic is followed by the extracted runs of the
+# points that its record lists, and a cell whose core is another cell's pick
+# runs after that cell.
 sweep: $(KIT_EXTRACTED) | $(SETUP)
-	$(PYTHON) -m exsumma.sweep --drive 1 --table cells/exs_fa_mirror_1/sweep.rst
-	$(PYTHON) -m exsumma.sweep --drive 1 --table cells/exs_fa_mirror_1/extracted.rst --confirm $(CONFIRM_1)
-	$(PYTHON) -m exsumma.sweep --drive 2 --table cells/exs_fa_mirror_2/sweep.rst --core cells/exs_fa_mirror_1/extracted.rst
-	$(PYTHON) -m exsumma.sweep --drive 2 --table cells/exs_fa_mirror_2/extracted.rst --core cells/exs_fa_mirror_1/extracted.rst \
-	    --confirm $(CONFIRM_2)
+	$(PYTHON) -m exsumma.sweep --all
 
 # ----------------------------------------------------------------------------
 # Probes of the design review

@@ -8,14 +8,13 @@ import sys
 from pathlib import Path
 from string import Template
 
+from exsumma import registry
+from exsumma.registry import KIT_TAG
+
 TEMPLATE = Path(__file__).resolve().parents[1] / "benches" / "bench.sp.in"
 
-# bench tag and the subcircuit under test
-DESIGNS = {
-    "mirror_1": "exs_fa_mirror_1",
-    "mirror_2": "exs_fa_mirror_2",
-    "kit":      "exs_ref_fa",
-}
+KIT_ADDER = "exs_ref_fa"
+PORTS     = ("CO", "S", "A", "B", "CI", "VDD", "VSS")
 
 INPUTS        = ("A", "B", "CI")
 FANOUTS       = (4, 8, 16, 32, 64)
@@ -125,9 +124,31 @@ def drive(node, source):
             f"xd2_{node} {node}   {node}_n vdut vss sg13g2_inv_1"]
 
 
-def fig2c(tag):
+def subject(tag, cells):
+    """Subcircuit under test of a bench tag and its port order."""
+    if tag == KIT_TAG:
+        return KIT_ADDER, PORTS
+    found = [cell for cell in cells.values() if cell.tag == tag]
+    if not found:
+        raise ValueError(f"no cell of the registry has the bench tag {tag}")
+    return checked(found[0]), registry.ports(found[0])
+
+
+def checked(cell):
+    if cell.inverted_in or cell.inverted_out:
+        raise ValueError(f"{cell.name} takes {cell.carry_in} and gives {cell.carry_out}, and benches of an "
+                         "inverted carry are not written yet")
+    return cell.name
+
+
+def instance(label, nets, cell, ports):
+    """Instance line with each port on the net of its name."""
+    return f"{label} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def fig2c(tag, cells):
     sequence = codes()
-    cell = DESIGNS[tag]
+    cell, ports = subject(tag, cells)
     sources, drives = [], []
     for index, name in enumerate(INPUTS):
         node = name.lower()
@@ -137,7 +158,7 @@ def fig2c(tag):
         "description": f"Fig. 2c bench of {cell}",
         "sources": sources,
         "drives": drives,
-        "cells": [f"xdut co s a b ci vdut vss {cell}"],
+        "cells": [instance("xdut", dict(zip(PORTS, ("co", "s", "a", "b", "ci", "vdut", "vss"))), cell, ports)],
         "loads": ["xls ls s  vdd vss sg13g2_buf_1", "xlc lc co vdd vss sg13g2_buf_1"],
         "saves": ["v(a)", "v(b)", "v(ci)", "v(s)", "v(co)", "i(vdut)"],
         "stop": len(sequence) * FIG2C_HOLD,
@@ -145,10 +166,10 @@ def fig2c(tag):
     }
 
 
-def fanout(tag):
+def fanout(tag, cells):
     sequence = codes()
-    cell = DESIGNS[tag]
-    sources, drives, cells, loads, saves = [], [], [], [], []
+    cell, ports = subject(tag, cells)
+    sources, drives, instances, loads, saves = [], [], [], [], []
     for index, name in enumerate(INPUTS):
         node = name.lower()
         sources.append(f"v{node} {node}_in 0 {pwl([code[index] for code in sequence], FANOUT_HOLD)}")
@@ -156,7 +177,8 @@ def fanout(tag):
         for name in INPUTS:
             node = f"{name.lower()}{count}"
             drives += drive(node, f"{name.lower()}_in")
-        cells.append(f"xdut{count} co{count} s{count} a{count} b{count} ci{count} vdut vss {cell}")
+        nets = {port: f"{port.lower()}{count}" for port in PORTS[:5]}
+        instances.append(instance(f"xdut{count}", nets | {"VDD": "vdut", "VSS": "vss"}, cell, ports))
         for output in ("s", "co"):
             for load in range(count):
                 loads.append(f"xl{output}{count}_{load} l{output}{count}_{load} {output}{count} vdd vss sg13g2_inv_1")
@@ -165,7 +187,7 @@ def fanout(tag):
         "description": f"fan-out bench of {cell}, FO4 to FO64",
         "sources": sources,
         "drives": drives,
-        "cells": cells,
+        "cells": instances,
         "loads": loads,
         "saves": saves,
         "stop": len(sequence) * FANOUT_HOLD,
@@ -173,25 +195,39 @@ def fanout(tag):
     }
 
 
-def chain(tag, bits):
+def chain_cells(tag, bits, cells):
+    """Subcircuit and port order of each bit of a chain, lowest first. Only
+    cells with a true carry in and out are taken so far, so no bit needs a
+    carry inverter."""
+    if tag == KIT_TAG:
+        return [(KIT_ADDER, PORTS)] * bits
+    placed = []
+    for cell, _ in registry.chain_bits(cells, tag, bits):
+        placed.append((checked(cell), registry.ports(cell)))
+    return placed
+
+
+def chain(tag, bits, cells):
     vectors = chain_vectors(bits)
-    cell = DESIGNS[tag]
-    sources, drives, cells, loads = [], [], [], []
+    placed = chain_cells(tag, bits, cells)
+    sources, drives, instances, loads = [], [], [], []
     sources.append(f"vc0 c0_in 0 {pwl([vector[2] for vector in vectors], CHAIN_HOLD)}")
     drives += drive("c0", "c0_in")
     for bit in range(bits):
         for name, column in (("a", 0), ("b", 1)):
             sources.append(f"v{name}{bit} {name}{bit}_in 0 {pwl([vector[column][bit] for vector in vectors], CHAIN_HOLD)}")
             drives += drive(f"{name}{bit}", f"{name}{bit}_in")
-        cells.append(f"xbit{bit} c{bit + 1} s{bit} a{bit} b{bit} c{bit} vdut vss {cell}")
+        nets = dict(zip(PORTS, (f"c{bit + 1}", f"s{bit}", f"a{bit}", f"b{bit}", f"c{bit}", "vdut", "vss")))
+        instances.append(instance(f"xbit{bit}", nets, *placed[bit]))
         loads.append(f"xls{bit} ls{bit} s{bit} vdd vss sg13g2_inv_1")
     loads.append(f"xlc lc c{bits} vdd vss sg13g2_inv_1")
     saves = [f"v(c{bit})" for bit in range(bits + 1)] + [f"v(s{bit})" for bit in range(bits)] + ["i(vdut)"]
+    names = sorted({cell for cell, _ in placed})
     return {
-        "description": f"{bits}-bit ripple chain of {cell}",
+        "description": f"{bits}-bit ripple chain of {' and '.join(names)}",
         "sources": sources,
         "drives": drives,
-        "cells": cells,
+        "cells": instances,
         "loads": loads,
         "saves": saves,
         "stop": len(vectors) * CHAIN_HOLD,
@@ -199,34 +235,45 @@ def chain(tag, bits):
     }
 
 
-def bench_names():
+def bench_names(cells=None):
+    """Every bench of the registry, cell by cell, and the kit reference last.
+    A chain is listed with its first cell, once every cell of it asks for
+    chain benches."""
+    cells = registry.load() if cells is None else cells
+    chains = {}
+    for chain in registry.chains(cells):
+        found = registry.members(cells, chain).values()
+        if all("chain" in cell.benches for cell in found):
+            chains.setdefault(min(found, key=lambda cell: list(cells).index(cell.name)).name, []).append(chain)
     names = []
-    for tag in DESIGNS:
-        names += [f"fig2c_{tag}", f"fanout_{tag}"] + [f"chain{bits}_{tag}" for bits in CHAIN_LENGTHS]
+    for cell in cells.values():
+        names += [f"{kind}_{cell.tag}" for kind in ("fig2c", "fanout") if kind in cell.benches]
+        for chain in chains.get(cell.name, []):
+            names += [f"chain{bits}_{chain}" for bits in CHAIN_LENGTHS]
+    names += [f"fig2c_{KIT_TAG}", f"fanout_{KIT_TAG}"] + [f"chain{bits}_{KIT_TAG}" for bits in CHAIN_LENGTHS]
     return names
 
 
-def parts(name):
+def parts(name, cells=None):
     """Kind, tag and chain length of a bench name."""
+    if name not in bench_names(cells):
+        raise ValueError(f"{name}: not a bench of this library")
     kind, tag = name.split("_", 1)
-    if tag not in DESIGNS:
-        raise ValueError(f"{name}: no design tagged {tag}")
-    if kind in ("fig2c", "fanout"):
-        return kind, tag, None
-    if kind.startswith("chain") and kind[5:].isdigit() and int(kind[5:]) in CHAIN_LENGTHS:
+    if kind.startswith("chain"):
         return "chain", tag, int(kind[5:])
-    raise ValueError(f"{name}: not a bench of this library")
+    return kind, tag, None
 
 
-def deck(name, step=None):
-    kind, tag, bits = parts(name)
-    fields = chain(tag, bits) if kind == "chain" else {"fig2c": fig2c, "fanout": fanout}[kind](tag)
+def deck(name, step=None, cells=None):
+    cells = registry.load() if cells is None else cells
+    kind, tag, bits = parts(name, cells)
+    fields = chain(tag, bits, cells) if kind == "chain" else {"fig2c": fig2c, "fanout": fanout}[kind](tag, cells)
     step = fields["step"] if step is None else step
     return Template(TEMPLATE.read_text()).substitute(
         title=fields["description"],
         name=name,
         description=fields["description"],
-        reference=REFERENCE if tag == "kit" else "",
+        reference=REFERENCE if tag == KIT_TAG else "",
         sources="\n".join(fields["sources"]),
         drives="\n".join(fields["drives"]),
         cells="\n".join(fields["cells"]),
@@ -245,12 +292,22 @@ def deck(name, step=None):
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1")
 
 
+def designs(name, cells=None):
+    """Library cells under test in a bench, none for the kit reference."""
+    cells = registry.load() if cells is None else cells
+    kind, tag, bits = parts(name, cells)
+    if tag == KIT_TAG:
+        return []
+    if kind == "chain":
+        return sorted({cell for cell, _ in chain_cells(tag, bits, cells)})
+    return [subject(tag, cells)[0]]
+
+
 def standalone(name, corner, netlists, step=None, given=None):
     """A deck that runs without signoff: the corner's models and the cells
     that signoff extract wrote, kit cells included. given maps a cell to a
     netlist of its own, which is included in place of the extracted one."""
-    _, tag, _ = parts(name)
-    cells = list(KIT_CELLS) + ([] if tag == "kit" else [DESIGNS[tag]])
+    cells = list(KIT_CELLS) + designs(name)
     given = given or {}
     title, body = deck(name, step).split("\n", 1)
     header = [title, f".lib cornerMOSlv.lib {corner.process}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
@@ -272,10 +329,10 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("names", nargs="*", help="benches to write (default: all)")
     options = parser.parse_args(argv)
-    names = options.names or bench_names()
     try:
+        names = options.names or bench_names()
         decks = {name: deck(name) for name in names}
-    except (ValueError, KeyError) as error:
+    except (ValueError, KeyError, registry.RegistryError) as error:
         print(f"exsumma.benches: {error}", file=sys.stderr)
         return 1
     out = Path(options.out)

@@ -9,43 +9,40 @@ import shutil
 import sys
 from pathlib import Path
 
-BITS = 8
+from exsumma import registry
 
-# the full adders of the library, each ripple-chained in the block
-ADDERS = ("exs_fa_mirror_1", "exs_fa_mirror_2", "exs_fa_tg_1")
+BITS = 8
 
 
 class BlockError(Exception):
     pass
 
 
-def tag(cell):
-    return cell.removeprefix("exs_fa_")
-
-
-def check_cells(cells):
-    if not cells:
-        raise BlockError("no cell to place")
-    seen = set()
-    for cell in cells:
-        if cell not in ADDERS:
-            raise BlockError(f"{cell} is not a full adder of the library ({', '.join(ADDERS)})")
-        if cell in seen:
-            raise BlockError(f"{cell} is listed twice")
-        seen.add(cell)
+def adders(cells):
+    """The ripple adders of the block, one for each chain of the registry's
+    full adders. A cell of any other function is refused, because the block
+    has no place for it yet."""
+    others = [cell for cell in cells.values() if not cell.adder]
+    if others:
+        raise BlockError(", ".join(f"{cell.name} is a {cell.function}" for cell in others) +
+                         ", not a full adder, and exs_demo places only full adders")
+    found = registry.chains(cells)
+    if not found:
+        raise BlockError("no full adder in the registry")
+    return found
 
 
 def verilog(cells):
-    """The block: registered inputs, one 8-bit ripple adder of each cell and
-    registered outputs. The registers are left to synthesis, which maps them
-    to kit flip-flops."""
-    check_cells(cells)
+    """The block: registered inputs, one 8-bit ripple adder of each chain and
+    registered outputs. The registers and any carry inverter are left to
+    synthesis, which maps them to kit cells."""
+    chains = adders(cells)
     top = BITS - 1
     lines = [
         "// ----------------------------------------------------------------------------",
         "// exs_demo.v  routed block of the library's full adders",
         "// ----------------------------------------------------------------------------",
-        "// Written by exsumma.block from the cell list of the Makefile; regenerate, never edit.",
+        "// Written by exsumma.block from the cell registry; regenerate, never edit.",
         "",
         "module exs_demo (",
         "  input  wire        clk,",
@@ -54,22 +51,26 @@ def verilog(cells):
         "  input  wire        ci,",
     ]
     ports = []
-    for cell in cells:
-        ports += [f"  output reg  [{top}:0]  s_{tag(cell)}", f"  output reg         co_{tag(cell)}"]
+    for chain in chains:
+        ports += [f"  output reg  [{top}:0]  s_{chain}", f"  output reg         co_{chain}"]
     lines += [",\n".join(ports), ");", ""]
     lines += [f"  reg  [{top}:0] a_q;", f"  reg  [{top}:0] b_q;", "  reg        ci_q;", ""]
     lines += ["  always @(posedge clk) begin", "    a_q  <= a;", "    b_q  <= b;", "    ci_q <= ci;", "  end", ""]
 
-    for cell in cells:
-        name = tag(cell)
-        lines += [f"  // {BITS}-bit ripple adder of {cell}",
-                  f"  wire [{BITS}:0] c_{name};", f"  wire [{top}:0] sum_{name};",
-                  f"  assign c_{name}[0] = ci_q;"]
-        for bit in range(BITS):
-            lines.append(f"  {cell} u_{name}_{bit} (.CO(c_{name}[{bit + 1}]), .S(sum_{name}[{bit}]), "
-                         f".A(a_q[{bit}]), .B(b_q[{bit}]), .CI(c_{name}[{bit}]));")
-        lines += ["", "  always @(posedge clk) begin", f"    s_{name}  <= sum_{name};",
-                  f"    co_{name} <= c_{name}[{BITS}];", "  end", ""]
+    for chain in chains:
+        placed = registry.chain_bits(cells, chain, BITS)
+        names = sorted({cell.name for cell, _ in placed})
+        lines += [f"  // {BITS}-bit ripple adder of {' and '.join(names)}",
+                  f"  wire [{BITS}:0] c_{chain};", f"  wire [{top}:0] sum_{chain};",
+                  f"  assign c_{chain}[0] = ci_q;"]
+        for bit, (cell, inverted) in enumerate(placed):
+            carry = f"{'~' if inverted else ''}c_{chain}[{bit}]"
+            lines.append(f"  {cell.name} u_{chain}_{bit} (.{cell.carry_out}(c_{chain}[{bit + 1}]), "
+                         f".S(sum_{chain}[{bit}]), .A(a_q[{bit}]), .B(b_q[{bit}]), .{cell.carry_in}({carry}));")
+        last = placed[-1][0]
+        carry = f"{'~' if last.inverted_out else ''}c_{chain}[{BITS}]"
+        lines += ["", "  always @(posedge clk) begin", f"    s_{chain}  <= sum_{chain};",
+                  f"    co_{chain} <= {carry};", "  end", ""]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -108,8 +109,8 @@ def flow_figures(work):
             "single_rows": data["finish__design__rows:CoreSite"],
             "double_rows": data["finish__design__rows:ExsDoubleSite"],
         }
-        figures["seconds"] = int(seconds.read_text().split()[0])
-    except (ValueError, KeyError, IndexError) as error:
+        figures["seconds"], figures["cores"] = (int(word) for word in seconds.read_text().split())
+    except (ValueError, KeyError, TypeError) as error:
         raise BlockError(f"{work}: unreadable flow figure ({error})") from None
     violations = re.findall(r"Number of violations = (\d+)", route_log.read_text())
     if not violations:
@@ -129,8 +130,8 @@ def report(figures, run):
         "exs_demo Place and Route Report",
         "=============================",
         "",
-        "exs_demo holds one 8-bit ripple adder of each drawn full adder of the library, with registered inputs and",
-        f"outputs in kit flip-flops. The figures below come from {run}.",
+        "exs_demo holds one 8-bit ripple adder of each chain of the library's full adders, with registered inputs",
+        f"and outputs in kit flip-flops. The figures below come from {run}.",
         "",
         "======================================  ==============================",
         "Figure                                  Value",
@@ -145,7 +146,7 @@ def report(figures, run):
         ("Rows", f"{figures['single_rows']} CoreSite, {figures['double_rows']} ExsDoubleSite"),
         ("Detailed router violations", f"{figures['violations']}"),
         ("Worst setup and hold slack", f"{figures['setup_ns']:.2f} ns, {figures['hold_ns']:.2f} ns"),
-        ("Flow wall time, 8 cores", f"{figures['seconds']} s"),
+        (f"Flow wall time, {figures['cores']} cores", f"{figures['seconds']} s"),
     ]
     rows += [(f"Instances of {cell}", str(count)) for cell, count in sorted(figures["adders"].items())]
     lines += [f"{name:<38}  {value}" for name, value in rows]
@@ -165,7 +166,7 @@ def main(argv=None):
     parser.add_argument("--report", help="flow work folder to report on")
     parser.add_argument("--run", help="the run, as the report names it")
     parser.add_argument("--doc", default="doc")
-    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--cells", default=str(registry.CELLS), help="folder of the cell folders")
     options = parser.parse_args(argv)
     try:
         if options.report:
@@ -181,8 +182,8 @@ def main(argv=None):
             return 0
         if not options.out:
             raise BlockError("give --out for the RTL or --report for a flow run")
-        text = verilog(options.cells)
-    except BlockError as error:
+        text = verilog(registry.load(options.cells))
+    except (BlockError, registry.RegistryError) as error:
         print(f"exsumma.block: {error}", file=sys.stderr)
         return 1
     out = Path(options.out)

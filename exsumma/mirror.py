@@ -98,6 +98,57 @@ def sites(sizes):
 
 
 # ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
+TITLE   = "mirror full adder"
+PORTS   = "CO S A B CI VDD VSS"
+PININFO = "CO:O S:O A:I B:I CI:I VDD:B VSS:B"
+
+# name, drain, gate, source and width group of each device
+SECTIONS = [
+    ("carry stage, NMOS", [
+        ("MN1",  "MID_N",    "B",    "VSS",      "carry"),
+        ("MN2",  "CO_N",     "A",    "MID_N",    "carry"),
+        ("MN3",  "CO_N",     "CI",   "CARRY_N",  "ci"),
+        ("MN4",  "CARRY_N",  "A",    "VSS",      "carry"),
+        ("MN5",  "CARRY_N",  "B",    "VSS",      "carry"),
+    ]),
+    ("carry stage, PMOS", [
+        ("MP1",  "MID_P",    "B",    "VDD",      "carry"),
+        ("MP2",  "CO_N",     "A",    "MID_P",    "carry"),
+        ("MP3",  "CO_N",     "CI",   "CARRY_P",  "ci"),
+        ("MP4",  "CARRY_P",  "A",    "VDD",      "carry"),
+        ("MP5",  "CARRY_P",  "B",    "VDD",      "carry"),
+    ]),
+    ("sum stage, NMOS", [
+        ("MN6",  "SUM_N",    "A",    "VSS",      "sum"),
+        ("MN7",  "SUM_N",    "B",    "VSS",      "sum"),
+        ("MN8",  "SUM_N",    "CI",   "VSS",      "sum"),
+        ("MN9",  "S_N",      "CO_N", "SUM_N",    "sum"),
+        ("MN10", "S_N",      "CI",   "STACK_N1", "sum"),
+        ("MN11", "STACK_N1", "B",    "STACK_N2", "sum"),
+        ("MN12", "STACK_N2", "A",    "VSS",      "sum"),
+    ]),
+    ("sum stage, PMOS", [
+        ("MP6",  "SUM_P",    "A",    "VDD",      "sum"),
+        ("MP7",  "SUM_P",    "B",    "VDD",      "sum"),
+        ("MP8",  "SUM_P",    "CI",   "VDD",      "sum"),
+        ("MP9",  "S_N",      "CO_N", "SUM_P",    "sum"),
+        ("MP10", "S_N",      "CI",   "STACK_P1", "sum"),
+        ("MP11", "STACK_P1", "B",    "STACK_P2", "sum"),
+        ("MP12", "STACK_P2", "A",    "VDD",      "sum"),
+    ]),
+    ("output inverters", [
+        ("MN13", "CO",       "CO_N", "VSS",      "co"),
+        ("MP13", "CO",       "CO_N", "VDD",      "co"),
+        ("MN14", "S",        "S_N",  "VSS",      "s"),
+        ("MP14", "S",        "S_N",  "VDD",      "s"),
+    ]),
+]
+
+
+# ----------------------------------------------------------------------------
 # Recipe
 # ----------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# reference.py  binding rows of the kit reference benches
+# reference.py  kit reference rows of the bench figures
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from exsumma import benches
+from exsumma.registry import KIT_TAG
 
 CORNERS = ("tt", "ss")
 
@@ -17,17 +18,28 @@ class ReferenceError(Exception):
     pass
 
 
-def binding_rows(limits):
-    """The binding spec rows whose bench is a kit reference bench."""
-    rows = []
-    for row in limits.get("spec", []):
+def reference_rows(limits):
+    """The kit reference rows that the library's cells are held to: each kit
+    row whose figure is binding for a library cell on the same bench. The
+    specification marks every kit row stretch, because signoff refuses a
+    binding row on a bench that holds only kit cells."""
+    rows = limits.get("spec", [])
+    binding = set()
+    for row in rows:
         bench, _, figure = row["figure"].partition(".")
-        if row.get("stretch") or not bench.endswith("_kit"):
+        kind, _, tag = bench.partition("_")
+        if tag != KIT_TAG and not row.get("stretch"):
+            binding.add((kind, figure))
+    found = []
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        kind, _, tag = bench.partition("_")
+        if tag != KIT_TAG or (kind, figure) not in binding:
             continue
         if "min" not in row and "max" not in row:
             raise ReferenceError(f"row {row['name']} has no bound")
-        rows.append((row["name"], bench, figure, row.get("min"), row.get("max")))
-    return rows
+        found.append((row["name"], bench, figure, row.get("min"), row.get("max")))
+    return found
 
 
 def printed(log):
@@ -67,9 +79,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         with open(options.limits, "rb") as handle:
-            rows = binding_rows(tomllib.load(handle))
+            rows = reference_rows(tomllib.load(handle))
         if not rows:
-            raise ReferenceError(f"{options.limits}: no binding row of a kit bench")
+            raise ReferenceError(f"{options.limits}: no kit row is binding for a library cell")
         results = judge(rows, options.spec)
     except (OSError, tomllib.TOMLDecodeError, ReferenceError, ValueError, KeyError) as error:
         print(f"exsumma.reference: {error}", file=sys.stderr)

@@ -15,10 +15,10 @@ import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, fields
 from pathlib import Path
 
-from exsumma import benches, chain, figures, mirror
+from exsumma import benches, chain, figures, mirror, registry
 from exsumma.characterise import CORNERS, CharacteriseError, check_complete, ngspice, spiceinit
 from exsumma.measure import MeasureError, read_wrdata
 
@@ -38,28 +38,214 @@ class SweepError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Grid
+# Records
 # ----------------------------------------------------------------------------
 
-# Widths in nm, each pair (n, p). The carry stage takes the CI devices and
-# the CO inverter in one island, so they share its widths. Points that the
-# mirror recipe cannot draw are run as well and shown, but never picked.
-GRID_1 = {
-    "carry":      ((720, 820), (720, 920), (720, 1240)),
-    "ci_fingers": (1,),
-    "co_fingers": (1,),
-    "sum":        ((300, 400), (400, 520), (500, 640), (640, 740)),
-    "s":          ((480, 620), (720, 920)),
-    "s_fingers":  (1,),
+# recipe module of each circuit a record can name
+CIRCUITS = {
+    "mirror": mirror,
 }
 
-# Drive 2 keeps the core of the drive-1 pick, folds both inverters into two
-# fingers and sweeps the S inverter's finger width.
-GRID_2 = {
-    "s": ((480, 620), (720, 920), (960, 1240)),
-}
-FINGERS_2 = 2
+REQUIRED = ("circuit", "drive", "benches", "references", "goals", "cost", "confirm", "columns", "grid")
+OPTIONAL = ("core", "kept")
+UNITS    = ("ps", "uW", "aJ", "%", "", "ratio")
 
+# grid keys in point order: (n, p) width pairs in nm, and finger counts with
+# their least and greatest values
+PAIRS     = ("carry", "sum", "s")
+COUNTS    = {"ci_fingers": (1, 2), "co_fingers": (1, 26), "s_fingers": (1, 26)}
+GRID_KEYS = ("carry", "ci_fingers", "co_fingers", "sum", "s", "s_fingers")
+INVERTERS = ("co_fingers", "s", "s_fingers")
+
+
+@dataclass(frozen=True)
+class Plan:
+    cell:       str
+    tag:        str
+    circuit:    str
+    drive:      int
+    benches:    tuple
+    references: tuple
+    goals:      tuple
+    cost:       str
+    confirm:    tuple
+    columns:    tuple
+    grid:       tuple
+    kept:       tuple = ()
+    core:       "Plan" = None
+
+    @property
+    def module(self):
+        return CIRCUITS[self.circuit]
+
+    @property
+    def size(self):
+        return math.prod(len(values) for _, values in self.grid)
+
+
+def name_list(value, where, empty=False):
+    if not isinstance(value, list) or not all(isinstance(item, str) and item for item in value):
+        raise SweepError(f"{where}: expected a list of names")
+    if not value and not empty:
+        raise SweepError(f"{where}: the list is empty")
+    if len(set(value)) != len(value):
+        raise SweepError(f"{where}: a name is listed twice")
+    return tuple(value)
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def bench_tag(name, where, cells):
+    try:
+        return benches.parts(name, cells)[1]
+    except ValueError as error:
+        raise SweepError(f"{where}: {error}") from None
+
+
+def grid_values(key, values, where):
+    """Values of one grid key, each width pair as a tuple."""
+    if not isinstance(values, list) or not values:
+        raise SweepError(f"{where}: {key} must be a list of one or more values")
+    found = []
+    for value in values:
+        if key in PAIRS:
+            if not isinstance(value, list) or len(value) != 2 or not all(whole(width) for width in value):
+                raise SweepError(f"{where}: {key} value {value!r} is not an [n, p] pair of widths in nm")
+            for polarity, width in zip("np", value):
+                try:
+                    check_width(f"{key}_{polarity}", width)
+                except SweepError as error:
+                    raise SweepError(f"{where}: {error}") from None
+            value = tuple(value)
+        else:
+            least, most = COUNTS[key]
+            if not whole(value) or not least <= value <= most:
+                raise SweepError(f"{where}: {key} value {value!r} is not a finger count of {least} to {most}")
+        found.append(value)
+    if len(set(found)) != len(found):
+        raise SweepError(f"{where}: {key} lists a value twice")
+    return tuple(found)
+
+
+def plan(cells, name, below=()):
+    """The sweep plan in the [sweep] table of a cell's record, checked."""
+    try:
+        record = registry.cell(cells, name)
+    except registry.RegistryError as error:
+        raise SweepError(str(error)) from None
+    where = f"{name} [sweep]"
+    data = record.sweep
+    if data is None:
+        raise SweepError(f"{name}: the record has no [sweep] table")
+    unknown = sorted(set(data) - set(REQUIRED) - set(OPTIONAL))
+    if unknown:
+        raise SweepError(f"{where}: unknown key {', '.join(unknown)}")
+    missing = [key for key in REQUIRED if key not in data]
+    if missing:
+        raise SweepError(f"{where}: no {', '.join(missing)}")
+
+    # circuit, drive and core
+    if not isinstance(data["circuit"], str) or data["circuit"] not in CIRCUITS:
+        raise SweepError(f"{where}: circuit {data['circuit']!r} is not one of {', '.join(CIRCUITS)}")
+    if not whole(data["drive"]) or data["drive"] < 1:
+        raise SweepError(f"{where}: drive {data['drive']!r} is not a whole number of 1 or more")
+    core = None
+    if "core" in data:
+        if not isinstance(data["core"], str) or data["core"] not in cells:
+            raise SweepError(f"{where}: core {data['core']!r} is not a cell of the registry")
+        if data["core"] == name or data["core"] in below:
+            raise SweepError(f"{where}: core {data['core']} closes a loop ({', '.join(below + (name, data['core']))})")
+        core = plan(cells, data["core"], below + (name,))
+        if core.circuit != data["circuit"]:
+            raise SweepError(f"{where}: core {core.cell} is a {core.circuit} circuit, not {data['circuit']}")
+
+    # benches and references
+    runs = name_list(data["benches"], f"{where}: benches")
+    for bench in runs:
+        if bench_tag(bench, f"{where}: benches", cells) != record.tag:
+            raise SweepError(f"{where}: bench {bench} does not run {name} (tag {record.tag})")
+    references = name_list(data["references"], f"{where}: references", empty=True)
+    for bench in references:
+        tag = bench_tag(bench, f"{where}: references", cells)
+        if tag != registry.KIT_TAG and (core is None or tag != core.tag):
+            raise SweepError(f"{where}: reference {bench} runs neither the kit nor the core")
+
+    # goals, cost and columns
+    goals = name_list(data["goals"], f"{where}: goals")
+    kept = name_list(data.get("kept", []), f"{where}: kept", empty=True)
+    if set(goals) & set(kept):
+        raise SweepError(f"{where}: {', '.join(sorted(set(goals) & set(kept)))} is both a goal and kept")
+
+    # The tables call the cost the Fig. 2c PDP, so no other figure is taken.
+    cost = data["cost"]
+    bench, _, key = cost.partition(".") if isinstance(cost, str) else ("", "", "")
+    if bench not in runs or benches.parts(bench, cells)[0] != "fig2c" or key != "pdp_aj":
+        raise SweepError(f"{where}: cost {cost!r} is not the pdp_aj of a Fig. 2c bench of the sweep")
+    columns = []
+    if not isinstance(data["columns"], list) or not data["columns"]:
+        raise SweepError(f"{where}: columns must be a list of one or more [header, figure, unit]")
+    for column in data["columns"]:
+        if not isinstance(column, list) or len(column) != 3 or not all(isinstance(item, str) for item in column):
+            raise SweepError(f"{where}: column {column!r} is not [header, figure, unit]")
+        header, figure, unit = column
+        if figure.partition(".")[0] not in runs and figure not in goals + kept:
+            raise SweepError(f"{where}: column figure {figure!r} is neither of a bench of the sweep nor a goal")
+        if unit not in UNITS:
+            raise SweepError(f"{where}: column unit {unit!r} is not one of {', '.join(map(repr, UNITS))}")
+        columns.append(tuple(column))
+
+    # grid and confirmation points
+    given = data["grid"]
+    if not isinstance(given, dict) or not given:
+        raise SweepError(f"{where}: grid must be a table of one or more keys")
+    unknown = [key for key in given if key not in GRID_KEYS]
+    if unknown:
+        raise SweepError(f"{where}: unknown grid key {', '.join(unknown)}")
+    if core is None and len(given) != len(GRID_KEYS):
+        missing = [key for key in GRID_KEYS if key not in given]
+        raise SweepError(f"{where}: the grid has no {', '.join(missing)} and there is no core to take it from")
+
+    # The table of a sweep on a core shows only the output inverters, so a
+    # core sweep must keep the rest of the core.
+    if core is not None and not set(given) <= set(INVERTERS):
+        raise SweepError(f"{where}: a sweep on a core varies only {', '.join(INVERTERS)}")
+    grid = tuple((key, grid_values(key, values, f"{where}: grid")) for key, values in given.items())
+    size = math.prod(len(values) for _, values in grid)
+    confirm = data["confirm"]
+    if not isinstance(confirm, list) or not confirm or not all(whole(index) for index in confirm):
+        raise SweepError(f"{where}: confirm must be a list of one or more point numbers")
+    if len(set(confirm)) != len(confirm) or not all(0 <= index < size for index in confirm):
+        raise SweepError(f"{where}: confirm {confirm}: each point once, from 0 to {size - 1}")
+
+    return Plan(cell=name, tag=record.tag, circuit=data["circuit"], drive=data["drive"], benches=runs,
+                references=references, goals=goals, cost=cost, confirm=tuple(sorted(confirm)),
+                columns=tuple(columns), grid=grid, kept=kept, core=core)
+
+
+def plans(cells):
+    """Every cell's sweep plan, each after its core."""
+    found = {name: plan(cells, name) for name, cell in cells.items() if cell.sweep is not None}
+    ordered = []
+    while found:
+        ready = [name for name, each in found.items() if each.core is None or each.core.cell not in found]
+        for name in ready:
+            ordered.append(found.pop(name))
+    return ordered
+
+
+def by_drive(cells, drive):
+    matches = [each for each in plans(cells) if each.drive == drive]
+    if len(matches) != 1:
+        found = ", ".join(each.cell for each in matches) or "none"
+        raise SweepError(f"--drive {drive}: exactly one cell must sweep drive {drive} (found {found})")
+    return matches[0]
+
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Point:
@@ -94,15 +280,29 @@ def read_point(text):
     return Point(**{name: int(values[name]) for name in names})
 
 
-def grid(drive, core=None):
-    if drive == 1:
-        points = []
-        for carry, ci, co, sum_stage, s, s_fingers in itertools.product(*GRID_1.values()):
-            points.append(Point(carry_n=carry[0], carry_p=carry[1], ci_n=ci * carry[0], ci_p=ci * carry[1],
-                                co_fingers=co, sum_n=sum_stage[0], sum_p=sum_stage[1], s_n=s[0], s_p=s[1],
-                                s_fingers=s_fingers))
-        return points
-    return [replace(core, co_fingers=FINGERS_2, s_fingers=FINGERS_2, s_n=s[0], s_p=s[1]) for s in GRID_2["s"]]
+def settings(point):
+    """Grid keys of a point."""
+    ci = point.ci_n // point.carry_n
+    if point.ci_n != ci * point.carry_n or point.ci_p != ci * point.carry_p:
+        raise SweepError(f"{point.text()}: the CI devices are not whole fingers of the carry widths")
+    return {"carry": (point.carry_n, point.carry_p), "ci_fingers": ci, "co_fingers": point.co_fingers,
+            "sum": (point.sum_n, point.sum_p), "s": (point.s_n, point.s_p), "s_fingers": point.s_fingers}
+
+
+def grid(sweep_plan, core=None):
+    """Points of a plan's grid, numbered in the order of the product of its
+    keys as the record lists them. A key the record leaves out is the core's."""
+    if (core is None) != (sweep_plan.core is None):
+        raise SweepError(f"{sweep_plan.cell}: a core point is given exactly when the plan has a core")
+    keys = [key for key, _ in sweep_plan.grid]
+    points = []
+    for values in itertools.product(*(values for _, values in sweep_plan.grid)):
+        chosen = {**(settings(core) if core else {}), **dict(zip(keys, values))}
+        carry, ci = chosen["carry"], chosen["ci_fingers"]
+        points.append(Point(carry_n=carry[0], carry_p=carry[1], ci_n=ci * carry[0], ci_p=ci * carry[1],
+                            co_fingers=chosen["co_fingers"], sum_n=chosen["sum"][0], sum_p=chosen["sum"][1],
+                            s_n=chosen["s"][0], s_p=chosen["s"][1], s_fingers=chosen["s_fingers"]))
+    return points
 
 
 def drawn(point):
@@ -125,52 +325,6 @@ def sizes(point):
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
-
-PORTS   = "CO S A B CI VDD VSS"
-PININFO = "CO:O S:O A:I B:I CI:I VDD:B VSS:B"
-
-# name, drain, gate, source and the width group of each device
-SECTIONS = [
-    ("carry stage, NMOS", [
-        ("MN1",  "MID_N",    "B",    "VSS",      "carry"),
-        ("MN2",  "CO_N",     "A",    "MID_N",    "carry"),
-        ("MN3",  "CO_N",     "CI",   "CARRY_N",  "ci"),
-        ("MN4",  "CARRY_N",  "A",    "VSS",      "carry"),
-        ("MN5",  "CARRY_N",  "B",    "VSS",      "carry"),
-    ]),
-    ("carry stage, PMOS", [
-        ("MP1",  "MID_P",    "B",    "VDD",      "carry"),
-        ("MP2",  "CO_N",     "A",    "MID_P",    "carry"),
-        ("MP3",  "CO_N",     "CI",   "CARRY_P",  "ci"),
-        ("MP4",  "CARRY_P",  "A",    "VDD",      "carry"),
-        ("MP5",  "CARRY_P",  "B",    "VDD",      "carry"),
-    ]),
-    ("sum stage, NMOS", [
-        ("MN6",  "SUM_N",    "A",    "VSS",      "sum"),
-        ("MN7",  "SUM_N",    "B",    "VSS",      "sum"),
-        ("MN8",  "SUM_N",    "CI",   "VSS",      "sum"),
-        ("MN9",  "S_N",      "CO_N", "SUM_N",    "sum"),
-        ("MN10", "S_N",      "CI",   "STACK_N1", "sum"),
-        ("MN11", "STACK_N1", "B",    "STACK_N2", "sum"),
-        ("MN12", "STACK_N2", "A",    "VSS",      "sum"),
-    ]),
-    ("sum stage, PMOS", [
-        ("MP6",  "SUM_P",    "A",    "VDD",      "sum"),
-        ("MP7",  "SUM_P",    "B",    "VDD",      "sum"),
-        ("MP8",  "SUM_P",    "CI",   "VDD",      "sum"),
-        ("MP9",  "S_N",      "CO_N", "SUM_P",    "sum"),
-        ("MP10", "S_N",      "CI",   "STACK_P1", "sum"),
-        ("MP11", "STACK_P1", "B",    "STACK_P2", "sum"),
-        ("MP12", "STACK_P2", "A",    "VDD",      "sum"),
-    ]),
-    ("output inverters", [
-        ("MN13", "CO",       "CO_N", "VSS",      "co"),
-        ("MP13", "CO",       "CO_N", "VDD",      "co"),
-        ("MN14", "S",        "S_N",  "VSS",      "s"),
-        ("MP14", "S",        "S_N",  "VDD",      "s"),
-    ]),
-]
-
 
 def check_width(name, width):
     if not isinstance(width, int) or width < LEAST_WIDTH or width % WIDTH_STEP:
@@ -206,20 +360,22 @@ def device_sizes(point):
     return sizes
 
 
-def cdl(cell, point):
-    """CDL of the mirror adder at a point, with the nets and device names of
-    the committed schematic; extra fingers take the suffixes B, C and on."""
+def cdl(cell, point, cells=None):
+    """CDL of a cell's sweep circuit at a point, with the nets and device
+    names of the committed schematic; extra fingers take the suffixes B, C
+    and on."""
+    sweep_plan = plan(registry.load() if cells is None else cells, cell)
+    circuit = sweep_plan.module
     sizes = device_sizes(point)
-    drive = re.search(r"_(\d+)$", cell)
     lines = [
         "* " + "-" * 76,
-        f"* {cell}.cdl  mirror full adder{', drive ' + drive.group(1) if drive else ''}",
+        f"* {cell}.cdl  {circuit.TITLE}, drive {sweep_plan.drive}",
         "* " + "-" * 76,
         "",
-        f".SUBCKT {cell} {PORTS}",
-        f"*.PININFO {PININFO}",
+        f".SUBCKT {cell} {circuit.PORTS}",
+        f"*.PININFO {circuit.PININFO}",
     ]
-    for title, devices in SECTIONS:
+    for title, devices in circuit.SECTIONS:
         lines += ["", f"* {title}"]
         for name, drain, gate, source, group in devices:
             polarity = name[1].lower()
@@ -265,59 +421,6 @@ class Rule:
         return (self.least is None or value >= self.least) and (self.most is None or value <= self.most)
 
 
-@dataclass(frozen=True)
-class Drive:
-    cell:       str
-    benches:    tuple
-    references: tuple
-    goals:      tuple
-    cost:       str
-    columns:    tuple
-    kept:       tuple = ()
-
-
-# figure columns of the table: header, figure and unit
-DRIVES = {
-    1: Drive(
-        cell="exs_fa_mirror_1",
-        benches=("fig2c_mirror_1", "chain32_mirror_1"),
-        references=("fig2c_kit", "chain32_kit"),
-        goals=("chain32_mirror_1_speedup",),
-        kept=("mirror_1_pdp_gain",),
-        cost="fig2c_mirror_1.pdp_aj",
-        columns=(
-            ("Delay (ps)",       "fig2c_mirror_1.delay_ps",   "ps"),
-            ("Power (uW)",       "fig2c_mirror_1.power_uw",   "uW"),
-            ("PDP (aJ)",         "fig2c_mirror_1.pdp_aj",     "aJ"),
-            ("Swing (%)",        "fig2c_mirror_1.swing_pct",  "%"),
-            ("Errors",           "fig2c_mirror_1.errors",     ""),
-            ("Chain delay (ps)", "chain32_mirror_1.delay_ps", "ps"),
-            ("Alive",            "chain32_mirror_1.alive",    ""),
-            ("Speedup",          "chain32_mirror_1_speedup",  "ratio"),
-            ("PDP gain",         "mirror_1_pdp_gain",         "ratio"),
-        ),
-    ),
-    2: Drive(
-        cell="exs_fa_mirror_2",
-        benches=("fig2c_mirror_2", "fanout_mirror_2"),
-        references=("fanout_kit",),
-        goals=("mirror_2_fo64_gain", "mirror_2_drive_gain"),
-        cost="fig2c_mirror_2.pdp_aj",
-        columns=(
-            ("Delay (ps)",       "fig2c_mirror_2.delay_ps",        "ps"),
-            ("Power (uW)",       "fig2c_mirror_2.power_uw",        "uW"),
-            ("PDP (aJ)",         "fig2c_mirror_2.pdp_aj",          "aJ"),
-            ("Swing (%)",        "fig2c_mirror_2.swing_pct",       "%"),
-            ("Errors",           "fig2c_mirror_2.errors",          ""),
-            ("FO64 delay (ps)",  "fanout_mirror_2.delay_fo64_ps",  "ps"),
-            ("FO swing (%)",     "fanout_mirror_2.swing_pct",      "%"),
-            ("FO errors",        "fanout_mirror_2.errors",         ""),
-            ("FO64 gain",        "mirror_2_fo64_gain",             "ratio"),
-            ("Drive gain",       "mirror_2_drive_gain",            "ratio"),
-        ),
-    ),
-}
-
 # figures of the reference table, by kind of bench
 REFERENCE_FIGURES = {
     "fig2c":  (("delay_ps", "ps"), ("power_uw", "uW"), ("pdp_aj", "aJ"), ("swing_pct", "%"), ("errors", "")),
@@ -326,8 +429,8 @@ REFERENCE_FIGURES = {
 }
 
 
-def rules(limits, drive):
-    """Binding rows of the point's benches and the drive's goals, from the
+def rules(limits, sweep_plan):
+    """Binding rows of the point's benches and the plan's goals, from the
     limits file. A goal is a ratio of two spec rows' figures. The kept goals,
     which the drawn cell already meets, are judged with the binding rows."""
     try:
@@ -337,21 +440,21 @@ def rules(limits, drive):
     spec = {row["name"]: row for row in data.get("spec", [])}
     binding = []
     for row in data.get("spec", []):
-        if row.get("stretch") or row["figure"].partition(".")[0] not in drive.benches:
+        if row.get("stretch") or row["figure"].partition(".")[0] not in sweep_plan.benches:
             continue
         if "min" not in row and "max" not in row:
             raise SweepError(f"{limits}: row {row['name']} has no bound")
         binding.append(Rule(row["name"], row["figure"], row.get("min"), row.get("max")))
     goals = []
-    for name in drive.goals + drive.kept:
+    for name in sweep_plan.goals + sweep_plan.kept:
         row = next((goal for goal in data.get("goal", []) if goal["figure"] == name), None)
         match = row and re.fullmatch(r"spec\.(\w+)\s*/\s*spec\.(\w+)", row.get("value", ""))
         if not match or match.group(1) not in spec or match.group(2) not in spec:
             raise SweepError(f"{limits}: no goal {name} as a ratio of two spec rows")
         ratio = (spec[match.group(1)]["figure"], spec[match.group(2)]["figure"])
         goals.append(Rule(name, name, row.get("min"), row.get("max"), ratio))
-    kept = goals[len(drive.goals):]
-    return binding + kept, goals[:len(drive.goals)]
+    kept = goals[len(sweep_plan.goals):]
+    return binding + kept, goals[:len(sweep_plan.goals)]
 
 
 # ----------------------------------------------------------------------------
@@ -418,11 +521,12 @@ class Run:
         return Path(work) / self.label / f"{self.bench}_{self.corner}"
 
 
-def stop_time(name):
-    kind, tag, bits = benches.parts(name)
+def stop_time(name, cells=None):
+    cells = registry.load() if cells is None else cells
+    kind, tag, bits = benches.parts(name, cells)
     if kind == "chain":
-        return benches.chain(tag, bits)["stop"]
-    return (benches.fig2c if kind == "fig2c" else benches.fanout)(tag)["stop"]
+        return benches.chain(tag, bits, cells)["stop"]
+    return (benches.fig2c if kind == "fig2c" else benches.fanout)(tag, cells)["stop"]
 
 
 def kit_netlist():
@@ -434,11 +538,10 @@ def kit_netlist():
 
 def bench_run(run, work, kit, init):
     """Figures of one bench run and its wall time. Every failure names the run."""
-    _, tag, _ = benches.parts(run.bench)
     folder = run.folder(work)
     given = {cell: kit[cell] if isinstance(kit, dict) else kit for cell in benches.KIT_CELLS}
-    if tag != "kit":
-        given[benches.DESIGNS[tag]] = run.netlist
+    for cell in benches.designs(run.bench):
+        given[cell] = run.netlist
     started = time.monotonic()
     try:
         ngspice(folder, benches.standalone(run.bench, CORNERS[run.corner], work, given=given), init)
@@ -489,12 +592,12 @@ def longest_first(run):
 # Figures of a point
 # ----------------------------------------------------------------------------
 
-def point_figures(drive, goals, label, references, results):
+def point_figures(sweep_plan, goals, label, references, results):
     """Figures of one point at each corner, by BENCH.FIGURE and goal name."""
     found = {}
     for corner in CORNERS:
         values = dict(references[corner])
-        for bench in drive.benches:
+        for bench in sweep_plan.benches:
             for key, reading in results[(label, bench, corner)].items():
                 values[f"{bench}.{key}"] = reading
         for goal in goals:
@@ -553,7 +656,7 @@ def describe(point, fingers=True):
 
 @dataclass
 class Outcome:
-    drive:       int
+    plan:        Plan
     points:      list
     indices:     list
     grid_size:   int
@@ -572,11 +675,10 @@ class Outcome:
 def document(outcome, extracted=False):
     """The sweep table, or with extracted the table of its confirmation.
     Without a choice, no point met the binding rows."""
-    drive, choice, goals = DRIVES[outcome.drive], outcome.choice, outcome.goals
+    sweep_plan, choice, goals = outcome.plan, outcome.choice, outcome.goals
     lead = goals[0]
-    title = f"{drive.cell} Sizing Sweep" + (", Extracted" if extracted else "")
-    command = f"--drive {outcome.drive}" + (" --confirm" if extracted else "")
-    lines = [f".. Written by exsumma.sweep (python -m exsumma.sweep {command}) from its ngspice",
+    title = f"{sweep_plan.cell} Sizing Sweep" + (", Extracted" if extracted else "")
+    lines = [f".. Written by exsumma.sweep (python -m exsumma.sweep {command(outcome, extracted)}) from its ngspice",
              ".. runs; do not edit."]
     if choice:
         lines.append(f".. pick: {outcome.points[choice.index].text()}")
@@ -584,17 +686,18 @@ def document(outcome, extracted=False):
 
     scope = ("every point" if len(outcome.indices) == outcome.grid_size
              else f"{len(outcome.indices)} of the {outcome.grid_size} points")
-    swept, run = (("transistor sizes", "The Fig. 2c bench and the 32-bit chain were") if outcome.drive == 1
-                  else ("output inverters", "The Fig. 2c and fan-out benches were"))
+    swept = "output inverters" if all(key in INVERTERS for key, _ in sweep_plan.grid) else "transistor sizes"
+    cell, run = sweep_plan.cell, bench_text(sweep_plan.benches)
     rule = (f"A point holds when it meets the binding rows of these benches and the "
             f"{'goal' if len(goals) == 1 else 'goals'} {' and '.join(goal.name for goal in goals)} at both corners.")
     if extracted:
-        paragraph(lines, f"{len(outcome.indices)} points of the sizing sweep of {drive.cell} were drawn by the mirror "
-                         "recipe, extracted with signoff extract in a folder of their own, and run again with the kit "
-                         f"cells that make extracts. {run} run at tt and ss. {rule} The pick is the holding point of "
-                         "least Fig. 2c PDP at tt, by the rule of the sweep." + kept_text(outcome.binding))
+        paragraph(lines, f"{len(outcome.indices)} points of the sizing sweep of {cell} were drawn by the "
+                         f"{sweep_plan.circuit} recipe, extracted with signoff extract in a folder of their own, and "
+                         f"run again with the kit cells that make extracts. {run} run at tt and ss. {rule} The pick "
+                         "is the holding point of least Fig. 2c PDP at tt, by the rule of the sweep."
+                         + kept_text(outcome.binding))
     else:
-        paragraph(lines, f"The {swept} of {drive.cell} were swept at fixed steps on its schematic netlist, with the "
+        paragraph(lines, f"The {swept} of {cell} were swept at fixed steps on its schematic netlist, with the "
                          f"kit cells of the benches taken from the kit's own SPICE netlists. {run} run at tt and ss "
                          f"for {scope} of the grid. {rule} The pick is the holding point of least Fig. 2c PDP at tt, "
                          "and it must be confirmed on the extracted layout." + kept_text(outcome.binding))
@@ -603,7 +706,7 @@ def document(outcome, extracted=False):
     if choice is None:
         paragraph(lines, "No point meets every binding row, so nothing is picked.")
     elif not choice.fallback:
-        cost = value(outcome.figures[choice.index], COST_CORNER, drive.cost)
+        cost = value(outcome.figures[choice.index], COST_CORNER, sweep_plan.cost)
         paragraph(lines, f"Point {outcome.indices[choice.index]} is picked. It has the least Fig. 2c PDP at tt "
                          f"({cost:,.1f} aJ) of the {counted(sum(choice.holds), 'point', 'points')} that hold.")
     else:
@@ -617,18 +720,20 @@ def document(outcome, extracted=False):
         paragraph(lines, f"Its sizes are {describe(outcome.points[choice.index])}.")
 
     heading(lines, "2 Points")
-    if outcome.drive == 1:
+    if sweep_plan.core is None:
         paragraph(lines, "The sizes of each point are given below as n/p widths in nm, with the finger counts "
                          "of the CI devices and of the CO and S inverters.")
         header = ["Point", "Carry", "CI", "CO", "Sum", "S", "S fingers", "Holds", "Misses"]
         sizes = lambda point: [pair(point.carry_n, point.carry_p), point.ci_fingers(), str(point.co_fingers),
                                pair(point.sum_n, point.sum_p), pair(point.s_n, point.s_p), str(point.s_fingers)]
     else:
-        core = outcome.core
-        paragraph(lines, f"Every point keeps the core of the drive-1 pick in {outcome.core_source} "
-                         f"({describe(core, fingers=False)}), and folds the CO and S inverters into "
-                         f"{FINGERS_2} fingers each. The CO fingers take the carry widths. The finger count and the "
-                         "n/p finger width in nm of the S inverter of each point are given below.")
+        counts = {count for point in outcome.points for count in (point.co_fingers, point.s_fingers)}
+        fold = (f", and folds the CO and S inverters into {min(counts)} fingers each"
+                if len(counts) == 1 and min(counts) > 1 else "")
+        paragraph(lines, f"Every point keeps the core of the drive-{sweep_plan.core.drive} pick in "
+                         f"{outcome.core_source} ({describe(outcome.core, fingers=False)}){fold}. The CO fingers "
+                         "take the carry widths. The finger count and the n/p finger width in nm of the S inverter "
+                         "of each point are given below.")
         header = ["Point", "CO fingers", "S", "S fingers", "Holds", "Misses"]
         sizes = lambda point: [str(point.co_fingers), pair(point.s_n, point.s_p), str(point.s_fingers)]
     rows = []
@@ -647,17 +752,17 @@ def document(outcome, extracted=False):
     lines += table(rows, header) + [""]
     undrawn = sorted({drawn(point) for point in outcome.points if drawn(point)})
     if undrawn:
-        paragraph(lines, "A point marked not drawable is judged but never picked, because the mirror recipe "
-                         "cannot draw it in the cell's area (" + "; ".join(undrawn) + ").")
+        paragraph(lines, f"A point marked not drawable is judged but never picked, because the {sweep_plan.circuit} "
+                         "recipe cannot draw it in the cell's area (" + "; ".join(undrawn) + ").")
 
     section = 3
     for corner in CORNERS:
         heading(lines, f"{section} Figures at {corner}")
         paragraph(lines, f"The figures of each point at {corner} are given below.")
         rows = [[str(outcome.indices[position])] +
-                [number(value(found, corner, figure), unit) for _, figure, unit in drive.columns]
+                [number(value(found, corner, figure), unit) for _, figure, unit in sweep_plan.columns]
                 for position, found in enumerate(outcome.figures)]
-        lines += table(rows, ["Point"] + [header for header, _, _ in drive.columns]) + [""]
+        lines += table(rows, ["Point"] + [header for header, _, _ in sweep_plan.columns]) + [""]
         section += 1
 
     heading(lines, f"{section} Reference")
@@ -681,6 +786,34 @@ def document(outcome, extracted=False):
     return "\n".join(lines) + "\n"
 
 
+def command(outcome, extracted):
+    """Options of the command that writes the table. The points are named
+    only where they are not the default of the plan."""
+    words = ["--drive", str(outcome.plan.drive)]
+    listed = ",".join(str(index) for index in outcome.indices)
+    if extracted:
+        words += ["--confirm"] + ([listed] if tuple(outcome.indices) != outcome.plan.confirm else [])
+    elif len(outcome.indices) != outcome.grid_size:
+        words += ["--points", listed]
+    return " ".join(words)
+
+
+def bench_text(names):
+    """The benches of a sweep in words, those of one noun joined."""
+    groups = []
+    for name in names:
+        kind, _, bits = benches.parts(name)
+        adjective, noun = {"fig2c": ("Fig. 2c", "bench"), "fanout": ("fan-out", "bench"),
+                           "chain": (f"{bits}-bit", "chain")}[kind]
+        if groups and groups[-1][1] == noun:
+            groups[-1][0].append(adjective)
+        else:
+            groups.append(([adjective], noun))
+    text = " and ".join(f"the {' and '.join(adjectives)} {noun}{'es' if len(adjectives) > 1 else ''}"
+                        for adjectives, noun in groups)
+    return text[0].upper() + text[1:] + (" were" if len(names) > 1 else " was")
+
+
 def kept_text(binding):
     kept = [rule.name for rule in binding if rule.ratio]
     if not kept:
@@ -693,7 +826,7 @@ def kept_text(binding):
 def read_core(path):
     path = Path(path)
     if not path.is_file():
-        raise SweepError(f"{path}: no drive-1 sweep table; run the drive-1 sweep first")
+        raise SweepError(f"{path}: no sweep table; run the sweep of the core first")
     match = re.search(r"^\.\. pick: (.+)$", path.read_text(), re.M)
     if not match:
         raise SweepError(f"{path}: no pick line")
@@ -726,21 +859,25 @@ def extracted_kit(netlists):
     return found
 
 
-def extract(cell, point, folder, limits):
-    """Draw a point with the mirror recipe in a folder of its own, and
-    extract it there with signoff, as make does for the drawn cells."""
+def extract(cell, point, folder, limits, cells=None):
+    """Draw a point with the recipe of the cell's circuit in a folder of its
+    own, and extract it there with signoff, as make does for the drawn cells."""
     from exsumma import layout
 
+    cells = registry.load() if cells is None else cells
+    sweep_plan = plan(cells, cell)
     reason = drawn(point)
     if reason:
-        raise SweepError(f"{folder.name}: the mirror recipe cannot draw it ({reason})")
+        raise SweepError(f"{folder.name}: the {sweep_plan.circuit} recipe cannot draw it ({reason})")
+    schematic = cdl(cell, point, cells)
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "cells" / cell).mkdir(parents=True)
-    (folder / "cells" / cell / f"{cell}.cdl").write_text(cdl(cell, point))
+    (folder / "cells" / cell / f"{cell}.cdl").write_text(schematic)
     (folder / "confirm.toml").write_text(CONFIG.format(limits=Path(limits).resolve(), cell=cell))
     try:
-        layout.write_gds(layout.build(mirror.recipe(cell, sizes(point))), folder / "build" / "gds" / f"{cell}.gds")
+        drawing = layout.build(sweep_plan.module.recipe(cell, sizes(point)))
+        layout.write_gds(drawing, folder / "build" / "gds" / f"{cell}.gds")
     except layout.RecipeError as error:
         raise SweepError(f"{folder.name}: {error}") from None
     done = subprocess.run(["signoff", "extract", "confirm.toml", cell], cwd=folder,
@@ -756,108 +893,175 @@ def extract(cell, point, folder, limits):
 # Command line
 # ----------------------------------------------------------------------------
 
-def chosen(text, count):
+def chosen(text, count, option="--points"):
     try:
         indices = [int(word) for word in text.split(",")]
     except ValueError:
-        raise SweepError(f"--points {text!r}: give point numbers separated by commas") from None
+        raise SweepError(f"{option} {text!r}: give point numbers separated by commas") from None
     if len(set(indices)) != len(indices) or not all(0 <= index < count for index in indices):
-        raise SweepError(f"--points {text!r}: each point once, from 0 to {count - 1}")
-    return sorted(indices)
+        raise SweepError(f"{option} {text!r}: each point once, from 0 to {count - 1}")
+    return tuple(sorted(indices))
 
 
-def written(path, cell, point):
+def written(path, cell, point, cells=None):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(spice(cdl(cell, point)))
+    path.write_text(spice(cdl(cell, point, cells)))
     return path.resolve()
 
 
-def sweep(options):
-    """Every point of the grid on the schematic, or with --confirm the listed
-    points drawn, extracted and run again against the extracted kit cells.
-    The pick follows the same rule in both."""
+def shown(path):
+    """A path as the tables give it, from the top of the repository where it lies there."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+@dataclass(frozen=True)
+class Stage:
+    plan:        Plan
+    table:       Path
+    confirm:     tuple = None
+    points:      tuple = None
+    core:        Path = None
+    core_source: str = None
+
+
+def stages(options, cells):
+    """The tables that the command line asks for, in the order they must be
+    written. What the command line leaves out comes from the records."""
+    root = Path(options.cells)
+
+    def core(each):
+        if each.core is None:
+            return None, None
+        path = root / each.core.cell / "extracted.rst"
+        return path, shown(path)
+
+    if options.all:
+        return [Stage(each, root / each.cell / table, confirm, None, *core(each))
+                for each in plans(cells)
+                for table, confirm in (("sweep.rst", None), ("extracted.rst", each.confirm))]
+
+    chosen_plan = by_drive(cells, options.drive)
+    confirm = points = None
+    if options.confirm is True:
+        confirm = chosen_plan.confirm
+    elif options.confirm is not None:
+        confirm = chosen(options.confirm, chosen_plan.size, "--confirm")
+    if options.points:
+        points = chosen(options.points, chosen_plan.size, "--points")
+    if options.core and not chosen_plan.core:
+        raise SweepError(f"--core: {chosen_plan.cell} sweeps no core")
+    table = Path(options.table or root / chosen_plan.cell / ("extracted.rst" if confirm else "sweep.rst"))
+    given = (Path(options.core), options.core) if options.core else core(chosen_plan)
+    return [Stage(chosen_plan, table, confirm, points, *given)]
+
+
+def sweep(stage, options, cells):
+    """Every point of the grid on the schematic, or with a confirmation list
+    the listed points drawn, extracted and run again against the extracted
+    kit cells. The pick follows the same rule in both."""
     started = time.monotonic()
-    drive = DRIVES[options.drive]
-    binding, goals = rules(options.limits, drive)
-    core = read_core(options.core) if options.drive == 2 else None
-    every = grid(options.drive, core)
-    if options.confirm:
-        indices = chosen(options.confirm, len(every))
+    sweep_plan = stage.plan
+    binding, goals = rules(options.limits, sweep_plan)
+    core = read_core(stage.core) if sweep_plan.core else None
+    every = grid(sweep_plan, core)
+    if stage.confirm:
+        indices = list(stage.confirm)
         work, kit = Path(options.work) / "confirm", extracted_kit(options.netlists)
-        netlist = lambda label, cell, point: extract(cell, point, work / label, options.limits)
+        netlist = lambda label, cell, point: extract(cell, point, work / label, options.limits, cells)
     else:
-        indices = chosen(options.points, len(every)) if options.points else list(range(len(every)))
+        indices = list(stage.points) if stage.points else list(range(len(every)))
         work, kit = Path(options.work), kit_netlist()
-        netlist = lambda label, cell, point: written(work / label / f"{cell}.spice", cell, point)
+        netlist = lambda label, cell, point: written(work / label / f"{cell}.spice", cell, point, cells)
     points = [every[index] for index in indices]
     init = spiceinit()
 
-    # netlists, one folder per point
-    runs = [Run("kit", bench, corner) for bench in drive.references for corner in CORNERS]
-    if options.drive == 2:
-        core_netlist = netlist("drive2_core", DRIVES[1].cell, core)
-        runs += [Run("drive2_core", "fanout_mirror_1", corner, core_netlist) for corner in CORNERS]
+    # netlists, one folder per point; a reference of the core's tag runs the core
+    core_label = f"drive{sweep_plan.drive}_core"
+    runs, core_netlist = [], None
+    for bench in sweep_plan.references:
+        if benches.parts(bench, cells)[1] == registry.KIT_TAG:
+            runs += [Run("kit", bench, corner) for corner in CORNERS]
+            continue
+        core_netlist = core_netlist or netlist(core_label, sweep_plan.core.cell, core)
+        runs += [Run(core_label, bench, corner, core_netlist) for corner in CORNERS]
     labels = []
     for index, point in zip(indices, points):
-        label = f"drive{options.drive}_point{index:02d}"
-        point_netlist = netlist(label, drive.cell, point)
+        label = f"drive{sweep_plan.drive}_point{index:02d}"
+        point_netlist = netlist(label, sweep_plan.cell, point)
         labels.append(label)
-        runs += [Run(label, bench, corner, point_netlist) for bench in drive.benches for corner in CORNERS]
+        runs += [Run(label, bench, corner, point_netlist) for bench in sweep_plan.benches for corner in CORNERS]
     runs.sort(key=longest_first)
 
     results = run_all(runs, work, kit, init, jobs=options.jobs)
     figures_by_run = {(run.label, run.bench, run.corner): found for run, (found, _) in results.items()}
     references = {corner: {f"{run.bench}.{key}": reading for run, (found, _) in results.items()
-                           if run.label in ("kit", "drive2_core") and run.corner == corner
+                           if run.label in ("kit", core_label) and run.corner == corner
                            for key, reading in found.items()}
                   for corner in CORNERS}
     ratios = [rule for rule in binding + goals if rule.ratio]
-    figures_of = [point_figures(drive, ratios, label, references, figures_by_run) for label in labels]
+    figures_of = [point_figures(sweep_plan, ratios, label, references, figures_by_run) for label in labels]
 
     counts = {}
     for run, (_, seconds) in sorted(results.items(), key=lambda item: item[0].bench):
         count, longest = counts.get(run.bench, (0, 0.0))
         counts[run.bench] = (count + 1, max(longest, seconds))
-    outcome = Outcome(options.drive, points, indices, len(every), figures_of, references, binding, goals,
-                      None, counts, 0.0, core, options.core, options.jobs)
+    outcome = Outcome(sweep_plan, points, indices, len(every), figures_of, references, binding, goals,
+                      None, counts, 0.0, core, stage.core_source, options.jobs)
     try:
-        outcome.choice = pick(figures_of, binding, goals, drive.cost, [drawn(point) is None for point in points])
+        outcome.choice = pick(figures_of, binding, goals, sweep_plan.cost, [drawn(point) is None for point in points])
     except SweepError as error:
         outcome.seconds = time.monotonic() - started
-        kept = work / f"drive{options.drive}_sweep.rst"
-        kept.write_text(document(outcome, extracted=bool(options.confirm)))
+        kept = work / f"drive{sweep_plan.drive}_sweep.rst"
+        kept.write_text(document(outcome, extracted=bool(stage.confirm)))
         raise SweepError(f"{error}; the figures are in {kept}") from None
     outcome.seconds = time.monotonic() - started
     return outcome
 
 
-def main(argv=None):
+def arguments(argv=None):
     parser = argparse.ArgumentParser(prog="python -m exsumma.sweep")
-    parser.add_argument("--drive", type=int, required=True, choices=sorted(DRIVES))
-    parser.add_argument("--table", required=True, help="RST table to write")
-    parser.add_argument("--core", help="drive-1 sweep table whose pick is the core of drive 2")
+    which = parser.add_mutually_exclusive_group(required=True)
+    which.add_argument("--drive", type=int, help="the cell whose record sweeps this drive")
+    which.add_argument("--all", action="store_true",
+                       help="sweep and confirm every cell that has a sweep table, each after its core")
+    parser.add_argument("--table", help="RST table to write (default: sweep.rst, or extracted.rst with --confirm, "
+                                        "in the cell folder)")
+    parser.add_argument("--core", help="table whose pick is the core (default: extracted.rst of the core)")
     parser.add_argument("--work", default="build/sweep")
     parser.add_argument("--points", help="point numbers to run, separated by commas (default: every point)")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
-    parser.add_argument("--confirm", help="point numbers to draw, extract and run again, separated by commas")
+    parser.add_argument("--confirm", nargs="?", const=True,
+                        help="draw, extract and run again these points, separated by commas "
+                             "(default: the confirm list of the record)")
     parser.add_argument("--netlists", default="build/extracted", help="extracted kit cells, for --confirm")
+    parser.add_argument("--cells", default=str(registry.CELLS), help="folder of the cell folders")
     options = parser.parse_args(argv)
-    if options.drive == 2 and not options.core:
-        parser.error("--drive 2 needs --core, the drive-1 sweep table")
+    if options.all and any(getattr(options, name) is not None for name in ("table", "core", "points", "confirm")):
+        parser.error("--all takes every table, core and point list from the records")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
 
     try:
-        outcome = sweep(options)
-    except SweepError as error:
+        cells = registry.load(options.cells)
+        for stage in stages(options, cells):
+            outcome = sweep(stage, options, cells)
+            stage.table.parent.mkdir(parents=True, exist_ok=True)
+            stage.table.write_text(document(outcome, extracted=bool(stage.confirm)))
+            choice = outcome.choice
+            verdict = ("holds" if not choice.fallback
+                       else "misses the goals and is the best of those meeting the binding rows")
+            print(f"sweep: the pick of {stage.plan.cell} is point {outcome.indices[choice.index]}, which {verdict}; "
+                  f"see {stage.table}")
+    except (SweepError, registry.RegistryError) as error:
         print(f"exsumma.sweep: {error}", file=sys.stderr)
         return 1
-    table_path = Path(options.table)
-    table_path.parent.mkdir(parents=True, exist_ok=True)
-    table_path.write_text(document(outcome, extracted=bool(options.confirm)))
-    choice = outcome.choice
-    verdict = "holds" if not choice.fallback else "misses the goals and is the best of those meeting the binding rows"
-    print(f"sweep: the drive {options.drive} pick is point {outcome.indices[choice.index]}, which {verdict}; "
-          f"see {table_path}")
     return 0
 
 

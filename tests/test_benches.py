@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from exsumma import benches, chain, figures, reference, results
+from exsumma import benches, chain, figures, registry
 from exsumma.measure import MeasureError, Waveform, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,10 +33,22 @@ def test_codes_count_then_every_one_input_step():
 
 
 def test_chain_vectors_fixed():
-    vectors = benches.chain_vectors(8)
-    assert len(vectors) == 7 + benches.RANDOM_VECTORS
-    assert vectors == benches.chain_vectors(8)
-    assert vectors[1] == ([1] * 8, [0] * 8, 1)
+    ones, zeros = [1] * 8, [0] * 8
+    assert benches.chain_vectors(8)[:7] == [
+        (ones, zeros, 0), (ones, zeros, 1), (ones, zeros, 0),
+        (zeros, ones, 1), (zeros, ones, 0),
+        (ones, ones, 0), (zeros, zeros, 1),
+    ]
+
+    # random vectors of seed 2021, lowest bit first
+    vectors = benches.chain_vectors(4)
+    assert len(vectors) == 11
+    assert vectors[7:] == [
+        ([1, 1, 0, 0], [1, 1, 0, 1], 1),
+        ([1, 1, 0, 0], [0, 0, 0, 1], 0),
+        ([1, 0, 0, 1], [1, 1, 1, 1], 0),
+        ([0, 0, 1, 1], [1, 0, 0, 1], 1),
+    ]
 
 
 @pytest.mark.parametrize("bits", [4, 32])
@@ -52,6 +64,56 @@ def test_unknown_bench():
         benches.parts("chain5_mirror_1")
     with pytest.raises(ValueError):
         benches.parts("fig2c_nokit")
+
+
+def test_benches_follow_the_registry():
+    names = benches.bench_names()
+    assert sorted(names) == sorted(path.stem for path in (ROOT / "benches").glob("*.sp"))
+    assert names[:6] == ["fig2c_mirror_1", "fanout_mirror_1", "chain4_mirror_1", "chain8_mirror_1",
+                         "chain16_mirror_1", "chain32_mirror_1"]
+    assert names[-6:] == ["fig2c_kit", "fanout_kit", "chain4_kit", "chain8_kit", "chain16_kit", "chain32_kit"]
+
+
+def test_decks_are_the_committed_ones():
+    for name in benches.bench_names():
+        assert benches.deck(name) == (ROOT / "benches" / f"{name}.sp").read_text(), name
+
+
+def one_cell(tmp_path, ports, carry_in="CI", carry_out="CO", kinds='["fig2c", "fanout", "chain"]'):
+    folder = tmp_path / "exs_fa_probe_1"
+    folder.mkdir()
+    (folder / "cell.toml").write_text(f'function = "full_adder"\ntag = "probe_1"\ncarry_in = "{carry_in}"\n'
+                                      f'carry_out = "{carry_out}"\nbenches = {kinds}\ncolour = "#123456"\n')
+    (folder / "exs_fa_probe_1.cdl").write_text(f".SUBCKT exs_fa_probe_1 {ports}\n.ENDS\n")
+    return registry.load(tmp_path)
+
+
+def test_instance_follows_the_schematic_ports(tmp_path):
+    cells = one_cell(tmp_path, "A B CI S CO VDD VSS")
+    assert "xdut a b ci s co vdut vss exs_fa_probe_1" in benches.deck("fig2c_probe_1", cells=cells)
+    assert "xbit3 a3 b3 c3 s3 c4 vdut vss exs_fa_probe_1" in benches.deck("chain4_probe_1", cells=cells)
+    assert "xdut16 a16 b16 ci16 s16 co16 vdut vss exs_fa_probe_1" in benches.deck("fanout_probe_1", cells=cells)
+
+
+def test_only_the_kinds_a_record_asks_for(tmp_path):
+    cells = one_cell(tmp_path, "CO S A B CI VDD VSS", kinds='["fig2c"]')
+    assert [name for name in benches.bench_names(cells) if "probe" in name] == ["fig2c_probe_1"]
+    with pytest.raises(ValueError, match="not a bench"):
+        benches.parts("fanout_probe_1", cells)
+
+
+@pytest.mark.parametrize("carry_in, carry_out", [("CI_N", "CO"), ("CI", "CO_N")])
+def test_inverted_carry_benches_refused(tmp_path, carry_in, carry_out):
+    cells = one_cell(tmp_path, f"{carry_out} S A B {carry_in} VDD VSS", carry_in, carry_out)
+    for name in ("fig2c_probe_1", "chain4_probe_1"):
+        with pytest.raises(ValueError, match="inverted carry are not written yet"):
+            benches.deck(name, cells=cells)
+
+
+def test_command_line_writes_nothing_on_error(tmp_path, capsys):
+    assert benches.main(["--out", str(tmp_path / "decks"), "fig2c_nokit"]) == 1
+    assert not (tmp_path / "decks").exists()
+    assert "fig2c_nokit" in capsys.readouterr().err
 
 
 def netlist_shape(instances):
@@ -293,81 +355,3 @@ def measured_deck(name, corner, step):
                          f"{edge_in}=1 targ v({output.lower()}) val=0.6 td={start:.4e} {edge_out}=1")
     text = benches.standalone(name, corner, NETLISTS, step)
     return text.replace("wrdata wave.txt", "\n".join(lines) + "\n* wrdata wave.txt")
-
-
-# ----------------------------------------------------------------------------
-# Kit reference rows
-# ----------------------------------------------------------------------------
-
-LIMITS = {"spec": [
-    {"name": "fig2c_kit_errors", "figure": "fig2c_kit.errors", "max": 0},
-    {"name": "fig2c_kit_swing", "figure": "fig2c_kit.swing_pct", "min": 90},
-    {"name": "fig2c_kit_delay", "figure": "fig2c_kit.delay_ps", "max": 400, "stretch": True},
-    {"name": "fig2c_mirror_1_errors", "figure": "fig2c_mirror_1.errors", "max": 0},
-]}
-
-
-def post_logs(folder, text):
-    for corner in reference.CORNERS:
-        log = folder / "fig2c_kit" / corner / "post.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
-        log.write_text(text)
-
-
-def test_reference_rows_are_the_binding_kit_rows():
-    rows = reference.binding_rows(LIMITS)
-    assert [row[0] for row in rows] == ["fig2c_kit_errors", "fig2c_kit_swing"]
-
-
-@pytest.mark.parametrize("errors, swing, holds", [
-    (0, 90.0, [True, True]),
-    (1, 90.0, [False, True]),
-    (0, 89.99, [True, False]),
-])
-def test_reference_rows_at_their_bounds(tmp_path, errors, swing, holds):
-    post_logs(tmp_path, f"errors = {errors}\nswing_pct = {swing}\ndelay_ps = 228.5\n")
-    results = reference.judge(reference.binding_rows(LIMITS), tmp_path)
-    assert [verdict for name, corner, value, verdict in results if corner == "tt"] == holds
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "no post log"),
-    ("errors = none\n", "not a number"),
-    ("swing_pct = 99\n", "printed no errors"),
-])
-def test_reference_logs_refused(tmp_path, text, message):
-    if text is not None:
-        post_logs(tmp_path, text)
-    with pytest.raises(reference.ReferenceError, match=message):
-        reference.judge(reference.binding_rows(LIMITS), tmp_path)
-
-
-# ----------------------------------------------------------------------------
-# Result tables
-# ----------------------------------------------------------------------------
-
-def ratio_logs(mirror, kit):
-    logs = {}
-    for name in benches.bench_names():
-        for corner in reference.CORNERS:
-            logs[(name, corner)] = {"delay_ps": 100.0, "pdp_aj": 1000.0}
-    for corner, value in mirror.items():
-        logs[("fig2c_mirror_1", corner)]["delay_ps"] = value
-        logs[("fig2c_kit", corner)]["delay_ps"] = kit[corner]
-    return logs
-
-
-@pytest.mark.parametrize("mirror, corner", [
-    ({"tt": 200.0, "ss": 320.0}, "ss"),
-    ({"tt": 320.0, "ss": 200.0}, "tt"),
-    ({"tt": 250.0, "ss": 250.0}, "tt"),
-])
-def test_ratio_at_the_slower_corner(mirror, corner):
-    found = {goal: (where, ratio) for goal, where, ratio in results.ratios(ratio_logs(mirror, {"tt": 230.0, "ss": 360.0}))}
-    kit = {"tt": 230.0, "ss": 360.0}[corner]
-    assert found["mirror_1_speedup"] == (corner, pytest.approx(kit / mirror[corner]))
-
-
-def test_results_need_every_log(tmp_path, capsys):
-    assert results.main(["--spec", str(tmp_path), "--run", "a test run", "--out", str(tmp_path / "doc")]) == 1
-    assert not (tmp_path / "doc").exists()

@@ -3,52 +3,110 @@
 # ----------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from exsumma import block
+from exsumma import block, registry
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "registry"
 
 
-def test_every_cell_is_instantiated():
-    cells = ["exs_fa_mirror_1", "exs_fa_tg_1"]
-    text = block.verilog(cells)
+def registry_with(tmp_path, *folders):
+    """The committed records with the given case folders added."""
+    cells = tmp_path / "cells"
+    for record in (ROOT / "cells").glob("*/cell.toml"):
+        (cells / record.parent.name).mkdir(parents=True)
+        shutil.copy(record, cells / record.parent.name)
+    for folder in folders:
+        shutil.copytree(folder, cells / folder.name)
+    return cells
+
+
+def test_every_chain_is_instantiated():
+    text = block.verilog(registry.load())
     found = block.instances(text)
-    assert sorted(set(found)) == sorted(cells)
-    assert all(found.count(cell) == block.BITS for cell in cells)
-    assert "co_mirror_1" in text and "s_tg_1" in text
+    assert sorted(set(found)) == ["exs_fa_mirror_1", "exs_fa_mirror_2"]
+    assert found.count("exs_fa_mirror_1") == found.count("exs_fa_mirror_2") == block.BITS
+    assert "co_mirror_1" in text and "s_mirror_2" in text
 
 
 def test_chain_is_rippled():
-    text = block.verilog(["exs_fa_mirror_1"])
+    text = block.verilog(registry.load())
     for bit in range(block.BITS):
         assert re.search(rf"\.CO\(c_mirror_1\[{bit + 1}\]\).*\.CI\(c_mirror_1\[{bit}\]\)", text)
+    assert "co_mirror_1 <= c_mirror_1[8];" in text
 
 
-@pytest.mark.parametrize("cells, message", [
-    (["exs_fa_nokit_1"], "not a full adder"),
-    (["exs_fa_mirror_1", "exs_fa_mirror_1"], "listed twice"),
-    ([], "no cell"),
-])
-def test_cell_list_refused(cells, message):
-    with pytest.raises(block.BlockError, match=message):
+def test_pair_alternates_without_inverters(tmp_path):
+    cells = registry.load(registry_with(tmp_path, CASES / "pair" / "exs_fa_con_n_1", CASES / "pair" / "exs_fa_cin_n_1"))
+    text = block.verilog(cells)
+    for bit in range(0, block.BITS, 2):
+        assert f"exs_fa_con_n_1 u_alt_{bit} (.CO_N(c_alt[{bit + 1}])" in text
+        assert f".CI(c_alt[{bit}]));" in text
+        assert f"exs_fa_cin_n_1 u_alt_{bit + 1} (.CO(c_alt[{bit + 2}])" in text
+        assert f".CI_N(c_alt[{bit + 1}]));" in text
+    assert "~" not in text
+    assert "co_alt <= c_alt[8];" in text
+
+
+def test_lone_inverting_cell_gets_inverted_carries(tmp_path):
+    cells = registry.load(registry_with(tmp_path, CASES / "pair" / "exs_fa_con_n_1"))
+    text = block.verilog(cells)
+    assert block.instances(text).count("exs_fa_con_n_1") == block.BITS
+    assert ".CI(c_alt[0]));" in text
+    for bit in range(1, block.BITS):
+        assert f".CI(~c_alt[{bit}]));" in text
+    assert "co_alt <= ~c_alt[8];" in text
+
+
+def test_cell_of_no_adder_class_refused(tmp_path):
+    cells = registry.load(registry_with(tmp_path, CASES / "half_adder" / "exs_ha_1"))
+    with pytest.raises(block.BlockError, match="exs_ha_1 is a half_adder, not a full adder"):
         block.verilog(cells)
+
+
+def test_registry_without_adder_refused(tmp_path):
+    shutil.copytree(CASES / "half_adder", tmp_path / "cells")
+    with pytest.raises(block.BlockError, match="exs_ha_1 is a half_adder"):
+        block.verilog(registry.load(tmp_path / "cells"))
 
 
 def test_command_line_writes_nothing_on_error(tmp_path, capsys):
     out = tmp_path / "exs_demo.v"
-    assert block.main(["--out", str(out), "exs_fa_nokit_1"]) == 1
+    cells = registry_with(tmp_path, CASES / "half_adder" / "exs_ha_1")
+    assert block.main(["--out", str(out), "--cells", str(cells)]) == 1
     assert not out.exists()
-    assert "exs_fa_nokit_1" in capsys.readouterr().err
+    assert "exs_ha_1" in capsys.readouterr().err
+    assert block.main(["--out", str(out), "--cells", str(CASES / "garbled")]) == 1
+    assert not out.exists()
+
+
+def test_make_writes_the_rtl_of_an_added_adder(tmp_path):
+    for name in ("Makefile", "exsumma"):
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, tmp_path / name)
+    registry_with(tmp_path, CASES / "pair" / "exs_fa_con_n_1")
+    done = subprocess.run(["make", f"PYTHON={sys.executable}", "build/block/exs_demo.v"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "build" / "block" / "exs_demo.v").read_text()
+    assert sorted(set(block.instances(text))) == ["exs_fa_con_n_1", "exs_fa_mirror_1", "exs_fa_mirror_2"]
+    assert (tmp_path / "build" / "block" / "cells").read_text().split() == \
+        ["exs_fa_con_n_1", "exs_fa_mirror_1", "exs_fa_mirror_2"]
 
 
 def test_rtl_is_read_by_yosys(tmp_path):
-    (tmp_path / "exs_demo.v").write_text(block.verilog(["exs_fa_mirror_1"]))
-    model = ROOT / "verilog" / "exs_fa_mirror_1.v"
-    script = f"read_verilog {model} exs_demo.v; hierarchy -check -top exs_demo; stat"
+    (tmp_path / "exs_demo.v").write_text(block.verilog(registry.load()))
+    models = " ".join(str(path) for path in sorted((ROOT / "verilog").glob("exs_*.v")))
+    script = f"read_verilog {models} exs_demo.v; hierarchy -check -top exs_demo; stat"
     done = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
 

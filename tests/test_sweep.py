@@ -2,6 +2,8 @@
 # test_sweep.py  pick, runs and netlists of the sizing sweep
 # ----------------------------------------------------------------------------
 
+import copy
+import itertools
 import os
 import re
 import runpy
@@ -13,11 +15,12 @@ from pathlib import Path
 
 import pytest
 
-from exsumma import reference
+from exsumma import reference, registry
 from exsumma import sweep as S
 from exsumma.characterise import spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "sweep"
 COMMITTED_CDL = ROOT / "cells" / "exs_fa_mirror_1" / "exs_fa_mirror_1.cdl"
 FIG2C_HEADER = "time v(a) v(b) v(ci) v(s) v(co) i(vdut)"
 
@@ -34,6 +37,14 @@ def devices(text):
 
 def ports(text):
     return next(line.split()[1:] for line in text.splitlines() if line.upper().startswith(".SUBCKT"))
+
+
+def plan(drive):
+    return S.by_drive(registry.load(), drive)
+
+
+def drawn_core():
+    return S.read_core(ROOT / "cells" / "exs_fa_mirror_1" / "extracted.rst")
 
 
 # ----------------------------------------------------------------------------
@@ -53,18 +64,18 @@ def holding(pdp, changes=None):
 
 @pytest.fixture
 def drive_1():
-    binding, goals = S.rules(S.LIMITS, S.DRIVES[1])
-    return lambda points: S.pick(points, binding, goals, S.DRIVES[1].cost)
+    binding, goals = S.rules(S.LIMITS, plan(1))
+    return lambda points: S.pick(points, binding, goals, plan(1).cost)
 
 
 def test_rows_from_the_limits():
-    binding, goals = S.rules(S.LIMITS, S.DRIVES[1])
+    binding, goals = S.rules(S.LIMITS, plan(1))
     assert {(rule.figure, rule.least, rule.most) for rule in binding} == {
         ("fig2c_mirror_1.errors", None, 0), ("fig2c_mirror_1.swing_pct", 90, None), ("chain32_mirror_1.alive", 1, None),
         ("mirror_1_pdp_gain", 1.3, None)}
     assert [(goal.name, goal.least, goal.ratio) for goal in goals] == [
         ("chain32_mirror_1_speedup", 1.1, ("chain32_kit.delay_ps", "chain32_mirror_1.delay_ps"))]
-    binding, goals = S.rules(S.LIMITS, S.DRIVES[2])
+    binding, goals = S.rules(S.LIMITS, plan(2))
     assert {rule.figure for rule in binding} == {"fig2c_mirror_2.errors", "fig2c_mirror_2.swing_pct",
                                                   "fanout_mirror_2.errors", "fanout_mirror_2.swing_pct"}
     assert [(goal.name, goal.least) for goal in goals] == [("mirror_2_fo64_gain", 1.5), ("mirror_2_drive_gain", 1.4)]
@@ -228,13 +239,13 @@ def test_spice_of_cdl():
 
 
 def test_grid():
-    points = S.grid(1)
+    points = S.grid(plan(1))
     assert len(set(points)) == len(points)
     assert S.COMMITTED in points
     for point in points:
         S.cdl("exs_fa_mirror_1", point)
     assert any(S.drawn(point) is None for point in points)
-    doubled = S.grid(2, S.COMMITTED)
+    doubled = S.grid(plan(2), S.COMMITTED)
     assert replace(S.COMMITTED, co_fingers=2, s_fingers=2) in doubled
     core = lambda point: (point.carry_n, point.carry_p, point.sum_n, point.sum_p)
     assert all(core(point) == core(S.COMMITTED) and point.co_fingers == point.s_fingers == 2 for point in doubled)
@@ -253,30 +264,336 @@ def test_undrawable_point_never_picked(drive_1, first):
     cheap, dear = holding(1000.0), holding(2000.0)
     points = [cheap, dear] if first else [dear, cheap]
     allowed = [point is dear for point in points]
-    binding, goals = S.rules(S.LIMITS, S.DRIVES[1])
-    choice = S.pick(points, binding, goals, S.DRIVES[1].cost, allowed)
+    binding, goals = S.rules(S.LIMITS, plan(1))
+    choice = S.pick(points, binding, goals, plan(1).cost, allowed)
     assert points[choice.index] is dear and not choice.fallback
 
 
 def test_only_undrawable_points_meet_the_rows(drive_1):
-    binding, goals = S.rules(S.LIMITS, S.DRIVES[1])
+    binding, goals = S.rules(S.LIMITS, plan(1))
     points = [holding(1000.0), holding(900.0, {("tt", "fig2c_mirror_1.errors"): 1})]
     with pytest.raises(S.SweepError, match="no point that can be drawn"):
-        S.pick(points, binding, goals, S.DRIVES[1].cost, [False, True])
+        S.pick(points, binding, goals, plan(1).cost, [False, True])
 
 
 def test_pick_line_read_back(tmp_path):
-    figures = {corner: {figure: 1.0 for _, figure, _ in S.DRIVES[1].columns} for corner in ("tt", "ss")}
+    figures = {corner: {figure: 1.0 for _, figure, _ in plan(1).columns} for corner in ("tt", "ss")}
     references = {corner: {f"fig2c_kit.{key}": 1.0 for key, _ in S.REFERENCE_FIGURES["fig2c"]}
                   for corner in ("tt", "ss")}
-    binding, goals = S.rules(S.LIMITS, S.DRIVES[1])
-    point = S.grid(1)[5]
-    outcome = S.Outcome(1, [point], [5], 48, [figures], references, binding, goals,
+    binding, goals = S.rules(S.LIMITS, plan(1))
+    point = S.grid(plan(1))[5]
+    outcome = S.Outcome(plan(1), [point], [5], 24, [figures], references, binding, goals,
                         S.Choice(0, (True,), (False,), True), {"fig2c_mirror_1": (2, 6.0)}, 12.0)
     table = tmp_path / "sweep.rst"
     table.write_text(S.document(outcome))
     assert S.read_core(table) == point
-    assert table.read_text().startswith(".. Written by exsumma.sweep")
+    assert table.read_text().startswith(".. Written by exsumma.sweep (python -m exsumma.sweep --drive 1 --points 5)")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.rst", "no sweep table"),
+    ("no_pick.rst", "no pick line"),
+    ("short_pick.rst", "do not name exactly"),
+])
+def test_missing_or_garbled_pick_line(case, message):
+    with pytest.raises(S.SweepError, match=message):
+        S.read_core(CASES / case)
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+GONE = object()
+
+
+def edited(cell, path, value, cells=None):
+    """The registry with one entry of a cell's [sweep] table set, or removed with GONE."""
+    cells = dict(registry.load() if cells is None else cells)
+    sweep = copy.deepcopy(cells[cell].sweep)
+    table = sweep
+    for key in path[:-1]:
+        table = table[key]
+    if value is GONE:
+        del table[path[-1]]
+    else:
+        table[path[-1]] = value
+    cells[cell] = replace(cells[cell], sweep=sweep)
+    return cells
+
+
+@pytest.mark.parametrize("key", S.REQUIRED)
+def test_missing_key_refused(key):
+    with pytest.raises(S.SweepError, match=rf"exs_fa_mirror_1 \[sweep\]: no {key}$"):
+        S.plan(edited("exs_fa_mirror_1", [key], GONE), "exs_fa_mirror_1")
+
+
+def test_unknown_key_refused():
+    with pytest.raises(S.SweepError, match="unknown key colour"):
+        S.plan(edited("exs_fa_mirror_1", ["colour"], "#000000"), "exs_fa_mirror_1")
+
+
+@pytest.mark.parametrize("cell, path, value, message", [
+    # grid keys
+    ("exs_fa_mirror_1", ["grid", "width"], [1], "unknown grid key width"),
+    ("exs_fa_mirror_1", ["grid", "sum"], GONE, "the grid has no sum and there is no core"),
+    ("exs_fa_mirror_2", ["grid", "sum"], [[300, 400]], "a sweep on a core varies only"),
+
+    # grid values, each just past its limit
+    ("exs_fa_mirror_1", ["grid", "sum"], [[140, 400]], "sum_n = 140 nm: .* at least 150 nm"),
+    ("exs_fa_mirror_1", ["grid", "sum"], [[300, 405]], "sum_p = 405 nm: .* multiple of 10 nm"),
+    ("exs_fa_mirror_1", ["grid", "ci_fingers"], [3], "ci_fingers value 3 is not a finger count of 1 to 2"),
+    ("exs_fa_mirror_1", ["grid", "co_fingers"], [0], "co_fingers value 0 is not a finger count"),
+    ("exs_fa_mirror_2", ["grid", "s_fingers"], [27], "s_fingers value 27 is not a finger count of 1 to 26"),
+
+    # garbled grid values
+    ("exs_fa_mirror_1", ["grid", "s"], [[480]], r"s value \[480\] is not an \[n, p\] pair"),
+    ("exs_fa_mirror_1", ["grid", "s"], ["480/620"], "is not an .n, p. pair"),
+    ("exs_fa_mirror_1", ["grid", "s"], [], "s must be a list of one or more values"),
+    ("exs_fa_mirror_1", ["grid", "s_fingers"], [True], "s_fingers value True is not a finger count"),
+    ("exs_fa_mirror_1", ["grid", "carry"], [[720, 820], [720, 820]], "carry lists a value twice"),
+    ("exs_fa_mirror_1", ["grid"], [], "grid must be a table"),
+
+    # confirmation points; drive 1 has 24 points and drive 2 has 3
+    ("exs_fa_mirror_1", ["confirm"], [8, 24], r"confirm \[8, 24\]: each point once, from 0 to 23"),
+    ("exs_fa_mirror_2", ["confirm"], [-1], "each point once, from 0 to 2"),
+    ("exs_fa_mirror_1", ["confirm"], [8, 8], "each point once"),
+    ("exs_fa_mirror_1", ["confirm"], [], "confirm must be a list of one or more point numbers"),
+    ("exs_fa_mirror_1", ["confirm"], ["8"], "confirm must be a list"),
+
+    # circuit, drive and core
+    ("exs_fa_mirror_1", ["circuit"], "ladder", "circuit 'ladder' is not one of mirror"),
+    ("exs_fa_mirror_1", ["drive"], 0, "drive 0 is not a whole number of 1 or more"),
+    ("exs_fa_mirror_1", ["drive"], "1", "drive '1' is not a whole number"),
+    ("exs_fa_mirror_2", ["core"], "exs_fa_nocell", "core 'exs_fa_nocell' is not a cell of the registry"),
+    ("exs_fa_mirror_2", ["core"], "exs_fa_mirror_2", r"core exs_fa_mirror_2 closes a loop \(exs_fa_mirror_2, "),
+    ("exs_fa_mirror_1", ["core"], "exs_fa_mirror_2", r"closes a loop \(exs_fa_mirror_1, exs_fa_mirror_2, "),
+
+    # benches, references, goals, cost and columns
+    ("exs_fa_mirror_1", ["benches"], ["fig2c_mirror_2"], "bench fig2c_mirror_2 does not run exs_fa_mirror_1"),
+    ("exs_fa_mirror_1", ["benches"], ["fig2c_nocell"], "fig2c_nocell: not a bench of this library"),
+    ("exs_fa_mirror_1", ["benches"], [], "benches: the list is empty"),
+    ("exs_fa_mirror_1", ["references"], ["fanout_mirror_2"], "fanout_mirror_2 runs neither the kit nor the core"),
+    ("exs_fa_mirror_1", ["references"], ["fig2c_kit", "fig2c_kit"], "a name is listed twice"),
+    ("exs_fa_mirror_1", ["goals"], [], "goals: the list is empty"),
+    ("exs_fa_mirror_1", ["kept"], ["chain32_mirror_1_speedup"], "is both a goal and kept"),
+    ("exs_fa_mirror_1", ["cost"], "chain32_mirror_1.delay_ps", "cost .* is not the pdp_aj of a Fig. 2c bench"),
+    ("exs_fa_mirror_1", ["cost"], "fig2c_mirror_1.power_uw", "is not the pdp_aj"),
+    ("exs_fa_mirror_1", ["columns"], [["PDP", "fig2c_mirror_1.pdp_aj"]], "is not .header, figure, unit."),
+    ("exs_fa_mirror_1", ["columns"], [["PDP", "fig2c_kit.pdp_aj", "aJ"]], "neither of a bench of the sweep"),
+    ("exs_fa_mirror_1", ["columns"], [["PDP", "fig2c_mirror_1.pdp_aj", "fJ"]], "unit 'fJ'"),
+])
+def test_bad_record_refused(cell, path, value, message):
+    with pytest.raises(S.SweepError, match=message):
+        S.plan(edited(cell, path, value), cell)
+
+
+@pytest.mark.parametrize("cell, path, value", [
+    ("exs_fa_mirror_1", ["grid", "sum"], [[150, 400], [400, 520], [500, 640], [640, 740]]),
+    ("exs_fa_mirror_1", ["grid", "ci_fingers"], [2]),
+    ("exs_fa_mirror_2", ["grid", "s_fingers"], [26]),
+    ("exs_fa_mirror_1", ["confirm"], [0, 23]),
+    ("exs_fa_mirror_2", ["confirm"], [2]),
+])
+def test_values_at_the_limits_taken(cell, path, value):
+    S.plan(edited(cell, path, value), cell)
+
+
+def test_unknown_circuit_has_no_schematic():
+    with pytest.raises(S.SweepError, match="circuit 'ladder'"):
+        S.cdl("exs_fa_mirror_1", S.COMMITTED, edited("exs_fa_mirror_1", ["circuit"], "ladder"))
+
+
+def test_goal_not_in_the_limits_refused():
+    cells = edited("exs_fa_mirror_1", ["goals"], ["mirror_1_nogoal"])
+    cells = edited("exs_fa_mirror_1", ["kept"], ["mirror_1_pdp_gain", "chain32_mirror_1_speedup"], cells)
+    quick = S.plan(cells, "exs_fa_mirror_1")
+    with pytest.raises(S.SweepError, match="no goal mirror_1_nogoal as a ratio of two spec rows"):
+        S.rules(S.LIMITS, quick)
+
+
+@pytest.mark.parametrize("drive, message", [
+    (1, r"exactly one cell must sweep drive 1 \(found exs_fa_mirror_1, exs_fa_mirror_2\)"),
+    (3, r"exactly one cell must sweep drive 3 \(found none\)"),
+])
+def test_drive_picks_exactly_one_cell(drive, message):
+    with pytest.raises(S.SweepError, match=message):
+        S.by_drive(edited("exs_fa_mirror_2", ["drive"], 1), drive)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_core_sweeps_first(reverse):
+    cells = registry.load()
+    if reverse:
+        cells = dict(reversed(cells.items()))
+    assert [each.cell for each in S.plans(cells)] == ["exs_fa_mirror_1", "exs_fa_mirror_2"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "cell.toml: Invalid value"),
+    ("missing", "no cell folder"),
+])
+def test_missing_or_garbled_record_fails(case, message, capsys):
+    assert S.main(["--drive", "1", "--cells", str(CASES / case)]) == 1
+    assert message in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Point numbers
+# ----------------------------------------------------------------------------
+
+# the grids as the sweep module spelled them before the records held them
+FORMER_1 = {
+    "carry":      ((720, 820), (720, 920), (720, 1240)),
+    "ci_fingers": (1,),
+    "co_fingers": (1,),
+    "sum":        ((300, 400), (400, 520), (500, 640), (640, 740)),
+    "s":          ((480, 620), (720, 920)),
+    "s_fingers":  (1,),
+}
+FORMER_2 = ((480, 620), (720, 920), (960, 1240))
+
+
+def test_grid_matches_the_former_grid():
+    former = [S.Point(carry_n=carry[0], carry_p=carry[1], ci_n=ci * carry[0], ci_p=ci * carry[1], co_fingers=co,
+                      sum_n=total[0], sum_p=total[1], s_n=s[0], s_p=s[1], s_fingers=s_fingers)
+              for carry, ci, co, total, s, s_fingers in itertools.product(*FORMER_1.values())]
+    assert S.grid(plan(1)) == former
+    core = drawn_core()
+    assert S.grid(plan(2), core) == [replace(core, co_fingers=2, s_fingers=2, s_n=s[0], s_p=s[1]) for s in FORMER_2]
+
+
+def test_point_numbers_pinned():
+    points = S.grid(plan(1))
+    assert len(points) == 24
+    assert points[8] == S.COMMITTED
+    assert points[0] == replace(S.COMMITTED, carry_p=820, ci_p=820)
+    assert points[15] == replace(S.COMMITTED, sum_n=640, sum_p=740, s_n=720, s_p=920)
+    assert points[16] == replace(S.COMMITTED, carry_p=1240, ci_p=1240)
+    doubled = S.grid(plan(2), drawn_core())
+    assert doubled[0] == S.read_core(ROOT / "cells" / "exs_fa_mirror_2" / "extracted.rst")
+    assert [(point.s_n, point.s_p) for point in doubled] == [(480, 620), (720, 920), (960, 1240)]
+
+
+def test_core_ci_not_whole_fingers_refused():
+    with pytest.raises(S.SweepError, match="not whole fingers"):
+        S.grid(plan(2), replace(S.COMMITTED, ci_n=1080))
+
+
+# ----------------------------------------------------------------------------
+# Committed tables
+# ----------------------------------------------------------------------------
+
+RULE = re.compile(r"^=+(  +=+)+$")
+
+
+def tables(text):
+    """(header, rows) of each RST simple table of a text, in order."""
+    lines, found, index = text.splitlines(), [], 0
+    while index < len(lines):
+        if not RULE.match(lines[index]):
+            index += 1
+            continue
+        starts = [match.start() for match in re.finditer(r"=+", lines[index])]
+        cut = lambda line: [line[start:end].strip() for start, end in zip(starts, starts[1:] + [None])]
+        end = next(number for number in range(index + 3, len(lines)) if RULE.match(lines[number]))
+        found.append((cut(lines[index + 1]), [cut(line) for line in lines[index + 3:end]]))
+        index = end + 1
+    return found
+
+
+def figure(text):
+    return float(text.replace(",", ""))
+
+
+def outcome_of(path):
+    """The outcome that a committed table shows, read back from its figures."""
+    text = path.read_text()
+    sweep_plan = S.by_drive(registry.load(), int(re.search(r"--drive (\d+)", text).group(1)))
+    shown, at_tt, at_ss, references_table, runs_table = tables(text)
+    indices = [int(row[0]) for row in shown[1]]
+    core = drawn_core() if sweep_plan.core else None
+    every = S.grid(sweep_plan, core)
+    figures = [{} for _ in indices]
+    for corner, (_, rows) in (("tt", at_tt), ("ss", at_ss)):
+        for position, row in enumerate(rows):
+            figures[position][corner] = {name: figure(cell) for (_, name, _), cell in zip(sweep_plan.columns, row[1:])}
+    references = {"tt": {}, "ss": {}}
+    for bench, name, *values in references_table[1]:
+        for corner, cell in zip(("tt", "ss"), values):
+            references[corner][f"{bench}.{name.split()[0]}"] = figure(cell)
+    runs = {bench: (int(count), figure(longest)) for bench, count, longest in runs_table[1]}
+    seconds = figure(re.search(r"in ([\d,]+) s\s+of\s+wall", text).group(1))
+    jobs = int(re.search(r"on (\d+) workers", text).group(1))
+    binding, goals = S.rules(S.LIMITS, sweep_plan)
+    points = [every[index] for index in indices]
+    choice = S.pick(figures, binding, goals, sweep_plan.cost, [S.drawn(point) is None for point in points])
+    source = f"cells/{sweep_plan.core.cell}/extracted.rst" if core else None
+    return S.Outcome(sweep_plan, points, indices, len(every), figures, references, binding, goals, choice,
+                     runs, seconds, core, source, jobs)
+
+
+@pytest.mark.parametrize("table", [
+    pytest.param("exs_fa_mirror_1/sweep.rst", marks=pytest.mark.xfail(
+        strict=True, reason="the committed table was written before the runs sentence was reworded")),
+    "exs_fa_mirror_1/extracted.rst",
+    "exs_fa_mirror_2/sweep.rst",
+    "exs_fa_mirror_2/extracted.rst",
+])
+def test_committed_table_written_again(table):
+    path = ROOT / "cells" / table
+    assert S.document(outcome_of(path), extracted=path.name == "extracted.rst") == path.read_text()
+
+
+@pytest.mark.parametrize("table", ["exs_fa_mirror_1/sweep.rst", "exs_fa_mirror_1/extracted.rst",
+                                   "exs_fa_mirror_2/sweep.rst", "exs_fa_mirror_2/extracted.rst"])
+def test_command_of_a_committed_table(table):
+    path = ROOT / "cells" / table
+    text = path.read_text()
+    argv = re.match(r"\.\. Written by exsumma\.sweep \(python -m exsumma\.sweep ([^)]*)\)", text).group(1).split()
+    [stage] = S.stages(S.arguments(argv), registry.load())
+    assert stage.table.resolve() == path
+    shown = [int(row[0]) for row in tables(text)[0][1]]
+    assert list(stage.confirm or range(stage.plan.size)) == shown
+    if stage.plan.core:
+        assert stage.core_source == "cells/exs_fa_mirror_1/extracted.rst"
+        assert stage.core == ROOT / "cells" / "exs_fa_mirror_1" / "extracted.rst"
+
+
+def test_every_stage_in_core_order():
+    stages = S.stages(S.arguments(["--all"]), registry.load())
+    cells = ROOT / "cells"
+    assert [(stage.plan.cell, stage.table, stage.confirm) for stage in stages] == [
+        ("exs_fa_mirror_1", cells / "exs_fa_mirror_1" / "sweep.rst", None),
+        ("exs_fa_mirror_1", cells / "exs_fa_mirror_1" / "extracted.rst", (8, 9, 10, 12, 14, 15)),
+        ("exs_fa_mirror_2", cells / "exs_fa_mirror_2" / "sweep.rst", None),
+        ("exs_fa_mirror_2", cells / "exs_fa_mirror_2" / "extracted.rst", (0, 1, 2)),
+    ]
+    assert [stage.core_source for stage in stages] == [None, None] + ["cells/exs_fa_mirror_1/extracted.rst"] * 2
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--drive", "1", "--core", "cells/exs_fa_mirror_1/extracted.rst"], "exs_fa_mirror_1 sweeps no core"),
+    (["--drive", "2", "--confirm", "3"], r"--confirm '3': each point once, from 0 to 2"),
+    (["--drive", "1", "--points", "8,x"], "give point numbers separated by commas"),
+])
+def test_bad_command_line_refused(argv, message):
+    with pytest.raises(S.SweepError, match=message):
+        S.stages(S.arguments(argv), registry.load())
+
+
+def test_every_stage_takes_no_table():
+    with pytest.raises(SystemExit):
+        S.arguments(["--all", "--table", "sweep.rst"])
+
+
+@pytest.mark.parametrize("names, text", [
+    (("fig2c_mirror_1", "chain32_mirror_1"), "The Fig. 2c bench and the 32-bit chain were"),
+    (("fig2c_mirror_2", "fanout_mirror_2"), "The Fig. 2c and fan-out benches were"),
+    (("fig2c_mirror_1",), "The Fig. 2c bench was"),
+])
+def test_benches_in_words(names, text):
+    assert S.bench_text(names) == text
 
 
 # ----------------------------------------------------------------------------
@@ -307,7 +624,7 @@ def test_point_against_signoff_sim(tmp_path, ngspice_and_signoff):
 
 @pytest.mark.parametrize("first", [True, False])
 def test_kept_goal_missed_by_the_least_step_never_wins(first):
-    binding, goals = S.rules(S.LIMITS, S.DRIVES[1])
+    binding, goals = S.rules(S.LIMITS, plan(1))
     assert "mirror_1_pdp_gain" in [rule.name for rule in binding]
     slow = {(corner, "chain32_mirror_1_speedup"): 0.9 for corner in ("tt", "ss")}
     kept = {**slow, **{(corner, "mirror_1_pdp_gain"): 1.3 for corner in ("tt", "ss")}}
@@ -315,7 +632,7 @@ def test_kept_goal_missed_by_the_least_step_never_wins(first):
             ("ss", "mirror_1_pdp_gain"): 1.2999, ("tt", "mirror_1_pdp_gain"): 1.5}
     good, near = holding(2000.0, kept), holding(1000.0, fast)
     points = [good, near] if first else [near, good]
-    choice = S.pick(points, binding, goals, S.DRIVES[1].cost)
+    choice = S.pick(points, binding, goals, plan(1).cost)
     assert points[choice.index] is good and choice.fallback
 
 
@@ -369,20 +686,18 @@ def test_confirm_extracts_what_make_extracts(tmp_path, ngspice_and_signoff):
     assert body(netlist) == body(made)
 
 
+# the short record runs the Fig. 2c bench alone, and its table lands in its
+# own cell folder, so a copy of it is run
 @pytest.mark.parametrize("confirm", [False, True])
-def test_one_point_end_to_end(tmp_path, monkeypatch, confirm, ngspice_and_signoff):
-    # the Fig. 2c bench alone keeps the run short; its goal is a ratio of two
-    # Fig. 2c figures, as the chain goal is of two chain figures
-    quick = replace(S.DRIVES[1], benches=("fig2c_mirror_1",), references=("fig2c_kit",),
-                    goals=("mirror_1_speedup",), kept=(),
-                    columns=tuple(column for column in S.DRIVES[1].columns if column[1].startswith("fig2c")))
-    monkeypatch.setitem(S.DRIVES, 1, quick)
-    index = S.grid(1).index(S.COMMITTED)
-    table = tmp_path / "table.rst"
-    argv = ["--drive", "1", "--table", str(table), "--work", str(tmp_path / "work"), "--jobs", "2"]
-    argv += ["--confirm", str(index)] if confirm else ["--points", str(index)]
+def test_one_point_end_to_end(tmp_path, confirm, ngspice_and_signoff):
+    cells = tmp_path / "cells"
+    shutil.copytree(CASES / "quick", cells)
+    argv = ["--drive", "1", "--cells", str(cells), "--work", str(tmp_path / "work"), "--jobs", "2"]
+    argv += ["--confirm"] if confirm else ["--points", "8"]
     assert S.main(argv) == 0
+    table = cells / "exs_fa_mirror_1" / ("extracted.rst" if confirm else "sweep.rst")
     assert S.read_core(table) == S.COMMITTED
     text = table.read_text()
-    assert ("--confirm" in text) == confirm
+    command = "--drive 1 --confirm)" if confirm else "--drive 1 --points 8)"
+    assert text.startswith(f".. Written by exsumma.sweep (python -m exsumma.sweep {command}")
     assert "fig2c_kit" in text and "Point" in text

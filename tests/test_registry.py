@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# test_registry.py  cell records, chains and sign-off entries
+# ----------------------------------------------------------------------------
+
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from exsumma import benches, registry
+from exsumma.registry import RegistryError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "registry"
+
+MIRROR = {"function": "full_adder", "tag": "mirror_9", "carry_in": "CI", "carry_out": "CO", "colour": "#123456"}
+
+
+def write(folder, name, fields):
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    lines = []
+    for key, value in fields.items():
+        if isinstance(value, str):
+            lines.append(f'{key} = "{value}"')
+        else:
+            lines.append(f"{key} = {value!r}".replace("'", '"'))
+    (folder / name / "cell.toml").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def pair(tmp_path):
+    shutil.copytree(CASES / "pair", tmp_path, dirs_exist_ok=True)
+    return registry.load(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def test_committed_cells_are_the_folders():
+    cells = registry.load()
+    folders = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+    assert list(cells) == folders
+    assert cells["exs_fa_mirror_1"].tag == "mirror_1"
+    assert cells["exs_fa_mirror_2"].carry_out == "CO"
+
+
+def test_record_fields_read(tmp_path):
+    write(tmp_path, "exs_fa_mirror_9", MIRROR | {"benches": ["fig2c"], "goals": ["a_goal"]})
+    cell = registry.load(tmp_path)["exs_fa_mirror_9"]
+    assert (cell.function, cell.tag, cell.chain, cell.benches, cell.goals) == \
+        ("full_adder", "mirror_9", "mirror_9", ("fig2c",), ("a_goal",))
+    assert cell.adder and not cell.inverted_in and not cell.inverted_out
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"function": "full_subtractor"}, "function 'full_subtractor'"),
+    ({"tag": "Mirror"}, "not a lower-case name"),
+    ({"tag": "kit"}, "kept for the kit reference"),
+    ({"chain": "kit"}, "kept for the kit reference"),
+    ({"colour": "#12345"}, "colour"),
+    ({"colour": "#ABCDEF"}, "colour"),
+    ({"carry_in": "CIN"}, "carry_in 'CIN'"),
+    ({"carry_out": "C"}, "carry_out 'C'"),
+    ({"benches": ["fig2c", "fig3"]}, "'fig3' is not one of"),
+    ({"benches": ["fig2c", "fig2c"]}, "listed twice"),
+    ({"goals": "mirror_9_speedup"}, "list of strings"),
+    ({"sweep": 1}, "sweep must be a table"),
+    ({"drive": 1}, "unknown key drive"),
+])
+def test_bad_record_refused(tmp_path, change, message):
+    write(tmp_path, "exs_fa_mirror_9", MIRROR | change)
+    with pytest.raises(RegistryError, match=message):
+        registry.load(tmp_path)
+
+
+@pytest.mark.parametrize("key", ["function", "tag", "colour", "carry_in", "carry_out"])
+def test_missing_key_refused(tmp_path, key):
+    fields = dict(MIRROR)
+    del fields[key]
+    write(tmp_path, "exs_fa_mirror_9", fields)
+    with pytest.raises(RegistryError, match=key):
+        registry.load(tmp_path)
+
+
+def test_carry_pins_only_on_a_full_adder(tmp_path):
+    write(tmp_path, "exs_ha_9", {"function": "half_adder", "tag": "ha_9", "colour": "#123456", "carry_in": "CI"})
+    with pytest.raises(RegistryError, match="a half_adder has no carry_in"):
+        registry.load(tmp_path)
+
+
+def test_chain_bench_only_on_a_full_adder(tmp_path):
+    write(tmp_path, "exs_ha_9", {"function": "half_adder", "tag": "ha_9", "colour": "#123456", "benches": ["chain"]})
+    with pytest.raises(RegistryError, match="no ripple chain bench"):
+        registry.load(tmp_path)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ({"tag": "mirror_8"}, {"tag": "mirror_8", "colour": "#654321"}, "share the bench tag mirror_8"),
+    ({"tag": "mirror_8"}, {"tag": "mirror_7"}, "share the colour"),
+])
+def test_shared_tag_or_colour_refused(tmp_path, first, second, message):
+    write(tmp_path, "exs_fa_mirror_8", MIRROR | first)
+    write(tmp_path, "exs_fa_mirror_7", MIRROR | second)
+    with pytest.raises(RegistryError, match=message):
+        registry.load(tmp_path)
+
+
+def test_garbled_record_refused():
+    with pytest.raises(RegistryError, match="garbled_1.*cell.toml"):
+        registry.load(CASES / "garbled")
+
+
+def test_folder_without_record_refused():
+    with pytest.raises(RegistryError, match="exs_fa_bare_1: no registry record cell.toml"):
+        registry.load(CASES / "no_record")
+
+
+def test_empty_or_missing_registry_refused(tmp_path):
+    with pytest.raises(RegistryError, match="no cell"):
+        registry.load(tmp_path)
+    with pytest.raises(RegistryError, match="no cell folder"):
+        registry.load(tmp_path / "nothing")
+
+
+# ----------------------------------------------------------------------------
+# Chains
+# ----------------------------------------------------------------------------
+
+def test_pair_alternates_from_a_true_carry(tmp_path):
+    cells = pair(tmp_path)
+    placed = registry.chain_bits(cells, "alt", 4)
+    assert [(cell.name, inverted) for cell, inverted in placed] == [
+        ("exs_fa_con_n_1", False), ("exs_fa_cin_n_1", False), ("exs_fa_con_n_1", False), ("exs_fa_cin_n_1", False)]
+
+
+@pytest.mark.parametrize("name, inverted", [
+    ("exs_fa_con_n_1", [False, True, True, True]),
+    ("exs_fa_cin_n_1", [True, True, True, True]),
+])
+def test_lone_inverting_cell_takes_an_inverted_carry(tmp_path, name, inverted):
+    shutil.copytree(CASES / "pair" / name, tmp_path / name)
+    placed = registry.chain_bits(registry.load(tmp_path), "alt", 4)
+    assert [cell.name for cell, _ in placed] == [name] * 4
+    assert [flag for _, flag in placed] == inverted
+
+
+def test_two_cells_of_one_polarity_in_a_chain_refused(tmp_path):
+    write(tmp_path, "exs_fa_mirror_8", MIRROR | {"tag": "mirror_8", "chain": "both"})
+    write(tmp_path, "exs_fa_mirror_7", MIRROR | {"tag": "mirror_7", "chain": "both", "colour": "#654321"})
+    with pytest.raises(RegistryError, match="both take CI"):
+        registry.load(tmp_path)
+
+
+def test_unknown_chain_refused():
+    with pytest.raises(RegistryError, match="no full adder of the registry is in chain alt"):
+        registry.chain_bits(registry.load(), "alt", 4)
+
+
+# ----------------------------------------------------------------------------
+# Sign-off entries
+# ----------------------------------------------------------------------------
+
+def test_signoff_entries_follow_the_registry():
+    entries = tomllib.loads(registry.signoff_entries())
+    cells = registry.load()
+    assert [cell["name"] for cell in entries["cell"]] == list(cells)
+    assert all(cell["ports"] == "CO S A B CI VDD VSS" for cell in entries["cell"])
+    names = [bench["name"] for bench in entries["bench"]]
+    assert sorted(names) == sorted(benches.bench_names())
+    assert names[:3] == ["chain32_mirror_1", "chain32_mirror_2", "chain32_kit"]
+    assert names[-1] == "fig2c_kit"
+    assert entries["bench"][0]["post"] == ".venv/bin/python -m exsumma.chain chain32_mirror_1"
+
+
+def test_committed_entries_are_the_generated_ones():
+    assert (ROOT / "signoff" / "cells.toml").read_text() == registry.signoff_entries()
+
+
+def test_ports_need_a_subckt_line(tmp_path):
+    write(tmp_path, "exs_fa_mirror_9", MIRROR)
+    cell = registry.load(tmp_path)["exs_fa_mirror_9"]
+    with pytest.raises(RegistryError, match="no schematic"):
+        registry.ports(cell)
+    (tmp_path / "exs_fa_mirror_9" / "exs_fa_mirror_9.cdl").write_text(".SUBCKT exs_fa_other CO S A B CI\n.ENDS\n")
+    with pytest.raises(RegistryError, match="no .SUBCKT line of exs_fa_mirror_9"):
+        registry.ports(cell)
+
+
+def test_command_line_writes_nothing_on_error(tmp_path, capsys):
+    out = tmp_path / "cells.toml"
+    assert registry.main(["--signoff", str(out), "--cells", str(CASES / "garbled")]) == 1
+    assert not out.exists()
+    assert "garbled_1" in capsys.readouterr().err

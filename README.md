@@ -14,7 +14,17 @@ Release 1 contains the five cells below. exs_fa_mirror_1 and exs_fa_mirror_2 are
 | exs_fa_cin_n_1  | no    |
 | exs_fa_con_n_1  | no    |
 
-Each folder under cells/ is one cell, and every one of them is built. The specification of the cells is doc/specification.rst, and the design review table is doc/design_review.rst.
+Each folder under cells/ is one cell, and every one of them is built. A cell folder holds the schematic, the layout recipe and the cell's registry record (cell.toml), which gives its function class, bench tag, carry pins and chain, the goals shown in its tables, its plot colour and its sizing sweep grid. The code reads these facts from the records, and the signoff entries of the cells and benches (signoff/cells.toml) are written from them, so a Release 1 cell is added by adding its folder. [library] in signoff/exsumma.toml names every Release 1 cell from the start, so that the pending rows of a cell not drawn yet stay live, and a cell of a later release joins it when its rows join the locked limits.
+
+The documents are in doc/, as listed below.
+
+| Document              | Contents                                                                      |
+| --------------------- | ----------------------------------------------------------------------------- |
+| specification.rst     | Template, corners, cells, limits, benches, routed block and the results of the named CI run |
+| design_review.rst     | Findings of the design review, with the test or run that covers each one      |
+| bench_results.rst     | Every bench figure and goal of one named signoff run, with its run times      |
+| exs_demo.rst          | Place and route figures of the block exs_demo from one named flow run         |
+| plots/                | Carry swing plots of the chains and the placement picture of exs_demo         |
 
 ## 2. Building and checking
 
@@ -28,15 +38,16 @@ make check
 | Command      | Action                                                                                                                  |
 | ------------ | ----------------------------------------------------------------------------------------------------------------------- |
 | `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell and the kit cells of the benches with `signoff extract`, characterises the library at tt and ss into build/lib, writes the Verilog models with their specify blocks to build/verilog and the bench decks to build/benches, and places and routes the block exs_demo with OpenROAD-flow-scripts in build/block |
-| `make check` | Builds what is missing, runs the tests with pytest, runs the sign-off with `signoff run signoff/exsumma.toml` and then judges the binding rows of the kit reference benches with exsumma.reference, which signoff refuses to judge |
-| `make views` | Copies the built LEF, Liberty, Verilog and bench decks over the committed files in lef/, lib/, verilog/ and benches/, after a change |
+| `make check` | Builds what is missing, runs the tests with pytest, runs the sign-off with `signoff run signoff/exsumma.toml` and then judges the kit reference rows with exsumma.reference (the kit rows whose figure binds the library's cells, which the specification marks stretch because signoff refuses a binding row on a bench of kit cells only) |
+| `make test`  | Builds what is missing and runs the tests. Several tests read the built views and extracted netlists, so pytest alone on a fresh clone fails them |
+| `make views` | Copies the built LEF, Liberty, Verilog, bench decks and signoff entries over the committed files in lef/, lib/, verilog/, benches/ and signoff/cells.toml, after a change |
 | `make probes`| Runs the probe decks of the design review in build/probes                                                                |
-| `make convergence` | Runs the Fig. 2c, fan-out and 32-bit chain benches at their time step and at half of it, outside CI |
-| `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the bench logs of the last signoff run, which RUN names |
+| `make convergence` | Runs every Fig. 2c, fan-out and 32-bit chain bench at its time step and at half of it, outside CI, at tt or with `CORNER=ss` at ss |
+| `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the report.json and the bench logs of the last signoff run, which RUN names |
 | `make block-report RUN="..."` | Writes doc/exs_demo.rst and the placement picture from the last flow run of exs_demo, which RUN names |
 | `make sweep` | Runs the sizing sweep of the mirror adders on their schematics and then a few of its points again on extracted layout, outside CI, and writes sweep.rst and extracted.rst in cells/exs_fa_mirror_1 and cells/exs_fa_mirror_2 |
 
-`make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
+`make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. A signoff run leaves its verdict, figures and goal values in build/signoff/exsumma/report.json and the logs of each bench under build/signoff/exsumma/spec/, and `make results` and the documents quote them from there. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
 
 ## 3. Set-up
 
@@ -69,16 +80,16 @@ The repository is organised as follows.
 
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
-| cells/CELL/     | Schematic (CELL.cdl) and layout recipe (layout.py) of one cell, and the sizing sweep tables (sweep.rst, extracted.rst) where the cell has them |
-| exsumma/        | Python package: cell template, layout generator, mirror adder recipe, sizing sweep, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
+| cells/CELL/     | Schematic (CELL.cdl), layout recipe (layout.py) and registry record (cell.toml) of one cell, and the sizing sweep tables (sweep.rst, extracted.rst) where the cell has them |
+| exsumma/        | Python package: cell registry, cell template, layout generator, mirror adder recipe, sizing sweep, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
 | lib/            | Committed Liberty of the library at tt and ss                               |
 | verilog/        | Verilog models of the cells, with specify blocks from the tt Liberty        |
-| blocks/exs_demo/| Flow set-up (config.mk) and SDC of the routed block; its RTL is written by exsumma.block |
+| blocks/exs_demo/| Flow set-up (config.mk) and SDC of the routed block; its RTL is written by exsumma.block from the registry |
 | benches/        | Bench decks written by exsumma.benches from bench.sp.in, run by signoff     |
 | benches/probes/ | ngspice probe decks of the design review (`make probes`)                    |
-| signoff/        | Sign-off configuration, locked limits and the pending list                  |
-| doc/            | Specification and design review                                             |
+| signoff/        | Sign-off configuration, its cell and bench entries written from the registry, locked limits and the pending list |
+| doc/            | Specification, design review, bench results, block report and their plots   |
 | tests/          | pytest tests of the project's own code                                      |
 | tests/cases/    | Test inputs written for the tests                                           |
 | tests/faults/   | Patches that plant deliberate test bugs for signoff's fault check           |
