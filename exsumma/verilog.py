@@ -370,8 +370,10 @@ def check_units(library):
     if time_unit.replace(" ", "") != "1ns":
         raise library.error(f"time_unit is {time_unit}, the delays are written in ns")
     load_unit = library.arguments("capacitive_load_unit")
-    if load_unit is not None and (len(load_unit) != 2 or not NUMBER.fullmatch(load_unit[0])
-                                  or Decimal(load_unit[0]) != 1 or load_unit[1].lower() != "pf"):
+    if load_unit is None:
+        raise library.error("no capacitive_load_unit, and Liberty gives it no default")
+    if (len(load_unit) != 2 or not NUMBER.fullmatch(load_unit[0])
+            or Decimal(load_unit[0]) != 1 or load_unit[1].lower() != "pf"):
         raise library.error(f"capacitive_load_unit is ({', '.join(load_unit)}), the load is given in pF")
 
 

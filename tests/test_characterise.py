@@ -446,11 +446,18 @@ def test_ngspice_failures(tmp_path, monkeypatch, returncode, log, fails):
         assert C.ngspice(tmp_path / "run", "* deck\n", "") == log
 
 
-def test_incomplete_run():
+# a run must reach stop * (1 - 1e-9), which leaves 1e-18 s of a 1 ns run
+@pytest.mark.parametrize("end, passes", [
+    (1e-9, True), (1e-9 + 1e-12, True), (1e-9 - 0.5e-18, True), (1e-9 - 2e-18, False), (0.9e-9, False),
+], ids=["at stop", "past stop", "within tolerance", "short of tolerance", "cut short"])
+def test_incomplete_run(end, passes):
     stop = 1e-9
-    C.check_complete(Waveform([0, stop], {}), stop, "run")
-    with pytest.raises(C.CharacteriseError, match="stopped at"):
-        C.check_complete(Waveform([0, 0.9 * stop], {}), stop, "run")
+    wave = Waveform([0, end], {})
+    if passes:
+        C.check_complete(wave, stop, "run")
+        return
+    with pytest.raises(C.CharacteriseError, match="run: the run stopped at"):
+        C.check_complete(wave, stop, "run")
 
 
 def test_short_waveform_gives_no_table(tmp_path, monkeypatch):

@@ -543,6 +543,13 @@ def test_metal1_width(base, entry, passes):
     check(base, passes, "METAL1 6: .* narrower than 0.16 um")
 
 
+@pytest.mark.parametrize("entry", [(), [], None, 7], ids=["empty tuple", "empty list", "None", "number"])
+def test_metal1_entry_not_a_tuple(base, entry):
+    base["METAL1"].append(entry)
+    with pytest.raises(RecipeError, match="METAL1 6: expected a tuple"):
+        layout.build(base)
+
+
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------

@@ -193,3 +193,101 @@ def test_missing_out_fails(tmp_path, monkeypatch):
         verilog.main(["--lib", str(CELLS), str(CASES / "exs_test_tie.v")])
     assert error.value.code != 0
     assert not list(tmp_path.iterdir())
+
+
+# ----------------------------------------------------------------------------
+# Units, timescale and index order
+# ----------------------------------------------------------------------------
+
+def variant(path, old, new):
+    """Text of a committed case with one line changed."""
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path.name}"
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("unit, passes", [
+    ('"1ns"', True), ('"1 ns"', True), ('"1ps"', False), ('"10ns"', False), ('"1us"', False),
+])
+def test_time_unit(unit, passes):
+    library = verilog.parse_liberty(variant(CELLS, 'time_unit : "1ns";', f"time_unit : {unit};"), CELLS)
+    if passes:
+        verilog.check_units(library)
+        return
+    with pytest.raises(LibertyError, match="time_unit is .*, the delays are written in ns"):
+        verilog.check_units(library)
+
+
+@pytest.mark.parametrize("unit, passes", [
+    ("1,pf", True), ("1.0,pf", True), ("1,PF", True), ("1,ff", False), ("10,pf", False), ("1000,ff", False),
+    ("0.1,pf", False), ("1", False), ("one,pf", False),
+])
+def test_capacitive_load_unit(unit, passes):
+    text = variant(CELLS, "capacitive_load_unit (1,pf);", f"capacitive_load_unit ({unit});")
+    library = verilog.parse_liberty(text, CELLS)
+    if passes:
+        verilog.check_units(library)
+        return
+    with pytest.raises(LibertyError, match="capacitive_load_unit is .*, the load is given in pF"):
+        verilog.check_units(library)
+
+
+def test_missing_capacitive_load_unit(tmp_path):
+    library = verilog.parse_liberty(variant(CELLS, "capacitive_load_unit (1,pf);", ""), CELLS)
+    with pytest.raises(LibertyError, match="no capacitive_load_unit"):
+        verilog.check_units(library)
+
+
+def test_wrong_unit_fails_the_run(tmp_path, capsys):
+    lib = tmp_path / "cells.lib"
+    lib.write_text(variant(CELLS, 'time_unit : "1ns";', 'time_unit : "1ps";'))
+    code, out = run(tmp_path, CASES / "exs_test_tie.v", lib=lib)
+    assert code != 0
+    assert "time_unit is 1ps" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("scale, message", [
+    ("`timescale 1ns / 1ps", None),
+    ("`timescale 1ns/100fs", None),
+    ("`timescale 10ns / 1ps", "`timescale unit is 10ns"),
+    ("`timescale 1ps / 1ps", "`timescale unit is 1ps"),
+    ("`timescale 100ps / 1ps", "`timescale unit is 100ps"),
+    ("`timescale 1ns / 10ps", "`timescale precision 10ps is coarser than the 1 ps"),
+    ("`timescale 1ns / 1ns", "`timescale precision 1ns is coarser than the 1 ps"),
+    ("", "no `timescale before the module"),
+])
+def test_timescale(scale, message):
+    library = verilog.read_liberty(CELLS)
+    text = variant(CASES / "exs_test_tie.v", "`timescale 1ns / 1ps", scale)
+    if message is None:
+        assert paths(verilog.annotate(text, library)) == ["(A => Y) = (0.122, 0.222);"]
+        return
+    with pytest.raises(verilog.ModelError, match=re.escape(message)):
+        verilog.annotate(text, library)
+
+
+# The first index_1 and index_2 are of cell_rise from A in exs_test_near, at
+# lines 30 and 31. The template's index_1 at line 15 is read by the tables of
+# exs_test_when that give no index of their own.
+@pytest.mark.parametrize("old, new, line", [
+    ('"0.0186, 0.05, 0.09, 0.1, 0.3294"', '"0.0186, 0.05, 0.09, 0.09, 0.3294"', 30),
+    ('"0.0186, 0.05, 0.09, 0.1, 0.3294"', '"0.0186, 0.05, 0.1, 0.09, 0.3294"', 30),
+    ('"0.001, 0.022, 0.03"', '"0.001, 0.022, 0.022"', 31),
+    ('"0.001, 0.022, 0.03"', '"0.001, 0.03, 0.022"', 31),
+    ('    index_1 ("0.0186, 0.0966");\n    index_2', '    index_1 ("0.0966, 0.0966");\n    index_2', 15),
+    ('    index_1 ("0.0186, 0.0966");\n    index_2', '    index_1 ("0.0966, 0.0186");\n    index_2', 15),
+], ids=["index_1 equal", "index_1 swapped", "index_2 equal", "index_2 swapped", "template equal",
+        "template swapped"])
+def test_index_order(old, new, line):
+    text = CELLS.read_text()
+    assert verilog.parse_liberty(text, CELLS).name == "exs_test_typ_1p20V_25C"
+    with pytest.raises(LibertyError, match=r"index_\d does not increase") as error:
+        verilog.parse_liberty(variant(CELLS, old, new), CELLS)
+    assert error.value.line == line
+
+
+def test_string_not_closed():
+    with pytest.raises(LibertyError, match="string is not closed on its line") as error:
+        verilog.parse_liberty(variant(CELLS, 'time_unit : "1ns";', 'time_unit : "1ns;'), CELLS)
+    assert error.value.line == 10
