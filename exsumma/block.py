@@ -7,6 +7,7 @@ import json
 import re
 import shutil
 import sys
+import textwrap
 from pathlib import Path
 
 from exsumma import registry
@@ -130,8 +131,8 @@ def report(figures, run):
         "exs_demo Place and Route Report",
         "=============================",
         "",
-        "exs_demo holds one 8-bit ripple adder of each chain of the library's full adders, with registered inputs",
-        f"and outputs in kit flip-flops. The figures below come from {run}.",
+        *textwrap.wrap("exs_demo holds one 8-bit ripple adder of each chain of the library's full adders, with "
+                       f"registered inputs and outputs in kit flip-flops. The figures below come from {run}.", 110),
         "",
         "======================================  ==============================",
         "Figure                                  Value",

@@ -62,7 +62,7 @@ def number(value, unit):
         return f"{value:g}"
     if unit == "%":
         return f"{value:.2f}"
-    return f"{value:,.1f}"
+    return f"{value:,.2f}"
 
 
 # ----------------------------------------------------------------------------

@@ -2,10 +2,10 @@
 # test_block.py  RTL generator of the routed block
 # ----------------------------------------------------------------------------
 
+import json
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -86,23 +86,6 @@ def test_command_line_writes_nothing_on_error(tmp_path, capsys):
     assert not out.exists()
 
 
-def test_make_writes_the_rtl_of_an_added_adder(tmp_path):
-    for name in ("Makefile", "exsumma"):
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy(source, tmp_path / name)
-    registry_with(tmp_path, CASES / "pair" / "exs_fa_con_n_1")
-    done = subprocess.run(["make", f"PYTHON={sys.executable}", "build/block/exs_demo.v"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stderr
-    text = (tmp_path / "build" / "block" / "exs_demo.v").read_text()
-    assert sorted(set(block.instances(text))) == ["exs_fa_con_n_1", "exs_fa_mirror_1", "exs_fa_mirror_2"]
-    assert (tmp_path / "build" / "block" / "cells").read_text().split() == \
-        ["exs_fa_con_n_1", "exs_fa_mirror_1", "exs_fa_mirror_2"]
-
-
 def test_rtl_is_read_by_yosys(tmp_path):
     (tmp_path / "exs_demo.v").write_text(block.verilog(registry.load()))
     models = " ".join(str(path) for path in sorted((ROOT / "verilog").glob("exs_*.v")))
@@ -114,3 +97,31 @@ def test_rtl_is_read_by_yosys(tmp_path):
 def test_report_needs_a_flow_run(tmp_path):
     with pytest.raises(block.BlockError, match="missing"):
         block.flow_figures(tmp_path)
+
+
+def flow_folder(tmp_path, seconds):
+    logs = tmp_path / "logs" / block.FLOW
+    results = tmp_path / "results" / block.FLOW
+    logs.mkdir(parents=True)
+    results.mkdir(parents=True)
+    metrics = {"finish__design__die__area": 25204.7, "finish__design__core__area": 12791.5,
+               "finish__design__instance__area__stdcell": 3019.2, "finish__design__instance__utilization": 0.236,
+               "finish__timing__setup__ws": 3.5, "finish__timing__hold__ws": 0.35,
+               "finish__design__rows:CoreSite": 30, "finish__design__rows:ExsDoubleSite": 15}
+    (logs / "6_report.json").write_text(json.dumps(metrics))
+    (logs / "5_2_route.log").write_text("[INFO DRT-0199]   Number of violations = 0.\n")
+    (results / "6_final.v").write_text("  exs_fa_mirror_1 u_mirror_1_0 (.CO(x));\n")
+    (tmp_path / "flow_seconds").write_text(seconds)
+    return tmp_path
+
+
+def test_report_names_the_cores_of_the_run(tmp_path):
+    figures = block.flow_figures(flow_folder(tmp_path, "143 3\n"))
+    assert (figures["seconds"], figures["cores"], figures["violations"]) == (143, 3, 0)
+    assert "Flow wall time, 3 cores                 143 s" in block.report(figures, "a test run")
+
+
+@pytest.mark.parametrize("seconds", ["143\n", "143 8 1\n", "143 eight\n", ""])
+def test_garbled_flow_time_refused(tmp_path, seconds):
+    with pytest.raises(block.BlockError, match="unreadable flow figure"):
+        block.flow_figures(flow_folder(tmp_path, seconds))

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from exsumma import block
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -47,3 +49,17 @@ def test_folder_without_recipe_fails(tmp_path):
     assert result.returncode != 0
     assert "cells/exs_ha_two" in result.stderr and "layout.py" in result.stderr
     assert not (folder / "build" / "gds").exists() or not list((folder / "build" / "gds").iterdir())
+
+
+def test_make_writes_the_rtl_of_an_added_adder(tmp_path):
+    folder = project_copy(tmp_path, {})
+    for record in sorted((ROOT / "cells").glob("*/cell.toml")) + \
+            [ROOT / "tests" / "cases" / "registry" / "pair" / "exs_fa_con_n_1" / "cell.toml"]:
+        (folder / "cells" / record.parent.name).mkdir(parents=True)
+        shutil.copy(record, folder / "cells" / record.parent.name)
+    result = make(folder, "build/block/exs_demo.v")
+    assert result.returncode == 0, result.stderr
+    text = (folder / "build" / "block" / "exs_demo.v").read_text()
+    assert sorted(set(block.instances(text))) == ["exs_fa_con_n_1", "exs_fa_mirror_1", "exs_fa_mirror_2"]
+    assert (folder / "build" / "block" / "cells").read_text().split() == \
+        ["exs_fa_con_n_1", "exs_fa_mirror_1", "exs_fa_mirror_2"]

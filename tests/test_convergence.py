@@ -92,3 +92,9 @@ def test_main_fails_on_any_bench(tmp_path, monkeypatch):
     assert convergence.main(["fig2c_kit", "fig2c_mirror_1", "--work", str(tmp_path)]) == 1
     assert convergence.main(["fig2c_mirror_1", "fig2c_kit", "--work", str(tmp_path)]) == 1
     assert convergence.main(["fig2c_mirror_1", "--work", str(tmp_path)]) == 0
+
+
+def test_default_benches_follow_the_registry():
+    assert convergence.default_benches() == [
+        "fig2c_mirror_1", "fanout_mirror_1", "chain32_mirror_1", "fig2c_mirror_2", "fanout_mirror_2",
+        "chain32_mirror_2", "fig2c_kit", "fanout_kit", "chain32_kit"]
