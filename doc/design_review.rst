@@ -43,12 +43,13 @@ finding with its fix and the test or signoff check that covers it in this projec
      - Abutment with kit cells was never judged, because signoff adds kit neighbours only for the sites unithd
        and CoreSite and the cells use ExsDoubleSite.
      - medium
-     - library.abuts names the kit cells to abut. With them named, a probe showed that signoff judges them
-       (15 junctions in 6 rows, clean).
+     - library.abuts names the kit cells to abut. With them named, a probe of the design review showed that
+       signoff judges them. The review reported 15 junctions in 6 rows for that probe, all clean.
      - The signoff abutment check, with library.abuts in signoff/exsumma.toml naming sg13g2_inv_1,
-       sg13g2_fill_1 and sg13g2_a21o_1. In the run of the Exsumma Specification (section 10) it placed
-       exs_fa_mirror_1 beside itself and the three kit cells, and found no violation on 15 side-by-side
-       junctions in 7 rows.
+       sg13g2_fill_1 and sg13g2_a21o_1. The project's own figure comes from its sign-off run, not from the
+       review's probe. In the run of the Exsumma Specification (section 10) the check placed exs_fa_mirror_1 and
+       exs_fa_mirror_2 beside themselves, each other and the three kit cells, and found no violation on 34
+       side-by-side junctions in 10 rows.
    * - R4
      - The locked pending list could not hold a real miss. A pending row under which nothing fails makes
        signoff run fail, so the rows of a cell not yet listed would have to be dropped and could never return.
@@ -102,10 +103,11 @@ finding with its fix and the test or signoff check that covers it in this projec
      - The goal for exs_fa_mirror_1 is 1.15. Drive is compared at FO64, where exs_fa_mirror_2 must be at least
        1.5 times as fast as the kit reference and 1.4 times as fast as exs_fa_mirror_1.
      - The goals are locked in the specification's limits (Exsumma Specification, section 5). In the sign-off run
-       of section 10, mirror_2_fo64_gain came to 1.78 and mirror_2_drive_gain to 1.58 at ss, over their goals.
-       mirror_1_speedup came to 0.95 at ss, because the sum stage was sized down for the ripple chain, and it stays
-       on the pending list with that figure. The first drawn cell had reached 1.14, and the widest sum stage that
-       the recipe draws reaches 1.148 (section 6.5).
+       of section 10, signoff's goals check gave mirror_2_fo64_gain 1.78 and mirror_2_drive_gain 1.58, over their
+       goals. It gave mirror_1_speedup 0.947 (the kit's slowest Fig. 2c delay over the cell's, both at ss), and
+       the ratio at tt alone is 0.966. The sum stage was sized down for the ripple chain, and the goal stays on
+       the pending list with these figures. The first drawn cell had reached 1.14, and the widest sum stage that
+       the recipe draws reaches 1.148 at ss and 1.161 at tt (section 6.5).
 
 The design review found the rest of what it checked sound. The rails, taps, NWell and pSD of the template match
 the kit's rows, pdngen in OpenROAD 26Q2 places followpins on ExsDoubleSite rows, the Metal2 pitch is 0.42 um and
@@ -147,7 +149,8 @@ not drawn yet.
        delay depends on the carry load, which a table indexed by the S load alone cannot show.
      - carry_load.sp, A = 1, B = 0, CI rising: CI to S fall 214.0 ps with CO_N driving one sg13g2_inv_1 and
        1,623.7 ps with 64. CO_N itself falls 70.9 ps and 1,022.2 ps after CI.
-     - Three-dimensional S tables indexed by the carry load (section 7.1, as changed by R16).
+     - S tables that carry the carry output as their related output, at a single carry load (section 7.1, as
+       changed by R16 and R21).
    * - R12
      - Tables of the slowest side state alone make hold analysis optimistic, because the same arc is faster in
        another side state.
@@ -198,8 +201,10 @@ them.
        2026-12-20), covers the carry stage, the CO and S inverters and the sum stage. No drawable point meets the
        32-bit chain goal, so the pick is the point of greatest chain speedup, with a 0.30/0.40 um sum stage that
        takes load off the carry path. In the sign-off run of section 10 the 32-bit chain of exs_fa_mirror_1 took
-       6,141 ps at ss against 5,811 ps for the kit's, a ratio of 0.95 (0.86 before the sweep) against the goal of
-       1.1, so chain32_mirror_1_speedup stays on the pending list. The CI devices share the carry island and are
+       3,877.4 ps at tt and 6,141.1 ps at ss against 3,635.7 ps and 5,811.2 ps for the kit's, ratios of 0.938 at
+       tt and 0.946 at ss (0.86 at ss before the sweep). signoff's goals check gives chain32_mirror_1_speedup as
+       0.946, from the slowest delay of each side, against the goal of 1.1, so the goal stays on the pending
+       list. The CI devices share the carry island and are
        not sized apart, and a 1.24 um carry PMOS, which the recipe cannot draw, reached only 0.99 on the schematic.
 
 4 Findings on the changed design
@@ -221,7 +226,7 @@ not repeated them.
        arcs check, which simulates again with the other output at the load of the table point. CI to S fall at
        tt, A = 1, B = 0, S at 23.4 fF: 414 ps with CO_N at 23.4 fF, 1,268 ps at 184 fF, 1,835 ps at 300 fF.
      - Three-dimensional S tables with ``related_output_pin`` and the index
-       ``related_out_total_output_net_capacitance``.
+       ``related_out_total_output_net_capacitance``, narrowed by R21 to a single point on that index.
      - Not covered yet. It comes with the Liberty of exs_fa_con_n_1 and exs_fa_cin_n_1, whose arcs stay on the
        pending list until then.
    * - R17
@@ -252,3 +257,73 @@ not repeated them.
        take kit cells from signoff extract.
      - The Exsumma Specification (section 8.1) states what each mode simulates. The probes of section 2 still
        use the kit's schematic netlists for drives and loads, and compare cases within one run only.
+
+5 Findings on the plan for the pair, the ripple study and the datasheets
+========================================================================
+
+The plan for the alternating pair, the ripple study and the datasheets changed once the mirror cells had been
+sized and measured, and the changed parts were reviewed again. The review counted the CI budget again and timed
+one case with the OpenSTA of the project machine. The figures in the table are that review's, and the project has
+not repeated them. None of the parts concerned is built yet, so each row names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 26 27
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - OpenSTA reads a three-dimensional S table at a related-output load of zero. A test cell whose S delay was
+       0.2 ns with 1 fF on the carry and 1.2 ns with 200 fF was timed at 0.195 ns with the carry at 1, 50 and
+       200 fF. The fix of R16 would therefore leave the timer up to 4.4 times optimistic on the alternating
+       pair.
+     - high
+     - Each S table of the pair holds a single point on the related-output index, with the carry at its
+       max_capacitance in the slow tables and at its lightest load in the fast ones. This replaces the carry-load
+       axis of R16. A test times one such arc in OpenSTA at two carry loads. If the pair is built as the split
+       circuit (Exsumma architecture, section 4), S no longer depends on the carry load.
+     - Not covered yet. It comes with the Liberty of exs_fa_con_n_1 and exs_fa_cin_n_1, whose S tables carry
+       ``related_output_pin`` with one point on ``related_out_total_output_net_capacitance``, and with a test
+       that times one such arc in OpenSTA at two carry loads. The arcs of both cells stay on the pending list
+       until then. The Exsumma Specification does not name the pair's circuit yet.
+   * - R22
+     - The flow would buffer every hop of rca32_tg in the ripple study, because exs_fa_tg_1 has a small
+       max_capacitance. The study's run without wiring compared klayout-pex netlists with those of signoff
+       extract, whose delays differ by 3 to 6%.
+     - high
+     - dont_touch on every carry and sum net of the adder, set after the power grid is built, and a study
+       report that fails on any cell between the registers other than the adder's own. The run without wiring
+       uses klayout-pex netlists of the same cells.
+     - Not covered yet. It comes with the ripple study, which runs outside CI (``make study``) and is not
+       built. Its row release1:study:rca32_pex stays on the pending list until then.
+   * - R23
+     - Release 2 has eleven cells and 96 bench runs, not ten cells and 84 runs. At 100 s of characterisation a
+       cell, its CI run comes to 63 to 65 minutes.
+     - high
+     - The budget is counted again. Characterisation is held to 100 s a full adder by ranking the side states
+       on a subgrid, and the bench rows of Release 2 join the lock only after a measured Release 1 run shows a
+       way under 55 minutes.
+     - Not covered yet. The CI budget table is in the plan (Exsumma architecture, section 11), and the wall
+       times of the project's CI run are in the results of the Exsumma Specification (section 10). Ranking the
+       side states on a subgrid is a later part and is not built. In the run of section 10, characterisation
+       took about 890 runs per cell at tt and 780 at ss. The bench rows of Release 2 are not in the lock yet.
+   * - R24
+     - The datasheet generator refused every run in which a check of the cell had failed. A cell with a goal on
+       the pending list, such as chain32_mirror_1_speedup of exs_fa_mirror_1 at 0.946 against 1.1, would never
+       get a page, and make would fail.
+     - high
+     - Only a failure without a pending row is refused, and every pending row of the cell is printed on its
+       page with its figure and limit.
+     - Not covered yet. It comes with the datasheet generator exsumma.datasheet, which is not built. Its row
+       release1:doc:datasheets stays on the pending list until then.
+   * - R25
+     - A page rebuilt after the cell was sized again would set the new Liberty beside bench figures of the old
+       layout, and the rebuilt check would still pass.
+     - medium
+     - figures.json holds a digest of each cell's CDL, layout recipe and Liberty as the run used them, and the
+       generator refuses a page whose digest differs from the committed views.
+     - Not covered yet. It comes with exsumma.datasheet and its figures.json, which are not built. Its row
+       release1:doc:datasheets stays on the pending list until then.

@@ -156,89 +156,138 @@ output stage), exs_ha_1, exs_xor3_1, exs_maj3_1, exs_pg_1 (P = A^B, G = A&B) and
 The release after Release 3 adds carry-lookahead and carry-select cells (exs_cla4_1 and exs_csel4_1). GDI adders
 are left out because their body connections do not map onto this bulk process, and every cell datasheet says so.
 
+4.1 Cell registry
+-----------------
+
+Each cell folder holds a registry record, cells/CELL/cell.toml, beside the schematic and the layout recipe.
+``exsumma.registry`` reads the records. The bench decks (section 8), the RTL of exs_demo (section 9) and the
+sign-off entries of the cells and benches are written from them, and the sizing sweep (section 6.4) takes its plan
+from them. A record holds the keys below. The keys function, tag and colour must be given, and any other key is
+refused.
+
+=========  ========================================================================================================
+Key        Meaning
+=========  ========================================================================================================
+function   Function class: full_adder, half_adder, xor3, maj3, pg or compressor_4_2
+tag        Bench tag, which names the cell's benches (fig2c_TAG) and is held by one cell only. The tag kit is kept
+           for the kit reference
+carry_in   Carry input pin of a full adder, CI or CI_N
+carry_out  Carry output pin of a full adder, CO or CO_N
+chain      Chain tag of a full adder, the bench tag where it is not given
+benches    Bench kinds run for the cell, out of fig2c, fanout and chain
+goals      Goals of section 5 that belong to the cell
+colour     Plot colour of the cell, as #rrggbb in lower case, held by one cell only
+sweep      Sizing sweep: circuit, drive, benches and references, goals, cost, table columns, grid of widths and the
+           points confirmed on extracted layout
+=========  ========================================================================================================
+
+The carry pins and the chain tag belong to full adders only, and a cell of another class has no chain bench. Full
+adders that share a chain tag form one ripple chain, which holds at most one cell for each carry-input polarity, so
+exs_fa_con_n_1 and exs_fa_cin_n_1 can share the chain tag alt.
+
+``python -m exsumma.registry`` writes the [[cell]] entry of every cell, with the port order of its CDL, and the
+[[bench]] entry of every deck, longest bench first, into signoff/cells.toml, which signoff/exsumma.toml includes. A
+[[rebuilt]] entry of the sign-off configuration holds that file equal to a fresh build.
+
 5 Limits
 ========
 
 The specification's limits (benches, figures, bounds and goals) are the locked file signoff/exsumma.limits.toml,
 which signoff/exsumma.toml includes. A bench row must hold at both corners on the extracted netlists. Binding rows
 and goals gate signoff, while a stretch row is printed and gates nothing. The table below summarises the limits by
-bench. TAG is the cell name without its exs_fa\_ prefix, kit is the kit reference adder, alt is the alternating
-chain and N is the chain length in bits.
+bench. TAG is the bench tag of the cell (section 4.1), which is its name without the exs_fa\_ prefix. The tag kit
+stands for the kit reference adder and alt for the alternating chain, and N is the chain length in bits. A row of
+the kind "stretch, reference" is a stretch row in the limits that exsumma.reference judges as a bound, as described
+below the table.
 
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| Figure                        | Applies to                                   | Bound                          | Kind    |
-+===============================+==============================================+================================+=========+
-| Fig. 2c bench (fig2c_TAG)                                                                                               |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| errors                        | every cell and kit                           | max 0                          | binding |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| swing_pct                     | every cell and kit                           | min 90 %                       | binding |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| delay_ps                      | mirror_1, mirror_2, con_n_1                  | max 320 ps                     | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| delay_ps                      | cin_n_1                                      | max 380 ps                     | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| delay_ps                      | tg_1, kit                                    | max 400 ps                     | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| power_uw                      | every cell and kit                           | max 20 uW                      | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| pdp_aj                        | every cell and kit                           | max 3000 aJ                    | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| Fan-out sweep (fanout_TAG)                                                                                              |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| errors                        | every cell and kit                           | max 0                          | binding |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| swing_pct                     | every cell and kit                           | min 90 %                       | binding |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| delay_fo4_ps to delay_fo64_ps | every cell and kit                           | max 2000 ps                    | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| Ripple chains (chainN_TAG, bounds for N = 4, 8, 16, 32 in that order)                                                   |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| alive                         | mirror_1, mirror_2, alt, kit                 | min 1                          | binding |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| alive                         | tg_1                                         | min 1                          | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| swing_pct                     | mirror_1, mirror_2, tg_1, alt, kit           | min 90 %                       | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| delay_ps                      | mirror_1, mirror_2, tg_1, alt, kit           | max 2000, 4000, 8000, 16000 ps | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| power_uw                      | mirror_1, mirror_2, tg_1, alt, kit           | max 80, 160, 320, 640 uW       | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| pdp_fj                        | mirror_1, mirror_2, tg_1, alt, kit           | max 160, 640, 2560, 10240 fJ   | stretch |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| Area goals                                                                                                              |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| area_um2                      | exs_fa_mirror_1                              | max 38.1 um2                   | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| area_um2                      | exs_fa_mirror_2                              | max 45.4 um2                   | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| area_um2                      | exs_fa_tg_1                                  | max 30.5 um2                   | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| area_um2                      | exs_fa_cin_n_1                               | max 38.1 um2                   | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| area_um2                      | exs_fa_con_n_1                               | max 36.3 um2                   | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| Ratio goals                                                                                                             |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| mirror_1_speedup              | fig2c delay_ps, kit over mirror_1            | min 1.15                       | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| mirror_1_pdp_gain             | fig2c pdp_aj, kit over mirror_1              | min 1.3                        | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| mirror_2_fo64_gain            | fanout delay_fo64_ps, kit over mirror_2      | min 1.5                        | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| mirror_2_drive_gain           | fanout delay_fo64_ps, mirror_1 over mirror_2 | min 1.4                        | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| chain32_mirror_1_speedup      | chain32 delay_ps, kit over mirror_1          | min 1.1                        | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| chain32_alt_speedup           | chain32 delay_ps, kit over alt               | min 1.8                        | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
-| chain32_alt_pdp_gain          | chain32 pdp_fj, kit over alt                 | min 1.5                        | goal    |
-+-------------------------------+----------------------------------------------+--------------------------------+---------+
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| Figure                        | Applies to                                   | Bound                          | Kind               |
++===============================+==============================================+================================+====================+
+| Fig. 2c bench (fig2c_TAG)                                                                                                          |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| errors                        | every cell                                   | max 0                          | binding            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| errors                        | kit                                          | max 0                          | stretch, reference |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| swing_pct                     | every cell                                   | min 90 %                       | binding            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| swing_pct                     | kit                                          | min 90 %                       | stretch, reference |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| delay_ps                      | mirror_1, mirror_2, con_n_1                  | max 320 ps                     | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| delay_ps                      | cin_n_1                                      | max 380 ps                     | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| delay_ps                      | tg_1, kit                                    | max 400 ps                     | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| power_uw                      | every cell and kit                           | max 20 uW                      | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| pdp_aj                        | every cell and kit                           | max 3000 aJ                    | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| Fan-out sweep (fanout_TAG)                                                                                                         |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| errors                        | every cell                                   | max 0                          | binding            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| errors                        | kit                                          | max 0                          | stretch, reference |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| swing_pct                     | every cell                                   | min 90 %                       | binding            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| swing_pct                     | kit                                          | min 90 %                       | stretch, reference |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| delay_fo4_ps to delay_fo64_ps | every cell and kit                           | max 2000 ps                    | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| Ripple chains (chainN_TAG, bounds for N = 4, 8, 16, 32 in that order)                                                              |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| alive                         | mirror_1, mirror_2, alt                      | min 1                          | binding            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| alive                         | kit                                          | min 1                          | stretch, reference |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| alive                         | tg_1                                         | min 1                          | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| swing_pct                     | mirror_1, mirror_2, tg_1, alt, kit           | min 90 %                       | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| delay_ps                      | mirror_1, mirror_2, tg_1, alt, kit           | max 2000, 4000, 8000, 16000 ps | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| power_uw                      | mirror_1, mirror_2, tg_1, alt, kit           | max 80, 160, 320, 640 uW       | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| pdp_fj                        | mirror_1, mirror_2, tg_1, alt, kit           | max 160, 640, 2560, 10240 fJ   | stretch            |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| Area goals                                                                                                                         |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| area_um2                      | exs_fa_mirror_1                              | max 38.1 um2                   | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| area_um2                      | exs_fa_mirror_2                              | max 45.4 um2                   | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| area_um2                      | exs_fa_tg_1                                  | max 30.5 um2                   | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| area_um2                      | exs_fa_cin_n_1                               | max 38.1 um2                   | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| area_um2                      | exs_fa_con_n_1                               | max 36.3 um2                   | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| Ratio goals                                                                                                                        |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| mirror_1_speedup              | fig2c delay_ps, kit over mirror_1            | min 1.15                       | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| mirror_1_pdp_gain             | fig2c pdp_aj, kit over mirror_1              | min 1.3                        | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| mirror_2_fo64_gain            | fanout delay_fo64_ps, kit over mirror_2      | min 1.5                        | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| mirror_2_drive_gain           | fanout delay_fo64_ps, mirror_1 over mirror_2 | min 1.4                        | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| chain32_mirror_1_speedup      | chain32 delay_ps, kit over mirror_1          | min 1.1                        | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| chain32_alt_speedup           | chain32 delay_ps, kit over alt               | min 1.8                        | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
+| chain32_alt_pdp_gain          | chain32 pdp_fj, kit over alt                 | min 1.5                        | goal               |
++-------------------------------+----------------------------------------------+--------------------------------+--------------------+
 
 The benches are defined in section 8. The rows of exs_fa_mirror_1, exs_fa_mirror_2 and the kit reference are judged
-in every CI run, while the rows of the cells that are not drawn yet and of the alternating chain stay on the
-pending list. The binding rows of the kit reference are judged by exsumma.reference, because signoff refuses a
-binding row on a bench that holds only kit cells.
+in every CI run, while the binding rows of the cells that are not drawn yet and of the alternating chain stay on
+the pending list. Every row of the kit reference is a stretch row in the limits, because signoff refuses a binding
+row on a bench that holds only kit cells. Instead, ``exsumma.reference`` judges in ``make check`` each kit row
+whose figure is binding for the library's cells on the same bench. These are the errors and swing_pct rows of the
+Fig. 2c and fan-out benches and the alive row of each chain length, 8 rows in all. Each is judged at tt and at ss
+from the figures that the kit's benches printed in the sign-off run, and a row that misses its bound fails
+``make check``.
 
 6 Mirror adders
 ===============
@@ -381,26 +430,31 @@ runs the same benches again at tt and ss with the kit cells that ``make`` extrac
 and the cell is drawn at that pick. The tables are cells/exs_fa_mirror_1/extracted.rst and
 cells/exs_fa_mirror_2/extracted.rst. For exs_fa_mirror_1 the points are the pick, each other sum stage with the
 same S inverter, the pick's sum stage with the 0.72/0.92 um S inverter, and the first drawn widths (point 15).
-Their figures from the run of 2026-12-20 are given below, with widths n/p in um. The ratios are those of
-mirror_1_speedup and chain32_mirror_1_speedup at ss, the kit reference's 365.65 ps and 5,811 ps over the cell's.
+Their figures from the run of 2026-12-20 are given below, with widths n/p in um. Each ratio is the kit
+reference's delay over the cell's at one corner, from the same run. The kit's Fig. 2c delay was 228.53 ps at tt
+and 365.65 ps at ss, and its 32-bit chain took 3,635.7 ps and 5,811.2 ps (the table of the run prints one decimal).
 
-================  =========  ==========  ================  ============  =============  ==============  ===========
-Point             Sum stage  S inverter  Fig. 2c, ss (ps)  PDP, tt (aJ)  Fig. 2c ratio  Chain, ss (ps)  Chain ratio
-================  =========  ==========  ================  ============  =============  ==============  ===========
-8 (pick)          0.30/0.40  0.48/0.62   386.2             2,166         0.947          6,141           0.946
-9                 0.30/0.40  0.72/0.92   401.1             2,374         0.912          6,143           0.946
-10                0.40/0.52  0.48/0.62   340.5             2,008         1.074          6,338           0.917
-12                0.50/0.64  0.48/0.62   329.2             2,038         1.111          6,546           0.888
-14                0.64/0.74  0.48/0.62   318.5             2,060         1.148          6,789           0.856
-15 (first drawn)  0.64/0.74  0.72/0.92   319.8             2,160         1.143          6,780           0.857
-================  =========  ==========  ================  ============  =============  ==============  ===========
+================  =========  ==========  ================  ============  ===============  ==============  =============
+Point             Sum stage  S inverter  Fig. 2c, ss (ps)  PDP, tt (aJ)  Fig. 2c ratio,   Chain, ss (ps)  Chain ratio,
+                                                                         tt and ss                        tt and ss
+================  =========  ==========  ================  ============  ===============  ==============  =============
+8 (pick)          0.30/0.40  0.48/0.62   386.2             2,166         0.966, 0.947     6,141           0.938, 0.946
+9                 0.30/0.40  0.72/0.92   401.1             2,374         0.924, 0.912     6,143           0.938, 0.946
+10                0.40/0.52  0.48/0.62   340.5             2,008         1.089, 1.074     6,338           0.907, 0.917
+12                0.50/0.64  0.48/0.62   329.2             2,038         1.120, 1.111     6,546           0.878, 0.888
+14                0.64/0.74  0.48/0.62   318.5             2,060         1.161, 1.148     6,789           0.846, 0.856
+15 (first drawn)  0.64/0.74  0.72/0.92   319.8             2,160         1.153, 1.143     6,780           0.847, 0.857
+================  =========  ==========  ================  ============  ===============  ==============  =============
+
+Every point is slower against the kit in the chain at tt than at ss, so the chain ratio of each point is worst at
+tt, and the pick rule takes that corner. The Fig. 2c ratio is worst at ss.
 
 The extracted runs pick point 8 again, so it is drawn, and its figures equal those of the sign-off run of section
 10 to the printed digit. The extracted runs do not keep the schematic order of Fig. 2c PDP. With the wiring, the
 0.30/0.40 um sum stage drives the long S_N route slowly, its Fig. 2c delay is a fifth longer than that of the first
 drawn cell, and point 10 has the least PDP at tt. The sum stage trades the two speed goals against each other, and
-no drawable width meets either. The widest sum stage (point 14) comes within 0.2% of mirror_1_speedup and is the
-slowest in the chain.
+no drawable width meets either. The widest sum stage (point 14) comes within 0.2% of mirror_1_speedup at ss and is
+the slowest in the chain.
 
 For exs_fa_mirror_2 every point of its sweep was confirmed. All three hold on extracted layout as on the schematic,
 and point 0 (0.48/0.62 um S fingers) has the least Fig. 2c PDP at tt (2,871 aJ), so it is drawn. At ss its FO64
@@ -429,10 +483,12 @@ Case                 Rule
 Hold paths           At the typical corner every arc has a second timing group with its own ``when``, tabulated
                      in the fastest side state with the other output unloaded, so that hold analysis is not
                      optimistic. It may use a coarser load axis, and it is not built at the slow corner.
-Loaded carry         In exs_fa_con_n_1 (CO_N) and exs_fa_cin_n_1 (CO) the carry output also gates the sum stage.
-                     Their S tables are three-dimensional, with ``related_output_pin`` and the index
-                     ``related_out_total_output_net_capacitance`` over two or three carry loads up to the
-                     carry's max_capacitance, and the datasheet states this.
+Loaded carry         Where the carry output of exs_fa_con_n_1 (CO_N) or exs_fa_cin_n_1 (CO) also gates the sum
+                     stage, each S table carries ``related_output_pin`` and a single point on the index
+                     ``related_out_total_output_net_capacitance``: the carry at its max_capacitance in the slow
+                     tables and at its lightest load in the fast ones. OpenSTA reads such a table at that point
+                     whatever the carry load, which is pessimistic at light carry loads, and the datasheet states
+                     this. The split circuit takes S off the carry node and needs no such index.
 Pass-through load    Pin capacitance is published as signoff measures it, with every output at the lightest
                      load. exs_fa_tg_1 passes its output load back to its inputs, so a small max_capacitance on
                      its outputs bounds that load, and the flow buffers every hop that exceeds it.
@@ -497,7 +553,11 @@ ns. The delays are the default timing group of the tt Liberty at the index value
 The benches rebuild the review's comparison on extracted layout. Each is a plain ngspice deck, written by
 ``exsumma.benches`` from one template (benches/bench.sp.in) and committed in benches/. ``signoff run`` runs every
 deck at tt and ss, on the extracted netlist of each cell, and a post script reads the waveform that the deck writes
-and prints the figures. Every bench is run for exs_fa_mirror_1 (tag mirror_1) and for the kit reference (tag kit).
+and prints the figures. A bench is written and run for every cell of the registry whose record lists its kind,
+and the chain benches for each chain tag whose cells all list the chain kind. These are exs_fa_mirror_1 and
+exs_fa_mirror_2 (tags mirror_1 and mirror_2) today. Every bench is also run for the kit reference (tag kit).
+The generator refuses a bench of a cell with an inverted carry pin (CI_N or CO_N), because those decks are not
+written yet.
 
 8.1 Drives, loads and supplies
 ------------------------------
@@ -564,24 +624,40 @@ just before and just after the end of its step.
 -------------
 
 Each kind of bench has one maximum time step. It is the coarsest step whose delays lie within 1% of a run at half
-the step, found with ``python -m exsumma.convergence`` at tt on the extracted netlists. The runs that chose each
-step are given below, from runs on 2026-12-20 with the cells of commit 4d9177a. Each fan-out row is the figure
-that changed most of the five loads. A run of the 32-bit chain took 6 to 7 minutes at 20 ps and 10 to 12 minutes
-at 10 ps, with other runs sharing the 8 cores.
+the step, found with ``make convergence`` (``python -m exsumma.convergence``) on the extracted netlists, which runs
+every Fig. 2c, fan-out and 32-bit chain bench of the registry. The runs below are those of 2026-12-20 with the
+cells of commit 2d3d607, at tt and at ss, each corner in a process of its own with eight ngspice runs at a time and
+both corners side by side. Each row gives the delay that changed most in its bench (of the five loads of a fan-out
+bench), at the step and at half of it.
 
-======  =========  ============================  ===========  ================  ======
-Bench   Step (ps)  Figure                        At the step  At half the step  Change
-======  =========  ============================  ===========  ================  ======
-fig2c   10         fig2c_mirror_1 delay_ps       198.2 ps     198.1 ps          0.07%
-fig2c   10         fig2c_kit delay_ps            228.5 ps     228.3 ps          0.09%
-fanout  20         fanout_mirror_1 delay_fo4_ps  228.2 ps     226.7 ps          0.66%
-fanout  20         fanout_kit delay_fo4_ps       274.2 ps     271.9 ps          0.84%
-chain   20         chain32_mirror_1 delay_ps     4,292.9 ps   4,273.1 ps        0.46%
-chain   20         chain32_kit delay_ps          3,635.7 ps   3,608.0 ps        0.77%
-======  =========  ============================  ===========  ================  ======
+======  =========  ================  ============  ======  ===========  ================  ======
+Bench   Step (ps)  Cell              Figure        Corner  At the step  At half the step  Change
+======  =========  ================  ============  ======  ===========  ================  ======
+fig2c   10         exs_fa_mirror_1   delay_ps      tt      236.6 ps     236.5 ps          0.03%
+fig2c   10         exs_fa_mirror_1   delay_ps      ss      386.2 ps     386.1 ps          0.01%
+fig2c   10         exs_fa_mirror_2   delay_ps      tt      269.5 ps     269.4 ps          0.03%
+fig2c   10         exs_fa_mirror_2   delay_ps      ss      436.6 ps     436.6 ps          0.01%
+fig2c   10         kit               delay_ps      tt      228.5 ps     228.3 ps          0.09%
+fig2c   10         kit               delay_ps      ss      365.6 ps     365.6 ps          0.02%
+fanout  20         exs_fa_mirror_1   delay_fo4_ps  tt      290.0 ps     288.6 ps          0.47%
+fanout  20         exs_fa_mirror_1   delay_fo8_ps  ss      539.9 ps     539.2 ps          0.14%
+fanout  20         exs_fa_mirror_2   delay_fo4_ps  tt      310.7 ps     309.6 ps          0.38%
+fanout  20         exs_fa_mirror_2   delay_fo4_ps  ss      500.8 ps     500.3 ps          0.10%
+fanout  20         kit               delay_fo4_ps  tt      274.2 ps     271.9 ps          0.84%
+fanout  20         kit               delay_fo4_ps  ss      430.6 ps     430.0 ps          0.14%
+chain   20         exs_fa_mirror_1   delay_ps      tt      3,877.4 ps   3,855.7 ps        0.56%
+chain   20         exs_fa_mirror_1   delay_ps      ss      6,141.1 ps   6,128.1 ps        0.21%
+chain   20         exs_fa_mirror_2   delay_ps      tt      4,142.2 ps   4,123.9 ps        0.44%
+chain   20         exs_fa_mirror_2   delay_ps      ss      6,528.9 ps   6,517.2 ps        0.18%
+chain   20         kit               delay_ps      tt      3,635.7 ps   3,608.0 ps        0.77%
+chain   20         kit               delay_ps      ss      5,811.2 ps   5,793.7 ps        0.30%
+======  =========  ================  ============  ======  ===========  ================  ======
 
-The 32-bit chain of exs_fa_mirror_1 also gave 4,268.4 ps at a 5 ps step, in a ``signoff sim`` run of 18.5 minutes,
-against 4,273.1 ps at 10 ps and 4,292.9 ps at 20 ps.
+Every delay moved by less than 1% at half the step, and the largest change is 0.84% (kit, FO4 at tt). The change is
+smaller at ss than at tt in every bench. A run of the 32-bit chain took 885 to 1,020 s at 20 ps and 1,334 to 1,769
+s at 10 ps, with sixteen runs sharing the 8 cores. An earlier run with the first drawn cells (commit 4d9177a, tt)
+also gave the 32-bit chain of exs_fa_mirror_1 4,268.4 ps at a 5 ps step, in a ``signoff sim`` run, against 4,273.1
+ps at 10 ps and 4,292.9 ps at 20 ps.
 
 8.6 Fan-out drives
 ------------------
@@ -593,11 +669,14 @@ copies pass back to their inputs.
 9 Routed block
 ==============
 
-The block exs_demo shows that the cells place and route beside kit cells. ``exsumma.block`` writes its RTL from
-the cell list of the Makefile: registered inputs A, B and CI, one 8-bit ripple adder of each drawn full adder, and
-registered outputs, whose flip-flops synthesis maps to kit cells. A cell that is not a full adder of the library,
-or a cell listed twice, is refused. OpenROAD-flow-scripts places and routes it on the ihp-sg13g2 platform with the
-set-up below, and signoff judges the routed block under [routed].
+The block exs_demo shows that the cells place and route beside kit cells. ``exsumma.block`` writes its RTL from the
+cell registry (section 4.1). The block holds registered inputs A, B and CI, one 8-bit ripple adder for each chain
+tag of the registry's full adders, and registered outputs, whose flip-flops synthesis maps to kit cells. The carry
+into bit 0 is true, and each bit takes the cell of its chain whose carry input has the polarity of the arriving
+carry. Where a chain has no such cell, the carry is inverted into its one cell, and synthesis maps the inversion to
+a kit inverter. exs_demo places only full adders, so a registry that holds a cell of another function class (a half
+adder, for example) is refused. OpenROAD-flow-scripts places and routes the block on the ihp-sg13g2 platform with
+the set-up below, and signoff judges it under [routed].
 
 =========================  ==========================================================================
 Setting                    Value
@@ -617,8 +696,9 @@ violations and wall time of the flow are in the exs_demo Place and Route Report,
 10 Results
 ==========
 
-The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit d6f8e29, on
-the 8-core project machine (2026-12-20). The areas and the wiring capacitance are signoff's figures of that run.
+The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit 2d3d607, on
+the 8-core project machine (2026-12-20), which ended with exit status 0. The areas and the wiring capacitance are
+signoff's figures of that run, quoted from its report.
 
 =====================================  ==========  =============================================
 Figure                                 Value       Source
@@ -630,49 +710,61 @@ exs_fa_mirror_2 wiring capacitance     8.08 fF     signoff pex
 =====================================  ==========  =============================================
 
 In the same run the drc, abutment, lvs, pex, lef and original items of both cells passed, their logic, liberty and
-arcs items passed at tt and ss, and so did the rebuilt check of their LEF, Liberty, Verilog and bench decks. The
-binding bench rows of both cells held at both corners, and exsumma.reference found the 16 binding rows of the kit
-reference held as well. Both faults failed the check that they name. The items of the three cells that are not
-drawn yet failed and are on the pending list. Every bench figure of the run, the ratios of the goals and the carry
-swing plots are in the Exsumma Bench Results.
+arcs items passed at tt and ss, and the rebuilt check passed all 25 of its items (LEF, Liberty, Verilog, bench decks
+and the sign-off entries of the registry). The abutment check found no violation on 34 side-by-side junctions in
+10 rows. The binding bench rows of both cells held at both corners, and exsumma.reference found the 8 kit reference
+rows held at both corners (16 of 16). Both faults failed the check that they name. The items of the three cells
+that are not drawn yet failed and are on the pending list, and the verdict was SIGNOFF OPEN. The run's clone had
+no locked copy beside it, so signoff's lock check had nothing to compare there (N/A). ``signoff lock`` on the
+working tree of the same commit passed. Every bench figure of the run and the carry swing plots are in the Exsumma
+Bench Results.
 
-The goals of the run are given below, each at the worst corner (ss).
+The goals of the cells are given below. Each value and verdict is quoted from signoff's goals check in the report
+of the run, which takes a ratio goal from the worst figure of each side over both corners. The ratio of the same
+two figures at each corner is given beside it, from the bench figures of the run.
 
-========================  =============  =====  ===================================================
-Goal                      Bound          Value  Figures (ps or aJ)
-========================  =============  =====  ===================================================
-mirror_1_speedup          at least 1.15  0.947  Fig. 2c delay, kit 365.7 against 386.2
-mirror_1_pdp_gain         at least 1.3   1.47   Fig. 2c PDP, kit 4,157 against 2,825
-mirror_2_fo64_gain        at least 1.5   1.78   FO64 delay, kit 1,837.9 against 1,031.3
-mirror_2_drive_gain       at least 1.4   1.58   FO64 delay, exs_fa_mirror_1 1,624.2 against 1,031.3
-chain32_mirror_1_speedup  at least 1.1   0.946  32-bit chain delay, kit 5,811 against 6,141
-========================  =============  =====  ===================================================
+========================  =============  =======  =======  ===========  ===========
+Goal                      Bound          Value    Verdict  Ratio at tt  Ratio at ss
+========================  =============  =======  =======  ===========  ===========
+mirror_1_speedup          at least 1.15  0.94689  pending  0.966        0.947
+mirror_1_pdp_gain         at least 1.3   1.4716   met      1.500        1.472
+mirror_2_fo64_gain        at least 1.5   1.7822   met      1.821        1.782
+mirror_2_drive_gain       at least 1.4   1.575    met      1.604        1.575
+chain32_mirror_1_speedup  at least 1.1   0.94628  pending  0.938        0.946
+========================  =============  =======  =======  ===========  ===========
 
-mirror_1_speedup and chain32_mirror_1_speedup are missed and stay on the pending list with their figures. Before
-the sizing sweep they were 1.14 and 0.86. The sweep gave the chain its gain by shrinking the sum stage, which
-slows the Fig. 2c arc that drives S (section 6.5). No width that the mirror recipe draws meets either goal.
+The figures behind the two missed goals are the Fig. 2c delays of 228.53 ps (kit) and 236.61 ps (exs_fa_mirror_1)
+at tt and 365.65 ps and 386.16 ps at ss, and the 32-bit chain delays of 3,635.7 ps and 3,877.4 ps at tt and
+5,811.2 ps and 6,141.1 ps at ss. Both cells are slowest at ss, so signoff's goal equals the ratio at ss, while the
+chain ratio is lower at tt. mirror_1_speedup and chain32_mirror_1_speedup stay on the pending list with these
+figures. Before the sizing sweep they were 1.14 and 0.86 at ss. The sweep gave the chain its gain by shrinking the
+sum stage, which slows the Fig. 2c arc that drives S (section 6.5). No width that the mirror recipe draws meets
+either goal.
 
 The characterisation runs of each cell and corner are given below, from the report that ``make`` writes next to
-each Liberty (build/lib/tt.runs and build/lib/ss.runs) and the progress lines of each stage. The wall time is that
-of the cell's whole run with 8 workers.
+each Liberty (build/lib/tt.runs and build/lib/ss.runs). The wall time is that of the cell's whole run with 8
+workers.
 
-===============  ======  =======  ===========  ===========  ======  =====  =====  =============  ==============
-Cell             Corner  Leakage  Capacitance  Probe        Tables  Bends  Hold   Runs in total  Wall time (s)
-===============  ======  =======  ===========  ===========  ======  =====  =====  =============  ==============
-exs_fa_mirror_1  tt      8        12           12           588     148    126    894            77.8
-exs_fa_mirror_2  tt      8        12           12           588     140    126    886            72.5
-exs_fa_mirror_1  ss      8        12           12           588     148    0      768            80.0
-exs_fa_mirror_2  ss      8        12           12           588     168    0      788            103.9
-===============  ======  =======  ===========  ===========  ======  =====  =====  =============  ==============
+===============  ======  =============  ==============
+Cell             Corner  Runs in total  Wall time (s)
+===============  ======  =============  ==============
+exs_fa_mirror_1  tt      894            164.2
+exs_fa_mirror_2  tt      886            157.3
+exs_fa_mirror_1  ss      768            169.9
+exs_fa_mirror_2  ss      788            180.6
+===============  ======  =============  ==============
 
-Every side state of every arc is tabulated, 12 pairs of input and state for a full adder, so each cell takes about
-890 runs at tt and 780 at ss. The plan budgets about 3,000 runs and 10 minutes on 8 cores for the two corners of
-five cells. Two cells took 3,336 runs and 334 s, so five cells would take about 8,300 runs and 14 minutes, over
-both figures of the plan.
+The run counts are those of the run on d6f8e29, in which the same four runs took 77.8, 72.5, 80.0 and 103.9 s.
+The ngspice runs themselves were about twice as slow on the machine of this run. The deck of chain4_mirror_1 took
+43.5 s at tt when run alone on it, and 39 to 48 s with four or eight copies side by side, against 23 s in the
+bench run on d6f8e29, so the machine and not the load set the pace. Every side state of every arc is tabulated, 12
+pairs of input and state for a full adder, so each cell takes about 890 runs at tt and 780 at ss. The plan budgets
+about 3,000 runs and 10 minutes on 8 cores for the two corners of five cells. Two cells took 3,336 runs and 672 s
+in this run, so five cells would take about 8,300 runs and 28 minutes at its pace.
 
-The routed block exs_demo of the same run holds 8 instances of each cell. signoff's routed check passed LVS and
-KLayout DRC with no violation, and found every instance of both cells as now drawn. The flow figures of that run
-are in the exs_demo Place and Route Report.
+The routed block exs_demo of the same run holds 8 instances of each cell. signoff's routed check passed LVS (3,482
+devices match) and KLayout DRC with no violation, and found every instance of both cells as now drawn. The flow
+figures of that run are in the exs_demo Place and Route Report.
 
 The wall time of each CI step of the run is given below. The tests and the sign-off run inside ``make check``,
 whose own share is listed under it.
@@ -681,25 +773,25 @@ whose own share is listed under it.
 Step                                             Time (s)
 ===============================================  ===========
 Tools (make, git and uv found)                   0
-make (venv, GDS, LEF, extraction, Liberty,       435
+make (venv, GDS, LEF, extraction, Liberty,       880
 Verilog, bench decks and the routed block)
-\   characterisation at tt and ss                334
-\   place and route of exs_demo                  70
-make check                                       695
-\   pytest (559 tests)                           35
-\   signoff spec (36 bench runs)                 629
-\   signoff arcs                                 43
-\   signoff faults                               27
-\   signoff abutment                             21
-\   signoff routed                               17
-\   signoff logic                                16
-\   signoff drc                                  6
+\   characterisation at tt and ss                672
+\   place and route of exs_demo                  143
+make check                                       1,270
+\   pytest (809 tests, 1 expected failure)       120
+\   signoff spec (36 bench runs)                 1,080
+\   signoff arcs                                 248
+\   signoff abutment                             234
+\   signoff faults                               65
+\   signoff routed                               60
+\   signoff logic                                51
+\   signoff drc                                  16
 ===============================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 1 s or less. signoff ran up to eight bench decks at a time. The whole run took
-1,130 s, against the 60 minutes allowed, with the benches at 10.5 minutes against the 16 of the budget and place
-and route at 1.2 minutes against its 6. The ripple study is not built yet, and its step is not timed.
+time. Every other check took 4 s or less. signoff ran up to eight bench decks at a time, the 32-bit chains first.
+The whole run took 2,150 s (35.8 minutes), against the 60 minutes allowed. The ripple study is not built yet, and
+its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI

@@ -37,7 +37,7 @@ make check
 
 | Command      | Action                                                                                                                  |
 | ------------ | ----------------------------------------------------------------------------------------------------------------------- |
-| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell and the kit cells of the benches with `signoff extract`, characterises the library at tt and ss into build/lib, writes the Verilog models with their specify blocks to build/verilog and the bench decks to build/benches, and places and routes the block exs_demo with OpenROAD-flow-scripts in build/block |
+| `make`       | Makes the Python venv in .venv if it is missing, writes the GDS of every cell to build/gds and its LEF with Magic to build/lef, extracts each cell and the kit cells of the benches with `signoff extract`, characterises the library at tt and ss into build/lib, writes the Verilog models with their specify blocks to build/verilog, the bench decks to build/benches and the signoff entries of the registry to build/registry, and places and routes the block exs_demo with OpenROAD-flow-scripts in build/block |
 | `make check` | Builds what is missing, runs the tests with pytest, runs the sign-off with `signoff run signoff/exsumma.toml` and then judges the kit reference rows with exsumma.reference (the kit rows whose figure binds the library's cells, which the specification marks stretch because signoff refuses a binding row on a bench of kit cells only) |
 | `make test`  | Builds what is missing and runs the tests. Several tests read the built views and extracted netlists, so pytest alone on a fresh clone fails them |
 | `make views` | Copies the built LEF, Liberty, Verilog, bench decks and signoff entries over the committed files in lef/, lib/, verilog/, benches/ and signoff/cells.toml, after a change |
@@ -60,7 +60,7 @@ The kit is read from PDK_ROOT, which defaults to /opt/pdk and must hold ihp-sg13
 | KLayout        | 0.30.8            | signoff                 |
 | ngspice        | 45                | `make`, signoff, `make probes` |
 | netgen         | 1.5.321           | signoff                 |
-| Yosys          | 0.69              | `make` (the block), signoff |
+| Yosys          | 0.69              | `make` (the block), signoff, tests |
 | OpenROAD       | 26Q2              | `make` (the block)      |
 | Icarus Verilog | 13.0              | signoff                 |
 | uv             | any               | `make` (the venv)       |
