@@ -268,10 +268,6 @@ class Point:
         return str(n) if n == p else f"{n}/{p}"
 
 
-COMMITTED = Point(carry_n=720, carry_p=920, ci_n=720, ci_p=920, co_fingers=1,
-                  sum_n=300, sum_p=400, s_n=480, s_p=620, s_fingers=1)
-
-
 def read_point(text):
     values = dict(re.findall(r"(\w+)=(\d+)", text))
     names = [field.name for field in fields(Point)]

@@ -22,6 +22,10 @@ from exsumma.characterise import spiceinit
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "sweep"
 COMMITTED_CDL = ROOT / "cells" / "exs_fa_mirror_1" / "exs_fa_mirror_1.cdl"
+
+# sizes of the drawn exs_fa_mirror_1
+COMMITTED = S.Point(carry_n=720, carry_p=920, ci_n=720, ci_p=920, co_fingers=1,
+                    sum_n=300, sum_p=400, s_n=480, s_p=620, s_fingers=1)
 FIG2C_HEADER = "time v(a) v(b) v(ci) v(s) v(co) i(vdut)"
 
 
@@ -162,7 +166,7 @@ def fake_ngspice(tmp_path, monkeypatch, body):
 
 def one_run(tmp_path):
     netlist = tmp_path / "exs_fa_mirror_1.spice"
-    netlist.write_text(S.spice(S.cdl("exs_fa_mirror_1", S.COMMITTED)))
+    netlist.write_text(S.spice(S.cdl("exs_fa_mirror_1", COMMITTED)))
     kit = tmp_path / "kit.spice"
     kit.write_text("* kit cells\n")
     run = S.Run("drive1_point00", "fig2c_mirror_1", "tt", netlist)
@@ -200,14 +204,14 @@ def test_failed_run_fails_the_sweep(tmp_path, monkeypatch, capsys):
 # ----------------------------------------------------------------------------
 
 def test_cdl_at_committed_sizes():
-    written, committed = S.cdl("exs_fa_mirror_1", S.COMMITTED), COMMITTED_CDL.read_text()
+    written, committed = S.cdl("exs_fa_mirror_1", COMMITTED), COMMITTED_CDL.read_text()
     assert devices(written) == devices(committed)
     assert ports(written) == ports(committed)
     assert sum(devices(committed).values()) == 28
 
 
 def test_extra_fingers_are_parallel_devices():
-    point = replace(S.COMMITTED, ci_n=1440, ci_p=1840, co_fingers=3, s_fingers=2)
+    point = replace(COMMITTED, ci_n=1440, ci_p=1840, co_fingers=3, s_fingers=2)
     lines = {line.split()[0]: line.split()[1:] for line in S.cdl("exs_fa_mirror_2", point).splitlines()
              if line.startswith("M")}
     assert lines["MN3B"] == lines["MN3"] and lines["MP3B"] == lines["MP3"]
@@ -226,7 +230,7 @@ def test_extra_fingers_are_parallel_devices():
 ])
 def test_bad_sizes_refused(change, message):
     with pytest.raises(S.SweepError, match=message):
-        S.cdl("exs_fa_mirror_1", replace(S.COMMITTED, **change))
+        S.cdl("exs_fa_mirror_1", replace(COMMITTED, **change))
 
 
 def test_spice_of_cdl():
@@ -241,22 +245,22 @@ def test_spice_of_cdl():
 def test_grid():
     points = S.grid(plan(1))
     assert len(set(points)) == len(points)
-    assert S.COMMITTED in points
+    assert COMMITTED in points
     for point in points:
         S.cdl("exs_fa_mirror_1", point)
     assert any(S.drawn(point) is None for point in points)
-    doubled = S.grid(plan(2), S.COMMITTED)
-    assert replace(S.COMMITTED, co_fingers=2, s_fingers=2) in doubled
+    doubled = S.grid(plan(2), COMMITTED)
+    assert replace(COMMITTED, co_fingers=2, s_fingers=2) in doubled
     core = lambda point: (point.carry_n, point.carry_p, point.sum_n, point.sum_p)
-    assert all(core(point) == core(S.COMMITTED) and point.co_fingers == point.s_fingers == 2 for point in doubled)
+    assert all(core(point) == core(COMMITTED) and point.co_fingers == point.s_fingers == 2 for point in doubled)
     assert all(S.drawn(point) is None for point in doubled)
 
 
 def test_drawn_names_the_reason():
-    assert S.drawn(S.COMMITTED) is None
-    assert "carry_p" in S.drawn(replace(S.COMMITTED, carry_p=1240, ci_p=1240))
-    assert "CI devices" in S.drawn(replace(S.COMMITTED, ci_n=1440, ci_p=1840))
-    assert "sum_n" in S.drawn(replace(S.COMMITTED, sum_n=650))
+    assert S.drawn(COMMITTED) is None
+    assert "carry_p" in S.drawn(replace(COMMITTED, carry_p=1240, ci_p=1240))
+    assert "CI devices" in S.drawn(replace(COMMITTED, ci_n=1440, ci_p=1840))
+    assert "sum_n" in S.drawn(replace(COMMITTED, sum_n=650))
 
 
 @pytest.mark.parametrize("first", [True, False])
@@ -401,7 +405,7 @@ def test_values_at_the_limits_taken(cell, path, value):
 
 def test_unknown_circuit_has_no_schematic():
     with pytest.raises(S.SweepError, match="circuit 'ladder'"):
-        S.cdl("exs_fa_mirror_1", S.COMMITTED, edited("exs_fa_mirror_1", ["circuit"], "ladder"))
+        S.cdl("exs_fa_mirror_1", COMMITTED, edited("exs_fa_mirror_1", ["circuit"], "ladder"))
 
 
 def test_goal_not_in_the_limits_refused():
@@ -466,10 +470,10 @@ def test_grid_matches_the_former_grid():
 def test_point_numbers_pinned():
     points = S.grid(plan(1))
     assert len(points) == 24
-    assert points[8] == S.COMMITTED
-    assert points[0] == replace(S.COMMITTED, carry_p=820, ci_p=820)
-    assert points[15] == replace(S.COMMITTED, sum_n=640, sum_p=740, s_n=720, s_p=920)
-    assert points[16] == replace(S.COMMITTED, carry_p=1240, ci_p=1240)
+    assert points[8] == COMMITTED
+    assert points[0] == replace(COMMITTED, carry_p=820, ci_p=820)
+    assert points[15] == replace(COMMITTED, sum_n=640, sum_p=740, s_n=720, s_p=920)
+    assert points[16] == replace(COMMITTED, carry_p=1240, ci_p=1240)
     doubled = S.grid(plan(2), drawn_core())
     assert doubled[0] == S.read_core(ROOT / "cells" / "exs_fa_mirror_2" / "extracted.rst")
     assert [(point.s_n, point.s_p) for point in doubled] == [(480, 620), (720, 920), (960, 1240)]
@@ -477,7 +481,7 @@ def test_point_numbers_pinned():
 
 def test_core_ci_not_whole_fingers_refused():
     with pytest.raises(S.SweepError, match="not whole fingers"):
-        S.grid(plan(2), replace(S.COMMITTED, ci_n=1080))
+        S.grid(plan(2), replace(COMMITTED, ci_n=1080))
 
 
 # ----------------------------------------------------------------------------
@@ -608,7 +612,7 @@ def ngspice_and_signoff():
 
 def test_point_against_signoff_sim(tmp_path, ngspice_and_signoff):
     netlist = tmp_path / "exs_fa_mirror_1.spice"
-    netlist.write_text(S.spice(S.cdl("exs_fa_mirror_1", S.COMMITTED)))
+    netlist.write_text(S.spice(S.cdl("exs_fa_mirror_1", COMMITTED)))
     run = S.Run("drive1_committed", "fig2c_mirror_1", "tt", netlist)
     ours, _ = S.bench_run(run, tmp_path, S.kit_netlist(), spiceinit())
 
@@ -656,7 +660,7 @@ def test_drawn_cell_is_the_pick(cell):
 # ----------------------------------------------------------------------------
 
 def test_confirm_refuses_an_undrawable_point(tmp_path):
-    point = replace(S.COMMITTED, carry_p=1240, ci_p=1240)
+    point = replace(COMMITTED, carry_p=1240, ci_p=1240)
     with pytest.raises(S.SweepError, match="cannot draw"):
         S.extract("exs_fa_mirror_1", point, tmp_path / "point16", S.LIMITS)
     assert not (tmp_path / "point16").exists()
@@ -674,14 +678,14 @@ def test_confirm_fails_when_extraction_fails(tmp_path, monkeypatch):
     (fake / "signoff").chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     with pytest.raises(S.SweepError, match="signoff extract failed"):
-        S.extract("exs_fa_mirror_1", S.COMMITTED, tmp_path / "point08", S.LIMITS)
+        S.extract("exs_fa_mirror_1", COMMITTED, tmp_path / "point08", S.LIMITS)
     assert "extraction refused" in (tmp_path / "point08" / "extract.log").read_text()
 
 
 def test_confirm_extracts_what_make_extracts(tmp_path, ngspice_and_signoff):
     made = ROOT / "build" / "extracted" / "exs_fa_mirror_1.spice"
     assert made.is_file(), "run make first"
-    netlist = S.extract("exs_fa_mirror_1", S.COMMITTED, tmp_path / "point08", S.LIMITS)
+    netlist = S.extract("exs_fa_mirror_1", COMMITTED, tmp_path / "point08", S.LIMITS)
     body = lambda path: [line for line in path.read_text().splitlines() if not line.startswith("*")]
     assert body(netlist) == body(made)
 
@@ -696,7 +700,7 @@ def test_one_point_end_to_end(tmp_path, confirm, ngspice_and_signoff):
     argv += ["--confirm"] if confirm else ["--points", "8"]
     assert S.main(argv) == 0
     table = cells / "exs_fa_mirror_1" / ("extracted.rst" if confirm else "sweep.rst")
-    assert S.read_core(table) == S.COMMITTED
+    assert S.read_core(table) == COMMITTED
     text = table.read_text()
     command = "--drive 1 --confirm)" if confirm else "--drive 1 --points 8)"
     assert text.startswith(f".. Written by exsumma.sweep (python -m exsumma.sweep {command}")
