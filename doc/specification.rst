@@ -766,32 +766,36 @@ The routed block exs_demo of the same run holds 8 instances of each cell. signof
 devices match) and KLayout DRC with no violation, and found every instance of both cells as now drawn. The flow
 figures of that run are in the exs_demo Place and Route Report.
 
-The wall time of each CI step of the run is given below. The tests and the sign-off run inside ``make check``,
-whose own share is listed under it.
+The code of the head of main is commit 08fa4b4, which moves one constant from the sweep into its test after
+2d3d607. One run of ``bash .ci/run`` with an empty HOME on a fresh clone of 08fa4b4, on the same machine
+(2026-12-20), ended with exit status 0 and SIGNOFF OPEN. Its 36 post logs and its Liberty equal those of the run on
+2d3d607 byte for byte, so every figure above holds for it too. Its clone lay beside the locked copy, and signoff's
+lock check passed there. The wall time of each of its CI steps is given below. The tests and the sign-off run inside
+``make check``, whose own share is listed under it.
 
 ===============================================  ===========
 Step                                             Time (s)
 ===============================================  ===========
-Tools (make, git and uv found)                   0
-make (venv, GDS, LEF, extraction, Liberty,       880
+Tools (make, git and uv found)                   1
+make (venv, GDS, LEF, extraction, Liberty,       847
 Verilog, bench decks and the routed block)
-\   characterisation at tt and ss                672
-\   place and route of exs_demo                  143
-make check                                       1,270
-\   pytest (809 tests, 1 expected failure)       120
-\   signoff spec (36 bench runs)                 1,080
-\   signoff arcs                                 248
-\   signoff abutment                             234
-\   signoff faults                               65
-\   signoff routed                               60
-\   signoff logic                                51
-\   signoff drc                                  16
+\   characterisation at tt and ss                632
+\   place and route of exs_demo                  154
+make check                                       1,325
+\   pytest (815 tests, 1 expected failure)       135
+\   signoff spec (36 bench runs)                 1,121
+\   signoff arcs                                 500
+\   signoff logic                                251
+\   signoff faults                               62
+\   signoff routed                               52
+\   signoff abutment                             20
+\   signoff drc                                  17
 ===============================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 4 s or less. signoff ran up to eight bench decks at a time, the 32-bit chains first.
-The whole run took 2,150 s (35.8 minutes), against the 60 minutes allowed. The ripple study is not built yet, and
-its step is not timed.
+time. Every other check took 3 s or less. signoff ran up to eight bench decks at a time, the 32-bit chains first.
+The whole run took 2,172 s (36.2 minutes), against the 60 minutes allowed. The run on 2d3d607 took 2,150 s, with
+make at 880 s and make check at 1,270 s. The ripple study is not built yet, and its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI
