@@ -42,6 +42,18 @@ def reference_rows(limits):
     return found
 
 
+def goal_ratio(goal, limits):
+    """Figures (BENCH.FIGURE) over and under the line of a goal that is a
+    ratio of two spec rows, or None for a goal with no formula."""
+    if "value" not in goal:
+        return None
+    spec = {row["name"]: row["figure"] for row in limits.get("spec", [])}
+    match = re.fullmatch(r"\s*spec\.(\w+)\s*/\s*spec\.(\w+)\s*", str(goal["value"]))
+    if not match or match.group(1) not in spec or match.group(2) not in spec:
+        raise ReferenceError(f"goal {goal.get('figure')}: {goal['value']!r} is not a ratio of two spec rows")
+    return spec[match.group(1)], spec[match.group(2)]
+
+
 def printed(log):
     """Figures that a post script printed, by name."""
     if not log.is_file():

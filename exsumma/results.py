@@ -6,7 +6,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 import textwrap
 import tomllib
@@ -14,7 +13,7 @@ from io import StringIO
 from pathlib import Path
 
 from exsumma import benches, registry
-from exsumma.reference import CORNERS, ReferenceError, printed
+from exsumma.reference import CORNERS, ReferenceError, goal_ratio, printed
 from exsumma.registry import KIT_TAG
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "exsumma.limits.toml"
@@ -92,18 +91,11 @@ def read_report(path):
 def goal_rows(limits):
     """Each goal of the limits by its figure name: (bound text, ratio of two
     spec rows or None)."""
-    spec = {row["name"]: row["figure"] for row in limits.get("spec", [])}
     found = {}
     for goal in limits.get("goal", []):
         bound = " and ".join(f"at {word} {goal[key]:g}" for key, word in (("min", "least"), ("max", "most"))
                              if key in goal)
-        ratio = None
-        if "value" in goal:
-            match = re.fullmatch(r"\s*spec\.(\w+)\s*/\s*spec\.(\w+)\s*", goal["value"])
-            if not match or match.group(1) not in spec or match.group(2) not in spec:
-                raise ResultsError(f"goal {goal['figure']}: {goal['value']!r} is not a ratio of two spec rows")
-            ratio = (spec[match.group(1)], spec[match.group(2)])
-        found[goal["figure"]] = (bound or "none", ratio)
+        found[goal["figure"]] = (bound or "none", goal_ratio(goal, limits))
     return found
 
 

@@ -269,3 +269,19 @@ def test_results_need_every_log(tmp_path, capsys):
     assert results.main(["--spec", str(tmp_path), "--run", "a test run", "--out", str(tmp_path / "doc")]) == 1
     assert not (tmp_path / "doc").exists()
     assert "no post log" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, message", [
+    ("spec.fig2c_kit_delay * spec.fig2c_mirror_1_delay", "not a ratio of two spec rows"),
+    ("spec.fig2c_kit_delay / spec.fig2c_mirror_9_delay", "not a ratio of two spec rows"),
+    ("", "not a ratio of two spec rows"),
+])
+def test_goal_that_is_no_ratio_of_rows_refused(value, message):
+    with pytest.raises(reference.ReferenceError, match=message):
+        reference.goal_ratio({"figure": "mirror_1_speedup", "value": value}, GOAL_LIMITS)
+
+
+def test_goal_ratio_names_both_figures():
+    goal = GOAL_LIMITS["goal"][1]
+    assert reference.goal_ratio(goal, GOAL_LIMITS) == ("fig2c_kit.delay_ps", "fig2c_mirror_1.delay_ps")
+    assert reference.goal_ratio(GOAL_LIMITS["goal"][0], GOAL_LIMITS) is None
