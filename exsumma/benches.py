@@ -303,15 +303,16 @@ def designs(name, cells=None):
     return [subject(tag, cells)[0]]
 
 
-def standalone(name, corner, netlists, step=None, given=None):
+def standalone(name, corner, netlists, step=None, given=None, cells=None):
     """A deck that runs without signoff: the corner's models and the cells
     that signoff extract wrote, kit cells included. given maps a cell to a
     netlist of its own, which is included in place of the extracted one."""
-    cells = list(KIT_CELLS) + designs(name)
+    cells = registry.load() if cells is None else cells
+    subcircuits = list(KIT_CELLS) + designs(name, cells)
     given = given or {}
-    title, body = deck(name, step).split("\n", 1)
+    title, body = deck(name, step, cells).split("\n", 1)
     header = [title, f".lib cornerMOSlv.lib {corner.process}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
-    for cell in cells:
+    for cell in subcircuits:
         netlist = Path(given[cell] if cell in given else Path(netlists) / f"{cell}.spice").resolve()
         if not netlist.is_file():
             raise ValueError(f"{netlist}: no netlist of {cell}; run signoff extract first")

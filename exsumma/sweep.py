@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from exsumma import benches, chain, figures, mirror, registry
+from exsumma import benches, chain, figures, mirror, reference, registry
 from exsumma.characterise import CORNERS, CharacteriseError, check_complete, ngspice, spiceinit
 from exsumma.measure import MeasureError, read_wrdata
 
@@ -433,7 +433,6 @@ def rules(limits, sweep_plan):
         data = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SweepError(f"{limits}: {error}") from None
-    spec = {row["name"]: row for row in data.get("spec", [])}
     binding = []
     for row in data.get("spec", []):
         if row.get("stretch") or row["figure"].partition(".")[0] not in sweep_plan.benches:
@@ -444,10 +443,12 @@ def rules(limits, sweep_plan):
     goals = []
     for name in sweep_plan.goals + sweep_plan.kept:
         row = next((goal for goal in data.get("goal", []) if goal["figure"] == name), None)
-        match = row and re.fullmatch(r"spec\.(\w+)\s*/\s*spec\.(\w+)", row.get("value", ""))
-        if not match or match.group(1) not in spec or match.group(2) not in spec:
+        try:
+            ratio = row and reference.goal_ratio(row, data)
+        except reference.ReferenceError as error:
+            raise SweepError(f"{limits}: {error}") from None
+        if not ratio:
             raise SweepError(f"{limits}: no goal {name} as a ratio of two spec rows")
-        ratio = (spec[match.group(1)]["figure"], spec[match.group(2)]["figure"])
         goals.append(Rule(name, name, row.get("min"), row.get("max"), ratio))
     kept = goals[len(sweep_plan.goals):]
     return binding + kept, goals[:len(sweep_plan.goals)]
@@ -532,16 +533,16 @@ def kit_netlist():
     return path
 
 
-def bench_run(run, work, kit, init):
+def bench_run(run, work, kit, init, cells=None):
     """Figures of one bench run and its wall time. Every failure names the run."""
     folder = run.folder(work)
     given = {cell: kit[cell] if isinstance(kit, dict) else kit for cell in benches.KIT_CELLS}
-    for cell in benches.designs(run.bench):
+    for cell in benches.designs(run.bench, cells):
         given[cell] = run.netlist
     started = time.monotonic()
     try:
-        ngspice(folder, benches.standalone(run.bench, CORNERS[run.corner], work, given=given), init)
-        found = measured(run.bench, folder, CORNERS[run.corner].vdd)
+        ngspice(folder, benches.standalone(run.bench, CORNERS[run.corner], work, given=given, cells=cells), init)
+        found = measured(run.bench, folder, CORNERS[run.corner].vdd, cells)
     except (CharacteriseError, MeasureError, ValueError, OSError) as error:
         message = str(error)
         raise SweepError(message if str(folder) in message else f"{folder}: {message}") from None
@@ -549,23 +550,23 @@ def bench_run(run, work, kit, init):
     return found, time.monotonic() - started
 
 
-def measured(name, folder, vdd):
+def measured(name, folder, vdd, cells=None):
     """Figures of a bench from the waveform that its run left in folder,
     which must reach the bench's stop time."""
-    kind, _, bits = benches.parts(name)
+    kind, _, bits = benches.parts(name, cells)
     probes = chain.probes(bits) if kind == "chain" else figures.probes(kind)
     wave = read_wrdata(Path(folder) / "wave.txt", probes)
-    check_complete(wave, stop_time(name), folder)
+    check_complete(wave, stop_time(name, cells), folder)
     if kind == "chain":
         return chain.chain_figures(wave, bits, vdd)
     return (figures.fig2c_figures if kind == "fig2c" else figures.fanout_figures)(wave, vdd)
 
 
-def run_all(runs, work, kit, init, log=sys.stderr, jobs=None):
+def run_all(runs, work, kit, init, log=sys.stderr, jobs=None, cells=None):
     """Every run on a pool of one worker per core; the first failure stops the sweep."""
     results, total = {}, len(runs)
     with ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
-        futures = {pool.submit(bench_run, run, work, kit, init): run for run in runs}
+        futures = {pool.submit(bench_run, run, work, kit, init, cells): run for run in runs}
         try:
             for future in as_completed(futures):
                 results[futures[future]] = future.result()
@@ -579,9 +580,9 @@ def run_all(runs, work, kit, init, log=sys.stderr, jobs=None):
     return results
 
 
-def longest_first(run):
-    kind, _, bits = benches.parts(run.bench)
-    return -stop_time(run.bench) * (bits or 1) * (len(benches.FANOUTS) if kind == "fanout" else 1)
+def longest_first(run, cells=None):
+    kind, _, bits = benches.parts(run.bench, cells)
+    return -stop_time(run.bench, cells) * (bits or 1) * (len(benches.FANOUTS) if kind == "fanout" else 1)
 
 
 # ----------------------------------------------------------------------------
@@ -989,9 +990,9 @@ def sweep(stage, options, cells):
         point_netlist = netlist(label, sweep_plan.cell, point)
         labels.append(label)
         runs += [Run(label, bench, corner, point_netlist) for bench in sweep_plan.benches for corner in CORNERS]
-    runs.sort(key=longest_first)
+    runs.sort(key=lambda run: longest_first(run, cells))
 
-    results = run_all(runs, work, kit, init, jobs=options.jobs)
+    results = run_all(runs, work, kit, init, jobs=options.jobs, cells=cells)
     figures_by_run = {(run.label, run.bench, run.corner): found for run, (found, _) in results.items()}
     references = {corner: {f"{run.bench}.{key}": reading for run, (found, _) in results.items()
                            if run.label in ("kit", core_label) and run.corner == corner

@@ -355,3 +355,21 @@ def measured_deck(name, corner, step):
                          f"{edge_in}=1 targ v({output.lower()}) val=0.6 td={start:.4e} {edge_out}=1")
     text = benches.standalone(name, corner, NETLISTS, step)
     return text.replace("wrdata wave.txt", "\n".join(lines) + "\n* wrdata wave.txt")
+
+
+def test_standalone_deck_of_another_registry(tmp_path):
+    (tmp_path / "cells").mkdir()
+    cells = one_cell(tmp_path / "cells", "CO S A B CI VDD VSS")
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in benches.KIT_CELLS + ("exs_fa_probe_1",):
+        (netlists / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+
+    class Corner:
+        process, temp, vdd = "tt", 25, 1.2
+
+    deck = benches.standalone("fig2c_probe_1", Corner, netlists, cells=cells)
+    assert f".include {(netlists / 'exs_fa_probe_1.spice').resolve()}" in deck
+    assert "xdut co s a b ci vdut vss exs_fa_probe_1" in deck
+    with pytest.raises(ValueError, match="not a bench"):
+        benches.standalone("fig2c_probe_1", Corner, netlists)

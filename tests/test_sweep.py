@@ -696,6 +696,7 @@ def test_confirm_extracts_what_make_extracts(tmp_path, ngspice_and_signoff):
 def test_one_point_end_to_end(tmp_path, confirm, ngspice_and_signoff):
     cells = tmp_path / "cells"
     shutil.copytree(CASES / "quick", cells)
+    shutil.copy(COMMITTED_CDL, cells / "exs_fa_mirror_1")
     argv = ["--drive", "1", "--cells", str(cells), "--work", str(tmp_path / "work"), "--jobs", "2"]
     argv += ["--confirm"] if confirm else ["--points", "8"]
     assert S.main(argv) == 0
