@@ -766,36 +766,37 @@ The routed block exs_demo of the same run holds 8 instances of each cell. signof
 devices match) and KLayout DRC with no violation, and found every instance of both cells as now drawn. The flow
 figures of that run are in the exs_demo Place and Route Report.
 
-The code of the head of main is commit 08fa4b4, which moves one constant from the sweep into its test after
-2d3d607. One run of ``bash .ci/run`` with an empty HOME on a fresh clone of 08fa4b4, on the same machine
-(2026-12-20), ended with exit status 0 and SIGNOFF OPEN. Its 36 post logs and its Liberty equal those of the run on
-2d3d607 byte for byte, so every figure above holds for it too. Its clone lay beside the locked copy, and signoff's
-lock check passed there. The wall time of each of its CI steps is given below. The tests and the sign-off run inside
+The code of the head of main is commit 9949e55. After 2d3d607 it moves one constant from the sweep into its test,
+shares one parser of a goal's ratio formula between the sweep and the result tables, and passes the sweep's cell
+folder to its decks. One run of ``bash .ci/run`` with an empty HOME on a fresh clone of 9949e55, on the same
+machine (2026-12-20), ended with exit status 0 and SIGNOFF OPEN. Its signoff figures and its tt Liberty equal those
+above, so every figure of this section holds for it too. Its clone lay beside the locked copy, and signoff's lock
+check passed there. The wall time of each of its CI steps is given below. The tests and the sign-off run inside
 ``make check``, whose own share is listed under it.
 
 ===============================================  ===========
 Step                                             Time (s)
 ===============================================  ===========
-Tools (make, git and uv found)                   1
-make (venv, GDS, LEF, extraction, Liberty,       847
+Tools (make, git and uv found)                   0
+make (venv, GDS, LEF, extraction, Liberty,       934
 Verilog, bench decks and the routed block)
-\   characterisation at tt and ss                632
-\   place and route of exs_demo                  154
-make check                                       1,325
-\   pytest (815 tests, 1 expected failure)       135
-\   signoff spec (36 bench runs)                 1,121
-\   signoff arcs                                 500
-\   signoff logic                                251
-\   signoff faults                               62
-\   signoff routed                               52
-\   signoff abutment                             20
-\   signoff drc                                  17
+\   characterisation at tt and ss                720
+\   place and route of exs_demo                  151
+make check                                       1,330
+\   pytest (820 tests, 1 expected failure)       122
+\   signoff spec (36 bench runs)                 1,149
+\   signoff arcs                                 592
+\   signoff logic                                266
+\   signoff abutment                             261
+\   signoff faults                               53
+\   signoff routed                               42
+\   signoff drc                                  15
 ===============================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 3 s or less. signoff ran up to eight bench decks at a time, the 32-bit chains first.
-The whole run took 2,172 s (36.2 minutes), against the 60 minutes allowed. The run on 2d3d607 took 2,150 s, with
-make at 880 s and make check at 1,270 s. The ripple study is not built yet, and its step is not timed.
+time. Every other check took 2 s or less. signoff ran up to eight bench decks at a time, the 32-bit chains first.
+The whole run took 2,264 s (37.7 minutes), against the 60 minutes allowed. The runs on 2d3d607 and 08fa4b4 took
+2,150 s and 2,172 s. The ripple study is not built yet, and its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI
