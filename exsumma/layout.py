@@ -118,7 +118,7 @@ class Island:
         what = f"island {index}"
         if not isinstance(spec, dict):
             raise RecipeError(f"{what}: expected a dict, got {type(spec).__name__}")
-        unknown = set(spec) - {"band", "bottom", "width", "gates", "diffusion", "left", "right"}
+        unknown = set(spec) - {"band", "bottom", "width", "gates", "diffusion", "left", "right", "pad"}
         if unknown:
             raise RecipeError(f"{what}: unknown keys {', '.join(sorted(map(repr, unknown)))}")
         for key in ("band", "bottom", "width", "gates", "diffusion"):
@@ -164,17 +164,29 @@ class Island:
                               f"for {len(self.gates)} gates")
         self.regions = [self.region(number, entry, what) for number, entry in enumerate(diffusion)]
         narrowest = T.CONT + 2 * T.CONT_ACTIV_ENCLOSURE
-        if self.width < narrowest and any(net is not None for net, _, _ in self.regions):
+        self.pad = spec.get("pad")
+        if self.pad is not None and (not isinstance(self.pad, str) or self.pad not in T.PAD_SIDES):
+            raise RecipeError(f"{what}: pad {self.pad!r} must be one of {', '.join(map(repr, T.PAD_SIDES))}")
+        if self.pad is not None and self.width >= narrowest:
+            raise RecipeError(f"{what}: Activ {um(self.width)} um wide holds a contact, so it takes no pad")
+        if self.pad is None and self.width < narrowest and any(net is not None for net, _, _ in self.regions):
             raise RecipeError(f"{what}: Activ {um(self.width)} um wide cannot hold a contact, "
-                              f"which needs {um(narrowest)} um")
+                              f"which needs {um(narrowest)} um; give the island a pad")
 
+        # A pad beside the gate keeps the Gat.d space to its GatPoly, so the
+        # end contact sits further out than Cnt.f alone would put it.
         half = T.GATE_LENGTH // 2
-        end = T.CONT_GATE_SPACE + T.CONT + T.CONT_ACTIV_ENCLOSURE
+        if self.pad is None:
+            space, nearest = T.CONT_GATE_SPACE, "the end contact"
+            end = space + T.CONT + T.CONT_ACTIV_ENCLOSURE
+        else:
+            space, nearest = T.POLY_ACTIV_SPACE, "the end pad"
+            end = space + T.CONT + 2 * T.CONT_ACTIV_ENCLOSURE
         extension = {side: to_nm(spec.get(side, 0), f"{what}: {side}") for side in ("left", "right")}
         for side, value in extension.items():
             if value < 0:
                 raise RecipeError(f"{what}: {side} extension {um(value)} um is negative, which would bring "
-                                  f"the end contact closer than {um(T.CONT_GATE_SPACE)} um to the gate")
+                                  f"{nearest} closer than {um(space)} um to the gate")
         self.left = self.gates[0][0] - half - end - extension["left"]
         self.right = self.gates[-1][0] + half + end + extension["right"]
         self.box = (self.left, self.bottom, self.right, self.top)
@@ -194,6 +206,13 @@ class Island:
         for number in (0, len(self.regions) - 1):
             if self.regions[number][0] is None:
                 raise RecipeError(f"{what}: end region {number} must be contacted")
+
+        self.pads = {}
+        if self.pad is not None:
+            for number, (net, _, _) in enumerate(self.regions):
+                if net is not None:
+                    self.pads[number] = self.pad_box(number, what, band)
+        self.boxes = [self.box] + list(self.pads.values())
 
     def region(self, number, entry, what):
         if entry is None:
@@ -220,9 +239,43 @@ class Island:
         before, after = self.gates[number - 1][0], self.gates[number][0]
         return (before + half + after - half) // 2
 
+    def pad_box(self, number, what, band):
+        reach = T.CONT // 2 + T.CONT_ACTIV_ENCLOSURE
+        x = self.region_x(number)
+        rows = self.contacts(number, what)
+        if self.pad == "bottom":
+            pad = (x - reach, min(self.bottom, rows[0] - T.CONT_ACTIV_ENCLOSURE), x + reach, self.top)
+        else:
+            pad = (x - reach, self.bottom, x + reach, max(self.top, rows[-1] + T.CONT + T.CONT_ACTIV_ENCLOSURE))
+
+        low, high = band["y"]
+        if pad[1] < low or pad[3] > high:
+            raise RecipeError(f"{what}: pad of region {number} reaches {um(pad[1])} to {um(pad[3])}, outside "
+                              f"band {self.band} ({um(low)} to {um(high)})")
+
+        # gates on both sides of the region
+        half = T.GATE_LENGTH // 2
+        for gate, _ in self.gates[max(number - 1, 0):number + 1]:
+            distance = max(pad[0] - (gate + half), (gate - half) - pad[2])
+            if distance < T.POLY_ACTIV_SPACE:
+                raise RecipeError(f"{what}: pad of region {number} is {um(distance)} um from the gate at "
+                                  f"{um(gate)}, less than {um(T.POLY_ACTIV_SPACE)} um")
+        return pad
+
     def contacts(self, number, what):
         net, span, _ = self.regions[number]
         low, high = self.bottom + T.CONT_ACTIV_ENCLOSURE, self.top - T.CONT_ACTIV_ENCLOSURE
+
+        # a pad reaches out on its own side, up to the band edge
+        if self.pad is not None:
+            band_low, band_high = T.BANDS[self.band]["y"]
+            if self.pad == "bottom":
+                low, default = band_low + T.CONT_ACTIV_ENCLOSURE, high - T.CONT
+            else:
+                high, default = band_high - T.CONT_ACTIV_ENCLOSURE, low
+            if span is None:
+                return [default]
+
         if span is not None:
             if span[0] < low or span[1] > high or span[1] - span[0] < T.CONT:
                 raise RecipeError(f"{what}: region {number} contact span {um(span[0])} to {um(span[1])} "
@@ -257,7 +310,7 @@ def build(recipe):
                               f"leaves the cell (0 to {um(width)})")
     for number, island in enumerate(islands):
         for other in islands[number + 1:]:
-            distance = box_distance(island.box, other.box)
+            distance = min(box_distance(box, other_box) for box in island.boxes for other_box in other.boxes)
             if distance < T.ACTIV_SPACE:
                 raise RecipeError(f"islands in bands {island.band} and {other.band} are {um(round(distance))} um "
                                   f"apart, less than {um(T.ACTIV_SPACE)} um")
@@ -274,6 +327,8 @@ def build(recipe):
 
     for island in islands:
         drawing.add("Activ", *island.box)
+        for pad in island.pads.values():
+            drawing.add("Activ", *pad)
         what = f"island in band {island.band}"
         for number, (net, _, style) in enumerate(island.regions):
             if net is None:
@@ -455,7 +510,7 @@ def check_poly(islands, poly, taps, width):
                     raise RecipeError(f"GatPoly of net {net} at x = {um(box[0])} to {um(box[2])} crosses Activ "
                                       f"of band {island.band} outside a declared gate")
                 continue
-            distance = box_distance(box, island.box)
+            distance = min(box_distance(box, activ) for activ in island.boxes)
             if distance < T.POLY_ACTIV_SPACE:
                 kind = "row crossing" if crossing else "GatPoly"
                 raise RecipeError(f"{kind} of net {net} at x = {um(box[0])} to {um(box[2])} is "

@@ -35,28 +35,33 @@ BANDS = {
 # ----------------------------------------------------------------------------
 # Kit rules used while drawing
 # ----------------------------------------------------------------------------
+# Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
 
-GATE_LENGTH = 130
-MIN_WIDTH = 150
-WIDTH_GRID = 10
-DRAW_GRID = 5
-MAX_COORDINATE_UM = 1000
+GATE_LENGTH          = 130       # Gat.a1, Gat.a2
+MIN_WIDTH            = 150       # Act.a
+WIDTH_GRID           = 10
+DRAW_GRID            = 5
+MAX_COORDINATE_UM    = 1000
 
-CONT = 160
-CONT_SPACE = 180
-CONT_ACTIV_ENCLOSURE = 70
-CONT_GATE_SPACE = 110
-CONT_POLY_ENCLOSURE = 70
-POLY_ACTIV_SPACE = 70
-POLY_ENDCAP = 180
-METAL1_ENDCAP = 50
-METAL1_MIN_WIDTH = 160
-METAL1_SPACE = 180
-TAP_CONT_PITCH = 480
-TAP_CONT_OFFSET = 240
-ACTIV_SPACE = 210
-POLY_SPACE = 180
-ACTIV_MIN_AREA = 122000      # nm2
+CONT                 = 160       # Cnt.a
+CONT_SPACE           = 180       # Cnt.b
+CONT_ACTIV_ENCLOSURE = 70        # Cnt.c
+CONT_GATE_SPACE      = 110       # Cnt.f
+CONT_POLY_ENCLOSURE  = 70        # Cnt.d
+POLY_ACTIV_SPACE     = 70        # Gat.d, also holds a contact pad off its gate
+POLY_ENDCAP          = 180       # Gat.c
+METAL1_ENDCAP        = 50        # M1.c1
+METAL1_MIN_WIDTH     = 160       # M1.a
+METAL1_SPACE         = 180       # M1.b
+TAP_CONT_PITCH       = 480
+TAP_CONT_OFFSET      = 240
+ACTIV_SPACE          = 210       # Act.b
+POLY_SPACE           = 180       # Gat.b
+ACTIV_MIN_AREA       = 122000    # Act.d, nm2
+
+# An island narrower than Cnt.a plus twice Cnt.c widens under each contact
+# into a pad, on the side the recipe names.
+PAD_SIDES = ("bottom", "top")
 
 # crossing poly must stay this far from any Activ, so the well tap is cut around it
 CROSSING_CLEARANCE = 70

@@ -3,8 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import copy
+import json
 import math
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -253,6 +256,152 @@ def test_region_count(base, diffusion):
 def test_contact_span(base, span, passes):
     island_in(base, "nl")["diffusion"] = [("VSS", *span), "Y"]
     check(base, passes, "region 0 contact span .* must lie within 0.79 to 1.37 and hold one contact")
+
+
+# ----------------------------------------------------------------------------
+# Narrow islands on pads
+# ----------------------------------------------------------------------------
+
+def narrow(recipe, band, pad, width=0.15):
+    low = T.BANDS[band]["y"][0]
+    island = island_in(recipe, band)
+    island.update(bottom=um(low + 300), width=width, pad=pad)
+    return island
+
+
+@pytest.mark.parametrize("band", list(T.BANDS))
+@pytest.mark.parametrize("pad", T.PAD_SIDES)
+@pytest.mark.parametrize("width, passes, match", [
+    (0.15, True, None), (0.14, False, "at least 0.15 um"),
+    (0.29, True, None), (0.30, False, "Activ 0.3 um wide holds a contact, so it takes no pad"),
+], ids=["0.15", "0.14", "0.29", "0.30"])
+def test_narrow_width(base, band, pad, width, passes, match):
+    narrow(base, band, pad, width)
+    drawing = check(base, passes, match)
+    if drawing:
+        assert len(drawing.shapes["Activ"]) == 3 + len(base["ISLANDS"]) + 2
+
+
+# nl island 0.78 to 0.93 with its gate at 0.96, so the end pads stop 0.07 short
+# of the gate at 0.825 and 1.095
+@pytest.mark.parametrize("pad, low, high", [("bottom", 630, 930), ("top", 780, 1080)])
+def test_pad_shapes(base, pad, low, high):
+    narrow(base, "nl", pad)
+    drawing = layout.build(base)
+    assert (525, 780, 1395, 930) in drawing.shapes["Activ"]
+    column = (895, 300, 1025, 3480)
+    assert column in drawing.shapes["GatPoly"]
+    for left in (525, 1095):
+        pad = (left, low, left + 300, high)
+        assert pad in drawing.shapes["Activ"]
+        assert (left + 70, low + 70, left + 230, high - 70) in drawing.shapes["Cont"]
+        assert layout.box_distance(pad, column) == T.POLY_ACTIV_SPACE
+
+
+@pytest.mark.parametrize("pitch, passes", [(0.57, True), (0.56, False)], ids=["pad 0.07 apart", "pad 0.065 apart"])
+def test_pad_between_gates(base, pitch, passes):
+    base["SITES"] = 5
+    second = round(0.96 + pitch, 3)
+    narrow(base, "nl", "bottom").update(gates=[(0.96, "A"), (second, "A")], diffusion=["VSS", "Y", "VSS"])
+    base["POLY"].append(("column", "A", second, 0.30, 1.62))
+    drawing = check(base, passes, r"island 0 in band nl: pad of region 1 is 0.065 um from the gate at 0.96, "
+                                  r"less than 0.07 um")
+    if drawing:
+        assert (1095, 630, 1395, 930) in drawing.shapes["Activ"]
+
+
+def test_plain_region_takes_no_pad(base):
+    base["SITES"] = 5
+    narrow(base, "nl", "bottom").update(gates=[(0.96, "A"), (1.27, "A")], diffusion=["VSS", None, "VSS"])
+    base["POLY"].append(("column", "A", 1.27, 0.30, 1.62))
+    drawing = layout.build(base)
+    pads = [box for box in drawing.shapes["Activ"] if box[1] == 630]
+    assert pads == [(525, 630, 825, 930), (1405, 630, 1705, 930)]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_negative_extension_beside_pad(base, side):
+    narrow(base, "nl", "bottom")[side] = -0.005
+    with pytest.raises(RecipeError, match=f"{side} extension -0.005 um is negative, which would bring the end pad "
+                                          f"closer than 0.07 um to the gate"):
+        layout.build(base)
+
+
+@pytest.mark.parametrize("band", list(T.BANDS))
+@pytest.mark.parametrize("pad", T.PAD_SIDES)
+@pytest.mark.parametrize("shift, passes", [(0, True), (5, False)], ids=["at band edge", "5 nm out"])
+def test_pad_in_band(base, band, pad, shift, passes):
+    low, high = T.BANDS[band]["y"]
+    bottom = low + 150 - shift if pad == "bottom" else high - 300 + shift
+    narrow(base, band, pad)["bottom"] = um(bottom)
+    check(base, passes, rf"pad of region 0 reaches .* outside band {band}")
+
+
+# nl island 0.78 to 0.93: a bottom pad holds contacts from 0.55 up to 0.86,
+# a top pad from 0.85 up to 1.37
+@pytest.mark.parametrize("pad, span, passes", [
+    ("bottom", (0.55, 0.71), True), ("bottom", (0.545, 0.705), False),
+    ("bottom", (0.70, 0.86), True), ("bottom", (0.705, 0.865), False),
+    ("top", (0.85, 1.01), True), ("top", (0.845, 1.005), False),
+    ("top", (1.21, 1.37), True), ("top", (1.215, 1.375), False),
+], ids=["bottom lowest", "bottom 5 nm low", "bottom highest", "bottom 5 nm high",
+        "top lowest", "top 5 nm low", "top highest", "top 5 nm high"])
+def test_pad_contact_span(base, pad, span, passes):
+    narrow(base, "nl", pad)["diffusion"] = [("VSS", *span), "Y"]
+    limits = "0.55 to 0.86" if pad == "bottom" else "0.85 to 1.37"
+    drawing = check(base, passes, f"region 0 contact span .* must lie within {limits} and hold one contact")
+    if drawing:
+        low, high = (round(value * 1000) for value in span)
+        reach = (min(low - 70, 780), 930) if pad == "bottom" else (780, max(high + 70, 930))
+        assert (525, reach[0], 825, reach[1]) in drawing.shapes["Activ"]
+
+
+# The narrow nl island runs 1.29 to 1.44 with its pads down to 1.14, and the
+# added island 0.48 to 1.20 overlaps only the pads in y.
+@pytest.mark.parametrize("order", ["added last", "added first"])
+@pytest.mark.parametrize("gate, passes", [(2.01, True), (2.005, False)], ids=["0.21 apart", "0.205 apart"])
+def test_pad_to_island(base, order, gate, passes):
+    base["SITES"] = 6
+    narrow(base, "nl", "bottom")["bottom"] = 1.29
+    added = dict(band="nl", bottom=0.48, width=0.72, gates=[(gate, "C")], diffusion=["W", "X"])
+    base["ISLANDS"].insert(len(base["ISLANDS"]) if order == "added last" else 0, added)
+    base["POLY"].append(("column", "C", gate, 0.30, 1.38))
+    check(base, passes, "islands in bands nl and nl are 0.205 um apart, less than 0.21 um")
+
+
+# a box of net C below the right pad, which is 1.095 to 1.395 by 1.14 to 1.44
+@pytest.mark.parametrize("top, passes", [(1.07, True), (1.075, False)], ids=["0.07 below", "0.065 below"])
+def test_poly_to_pad(base, top, passes):
+    narrow(base, "nl", "bottom")["bottom"] = 1.29
+    base["POLY"].append(("box", "C", 1.21, 0.55, 1.40, top))
+    check(base, passes, "GatPoly of net C at x = 1.21 to 1.4 is 0.065 um from Activ of band nl")
+
+
+@pytest.mark.parametrize("pad", ["left", "", "Bottom", 1, True, ["bottom"]],
+                         ids=["left", "empty", "capital", "number", "bool", "list"])
+def test_pad_garbled(base, pad):
+    narrow(base, "nl", pad)
+    with pytest.raises(RecipeError, match="island 0 in band nl: pad .* must be one of 'bottom', 'top'"):
+        layout.build(base)
+
+
+def test_narrow_activ_rules(base):
+    import klayout.db as db
+
+    # two fingers at the least pad pitch, and one finger with both end pads
+    base["SITES"] = 5
+    narrow(base, "nl", "bottom").update(gates=[(0.96, "A"), (1.53, "A")], diffusion=["VSS", "Y", "VSS"])
+    base["POLY"].append(("column", "A", 1.53, 0.30, 1.62))
+    narrow(base, "pl", "top")
+    drawing = layout.build(base)
+
+    activ = db.Region()
+    for box in drawing.shapes["Activ"]:
+        activ.insert(db.Box(*box))
+    activ.merge()
+    assert activ.width_check(T.MIN_WIDTH).is_empty()
+    assert activ.space_check(T.ACTIV_SPACE).is_empty()
+    assert min(polygon.area() for polygon in activ.each()) >= T.ACTIV_MIN_AREA
 
 
 # ----------------------------------------------------------------------------
@@ -864,3 +1013,41 @@ def test_unknown_strip_style(base):
     island_in(base, "nl")["diffusion"] = [("VSS", 0.79, 0.95, "x"), "Y"]
     with pytest.raises(RecipeError, match="style"):
         layout.build(base)
+
+
+# ----------------------------------------------------------------------------
+# Sign-off of a narrow cell
+# ----------------------------------------------------------------------------
+
+PROBE = CASES / "layout" / "narrow_probe"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def test_narrow_probe_signoff(tmp_path):
+    missing = [tool for tool in ("magic", "signoff") if not shutil.which(tool)]
+    assert not missing, f"this test runs {' and '.join(missing)}, which must be on PATH"
+
+    # GDS from the generator, LEF as the Makefile writes it
+    drawing = layout.build(layout.load_recipe(PROBE))
+    gds = layout.write_gds(drawing, tmp_path / f"{drawing.name}.gds")
+    lef = tmp_path / f"{drawing.name}.lef"
+    env = dict(os.environ, CELL=drawing.name, GDS=str(gds), CDL=str(PROBE / f"{drawing.name}.cdl"), LEF=str(lef))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "lef/write_lef.tcl"],
+                          cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0 and lef.is_file(), done.stdout + done.stderr
+
+    # A report left by an earlier run must not stand in for this one.
+    report = ROOT / "build" / "signoff" / drawing.name / "report.json"
+    report.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "run", str(PROBE.relative_to(ROOT) / "signoff.toml"), "--only", "drc,lvs",
+                           "-D", f"out={tmp_path}"], cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert report.is_file(), f"signoff wrote no {report}\n{done.stdout}"
+
+    checks = json.loads(report.read_text())["checks"]
+    for name in ("drc", "lvs"):
+        assert name in checks, f"{report} has no {name} check"
+        items = checks[name]["items"]
+        assert checks[name]["status"] == "pass" and items, checks[name]
+        assert all(item["status"] == "pass" for item in items), items
+    assert any(item["text"].startswith("6 devices") for item in checks["lvs"]["items"]), checks["lvs"]["items"]
