@@ -131,14 +131,11 @@ def subject(tag, cells):
     found = [cell for cell in cells.values() if cell.tag == tag]
     if not found:
         raise ValueError(f"no cell of the registry has the bench tag {tag}")
-    return checked(found[0]), registry.ports(found[0])
-
-
-def checked(cell):
+    cell = found[0]
     if cell.inverted_in or cell.inverted_out:
-        raise ValueError(f"{cell.name} takes {cell.carry_in} and gives {cell.carry_out}, and benches of an "
-                         "inverted carry are not written yet")
-    return cell.name
+        raise ValueError(f"{cell.name} takes {cell.carry_in} and gives {cell.carry_out}, and its Fig. 2c and "
+                         "fan-out benches are not written yet")
+    return cell.name, registry.ports(cell)
 
 
 def instance(label, nets, cell, ports):
@@ -196,15 +193,13 @@ def fanout(tag, cells):
 
 
 def chain_cells(tag, bits, cells):
-    """Subcircuit and port order of each bit of a chain, lowest first. Only
-    cells with a true carry in and out are taken so far, so no bit needs a
-    carry inverter."""
+    """Subcircuit, port order and carry pins of each bit of a chain, lowest
+    first. The cells must pass the carry on with no inverter between them."""
     if tag == KIT_TAG:
-        return [(KIT_ADDER, PORTS)] * bits
-    placed = []
-    for cell, _ in registry.chain_bits(cells, tag, bits):
-        placed.append((checked(cell), registry.ports(cell)))
-    return placed
+        return [(KIT_ADDER, PORTS, "CI", "CO")] * bits
+    registry.polarity(cells, tag, bits)
+    return [(cell.name, registry.ports(cell), cell.carry_in, cell.carry_out)
+            for cell, _ in registry.chain_bits(cells, tag, bits)]
 
 
 def chain(tag, bits, cells):
@@ -217,12 +212,14 @@ def chain(tag, bits, cells):
         for name, column in (("a", 0), ("b", 1)):
             sources.append(f"v{name}{bit} {name}{bit}_in 0 {pwl([vector[column][bit] for vector in vectors], CHAIN_HOLD)}")
             drives += drive(f"{name}{bit}", f"{name}{bit}_in")
-        nets = dict(zip(PORTS, (f"c{bit + 1}", f"s{bit}", f"a{bit}", f"b{bit}", f"c{bit}", "vdut", "vss")))
-        instances.append(instance(f"xbit{bit}", nets, *placed[bit]))
+        cell, ports, carry_in, carry_out = placed[bit]
+        nets = {carry_out: f"c{bit + 1}", "S": f"s{bit}", "A": f"a{bit}", "B": f"b{bit}", carry_in: f"c{bit}",
+                "VDD": "vdut", "VSS": "vss"}
+        instances.append(instance(f"xbit{bit}", nets, cell, ports))
         loads.append(f"xls{bit} ls{bit} s{bit} vdd vss sg13g2_inv_1")
     loads.append(f"xlc lc c{bits} vdd vss sg13g2_inv_1")
     saves = [f"v(c{bit})" for bit in range(bits + 1)] + [f"v(s{bit})" for bit in range(bits)] + ["i(vdut)"]
-    names = sorted({cell for cell, _ in placed})
+    names = sorted({cell for cell, *_ in placed})
     return {
         "description": f"{bits}-bit ripple chain of {' and '.join(names)}",
         "sources": sources,
@@ -299,7 +296,7 @@ def designs(name, cells=None):
     if tag == KIT_TAG:
         return []
     if kind == "chain":
-        return sorted({cell for cell, _ in chain_cells(tag, bits, cells)})
+        return sorted({cell for cell, *_ in chain_cells(tag, bits, cells)})
     return [subject(tag, cells)[0]]
 
 

@@ -4,7 +4,7 @@
 
 import sys
 
-from exsumma import benches
+from exsumma import benches, registry
 from exsumma.figures import mean_power, post_script, step_ends
 from exsumma.measure import DELAY_THRESHOLD, MeasureError, crossings, read_wrdata
 
@@ -21,12 +21,16 @@ def node_names(bits):
     return carries, sums
 
 
-def expected_levels(vectors):
-    """Expected level of every carry and sum node in each step."""
+def expected_levels(vectors, inverted=None):
+    """Expected level of every carry and sum node in each step. inverted
+    marks the carry nodes that carry the inverted carry."""
     steps = []
     for vector in vectors:
         carries, sums = benches.chain_sums(vector)
-        levels = {f"c{bit}": value for bit, value in enumerate(carries)}
+        flips = inverted or [False] * len(carries)
+        if len(flips) != len(carries):
+            raise MeasureError(f"{len(flips)} carry polarities for {len(carries)} carry nodes")
+        levels = {f"c{bit}": value ^ flip for bit, (value, flip) in enumerate(zip(carries, flips))}
         levels.update({f"s{bit}": value for bit, value in enumerate(sums)})
         steps.append(levels)
     return steps
@@ -102,13 +106,13 @@ def carry_delay(wave, expected, nodes, hold, stop, vdd):
     return worst
 
 
-def chain_figures(wave, bits, vdd):
+def chain_figures(wave, bits, vdd, inverted=None):
     vectors = benches.chain_vectors(bits)
     hold, stop = benches.CHAIN_HOLD, len(vectors) * benches.CHAIN_HOLD
     carries, sums = node_names(bits)
     ends = step_ends(len(vectors), hold, stop)
     levels = {node: [wave.at(node, when) for when in ends] for node in carries + sums}
-    expected = expected_levels(vectors)
+    expected = expected_levels(vectors, inverted)
 
     dead = dead_nodes(levels, expected, vdd)
     late = late_carry(wave, carries[-1], expected, hold, stop, vdd)
@@ -142,9 +146,20 @@ def probes(bits):
 # Command line
 # ----------------------------------------------------------------------------
 
+def carry_polarity(tag, bits, cells=None):
+    """Inverted flag of each carry node of a chain bench, none for the kit."""
+    if tag == benches.KIT_TAG:
+        return [False] * (bits + 1)
+    try:
+        return registry.polarity(registry.load() if cells is None else cells, tag, bits)
+    except registry.RegistryError as error:
+        raise MeasureError(str(error)) from None
+
+
 def main(argv=None):
-    def compute(kind, bits, wave_path, vdd):
-        return chain_figures(read_wrdata(wave_path, probes(bits)), bits, vdd)
+    def compute(kind, tag, bits, wave_path, vdd):
+        inverted = carry_polarity(tag, bits)
+        return chain_figures(read_wrdata(wave_path, probes(bits)), bits, vdd, inverted)
 
     return post_script("chain", argv, ("chain",), compute)
 

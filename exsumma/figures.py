@@ -151,7 +151,7 @@ def probes(kind):
 # ----------------------------------------------------------------------------
 
 def post_script(module, argv, kinds, compute):
-    """Command line of a post script: compute(kind, bits, wave path, vdd)
+    """Command line of a post script: compute(kind, tag, bits, wave path, vdd)
     gives the figures of the bench's waveform, which are printed."""
     parser = argparse.ArgumentParser(prog=f"python -m exsumma.{module}")
     parser.add_argument("bench")
@@ -159,12 +159,12 @@ def post_script(module, argv, kinds, compute):
     parser.add_argument("--vdd", type=float, help="supply (default: SIGNOFF_VDD)")
     options = parser.parse_args(argv)
     try:
-        kind, _, bits = benches.parts(options.bench)
+        kind, tag, bits = benches.parts(options.bench)
         if kind not in kinds:
             raise MeasureError(f"{options.bench} is not a {' or '.join(kinds)} bench")
         wave_path = Path(options.wave or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt")
         vdd = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        figures = compute(kind, bits, wave_path, vdd)
+        figures = compute(kind, tag, bits, wave_path, vdd)
     except (MeasureError, ValueError, KeyError) as error:
         print(f"exsumma.{module}: {options.bench}: {error}", file=sys.stderr)
         return 1
@@ -179,7 +179,7 @@ def post_script(module, argv, kinds, compute):
 
 
 def main(argv=None):
-    def compute(kind, bits, wave_path, vdd):
+    def compute(kind, tag, bits, wave_path, vdd):
         wave = read_wrdata(wave_path, probes(kind))
         return (fig2c_figures if kind == "fig2c" else fanout_figures)(wave, vdd)
 

@@ -22,7 +22,7 @@ BENCH_KINDS = ("fig2c", "fanout", "chain")
 # the kit reference adder takes this tag in every bench
 KIT_TAG = "kit"
 
-KEYS = {"function", "tag", "carry_in", "carry_out", "chain", "benches", "goals", "colour", "sweep"}
+KEYS = {"function", "tag", "carry_in", "carry_out", "chain", "benches", "goals", "colour", "liberty", "sweep"}
 
 
 class RegistryError(Exception):
@@ -40,6 +40,7 @@ class Cell:
     benches:   tuple = ()
     goals:     tuple = ()
     colour:    str = None
+    liberty:   bool = True
     sweep:     dict = field(default=None, repr=False, compare=False)
     folder:    Path = field(default=None, repr=False, compare=False)
 
@@ -104,6 +105,9 @@ def read_record(folder):
         raise RegistryError(f"{path}: colour {colour!r} is not #rrggbb in lower case")
     benches = strings(data.get("benches", []), f"{path}: benches", BENCH_KINDS)
     goals = strings(data.get("goals", []), f"{path}: goals")
+    liberty = data.get("liberty", True)
+    if not isinstance(liberty, bool):
+        raise RegistryError(f"{path}: liberty {liberty!r} is not true or false")
     sweep = data.get("sweep")
     if sweep is not None and not isinstance(sweep, dict):
         raise RegistryError(f"{path}: sweep must be a table")
@@ -124,7 +128,7 @@ def read_record(folder):
         if "chain" in benches:
             raise RegistryError(f"{path}: a {function} has no ripple chain bench")
     return Cell(name=name, function=function, tag=tag, benches=benches, goals=goals, colour=colour,
-                sweep=sweep, folder=folder, **carry)
+                liberty=liberty, sweep=sweep, folder=folder, **carry)
 
 
 def load(root=CELLS):
@@ -182,14 +186,44 @@ def chain_bits(cells, chain, bits):
     says that the carry must be inverted into that bit. The carry into bit 0
     is true. Each bit takes the member that accepts the carry as it arrives,
     and a chain that has no such member takes its one member with the carry
-    inverted."""
+    inverted. A chain of both polarities alternates with no inverter."""
     found = members(cells, chain)
     placed, arriving = [], False
     for _ in range(bits):
         member = found.get(arriving) or next(iter(found.values()))
         placed.append((member, member.inverted_in != arriving))
         arriving = member.inverted_out
+    if len(found) == 2:
+        alternating([cell for cell, _ in placed])
     return placed
+
+
+def alternating(sequence):
+    """Refuse a chain of a carry-in-true and a carry-in-inverted cell, lowest
+    bit first, unless bit 0 takes the true carry, every bit takes the carry
+    as the bit below gives it, and the last carry comes out true."""
+    if not sequence:
+        raise RegistryError("a chain needs one bit or more")
+    names = " and ".join(sorted({cell.name for cell in sequence}))
+    if sequence[0].inverted_in:
+        raise RegistryError(f"the chain of {names} starts on {sequence[0].name}, which takes "
+                            f"{sequence[0].carry_in}, but the carry into bit 0 is true")
+    for bit, (below, cell) in enumerate(zip(sequence, sequence[1:]), start=1):
+        if below.inverted_out != cell.inverted_in:
+            raise RegistryError(f"bit {bit} of the chain of {names} is {cell.name}, which takes {cell.carry_in}, "
+                                f"but bit {bit - 1} gives {below.carry_out}")
+    if sequence[-1].inverted_out:
+        raise RegistryError(f"the chain of {names} has {len(sequence)} bits and ends on {sequence[-1].carry_out}; "
+                            "it needs an even number of bits, so that its last carry is true")
+
+
+def polarity(cells, chain, bits):
+    """Whether each carry node c0 to cN of a chain carries the inverted
+    carry, as its cells give and take it with no inverter between them."""
+    placed = chain_bits(cells, chain, bits)
+    if any(inverted for _, inverted in placed):
+        raise RegistryError(f"chain {chain} needs a carry inverter between its cells")
+    return [False] + [cell.inverted_out for cell, _ in placed]
 
 
 def chains(cells):

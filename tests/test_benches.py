@@ -69,8 +69,9 @@ def test_unknown_bench():
 def test_benches_follow_the_registry():
     names = benches.bench_names()
     assert sorted(names) == sorted(path.stem for path in (ROOT / "benches").glob("*.sp"))
-    assert names[:6] == ["fig2c_mirror_1", "fanout_mirror_1", "chain4_mirror_1", "chain8_mirror_1",
-                         "chain16_mirror_1", "chain32_mirror_1"]
+    assert names[:4] == ["chain4_alt", "chain8_alt", "chain16_alt", "chain32_alt"]
+    assert names[4:10] == ["fig2c_mirror_1", "fanout_mirror_1", "chain4_mirror_1", "chain8_mirror_1",
+                           "chain16_mirror_1", "chain32_mirror_1"]
     assert names[-6:] == ["fig2c_kit", "fanout_kit", "chain4_kit", "chain8_kit", "chain16_kit", "chain32_kit"]
 
 
@@ -103,11 +104,50 @@ def test_only_the_kinds_a_record_asks_for(tmp_path):
 
 
 @pytest.mark.parametrize("carry_in, carry_out", [("CI_N", "CO"), ("CI", "CO_N")])
-def test_inverted_carry_benches_refused(tmp_path, carry_in, carry_out):
+def test_inverted_carry_fig2c_and_fanout_refused(tmp_path, carry_in, carry_out):
     cells = one_cell(tmp_path, f"{carry_out} S A B {carry_in} VDD VSS", carry_in, carry_out)
-    for name in ("fig2c_probe_1", "chain4_probe_1"):
-        with pytest.raises(ValueError, match="inverted carry are not written yet"):
+    for name in ("fig2c_probe_1", "fanout_probe_1"):
+        with pytest.raises(ValueError, match="Fig. 2c and fan-out benches are not written yet"):
             benches.deck(name, cells=cells)
+
+
+@pytest.mark.parametrize("carry_in, carry_out", [("CI_N", "CO"), ("CI", "CO_N")])
+def test_lone_inverting_cell_has_no_chain_bench(tmp_path, carry_in, carry_out):
+    cells = one_cell(tmp_path, f"{carry_out} S A B {carry_in} VDD VSS", carry_in, carry_out)
+    with pytest.raises(registry.RegistryError, match="needs a carry inverter"):
+        benches.deck("chain4_probe_1", cells=cells)
+
+
+def pair_cells(tmp_path):
+    for name, tag, carry_in, carry_out, ports in (
+            ("exs_fa_con_n_9", "con_n_9", "CI", "CO_N", "CO_N S A B CI VDD VSS"),
+            ("exs_fa_cin_n_9", "cin_n_9", "CI_N", "CO", "S CO A B CI_N VDD VSS")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "cell.toml").write_text(f'function = "full_adder"\ntag = "{tag}"\ncarry_in = "{carry_in}"\n'
+                                          f'carry_out = "{carry_out}"\nchain = "pair9"\nbenches = ["chain"]\n'
+                                          f'colour = "#12345{len(carry_in)}"\n')
+        (folder / f"{name}.cdl").write_text(f".SUBCKT {name} {ports}\n.ENDS\n")
+    return registry.load(tmp_path)
+
+
+def test_pair_chain_passes_each_carry_in_its_own_polarity(tmp_path):
+    cells = pair_cells(tmp_path)
+    deck = benches.deck("chain4_pair9", cells=cells)
+    assert "xbit0 c1 s0 a0 b0 c0 vdut vss exs_fa_con_n_9" in deck
+    assert "xbit1 s1 c2 a1 b1 c1 vdut vss exs_fa_cin_n_9" in deck
+    assert "xbit3 s3 c4 a3 b3 c3 vdut vss exs_fa_cin_n_9" in deck
+    assert "xlc lc c4 vdd vss sg13g2_inv_1" in deck
+    assert chain.carry_polarity("pair9", 4, cells) == [False, True, False, True, False]
+    assert chain.carry_polarity("kit", 4, cells) == [False] * 5
+
+
+def test_pair_chain_of_odd_length_refused(tmp_path):
+    cells = pair_cells(tmp_path)
+    with pytest.raises(registry.RegistryError, match="even number of bits"):
+        benches.chain("pair9", 3, cells)
+    with pytest.raises(MeasureError, match="even number of bits"):
+        chain.carry_polarity("pair9", 3, cells)
 
 
 def test_command_line_writes_nothing_on_error(tmp_path, capsys):
@@ -170,6 +210,26 @@ def test_reference_is_the_yosys_mapping(tmp_path):
 def test_node_near_rail_margin(expected, level, dead):
     found = chain.dead_nodes({"c1": [level]}, [{"c1": expected}], VDD)
     assert found == ([(0, "c1")] if dead else [])
+
+
+@pytest.mark.parametrize("level, dead", [
+    (0.1 * VDD - MILLIVOLT, False),
+    (0.1 * VDD + MILLIVOLT, True),
+    (0.9 * VDD + MILLIVOLT, False),
+    (0.9 * VDD - MILLIVOLT, True),
+])
+def test_odd_carry_read_inverted(level, dead):
+    # c1 of a pair chain carries CO_N: a true carry of 1 must sit low, and a 0 high
+    vector = ([1], [0], 1) if level < 0.5 * VDD else ([0], [0], 0)
+    expected = chain.expected_levels([vector], [False, True])
+    assert expected[0]["c1"] == int(level > 0.5 * VDD)
+    found = chain.dead_nodes({"c1": [level]}, [{"c1": expected[0]["c1"]}], VDD)
+    assert found == ([(0, "c1")] if dead else [])
+
+
+def test_carry_polarity_of_the_wrong_length_refused():
+    with pytest.raises(MeasureError, match="3 carry polarities for 2 carry nodes"):
+        chain.expected_levels([([1], [0], 1)], [False, True, False])
 
 
 def carry_wave(crossing, hold=1e-9):

@@ -23,6 +23,8 @@ def write(folder, name, fields):
     for key, value in fields.items():
         if isinstance(value, str):
             lines.append(f'{key} = "{value}"')
+        elif isinstance(value, bool):
+            lines.append(f"{key} = {str(value).lower()}")
         else:
             lines.append(f"{key} = {value!r}".replace("'", '"'))
     (folder / name / "cell.toml").write_text("\n".join(lines) + "\n")
@@ -154,8 +156,46 @@ def test_two_cells_of_one_polarity_in_a_chain_refused(tmp_path):
 
 
 def test_unknown_chain_refused():
-    with pytest.raises(RegistryError, match="no full adder of the registry is in chain alt"):
-        registry.chain_bits(registry.load(), "alt", 4)
+    with pytest.raises(RegistryError, match="no full adder of the registry is in chain nochain"):
+        registry.chain_bits(registry.load(), "nochain", 4)
+
+
+@pytest.mark.parametrize("bits", [1, 3, 5])
+def test_pair_chain_of_odd_length_refused(tmp_path, bits):
+    with pytest.raises(RegistryError, match=f"has {bits} bits and ends on CO_N"):
+        registry.chain_bits(pair(tmp_path), "alt", bits)
+
+
+def test_pair_chain_starting_on_the_inverted_carry_refused(tmp_path):
+    cells = pair(tmp_path)
+    con, cin = cells["exs_fa_con_n_1"], cells["exs_fa_cin_n_1"]
+    with pytest.raises(RegistryError, match="starts on exs_fa_cin_n_1"):
+        registry.alternating([cin, con, cin, con])
+    with pytest.raises(RegistryError, match="bit 1 of the chain .* is exs_fa_con_n_1"):
+        registry.alternating([con, con, cin, con])
+    with pytest.raises(RegistryError, match="one bit or more"):
+        registry.alternating([])
+    registry.alternating([con, cin])
+
+
+def test_pair_polarity(tmp_path):
+    assert registry.polarity(pair(tmp_path), "alt", 4) == [False, True, False, True, False]
+
+
+def test_polarity_refuses_a_carry_inverter(tmp_path):
+    shutil.copytree(CASES / "pair" / "exs_fa_con_n_1", tmp_path / "exs_fa_con_n_1")
+    with pytest.raises(RegistryError, match="needs a carry inverter"):
+        registry.polarity(registry.load(tmp_path), "alt", 2)
+
+
+def test_liberty_flag(tmp_path):
+    write(tmp_path, "exs_fa_mirror_9", MIRROR | {"liberty": False})
+    assert registry.load(tmp_path)["exs_fa_mirror_9"].liberty is False
+    write(tmp_path, "exs_fa_mirror_9", MIRROR)
+    assert registry.load(tmp_path)["exs_fa_mirror_9"].liberty is True
+    write(tmp_path, "exs_fa_mirror_9", MIRROR | {"liberty": "no"})
+    with pytest.raises(RegistryError, match="liberty 'no' is not true or false"):
+        registry.load(tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -166,12 +206,13 @@ def test_signoff_entries_follow_the_registry():
     entries = tomllib.loads(registry.signoff_entries())
     cells = registry.load()
     assert [cell["name"] for cell in entries["cell"]] == list(cells)
-    assert all(cell["ports"] == "CO S A B CI VDD VSS" for cell in entries["cell"])
+    assert [cell["ports"] for cell in entries["cell"]] == [" ".join(registry.ports(cell)) for cell in cells.values()]
+    assert entries["cell"][0] == {"name": "exs_fa_cin_n_1", "ports": "CO S A B CI_N VDD VSS"}
     names = [bench["name"] for bench in entries["bench"]]
     assert sorted(names) == sorted(benches.bench_names())
-    assert names[:3] == ["chain32_mirror_1", "chain32_mirror_2", "chain32_kit"]
+    assert names[:4] == ["chain32_alt", "chain32_mirror_1", "chain32_mirror_2", "chain32_kit"]
     assert names[-1] == "fig2c_kit"
-    assert entries["bench"][0]["post"] == ".venv/bin/python -m exsumma.chain chain32_mirror_1"
+    assert entries["bench"][1]["post"] == ".venv/bin/python -m exsumma.chain chain32_mirror_1"
 
 
 def test_committed_entries_are_the_generated_ones():
