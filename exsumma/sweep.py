@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import hashlib
 import itertools
+import json
 import math
 import os
 import re
@@ -19,6 +21,8 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from exsumma import benches, chain, figures, mirror, reference, registry
+from exsumma import template as T
+from exsumma import pair as circuits
 from exsumma.characterise import CORNERS, CharacteriseError, check_complete, ngspice, spiceinit
 from exsumma.measure import MeasureError, read_wrdata
 
@@ -225,18 +229,19 @@ def plan(cells, name, below=()):
 
 
 def plans(cells):
-    """Every cell's sweep plan, each after its core."""
-    found = {name: plan(cells, name) for name, cell in cells.items() if cell.sweep is not None}
+    """Every cell's sweep plan, each after its core, and the pair's last."""
+    found = {name: plan(cells, name) for name, cell in cells.items()
+             if cell.sweep is not None and not is_pair(cells, name)}
     ordered = []
     while found:
         ready = [name for name, each in found.items() if each.core is None or each.core.cell not in found]
         for name in ready:
             ordered.append(found.pop(name))
-    return ordered
+    return ordered + [pair_plan(cells, name) for name in cells if is_pair(cells, name)]
 
 
 def by_drive(cells, drive):
-    matches = [each for each in plans(cells) if each.drive == drive]
+    matches = [each for each in plans(cells) if isinstance(each, Plan) and each.drive == drive]
     if len(matches) != 1:
         found = ", ".join(each.cell for each in matches) or "none"
         raise SweepError(f"--drive {drive}: exactly one cell must sweep drive {drive} (found {found})")
@@ -512,7 +517,7 @@ class Run:
     label:   str
     bench:   str
     corner:  str
-    netlist: Path = None
+    netlist: object = None     # one Path, or (cell, Path) pairs
 
     def folder(self, work):
         return Path(work) / self.label / f"{self.bench}_{self.corner}"
@@ -534,31 +539,58 @@ def kit_netlist():
 
 
 def bench_run(run, work, kit, init, cells=None):
-    """Figures of one bench run and its wall time. Every failure names the run."""
+    """Figures of one bench run, its wall time and whether it was read back.
+    A run whose folder holds the figures of the same deck on the same
+    netlists is read back, so that a sweep cut short resumes. Every failure
+    names the run."""
     folder = run.folder(work)
     given = {cell: kit[cell] if isinstance(kit, dict) else kit for cell in benches.KIT_CELLS}
+    own = dict(run.netlist) if isinstance(run.netlist, tuple) else {}
     for cell in benches.designs(run.bench, cells):
-        given[cell] = run.netlist
+        given[cell] = own.get(cell, run.netlist)
     started = time.monotonic()
     try:
-        ngspice(folder, benches.standalone(run.bench, CORNERS[run.corner], work, given=given, cells=cells), init)
+        deck = benches.standalone(run.bench, CORNERS[run.corner], work, given=given, cells=cells)
+        digest = hashlib.sha256(deck.encode())
+        for path in sorted({str(path) for path in given.values()}):
+            digest.update(Path(path).read_bytes())
+        kept = read_back(folder / "figures.json", digest.hexdigest())
+        if kept:
+            return kept["figures"], kept["seconds"], True
+        ngspice(folder, deck, init)
         found = measured(run.bench, folder, CORNERS[run.corner].vdd, cells)
     except (CharacteriseError, MeasureError, ValueError, OSError) as error:
         message = str(error)
         raise SweepError(message if str(folder) in message else f"{folder}: {message}") from None
     (folder / "wave.txt").unlink()
-    return found, time.monotonic() - started
+    seconds = time.monotonic() - started
+    (folder / "figures.json").write_text(json.dumps({"key": digest.hexdigest(), "seconds": seconds,
+                                                     "figures": found}, indent=1) + "\n")
+    return found, seconds, False
+
+
+def read_back(path, key):
+    """Figures kept by an earlier run of the same deck, or None."""
+    if not path.is_file():
+        return None
+    try:
+        kept = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(kept, dict) or kept.get("key") != key or not isinstance(kept.get("figures"), dict):
+        return None
+    return kept
 
 
 def measured(name, folder, vdd, cells=None):
     """Figures of a bench from the waveform that its run left in folder,
     which must reach the bench's stop time."""
-    kind, _, bits = benches.parts(name, cells)
+    kind, tag, bits = benches.parts(name, cells)
     probes = chain.probes(bits) if kind == "chain" else figures.probes(kind)
     wave = read_wrdata(Path(folder) / "wave.txt", probes)
     check_complete(wave, stop_time(name, cells), folder)
     if kind == "chain":
-        return chain.chain_figures(wave, bits, vdd)
+        return chain.chain_figures(wave, bits, vdd, chain.carry_polarity(tag, bits, cells))
     return (figures.fig2c_figures if kind == "fig2c" else figures.fanout_figures)(wave, vdd)
 
 
@@ -667,6 +699,7 @@ class Outcome:
     core:        Point = None
     core_source: str = None
     jobs:        int = None
+    reused:      int = 0
 
 
 def document(outcome, extracted=False):
@@ -774,13 +807,21 @@ def document(outcome, extracted=False):
     section += 1
 
     heading(lines, f"{section} Runs")
-    total = sum(count for count, _ in outcome.runs.values())
-    paragraph(lines, f"{total} ngspice runs were made on {outcome.jobs or os.cpu_count()} workers in "
-                     f"{outcome.seconds:,.0f} s of wall time. The runs of each bench and the longest of them are "
-                     "given below.")
+    paragraph(lines, runs_text(outcome))
     rows = [[bench, str(count), f"{longest:,.0f}"] for bench, (count, longest) in outcome.runs.items()]
     lines += table(rows, ["Bench", "Runs", "Longest run (s)"])
     return "\n".join(lines) + "\n"
+
+
+def runs_text(outcome):
+    total = sum(count for count, _ in outcome.runs.values())
+    made = total - outcome.reused
+    text = f"{made} ngspice runs were made on {outcome.jobs or os.cpu_count()} workers in {outcome.seconds:,.0f} s of wall time"
+    if not outcome.reused:
+        return text + ". The runs of each bench and the longest of them are given below."
+    return (text + f", and {counted(outcome.reused, 'run was', 'runs were')} read back from an earlier sweep of the "
+            "same decks in the work folder, so the wall time covers only the runs made again. The runs of each "
+            "bench and the longest of them, as timed when each was made, are given below.")
 
 
 def command(outcome, extracted):
@@ -887,6 +928,474 @@ def extract(cell, point, folder, limits, cells=None):
 
 
 # ----------------------------------------------------------------------------
+# Alternating pair
+# ----------------------------------------------------------------------------
+# The pair is swept as one: each point draws both cells in one circuit, and
+# the 32-bit alternating chain judges them together.
+
+PAIR_REQUIRED = ("circuit", "drive", "partner", "benches", "references", "goals", "confirm", "columns", "grid")
+PAIR_UNITS    = ("ps", "uW", "fJ", "%", "", "ratio")
+
+
+@dataclass(frozen=True)
+class PairPlan:
+    cell:       str
+    partner:    str
+    chain:      str
+    drive:      int
+    benches:    tuple
+    references: tuple
+    goals:      tuple
+    confirm:    tuple
+    columns:    tuple
+    grid:       tuple
+    kept:       tuple = ()
+    circuit:    str = "pair"
+
+    @property
+    def cells(self):
+        return (self.cell, self.partner)
+
+    @property
+    def size(self):
+        return sum(math.prod(len(values) for _, values in keys) for _, keys in self.grid)
+
+
+@dataclass(frozen=True)
+class PairPoint:
+    circuit: str
+    carry:   tuple
+    sum:     tuple
+    out:     tuple
+    copy:    tuple = None
+
+    def text(self):
+        words = [f"circuit={self.circuit}"]
+        for group in ("carry", "sum", "out", "copy"):
+            widths = getattr(self, group)
+            if widths is not None:
+                words.append(f"{group}={widths[0]}/{widths[1]}")
+        return " ".join(words)
+
+
+def read_pair_point(text):
+    found = dict(re.findall(r"(\w+)=([\w/]+)", text))
+    circuit = found.pop("circuit", None)
+    if circuit not in circuits.GROUPS or sorted(found) != sorted(circuits.GROUPS[circuit]):
+        raise SweepError(f"sizes {text!r} do not name a pair circuit and exactly its width groups")
+    widths = {}
+    for group, value in found.items():
+        match = re.fullmatch(r"(\d+)/(\d+)", value)
+        if not match:
+            raise SweepError(f"sizes {text!r}: {group} is not n/p in nm")
+        widths[group] = (int(match.group(1)), int(match.group(2)))
+    return PairPoint(circuit=circuit, **widths)
+
+
+def is_pair(cells, name):
+    record = registry.cell(cells, name)
+    return isinstance(record.sweep, dict) and record.sweep.get("circuit") == "pair"
+
+
+def pair_plan(cells, name):
+    """The sweep plan of the pair in the [sweep] table of its true-carry
+    cell's record, checked."""
+    try:
+        record = registry.cell(cells, name)
+    except registry.RegistryError as error:
+        raise SweepError(str(error)) from None
+    where = f"{name} [sweep]"
+    data = record.sweep or {}
+    unknown = sorted(set(data) - set(PAIR_REQUIRED))
+    if unknown:
+        raise SweepError(f"{where}: unknown key {', '.join(unknown)}")
+    missing = [key for key in PAIR_REQUIRED if key not in data]
+    if missing:
+        raise SweepError(f"{where}: no {', '.join(missing)}")
+    if not whole(data["drive"]) or data["drive"] < 1:
+        raise SweepError(f"{where}: drive {data['drive']!r} is not a whole number of 1 or more")
+
+    # the two cells, in pair order
+    partner = data["partner"]
+    if not isinstance(partner, str) or partner not in cells:
+        raise SweepError(f"{where}: partner {partner!r} is not a cell of the registry")
+    other = cells[partner]
+    if (name, partner) != circuits.CELLS:
+        raise SweepError(f"{where}: the pair is {' and '.join(circuits.CELLS)}, swept from the first")
+    if not record.adder or not other.adder or record.chain != other.chain or record.inverted_in \
+            or not other.inverted_in:
+        raise SweepError(f"{where}: {name} and {partner} must be the true-carry and inverted-carry "
+                         "members of one chain")
+
+    runs = name_list(data["benches"], f"{where}: benches")
+    for bench in runs:
+        bench_tag(bench, f"{where}: benches", cells)
+        kind, tag, _ = benches.parts(bench, cells)
+        if kind != "chain" or tag != record.chain:
+            raise SweepError(f"{where}: bench {bench} is not a chain of {record.chain}")
+    references = name_list(data["references"], f"{where}: references", empty=True)
+    for bench in references:
+        if bench_tag(bench, f"{where}: references", cells) != registry.KIT_TAG:
+            raise SweepError(f"{where}: reference {bench} does not run the kit")
+    goals = name_list(data["goals"], f"{where}: goals")
+    if len(goals) != 2:
+        raise SweepError(f"{where}: goals must name the speed goal and then the PDP goal")
+
+    columns = []
+    if not isinstance(data["columns"], list) or not data["columns"]:
+        raise SweepError(f"{where}: columns must be a list of one or more [header, figure, unit]")
+    for column in data["columns"]:
+        if not isinstance(column, list) or len(column) != 3 or not all(isinstance(item, str) for item in column):
+            raise SweepError(f"{where}: column {column!r} is not [header, figure, unit]")
+        header, figure, unit = column
+        if figure.partition(".")[0] not in runs and figure not in goals:
+            raise SweepError(f"{where}: column figure {figure!r} is neither of a bench of the sweep nor a goal")
+        if unit not in PAIR_UNITS:
+            raise SweepError(f"{where}: column unit {unit!r} is not one of {', '.join(map(repr, PAIR_UNITS))}")
+        columns.append(tuple(column))
+
+    # one grid per circuit, each with exactly the circuit's width groups
+    given = data["grid"]
+    if not isinstance(given, dict) or not given:
+        raise SweepError(f"{where}: grid must hold a table for each circuit swept")
+    grid = []
+    for circuit, keys in given.items():
+        if circuit not in circuits.GROUPS:
+            raise SweepError(f"{where}: grid circuit {circuit!r} is not one of {', '.join(circuits.GROUPS)}")
+        if not isinstance(keys, dict) or sorted(keys) != sorted(circuits.GROUPS[circuit]):
+            raise SweepError(f"{where}: grid of {circuit} must give exactly {', '.join(circuits.GROUPS[circuit])}")
+        grid.append((circuit, tuple((key, pair_values(key, keys[key], f"{where}: grid of {circuit}"))
+                                    for key in circuits.GROUPS[circuit])))
+    size = sum(math.prod(len(values) for _, values in keys) for _, keys in grid)
+    confirm = data["confirm"]
+    if not isinstance(confirm, list) or not confirm or not all(whole(index) for index in confirm):
+        raise SweepError(f"{where}: confirm must be a list of one or more point numbers")
+    if len(set(confirm)) != len(confirm) or not all(0 <= index < size for index in confirm):
+        raise SweepError(f"{where}: confirm {confirm}: each point once, from 0 to {size - 1}")
+    return PairPlan(cell=name, partner=partner, chain=record.chain, drive=data["drive"], benches=runs,
+                    references=references, goals=goals, confirm=tuple(sorted(confirm)), columns=tuple(columns),
+                    grid=tuple(grid))
+
+
+def pair_values(key, values, where):
+    if not isinstance(values, list) or not values:
+        raise SweepError(f"{where}: {key} must be a list of one or more [n, p] pairs")
+    found = []
+    for value in values:
+        if not isinstance(value, list) or len(value) != 2 or not all(whole(width) for width in value):
+            raise SweepError(f"{where}: {key} value {value!r} is not an [n, p] pair of widths in nm")
+        for polarity, width in zip("np", value):
+            try:
+                check_width(f"{key}_{polarity}", width)
+            except SweepError as error:
+                raise SweepError(f"{where}: {error}") from None
+        found.append(tuple(value))
+    if len(set(found)) != len(found):
+        raise SweepError(f"{where}: {key} lists a value twice")
+    return tuple(found)
+
+
+def pair_grid(sweep_plan):
+    """Points of every circuit's grid, circuit after circuit as the record
+    lists them, each in the order of the product of its keys."""
+    points = []
+    for circuit, keys in sweep_plan.grid:
+        for values in itertools.product(*(values for _, values in keys)):
+            points.append(PairPoint(circuit=circuit, **dict(zip((key for key, _ in keys), values))))
+    return points
+
+
+def pair_cdl(cell, point, drive):
+    """CDL of one cell of the pair at a point."""
+    lines = [
+        "* " + "-" * 76,
+        f"* {cell}.cdl  {circuits.TITLE[cell]}, drive {drive}",
+        "* " + "-" * 76,
+        "",
+        f".SUBCKT {cell} {circuits.PORTS[cell]}",
+        f"*.PININFO {circuits.PININFO[cell]}",
+    ]
+    for title, devices in circuits.sections(point.circuit, cell):
+        lines += ["", f"* {title}"]
+        for name, drain, gate, source, group in devices:
+            polarity = name[1].lower()
+            widths = getattr(point, group)
+            if widths is None:
+                raise SweepError(f"{point.text()}: no {group} widths for {name} of {cell}")
+            width = widths[0] if polarity == "n" else widths[1]
+            check_width(f"{group}_{polarity}", width)
+            bulk, model = ("VSS", "sg13_lv_nmos") if polarity == "n" else ("VDD", "sg13_lv_pmos")
+            lines.append(f"{name:<6} {drain:<9} {gate:<5} {source:<9} {bulk:<4} {model} "
+                         f"m=1 w={width:.2f}n l={LENGTH:.2f}n ng=1")
+    lines += ["", ".ENDS"]
+    return "\n".join(lines) + "\n"
+
+
+def pair_drawn(point, limits=LIMITS):
+    """Why the pair recipe cannot draw a point within the area goals of both
+    cells, or None where it can."""
+    reason = mirror.pair_drawn(point.circuit, point.carry, point.sum, point.out)
+    if reason:
+        return reason
+    goals = area_goals(limits)
+    for cell in circuits.CELLS:
+        sites = mirror.sites(mirror.PairSizes(point.carry, point.sum, point.out), mirror.PAIR_CELLS[cell])
+        area = sites * T.SITE_WIDTH * T.CELL_HEIGHT / 1e6
+        if cell not in goals:
+            raise SweepError(f"{limits}: no area goal of {cell}")
+        if area > goals[cell]:
+            return f"{cell} takes {sites} sites, over its area goal of {goals[cell]:g} um2"
+    return None
+
+
+def area_goals(limits):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{limits}: {error}") from None
+    found = {}
+    for goal in data.get("goal", []):
+        cell, _, figure = str(goal.get("figure")).partition(".")
+        if figure == "area_um2" and "max" in goal:
+            found[cell] = goal["max"]
+    return found
+
+
+def pair_pick(points, binding, goals, allowed=None):
+    """The point of greatest worst-corner speed goal among those that meet
+    the binding rows and the PDP goal at both corners; where none meets the
+    PDP goal, the point of greatest worst-corner PDP goal. The first listed
+    wins a tie. A point that allowed marks False is judged but never picked."""
+    allowed = tuple(allowed) if allowed is not None else (True,) * len(points)
+    if len(allowed) != len(points):
+        raise SweepError(f"{len(allowed)} drawing verdicts for {len(points)} points")
+    speed, energy = goals
+    meets = tuple(not misses(point, binding) for point in points)
+    holds = tuple(meet and not misses(point, goals) for meet, point in zip(meets, points))
+    candidates = [index for index in range(len(points)) if meets[index] and allowed[index]]
+    if not candidates:
+        raise SweepError("no point that can be drawn meets the binding rows "
+                         + ", ".join(rule.name for rule in binding))
+    worst = lambda index, goal: min(value(points[index], corner, goal.figure) for corner in CORNERS)
+    frugal = [index for index in candidates if not misses(points[index], [energy])]
+    if frugal:
+        index = max(frugal, key=lambda index: (worst(index, speed), -index))
+        return Choice(index, meets, holds, False)
+    index = max(candidates, key=lambda index: (worst(index, energy), -index))
+    return Choice(index, meets, holds, True)
+
+
+def pair_netlist(path, point, drive):
+    """Both cells of a point in one ngspice file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(spice(pair_cdl(cell, point, drive)) + "\n" for cell in circuits.CELLS))
+    return path.resolve()
+
+
+PAIR_CONFIG = """include = "{limits}"
+
+[library]
+cells     = [{cells}]
+layout    = "build/gds/{{cell}}.gds"
+schematic = "cells/{{cell}}/{{cell}}.cdl"
+lef       = ["lef/{{cell}}.lef"]
+joined    = ["VSS"]
+"""
+
+
+def pair_extract(sweep_plan, point, folder, limits):
+    """Draw both cells of a point with the pair recipe in a folder of its own
+    and extract them there with signoff, as make does for the drawn cells."""
+    from exsumma import layout
+
+    reason = pair_drawn(point)
+    if reason:
+        raise SweepError(f"{folder.name}: the pair recipe cannot draw it ({reason})")
+    if folder.exists():
+        shutil.rmtree(folder)
+    for cell in sweep_plan.cells:
+        (folder / "cells" / cell).mkdir(parents=True)
+        (folder / "cells" / cell / f"{cell}.cdl").write_text(pair_cdl(cell, point, sweep_plan.drive))
+        try:
+            drawing = layout.build(mirror.pair_recipe(cell, point.carry, point.sum, point.out))
+            layout.write_gds(drawing, folder / "build" / "gds" / f"{cell}.gds")
+        except (layout.RecipeError, mirror.SizeError) as error:
+            raise SweepError(f"{folder.name}: {cell}: {error}") from None
+    listed = ", ".join(f'"{cell}"' for cell in sweep_plan.cells)
+    (folder / "confirm.toml").write_text(PAIR_CONFIG.format(limits=Path(limits).resolve(), cells=listed))
+    done = subprocess.run(["signoff", "extract", "confirm.toml", *sweep_plan.cells], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "extract.log").write_text(done.stdout)
+    found = []
+    for cell in sweep_plan.cells:
+        netlist = folder / "build" / "extracted" / f"{cell}.spice"
+        if done.returncode != 0 or not netlist.is_file():
+            raise SweepError(f"{folder}: signoff extract failed, see extract.log")
+        found.append((cell, netlist.resolve()))
+    return tuple(found)
+
+
+def pair_sweep(stage, options, cells):
+    """Every point of every circuit on the schematic, or with a confirmation
+    list the listed points drawn, extracted and run again against the
+    extracted kit cells. The pick follows the same rule in both."""
+    started = time.monotonic()
+    sweep_plan = stage.plan
+    binding, goals = rules(options.limits, sweep_plan)
+    every = pair_grid(sweep_plan)
+    if stage.confirm:
+        indices = list(stage.confirm)
+        work, kit = Path(options.work) / "confirm", extracted_kit(options.netlists)
+        netlist = lambda label, point: pair_extract(sweep_plan, point, work / label, options.limits)
+    else:
+        indices = list(stage.points) if stage.points else list(range(len(every)))
+        work, kit = Path(options.work), kit_netlist()
+        netlist = lambda label, point: pair_netlist(work / label / "pair.spice", point, sweep_plan.drive)
+    points = [every[index] for index in indices]
+    init = spiceinit()
+
+    runs = [Run("kit", bench, corner) for bench in sweep_plan.references for corner in CORNERS]
+    labels = []
+    for index, point in zip(indices, points):
+        label = f"{sweep_plan.chain}_point{index:02d}"
+        point_netlist = netlist(label, point)
+        labels.append(label)
+        runs += [Run(label, bench, corner, point_netlist) for bench in sweep_plan.benches for corner in CORNERS]
+    runs.sort(key=lambda run: longest_first(run, cells))
+
+    results = run_all(runs, work, kit, init, jobs=options.jobs, cells=cells)
+    figures_by_run = {(run.label, run.bench, run.corner): found for run, (found, *_) in results.items()}
+    references = {corner: {f"{run.bench}.{key}": reading for run, (found, *_) in results.items()
+                           if run.label == "kit" and run.corner == corner for key, reading in found.items()}
+                  for corner in CORNERS}
+    figures_of = [point_figures(sweep_plan, goals, label, references, figures_by_run) for label in labels]
+
+    counts = {}
+    for run, (_, seconds, _) in sorted(results.items(), key=lambda item: item[0].bench):
+        count, longest = counts.get(run.bench, (0, 0.0))
+        counts[run.bench] = (count + 1, max(longest, seconds))
+    outcome = Outcome(sweep_plan, points, indices, len(every), figures_of, references, binding, goals,
+                      None, counts, 0.0, jobs=options.jobs, reused=sum(kept for _, _, kept in results.values()))
+    try:
+        outcome.choice = pair_pick(figures_of, binding, goals, [pair_drawn(point) is None for point in points])
+    except SweepError as error:
+        outcome.seconds = time.monotonic() - started
+        kept = work / f"{sweep_plan.chain}_sweep.rst"
+        kept.write_text(pair_document(outcome, extracted=bool(stage.confirm)))
+        raise SweepError(f"{error}; the figures are in {kept}") from None
+    outcome.seconds = time.monotonic() - started
+    return outcome
+
+
+def pair_document(outcome, extracted=False):
+    """The pair's sweep table, or with extracted the table of its
+    confirmation. Without a choice, no point met the binding rows."""
+    sweep_plan, choice, goals = outcome.plan, outcome.choice, outcome.goals
+    speed, energy = goals
+    names = f"{sweep_plan.cell} and {sweep_plan.partner}"
+    title = f"{names} Sizing Sweep" + (", Extracted" if extracted else "")
+    option = "--confirm" + ("" if tuple(outcome.indices) == sweep_plan.confirm else
+                            " " + ",".join(map(str, outcome.indices)))
+    if not extracted:
+        option = "" if len(outcome.indices) == outcome.grid_size else \
+            "--points " + ",".join(map(str, outcome.indices))
+    lines = [f".. Written by exsumma.sweep (python -m exsumma.sweep --cell {sweep_plan.cell}"
+             f"{' ' + option if option else ''}) from its ngspice", ".. runs; do not edit."]
+    if choice:
+        lines.append(f".. pick: {outcome.points[choice.index].text()}")
+    lines += ["", "=" * len(title), title, "=" * len(title), ""]
+
+    scope = ("every point" if len(outcome.indices) == outcome.grid_size
+             else f"{len(outcome.indices)} of the {outcome.grid_size} points")
+    rule = (f"The pick is the point of greatest worst-corner {speed.name} among those that meet the binding rows "
+            f"and {energy.name} at both corners, or where none does, the point of greatest worst-corner "
+            f"{energy.name}.")
+    run = bench_text(sweep_plan.benches)
+    if extracted:
+        paragraph(lines, f"{len(outcome.indices)} points of the sizing sweep of {names} were drawn by the pair "
+                         "recipe, extracted with signoff extract in a folder of their own, and run again with the "
+                         f"kit cells that make extracts. {run} run at tt and ss. {rule}")
+    else:
+        paragraph(lines, f"The circuits and transistor sizes of {names} were swept at fixed steps on their "
+                         "schematic netlists, with the kit cells of the benches taken from the kit's own SPICE "
+                         f"netlists. {run} run at tt and ss for {scope} of the grid. {rule} The pick must be "
+                         "confirmed on the extracted layout.")
+
+    heading(lines, "1 Pick")
+    if choice is None:
+        paragraph(lines, "No point that the pair recipe can draw meets every binding row, so nothing is picked.")
+    else:
+        found = outcome.figures[choice.index]
+        worst = {goal.name: min(value(found, corner, goal.figure) for corner in CORNERS) for goal in goals}
+        if not choice.fallback:
+            paragraph(lines, f"Point {outcome.indices[choice.index]} is picked. It has the greatest worst-corner "
+                             f"{speed.name} ({worst[speed.name]:.3f}) of the drawable points that meet "
+                             f"{energy.name} ({worst[energy.name]:.3f} at its worse corner).")
+        else:
+            paragraph(lines, f"No drawable point meets {energy.name} at both corners. Point "
+                             f"{outcome.indices[choice.index]} is picked because it has the greatest worst-corner "
+                             f"{energy.name} ({worst[energy.name]:.3f}, short of {energy.least:g}). Its worst-corner "
+                             f"{speed.name} is {worst[speed.name]:.3f}.")
+        paragraph(lines, f"Its sizes are {outcome.points[choice.index].text()} (n/p widths in nm).")
+
+    heading(lines, "2 Points")
+    paragraph(lines, "The circuit and the n/p widths in nm of each width group of each point are given below. "
+                     "The carry widths size the carry stage, the sum widths the sum stage or the two XOR gates, "
+                     "the out widths the S inverter of the true-carry cell and the local A and B inverters of "
+                     "the inverted-carry cell, and the copy widths the inverters that copy the carry in.")
+    rows = []
+    for position, point in enumerate(outcome.points):
+        missed = misses(outcome.figures[position], outcome.binding + goals)
+        verdict = "yes" if not missed else "no"
+        if pair_drawn(point):
+            verdict += ", not drawable"
+        if choice and position == choice.index:
+            verdict += ", pick"
+        corners = {}
+        for name, corner in missed:
+            corners.setdefault(name, []).append(corner)
+        copy = pair_text(point.copy) if point.copy else ""
+        rows.append([str(outcome.indices[position]), point.circuit, pair_text(point.carry), pair_text(point.sum),
+                     pair_text(point.out), copy, verdict,
+                     ", ".join(f"{name} ({', '.join(where)})" for name, where in corners.items())])
+    lines += table(rows, ["Point", "Circuit", "Carry", "Sum", "Out", "Copy", "Holds", "Misses"]) + [""]
+    undrawn = sorted({pair_drawn(point) for point in outcome.points if pair_drawn(point)})
+    if undrawn:
+        paragraph(lines, "A point marked not drawable is judged but never picked (" + "; ".join(undrawn) + ").")
+
+    section = 3
+    for corner in CORNERS:
+        heading(lines, f"{section} Figures at {corner}")
+        paragraph(lines, f"The figures of each point at {corner} are given below.")
+        rows = [[str(outcome.indices[position])] +
+                [number(value(found, corner, figure), unit) for _, figure, unit in sweep_plan.columns]
+                for position, found in enumerate(outcome.figures)]
+        lines += table(rows, ["Point"] + [header for header, _, _ in sweep_plan.columns]) + [""]
+        section += 1
+
+    heading(lines, f"{section} Reference")
+    paragraph(lines, "The figures of the reference benches, each run once at each corner, are given below.")
+    rows = []
+    for bench in sorted({key.partition(".")[0] for key in outcome.references[COST_CORNER]}):
+        kind, _, _ = benches.parts(bench)
+        for key, unit in REFERENCE_FIGURES[kind] + (("pdp_fj", "fJ"),) * (kind == "chain"):
+            rows.append([bench, f"{key} ({unit})" if unit else key] +
+                        [number(value(outcome.references, corner, f"{bench}.{key}"), unit) for corner in CORNERS])
+    lines += table(rows, ["Bench", "Figure"] + list(CORNERS)) + [""]
+    section += 1
+
+    heading(lines, f"{section} Runs")
+    paragraph(lines, runs_text(outcome))
+    rows = [[bench, str(count), f"{longest:,.0f}"] for bench, (count, longest) in outcome.runs.items()]
+    lines += table(rows, ["Bench", "Runs", "Longest run (s)"])
+    return "\n".join(lines) + "\n"
+
+
+def pair_text(widths):
+    return f"{widths[0]}/{widths[1]}"
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -930,7 +1439,7 @@ def stages(options, cells):
     root = Path(options.cells)
 
     def core(each):
-        if each.core is None:
+        if getattr(each, "core", None) is None:
             return None, None
         path = root / each.core.cell / "extracted.rst"
         return path, shown(path)
@@ -940,7 +1449,12 @@ def stages(options, cells):
                 for each in plans(cells)
                 for table, confirm in (("sweep.rst", None), ("extracted.rst", each.confirm))]
 
-    chosen_plan = by_drive(cells, options.drive)
+    if options.cell:
+        if options.cell not in cells or cells[options.cell].sweep is None:
+            raise SweepError(f"--cell {options.cell}: no cell of the registry with a [sweep] table")
+        chosen_plan = pair_plan(cells, options.cell) if is_pair(cells, options.cell) else plan(cells, options.cell)
+    else:
+        chosen_plan = by_drive(cells, options.drive)
     confirm = points = None
     if options.confirm is True:
         confirm = chosen_plan.confirm
@@ -948,7 +1462,7 @@ def stages(options, cells):
         confirm = chosen(options.confirm, chosen_plan.size, "--confirm")
     if options.points:
         points = chosen(options.points, chosen_plan.size, "--points")
-    if options.core and not chosen_plan.core:
+    if options.core and not getattr(chosen_plan, "core", None):
         raise SweepError(f"--core: {chosen_plan.cell} sweeps no core")
     table = Path(options.table or root / chosen_plan.cell / ("extracted.rst" if confirm else "sweep.rst"))
     given = (Path(options.core), options.core) if options.core else core(chosen_plan)
@@ -993,8 +1507,8 @@ def sweep(stage, options, cells):
     runs.sort(key=lambda run: longest_first(run, cells))
 
     results = run_all(runs, work, kit, init, jobs=options.jobs, cells=cells)
-    figures_by_run = {(run.label, run.bench, run.corner): found for run, (found, _) in results.items()}
-    references = {corner: {f"{run.bench}.{key}": reading for run, (found, _) in results.items()
+    figures_by_run = {(run.label, run.bench, run.corner): found for run, (found, *_) in results.items()}
+    references = {corner: {f"{run.bench}.{key}": reading for run, (found, *_) in results.items()
                            if run.label in ("kit", core_label) and run.corner == corner
                            for key, reading in found.items()}
                   for corner in CORNERS}
@@ -1002,11 +1516,12 @@ def sweep(stage, options, cells):
     figures_of = [point_figures(sweep_plan, ratios, label, references, figures_by_run) for label in labels]
 
     counts = {}
-    for run, (_, seconds) in sorted(results.items(), key=lambda item: item[0].bench):
+    for run, (_, seconds, _) in sorted(results.items(), key=lambda item: item[0].bench):
         count, longest = counts.get(run.bench, (0, 0.0))
         counts[run.bench] = (count + 1, max(longest, seconds))
     outcome = Outcome(sweep_plan, points, indices, len(every), figures_of, references, binding, goals,
-                      None, counts, 0.0, core, stage.core_source, options.jobs)
+                      None, counts, 0.0, core, stage.core_source, options.jobs,
+                      sum(kept for _, _, kept in results.values()))
     try:
         outcome.choice = pick(figures_of, binding, goals, sweep_plan.cost, [drawn(point) is None for point in points])
     except SweepError as error:
@@ -1021,7 +1536,8 @@ def sweep(stage, options, cells):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(prog="python -m exsumma.sweep")
     which = parser.add_mutually_exclusive_group(required=True)
-    which.add_argument("--drive", type=int, help="the cell whose record sweeps this drive")
+    which.add_argument("--drive", type=int, help="the mirror cell whose record sweeps this drive")
+    which.add_argument("--cell", help="the cell whose record holds the sweep")
     which.add_argument("--all", action="store_true",
                        help="sweep and confirm every cell that has a sweep table, each after its core")
     parser.add_argument("--table", help="RST table to write (default: sweep.rst, or extracted.rst with --confirm, "
@@ -1048,12 +1564,13 @@ def main(argv=None):
     try:
         cells = registry.load(options.cells)
         for stage in stages(options, cells):
-            outcome = sweep(stage, options, cells)
+            paired = isinstance(stage.plan, PairPlan)
+            outcome = (pair_sweep if paired else sweep)(stage, options, cells)
             stage.table.parent.mkdir(parents=True, exist_ok=True)
-            stage.table.write_text(document(outcome, extracted=bool(stage.confirm)))
+            stage.table.write_text((pair_document if paired else document)(outcome, extracted=bool(stage.confirm)))
             choice = outcome.choice
-            verdict = ("holds" if not choice.fallback
-                       else "misses the goals and is the best of those meeting the binding rows")
+            verdict = ("holds" if choice.holds[choice.index]
+                       else "misses a goal and is the best of those meeting the binding rows")
             print(f"sweep: the pick of {stage.plan.cell} is point {outcome.indices[choice.index]}, which {verdict}; "
                   f"see {stage.table}")
     except (SweepError, registry.RegistryError) as error:

@@ -430,7 +430,7 @@ def test_core_sweeps_first(reverse):
     cells = registry.load()
     if reverse:
         cells = dict(reversed(cells.items()))
-    assert [each.cell for each in S.plans(cells)] == ["exs_fa_mirror_1", "exs_fa_mirror_2"]
+    assert [each.cell for each in S.plans(cells)] == ["exs_fa_mirror_1", "exs_fa_mirror_2", "exs_fa_con_n_1"]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -572,8 +572,12 @@ def test_every_stage_in_core_order():
         ("exs_fa_mirror_1", cells / "exs_fa_mirror_1" / "extracted.rst", (8, 9, 10, 12, 14, 15)),
         ("exs_fa_mirror_2", cells / "exs_fa_mirror_2" / "sweep.rst", None),
         ("exs_fa_mirror_2", cells / "exs_fa_mirror_2" / "extracted.rst", (0, 1, 2)),
+        ("exs_fa_con_n_1", cells / "exs_fa_con_n_1" / "sweep.rst", None),
+        ("exs_fa_con_n_1", cells / "exs_fa_con_n_1" / "extracted.rst",
+         S.pair_plan(registry.load(), "exs_fa_con_n_1").confirm),
     ]
-    assert [stage.core_source for stage in stages] == [None, None] + ["cells/exs_fa_mirror_1/extracted.rst"] * 2
+    assert [stage.core_source for stage in stages] == \
+        [None, None] + ["cells/exs_fa_mirror_1/extracted.rst"] * 2 + [None, None]
 
 
 @pytest.mark.parametrize("argv, message", [
@@ -614,7 +618,7 @@ def test_point_against_signoff_sim(tmp_path, ngspice_and_signoff):
     netlist = tmp_path / "exs_fa_mirror_1.spice"
     netlist.write_text(S.spice(S.cdl("exs_fa_mirror_1", COMMITTED)))
     run = S.Run("drive1_committed", "fig2c_mirror_1", "tt", netlist)
-    ours, _ = S.bench_run(run, tmp_path, S.kit_netlist(), spiceinit())
+    ours, *_ = S.bench_run(run, tmp_path, S.kit_netlist(), spiceinit())
 
     done = subprocess.run(["signoff", "sim", "signoff/exsumma.toml", "fig2c_mirror_1", "--schematic",
                            "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
