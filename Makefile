@@ -27,6 +27,11 @@ RECIPES   := $(wildcard cells/*/layout.py)
 RECORDS   := $(wildcard cells/*/cell.toml)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 REGISTRY  := exsumma/registry.py $(RECORDS)
+
+# A cell whose record says liberty = false is drawn, extracted and signed off
+# but not characterised yet, so it stays out of the Liberty and the block.
+UNTIMED   := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^liberty *= *false' $(RECORDS) /dev/null))
+TIMED     := $(filter-out $(UNTIMED),$(CELLS))
 SIGNOFF_CELLS := build/registry/cells.toml
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
@@ -73,13 +78,16 @@ $(KIT_EXTRACTED) &:
 # Each corner runs every cell in one process, whose pool takes every core,
 # so the two corners must not run side by side.
 $(LIB_TT): $(EXTRACTED) $(LEF) $(MODELS) $(CHARACTERISER) | $(SETUP)
-	$(PYTHON) -m exsumma.characterise --corner tt --out $@ --report build/lib/tt.runs $(CELLS)
+	$(PYTHON) -m exsumma.characterise --corner tt --out $@ --report build/lib/tt.runs $(TIMED)
 
 $(LIB_SS): $(EXTRACTED) $(LEF) $(MODELS) $(CHARACTERISER) | $(SETUP) $(LIB_TT)
-	$(PYTHON) -m exsumma.characterise --corner ss --out $@ --report build/lib/ss.runs $(CELLS)
+	$(PYTHON) -m exsumma.characterise --corner ss --out $@ --report build/lib/ss.runs $(TIMED)
 
+# A cell with no Liberty keeps its functional model as written, without a
+# specify block.
 $(VERILOG) &: $(MODELS) $(LIB_TT) exsumma/verilog.py | $(SETUP)
-	$(PYTHON) -m exsumma.verilog --lib $(LIB_TT) --out build/verilog $(MODELS)
+	$(PYTHON) -m exsumma.verilog --lib $(LIB_TT) --out build/verilog $(TIMED:%=verilog/%.v)
+	$(if $(UNTIMED),cp $(UNTIMED:%=verilog/%.v) build/verilog/)
 
 $(BENCH_STAMP): exsumma/benches.py benches/bench.sp.in $(REGISTRY) $(SCHEMATICS) | $(SETUP)
 	$(PYTHON) -m exsumma.benches --out build/benches
@@ -97,7 +105,7 @@ $(SIGNOFF_CELLS): exsumma/benches.py $(REGISTRY) $(SCHEMATICS) | $(SETUP)
 # adding or removing a cell writes the RTL again.
 $(BLOCK_CELLS): FORCE
 	@mkdir -p $(dir $@)
-	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
+	@echo "$(TIMED)" | cmp -s - $@ || echo "$(TIMED)" > $@
 
 $(BLOCK_RTL): exsumma/block.py $(REGISTRY) $(BLOCK_CELLS) | $(SETUP)
 	$(PYTHON) -m exsumma.block --out $@
@@ -107,11 +115,11 @@ $(BLOCK_RTL): exsumma/block.py $(REGISTRY) $(BLOCK_CELLS) | $(SETUP)
 # first, because its KLayout technology file lists the cell LEFs of the run
 # that wrote it and is not rewritten when the cell list changes.
 $(BLOCK): $(BLOCK_RTL) blocks/exs_demo/config.mk blocks/exs_demo/exs_demo.sdc $(GDS) \
-          lef/ExsDoubleSite.lef $(CELLS:%=lef/%.lef) lib/exsumma_tt_1p20V_25C.lib lib/exsumma_ss_1p08V_125C.lib
+          lef/ExsDoubleSite.lef $(TIMED:%=lef/%.lef) lib/exsumma_tt_1p20V_25C.lib lib/exsumma_ss_1p08V_125C.lib
 	rm -rf build/block/objects build/block/results build/block/logs build/block/reports
 	cd build/block && start=$$(date +%s) && \
 	    $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath blocks/exs_demo/config.mk) \
-	    CELLS="$(CELLS)" NUM_CORES=$(shell nproc) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
+	    CELLS="$(TIMED)" NUM_CORES=$(shell nproc) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
 	    echo $$(( $$(date +%s) - start )) $(shell nproc) > flow_seconds
 
 # ----------------------------------------------------------------------------

@@ -19,6 +19,11 @@ class BlockError(Exception):
     pass
 
 
+def characterised(cells):
+    """Cells that have a Liberty view; the block cannot time the others."""
+    return {name: cell for name, cell in cells.items() if cell.liberty}
+
+
 def adders(cells):
     """The ripple adders of the block, one for each chain of the registry's
     full adders. A cell of any other function is refused, because the block
@@ -37,6 +42,7 @@ def verilog(cells):
     """The block: registered inputs, one 8-bit ripple adder of each chain and
     registered outputs. The registers and any carry inverter are left to
     synthesis, which maps them to kit cells."""
+    cells = characterised(cells)
     chains = adders(cells)
     top = BITS - 1
     lines = [

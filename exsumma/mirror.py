@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# mirror.py  mirror full adder recipe from its device widths
+# mirror.py  mirror adder and alternating pair from device widths
 # ----------------------------------------------------------------------------
 # Lower row: the carry stage with the CO inverter in one island, and the S
 # inverter in a second island. Upper row: the sum stage. CO_N, B, A and CI
@@ -10,6 +10,7 @@
 
 from dataclasses import dataclass
 
+from exsumma import pair
 from exsumma import template as T
 
 PITCH = 510           # contacted gate pitch
@@ -40,12 +41,23 @@ CI_STRAP = (4000, 4130)
 A_STRAP = (7120, 7250)
 UPPER_POLY_TOP = 6940
 
+# sum stage columns: CO_N B A CI A B CI
+SUM_GATES = (600, 1110, 1620, 2130, 2640, 3150, 3660)
+
+# Narrow sum devices are contacted on pads, which need a 0.57 um pitch
+# around every contacted region. The stack A B CI spreads to 0.395 um so
+# that the B contact keeps Gat.b to both neighbours, and the CO_N, B, A and
+# CI crossings step across to these columns in the CI strap lane.
+NARROW_SUM_GATES = (550, 1120, 1690, 2260, 2830, 3225, 3620)
+CONTACT_WIDTH = T.CONT + 2 * T.CONT_ACTIV_ENCLOSURE    # narrowest island without pads
+END_REACH = 30                                         # takes plain island ends out to padded ones
+
 # widths each recipe can draw (nm), with the reason for each bound
 LIMITS = {
     "carry_n": (720, 720),    # CARRY_N strap over the VSS contacts; B strap under the island
     "carry_p": (720, 930),    # CO pin below the VDD contact; A contact above the island
-    "sum_n":   (300, 640),    # CI poly end under the A strap above
-    "sum_p":   (300, 740),    # SUM_P and S_N contacts under the B pin
+    "sum_n":   (150, 640),    # Act.a on pads; CI poly end under the A strap above
+    "sum_p":   (150, 740),    # Act.a on pads; SUM_P and S_N contacts under the B pin
     "s_n":     (300, 960),
     "s_p":     (300, 1240),
 }
@@ -73,6 +85,8 @@ def um(value):
 
 
 def check(sizes):
+    if isinstance(sizes, PairSizes):
+        return check_pair(sizes)
     for name, (low, high) in LIMITS.items():
         value = getattr(sizes, name)
         if not isinstance(value, int) or value % T.WIDTH_GRID or not low <= value <= high:
@@ -83,6 +97,19 @@ def check(sizes):
             raise SizeError(f"{name} = {getattr(sizes, name)}: the mirror recipe folds into 1 or 2 fingers")
 
 
+def step_crossing(poly, index, upper, bridge=True):
+    """Cut a crossing column at the CI strap lane and carry it on at x =
+    upper (nm). A bridge in the lane joins the two parts where no strap
+    there does."""
+    kind, net, lower, low, high = poly[index]
+    lower = round(lower * 1000)
+    poly[index] = (kind, net, um(lower), low, um(CI_STRAP[1]))
+    poly.append((kind, net, um(upper), um(CI_STRAP[0]), high))
+    if bridge:
+        poly.append(("box", net, um(min(lower, upper) - T.GATE_LENGTH // 2), um(CI_STRAP[0]),
+                     um(max(lower, upper) + T.GATE_LENGTH // 2), um(CI_STRAP[1])))
+
+
 def columns(sizes):
     """x of the CO_N crossing, of the S inverter gates, and the right end of
     the S inverter island."""
@@ -91,8 +118,10 @@ def columns(sizes):
     return shift, s_gates, s_gates[-1] + END
 
 
-def sites(sizes):
+def sites(sizes, variant=None):
     check(sizes)
+    if isinstance(sizes, PairSizes):
+        return pair_sites(sizes, variant)
     _, _, right = columns(sizes)
     return -(-(right + EDGE) // T.SITE_WIDTH)
 
@@ -152,7 +181,9 @@ SECTIONS = [
 # Recipe
 # ----------------------------------------------------------------------------
 
-def recipe(name, sizes):
+def recipe(name, sizes, variant="mirror"):
+    if variant != "mirror" or isinstance(sizes, PairSizes):
+        return draw_pair(name, sizes, variant)
     check(sizes)
     shift, s_gates, _ = columns(sizes)
     x = lambda value: um(value + shift)
@@ -161,9 +192,18 @@ def recipe(name, sizes):
     carry_top = PMOS_BOTTOM + sizes.carry_p
     s_bottom = NMOS_TOP - sizes.s_n
     s_top = PMOS_BOTTOM + sizes.s_p
-    sum_top = SUM_PMOS_BOTTOM + sizes.sum_p
-    sum_bottom = SUM_NMOS_TOP - sizes.sum_n
     a_contact = A_CONTACT
+
+    # A narrow sum island has its contacts on pads that reach across the
+    # 0.30 um a plain island would fill, so contacts and straps are placed
+    # for that width.
+    narrow = min(sizes.sum_n, sizes.sum_p) < CONTACT_WIDTH
+    sum_top = SUM_PMOS_BOTTOM + max(sizes.sum_p, CONTACT_WIDTH)
+    sum_bottom = SUM_NMOS_TOP - max(sizes.sum_n, CONTACT_WIDTH)
+    gates = NARROW_SUM_GATES if narrow else SUM_GATES
+    end = 255 + (END_REACH if narrow else 0)
+    left_end, right_end = gates[0] - end, gates[-1] + end
+    sum_left, rail_left, sum_right, rail_right = [(a + b) // 2 for a, b in zip(gates[:4], gates[1:5])]
 
     near_vss = lambda bottom: (um(bottom + 70), um(bottom + 230))
     near_vdd = lambda top: (um(top - 230), um(top - 70))
@@ -185,8 +225,7 @@ def recipe(name, sizes):
     s_p_regions = [s_vdd, "S"] + ([s_vdd] if sizes.s_fingers == 2 else [])
 
     # sum stage
-    sum_gates = [(x(600), "CO_N"), (x(1110), "B"), (x(1620), "A"), (x(2130), "CI"),
-                 (x(2640), "A"), (x(3150), "B"), (x(3660), "CI")]
+    sum_gates = list(zip(map(x, gates), ("CO_N", "B", "A", "CI", "A", "B", "CI")))
     sum_vdd = ("VDD", um(SUM_PMOS_BOTTOM + 70), um(SUM_PMOS_BOTTOM + 230))
     sum_p_near = near_vdd(sum_top)
     sum_vss = ("VSS", *near_vdd(SUM_NMOS_TOP), "h")
@@ -203,10 +242,16 @@ def recipe(name, sizes):
         dict(band="pu", bottom=um(SUM_PMOS_BOTTOM), width=um(sizes.sum_p), gates=sum_gates,
              diffusion=[("S_N", *sum_p_near), ("SUM_P", *sum_p_near), sum_vdd, ("SUM_P", *sum_p_near),
                         sum_vdd, None, None, ("S_N", *sum_p_near)]),
-        dict(band="nu", bottom=um(sum_bottom), width=um(sizes.sum_n), gates=sum_gates,
+        dict(band="nu", bottom=um(SUM_NMOS_TOP - sizes.sum_n), width=um(sizes.sum_n), gates=sum_gates,
              diffusion=[("S_N", *sum_n_near), ("SUM_N", *sum_n_near, "h"), sum_vss, ("SUM_N", *sum_n_near, "h"),
                         sum_vss, None, None, ("S_N", *sum_n_near)]),
     ]
+    if narrow:
+        for island, width, side in zip(islands[-2:], (sizes.sum_p, sizes.sum_n), ("top", "bottom")):
+            if width < CONTACT_WIDTH:
+                island["pad"] = side
+            else:
+                island.update(left=um(END_REACH), right=um(END_REACH))
 
     # GatPoly
     lower_end = um(carry_bottom - 180)
@@ -224,12 +269,18 @@ def recipe(name, sizes):
         ("column", "B",    x(3150), um(STRAP[0]), carry_poly_top),
         ("box",    "B",    x(1045), um(STRAP[0]), x(3215), um(STRAP[1])),
 
-        ("column", "A",    x(2640), um(SUM_PMOS_BOTTOM - 180), um(A_STRAP[1])),
-        ("column", "B",    x(3150), um(SUM_PMOS_BOTTOM - 180), um(UPPER_POLY_TOP)),
-        ("column", "CI",   x(3660), um(CI_STRAP[0]), um(UPPER_POLY_TOP)),
-        ("box",    "A",    x(1555), um(A_STRAP[0]), x(2705), um(A_STRAP[1])),
-        ("box",    "CI",   x(2065), um(CI_STRAP[0]), x(3725), um(CI_STRAP[1])),
+        ("column", "A",    x(gates[4]), um(SUM_PMOS_BOTTOM - 180), um(A_STRAP[1])),
+        ("column", "B",    x(gates[5]), um(SUM_PMOS_BOTTOM - 180), um(UPPER_POLY_TOP)),
+        ("column", "CI",   x(gates[6]), um(CI_STRAP[0]), um(UPPER_POLY_TOP)),
+        ("box",    "A",    x(gates[2] - 65), um(A_STRAP[0]), x(gates[4] + 65), um(A_STRAP[1])),
+        ("box",    "CI",   x(2065), um(CI_STRAP[0]), x(gates[6] + 65), um(CI_STRAP[1])),
     ]
+
+    # crossings CO_N, B, A and CI onto the narrow columns; the CI strap
+    # already spans the CI step
+    if narrow:
+        for index, upper in enumerate(gates[:4]):
+            step_crossing(poly, index, upper + shift, bridge=index < 3)
     if sizes.co_fingers == 2:
         poly += [("column", "CO_N", 0.60, um(STRAP[0]), carry_poly_top),
                  ("box", "CO_N", 0.535, um(STRAP[0]), x(665), um(STRAP[1]))]
@@ -242,8 +293,8 @@ def recipe(name, sizes):
         ("CI",   x(2130), um(CHANNEL), 0.105),
         ("A",    x(1620), um(a_contact)),
         ("A",    x(2640), um(a_contact), -0.105),
-        ("B",    x(1110), um(B_CONTACT)),
-        ("B",    x(3150), um(B_CONTACT)),
+        ("B",    x(gates[1]), um(B_CONTACT)),
+        ("B",    x(gates[5]), um(B_CONTACT)),
         ("S_N",  um(s_crossing), um(S_N_CONTACT)),
     ]
 
@@ -269,10 +320,10 @@ def recipe(name, sizes):
         ("path", "S",       0.16, [(um(s_column), um(s_bottom + 150)), (um(s_column), um(s_top - 290))]),
 
         # upper rails
-        rails("VDD", 1365 + shift, 3780, SUM_PMOS_BOTTOM + 170),
-        rails("VDD", 2385 + shift, 3780, SUM_PMOS_BOTTOM + 170),
-        rails("VSS", 1365 + shift, SUM_NMOS_TOP - 160, 7560),
-        rails("VSS", 2385 + shift, SUM_NMOS_TOP - 160, 7560),
+        rails("VDD", rail_left + shift, 3780, SUM_PMOS_BOTTOM + 170),
+        rails("VDD", rail_right + shift, 3780, SUM_PMOS_BOTTOM + 170),
+        rails("VSS", rail_left + shift, SUM_NMOS_TOP - 160, 7560),
+        rails("VSS", rail_right + shift, SUM_NMOS_TOP - 160, 7560),
     ]
     if sizes.co_fingers == 2:
         metal += [rails("VSS", 345, 0, carry_bottom + 180), rails("VDD", 345, carry_top - 180, 3780)]
@@ -286,15 +337,15 @@ def recipe(name, sizes):
     sum_n_contact = sum_bottom + 150
     sum_n_strap = min(sum_n_contact, SUM_N_STRAP_HIGHEST)
     metal += [
-        ("path", "SUM_P", 0.16, [(x(855), um(sum_p_contact)), (x(855), um(sum_p_strap)),
-                                 (x(1875), um(sum_p_strap)), (x(1875), um(sum_p_contact))]),
-        ("path", "SUM_N", 0.16, [(x(855), um(sum_n_contact)), (x(855), um(sum_n_strap)),
-                                 (x(1875), um(sum_n_strap)), (x(1875), um(sum_n_contact))]),
-        ("path", "S_N",   0.16, [(x(345), um(sum_p_contact)), (x(345), um(sum_n_contact))]),
-        ("path", "S_N",   0.16, [(x(3915), um(sum_p_contact)), (x(3915), um(sum_n_contact))]),
-        ("path", "S_N",   0.16, [(x(345), um(S_N_ROUTE)), (um(s_crossing), um(S_N_ROUTE))]),
+        ("path", "SUM_P", 0.16, [(x(sum_left), um(sum_p_contact)), (x(sum_left), um(sum_p_strap)),
+                                 (x(sum_right), um(sum_p_strap)), (x(sum_right), um(sum_p_contact))]),
+        ("path", "SUM_N", 0.16, [(x(sum_left), um(sum_n_contact)), (x(sum_left), um(sum_n_strap)),
+                                 (x(sum_right), um(sum_n_strap)), (x(sum_right), um(sum_n_contact))]),
+        ("path", "S_N",   0.16, [(x(left_end), um(sum_p_contact)), (x(left_end), um(sum_n_contact))]),
+        ("path", "S_N",   0.16, [(x(right_end), um(sum_p_contact)), (x(right_end), um(sum_n_contact))]),
+        ("path", "S_N",   0.16, [(x(left_end), um(S_N_ROUTE)), (um(s_crossing), um(S_N_ROUTE))]),
         ("box",  "S_N",   um(s_crossing - 365), 5.67, um(s_crossing + 80), 5.99),
-        ("path", "B",     0.16, [(x(1110), um(B_CONTACT)), (x(3150), um(B_CONTACT))]),
+        ("path", "B",     0.16, [(x(gates[1]), um(B_CONTACT)), (x(gates[5]), um(B_CONTACT))]),
     ]
 
     # pins
@@ -307,7 +358,7 @@ def recipe(name, sizes):
         "CI": (x(2155), um(PIN_LOW[0]), x(2865), um(PIN_LOW[1])),
         "S":  tuple(map(um, s_pin)),
         "A":  (x(1540), um(a_contact - 130), x(2615), um(a_contact + 130)),
-        "B":  (x(1030), um(B_PIN[0]), x(3230), um(B_PIN[1])),
+        "B":  (x(gates[1] - 80), um(B_PIN[0]), x(gates[5] + 80), um(B_PIN[1])),
     }
     if sizes.co_fingers == 2:
         pins["CO"] = tuple(map(um, (co_column - 355, CO_PIN[0], co_column + 355, CO_PIN[1])))
@@ -320,6 +371,446 @@ def recipe(name, sizes):
     return {
         "NAME": name,
         "SITES": sites(sizes),
+        "ISLANDS": islands,
+        "POLY": poly,
+        "POLY_CONTACTS": poly_contacts,
+        "METAL1": metal,
+        "PINS": pins,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Alternating pair
+# ----------------------------------------------------------------------------
+# The carry stage fills the lower row in the order A B B A CI, so both A and
+# both B gates lie left of the carry node and join there: A by a Metal1 track
+# between channel contacts, B by a GatPoly strap across the channel. The sum
+# stage fills the upper row in the order A B CI A B CI CO, cut at a SUM
+# region so that the sum node is a single region. Only the first A, the first
+# B, the CI gate and the carry node cross the well tap, so the carry islands
+# can fill both gate bands. In the upper row A joins on level A, the second B
+# through a GatPoly strap above the NMOS island and the second CI through one
+# above the well tap, and SUM_P and SUM_N pass the sum node under and over
+# the islands. exs_fa_con_n_1 has its S inverter right of the sum stage.
+# exs_fa_cin_n_1 moves the core right by two sites, for the A inverter left
+# of the carry stage and the B inverter left of the sum stage.
+#
+# Narrow sum devices put the contacted regions of the sum stage at a 0.57 um
+# pitch, and B, CI and the carry node step across to the wider columns in
+# the CI strap lane. The sum stage then fills the upper row of ten sites. exs_fa_con_n_1 moves
+# its S inverter down, right of the carry crossing. exs_fa_cin_n_1 has no
+# room left in the lower row, so it takes an eleventh site for its B
+# inverter.
+
+PAIR_SITES = 10
+PAIR_VARIANTS = ("con_n", "cin_n")
+
+# x of the first carry column; the well tap contacts left between the
+# crossings depend on it, and the builder counts them
+PAIR_OFFSET = {"con_n": 570, "cin_n": 1595}
+
+# columns from the first carry column
+LOWER_GATES = (0, 510, 1020, 1530, 2150)                      # A B B A CI
+UPPER_GATES = (0, 510, 1020, 1530, 1840, 2150, 2690)          # A B CI A B CI CO
+NARROW_UPPER_GATES = (0, 570, 1140, 1710, 2020, 2330, 2900)   # the same, on pads
+CORE_RIGHT = 3095                                             # end of the sum islands
+
+# lower row
+CARRY_N_HIGH = 1290       # CARRY_N strap over the VSS contacts
+CARRY_P_LOW = 2210        # CARRY_P strap under the VDD contacts
+CARRY_CONTACT = 2190      # carry node on its crossing, beside the PMOS island
+CARRY_PIN = (2060, 2320)
+INPUT_LINK = 1290         # A_N from the A inverter, over the VSS contacts
+
+# upper row
+PAIR_SUM_P_BOTTOM = 4500
+SUM_P_STRAP_LOW = 4990
+UNDER_STRAP = 4300        # 0.22 from the VDD rail (M1.e)
+OVER_STRAP = 7000
+
+# Metal1 tracks between the sum islands
+LEVEL_A = 5380
+LEVEL_B = 5820
+PAIR_POLY_BOTTOM = PAIR_SUM_P_BOTTOM - 180
+
+# inverters in the upper row reach across both gate bands
+INVERTER_BOTTOM = 4260
+INVERTER_TOP = 7080
+
+# cin_n inverters, 0.18 of pSD beyond their PMOS at the cell edge (pSD.c)
+INVERTER_GATE = 520
+
+# widths each recipe can draw (nm), with the reason for each bound
+PAIR_LIMITS = {
+    "carry_n": (640, 960),    # CARRY_N strap between the VSS and carry node contacts; gate band
+    "carry_p": (670, 1240),   # CARRY_P contact above the carry pin; gate band
+    "sum_n":   (150, 640),    # Act.a on pads; gate band
+    "sum_p":   (150, 640),    # Act.a on pads; SUM_P strap under level A
+    "out_n":   (300, 960),    # one contact; gate band
+    "out_p":   (300, 900),    # one contact; input contact of the upper inverter on level A
+}
+
+
+@dataclass(frozen=True)
+class PairSizes:
+    carry: tuple
+    sum:   tuple
+    out:   tuple
+
+    def width(self, name):
+        group, polarity = name.rsplit("_", 1)
+        return getattr(self, group)["np".index(polarity)]
+
+
+def check_pair(sizes):
+    for group in ("carry", "sum", "out"):
+        value = getattr(sizes, group)
+        if not isinstance(value, tuple) or len(value) != 2:
+            raise SizeError(f"{group} = {value!r}: the pair recipe takes an (n, p) pair of widths")
+    for name, (low, high) in PAIR_LIMITS.items():
+        value = sizes.width(name)
+        if not isinstance(value, int) or isinstance(value, bool) or value % T.WIDTH_GRID \
+                or not low <= value <= high:
+            raise SizeError(f"{name} = {value} nm: the pair recipe draws {low} to {high} nm "
+                            f"in steps of {T.WIDTH_GRID} nm")
+
+
+# pair cells by variant, and the sweep circuits the recipe draws, which
+# differ in their sum widths only
+PAIR_CELLS = {"exs_fa_con_n_1": "con_n", "exs_fa_cin_n_1": "cin_n"}
+PAIR_DRAWN = ("core", "narrow")
+
+
+def pair_drawn(circuit, carry, sum_stage, out):
+    """Why the pair recipe cannot draw a point of a sweep circuit, or None
+    where it can."""
+    if circuit not in PAIR_DRAWN:
+        return f"the pair recipe draws the {' and '.join(PAIR_DRAWN)} circuits only, not {circuit}"
+    try:
+        check_pair(PairSizes(tuple(carry), tuple(sum_stage), tuple(out)))
+    except SizeError as error:
+        return str(error).split(":")[0]
+    return None
+
+
+def pair_recipe(cell, carry, sum_stage, out):
+    if cell not in PAIR_CELLS:
+        raise SizeError(f"{cell} is not a cell of the pair ({', '.join(PAIR_CELLS)})")
+    return recipe(cell, PairSizes(tuple(carry), tuple(sum_stage), tuple(out)), PAIR_CELLS[cell])
+
+
+# ----------------------------------------------------------------------------
+# Pair circuits
+# ----------------------------------------------------------------------------
+
+# core nets by variant: inputs of both stages, carry node, sum node
+PAIR_NETS = {
+    "con_n": {"a": "A",   "b": "B",   "ci": "CI",   "carry": "CO_N", "sum": "S_N"},
+    "cin_n": {"a": "A_N", "b": "B_N", "ci": "CI_N", "carry": "CO",   "sum": "S"},
+}
+
+PAIR_CIRCUITS = {
+    variant: {"title": pair.TITLE[cell], "ports": pair.PORTS[cell], "pininfo": pair.PININFO[cell],
+              "sections": pair.sections("core", cell)}
+    for cell, variant in (("exs_fa_con_n_1", "con_n"), ("exs_fa_cin_n_1", "cin_n"))
+}
+
+
+# ----------------------------------------------------------------------------
+# Pair recipe
+# ----------------------------------------------------------------------------
+
+def box(net, x0, y0, x1, y1):
+    return ("box", net, um(x0), um(y0), um(x1), um(y1))
+
+
+def wire(net, points):
+    return ("path", net, 0.16, [(um(x), um(y)) for x, y in points])
+
+
+def rail(net, column, low, high):
+    return box(net, column - 80, low, column + 80, high)
+
+
+def span(net, low, high, style="h"):
+    return (net, um(low), um(high), style)
+
+
+def upper_inverter(gate, flipped, input_net, output_net, out_n, out_p):
+    """Inverter across both upper gate bands with its input contact on
+    level A, beside the gate on the rail side. Rails on the left, output on
+    the right, or the other way round when flipped."""
+    side = -1 if flipped else 1
+    rails, output = gate - 255 * side, gate + 255 * side
+    pmos = [span("VDD", INVERTER_BOTTOM + 70, INVERTER_BOTTOM + 230),
+            span(output_net, INVERTER_BOTTOM + 70, INVERTER_BOTTOM + out_p - 70, "v")]
+    nmos = [span("VSS", INVERTER_TOP - 230, INVERTER_TOP - 70),
+            span(output_net, INVERTER_TOP - out_n + 70, INVERTER_TOP - 70, "v")]
+    islands = [
+        dict(band="pu", bottom=um(INVERTER_BOTTOM), width=um(out_p), gates=[(um(gate), input_net)],
+             diffusion=pmos[::side]),
+        dict(band="nu", bottom=um(INVERTER_TOP - out_n), width=um(out_n), gates=[(um(gate), input_net)],
+             diffusion=nmos[::side]),
+    ]
+    poly = [("column", input_net, um(gate), um(INVERTER_BOTTOM - 180), um(INVERTER_TOP + 180))]
+    contact = gate - 105 * side
+    poly_contacts = [(input_net, um(gate), um(LEVEL_A), um(-105 * side))]
+    metal = [
+        rail("VDD", rails, 3780, INVERTER_BOTTOM + 150),
+        rail("VSS", rails, INVERTER_TOP - 150, 7560),
+        wire(output_net, [(output, INVERTER_BOTTOM + 150), (output, INVERTER_TOP - 150)]),
+    ]
+    return dict(islands=islands, poly=poly, poly_contacts=poly_contacts, metal=metal,
+                contact=contact, output=output)
+
+
+def lower_inverter(gate, input_net, output_net, out_n, out_p):
+    """Inverter across both lower gate bands, output on the left and rails
+    on the right, its gate crossing the well tap up to a contact on level A
+    right of the gate."""
+    bottom, top = NMOS_TOP - out_n, PMOS_BOTTOM + out_p
+    output, rails = gate - 255, gate + 255
+    islands = [
+        dict(band="nl", bottom=um(bottom), width=um(out_n), gates=[(um(gate), input_net)],
+             diffusion=[span(output_net, bottom + 70, NMOS_TOP - 70, "v"), span("VSS", bottom + 70, bottom + 230)]),
+        dict(band="pl", bottom=um(PMOS_BOTTOM), width=um(out_p), gates=[(um(gate), input_net)],
+             diffusion=[span(output_net, PMOS_BOTTOM + 70, top - 70, "v"), span("VDD", top - 230, top - 70)]),
+    ]
+    poly = [("column", input_net, um(gate), um(bottom - 180), um(LEVEL_A + 150))]
+    poly_contacts = [(input_net, um(gate), um(LEVEL_A), 0.105)]
+    metal = [
+        rail("VSS", rails, 0, bottom + 150),
+        rail("VDD", rails, top - 150, 3780),
+        wire(output_net, [(output, bottom + 150), (output, top - 150)]),
+    ]
+    return dict(islands=islands, poly=poly, poly_contacts=poly_contacts, metal=metal, contact=gate + 105)
+
+
+def pair_sites(sizes, variant):
+    if variant == "cin_n" and min(sizes.sum) < CONTACT_WIDTH:
+        return PAIR_SITES + 1
+    return PAIR_SITES
+
+
+def draw_pair(name, sizes, variant):
+    if variant == "mirror":
+        raise SizeError("the mirror recipe takes Sizes, not PairSizes")
+    if variant not in PAIR_VARIANTS:
+        raise SizeError(f"variant {variant!r}: the recipe draws mirror, {', '.join(PAIR_VARIANTS)}")
+    if not isinstance(sizes, PairSizes):
+        raise SizeError(f"the {variant} recipe takes PairSizes, not {type(sizes).__name__}")
+    check_pair(sizes)
+    nets = PAIR_NETS[variant]
+    a, b, ci, carry, out = nets["a"], nets["b"], nets["ci"], nets["carry"], nets["sum"]
+    core = PAIR_OFFSET[variant]
+
+    carry_n, carry_p = sizes.carry
+    sum_n, sum_p = sizes.sum
+    out_n, out_p = sizes.out
+    low = NMOS_TOP - carry_n
+    high = PMOS_BOTTOM + carry_p
+    carry_low = low + 150                 # CARRY_N strap under the carry node
+    carry_high = high - 150               # CARRY_P strap over the carry node
+    narrow = min(sum_n, sum_p) < CONTACT_WIDTH
+    p_bottom, p_top = PAIR_SUM_P_BOTTOM, PAIR_SUM_P_BOTTOM + max(sum_p, CONTACT_WIDTH)
+    n_bottom, n_top = SUM_NMOS_TOP - max(sum_n, CONTACT_WIDTH), SUM_NMOS_TOP
+
+    # sum stage columns and regions from the first carry column
+    upper_x = NARROW_UPPER_GATES if narrow else UPPER_GATES
+    end = 255 + (END_REACH if narrow else 0)
+    sum_left, sum_right = upper_x[0] - end, upper_x[-1] + end
+    vdd_left, sum_middle, vdd_right = [(left + right) // 2 for left, right in zip(upper_x[:3], upper_x[1:4])]
+    sum_p_drop = (upper_x[3] + upper_x[4]) // 2
+    sum_n_rise = (upper_x[4] + upper_x[5]) // 2
+    out_x = (upper_x[5] + upper_x[6]) // 2
+    core_right = sum_right + 150
+
+    # straps level with their contacts take flush covers; raised ones take
+    # narrow covers, which leave no notch beside the riser (M1.b)
+    sum_p_strap = max(p_top - 150, SUM_P_STRAP_LOW)
+    sum_n_strap = min(n_bottom + 150, SUM_N_STRAP_HIGHEST)
+    sum_p_cover = "h" if sum_p_strap - 80 < p_top - 70 else "v"
+    sum_n_cover = "h" if sum_n_strap + 80 > n_bottom + 70 else "v"
+
+    # carry stage
+    lower = [(um(core + gate), net) for gate, net in zip(LOWER_GATES, (a, b, b, a, ci))]
+    islands = [
+        dict(band="nl", bottom=um(low), width=um(carry_n), gates=lower,
+             diffusion=[span("VSS", low + 70, low + 230), span("CARRY_N", 1210, 1370, "v"),
+                        span("VSS", low + 70, low + 230), None,
+                        span(carry, carry_low + 260, NMOS_TOP - 70),
+                        span("CARRY_N", carry_low - 80, carry_low + 80)]),
+        dict(band="pl", bottom=um(PMOS_BOTTOM), width=um(carry_p), gates=lower,
+             diffusion=[span("VDD", high - 230, high - 70), span("CARRY_P", 2130, 2290),
+                        span("VDD", high - 230, high - 70), None,
+                        span(carry, PMOS_BOTTOM + 70, carry_high - 260),
+                        span("CARRY_P", carry_high - 80, carry_high + 80)]),
+    ]
+
+    # sum stage
+    upper = [(um(core + gate), net) for gate, net in zip(upper_x, (a, b, ci, a, b, ci, carry))]
+    islands += [
+        dict(band="pu", bottom=um(p_bottom), width=um(sum_p), gates=upper,
+             diffusion=[span("SUM_P", p_top - 230, p_top - 70, sum_p_cover),
+                        span("VDD", p_bottom + 70, p_bottom + 230),
+                        span("SUM_P", p_top - 230, p_top - 70, sum_p_cover),
+                        span("VDD", p_bottom + 70, p_bottom + 230),
+                        None, None, span(out, p_bottom + 70, p_top - 70),
+                        span("SUM_P", p_bottom + 70, p_bottom + 230)]),
+        dict(band="nu", bottom=um(n_top - sum_n), width=um(sum_n), gates=upper,
+             diffusion=[span("SUM_N", n_bottom + 70, n_bottom + 230, sum_n_cover),
+                        span("VSS", n_top - 230, n_top - 70),
+                        span("SUM_N", n_bottom + 70, n_bottom + 230, sum_n_cover),
+                        span("VSS", n_top - 230, n_top - 70),
+                        None, None, span(out, n_bottom + 70, n_top - 70),
+                        span("SUM_N", n_top - 230, n_top - 70, "v")]),
+    ]
+    if narrow:
+        for island, width, side in zip(islands[-2:], (sum_p, sum_n), ("top", "bottom")):
+            if width < CONTACT_WIDTH:
+                island["pad"] = side
+            else:
+                island.update(left=um(END_REACH), right=um(END_REACH))
+
+    # GatPoly: the first A, the first B, CI and the carry node cross the
+    # well tap
+    column = lambda net, x, y0, y1: ("column", net, um(core + x), um(y0), um(y1))
+    lower_end = low - 180
+    carry_top = high + 180
+    poly = [
+        column(a,     0,    lower_end, UPPER_POLY_TOP),
+        column(b,     510,  lower_end, A_STRAP[1]),
+        column(b,     1020, lower_end, carry_top),
+        column(a,     1530, lower_end, carry_top),
+        column(ci,    2150, lower_end, UPPER_POLY_TOP),
+        column(carry, 2690, CARRY_CONTACT - 150, UPPER_POLY_TOP),
+        box(b, core + 445, CHANNEL - 65, core + 1085, CHANNEL + 65),
+
+        column(ci,    upper_x[2], CI_STRAP[0], UPPER_POLY_TOP),
+        column(a,     upper_x[3], PAIR_POLY_BOTTOM, UPPER_POLY_TOP),
+        column(b,     upper_x[4], PAIR_POLY_BOTTOM, A_STRAP[1]),
+        box(ci, core + upper_x[2] - 65, CI_STRAP[0], core + upper_x[5] + 65, CI_STRAP[1]),
+        box(b,  core + upper_x[1] - 65, A_STRAP[0], core + upper_x[4] + 65, A_STRAP[1]),
+    ]
+
+    # B, CI and the carry node cross onto the narrow columns; the CI strap
+    # already spans the CI step
+    if narrow:
+        for index, upper_index in ((1, 1), (4, 5), (5, 6)):
+            step_crossing(poly, index, core + upper_x[upper_index], bridge=index != 4)
+    poly_contacts = [
+        (a,     um(core),        um(CHANNEL), -0.1),
+        (a,     um(core + 1530), um(CHANNEL), -0.105),
+        (ci,    um(core + 2150), um(CHANNEL), 0.105),
+        (carry, um(core + 2690), um(CARRY_CONTACT), 0.105),
+        (a,     um(core),        um(LEVEL_A)),
+        (a,     um(core + upper_x[3]), um(LEVEL_A), -0.105),
+        (b,     um(core + upper_x[1]), um(LEVEL_B)),
+    ]
+
+    # Metal1 of the carry stage
+    metal = [
+        rail("VSS", core - 255, 0, low + 150),
+        rail("VSS", core + 765, 0, low + 150),
+        rail("VDD", core - 255, high - 150, 3780),
+        rail("VDD", core + 765, high - 150, 3780),
+        wire("CARRY_N", [(core + 255, CARRY_N_HIGH), (core + 1275, CARRY_N_HIGH), (core + 1275, carry_low),
+                         (core + 2405, carry_low)]),
+        wire("CARRY_P", [(core + 255, CARRY_P_LOW), (core + 1275, CARRY_P_LOW), (core + 1275, carry_high),
+                         (core + 2405, carry_high)]),
+        wire(carry, [(core + 1840, carry_low + 340), (core + 1840, carry_high - 340)]),
+        wire(a, [(core - 100, CHANNEL), (core + 1425, CHANNEL)]),
+    ]
+
+    # Metal1 of the sum stage
+    metal += [
+        rail("VDD", core + vdd_left, 3780, p_bottom + 150),
+        rail("VDD", core + vdd_right, 3780, p_bottom + 150),
+        rail("VSS", core + vdd_left, n_top - 150, 7560),
+        rail("VSS", core + vdd_right, n_top - 150, 7560),
+        wire("SUM_P", [(core + sum_left, p_top - 150), (core + sum_left, sum_p_strap),
+                       (core + sum_p_drop, sum_p_strap), (core + sum_p_drop, UNDER_STRAP),
+                       (core + sum_right, UNDER_STRAP), (core + sum_right, p_bottom + 150)]),
+        wire("SUM_P", [(core + sum_middle, p_top - 150), (core + sum_middle, sum_p_strap)]),
+        wire("SUM_N", [(core + sum_left, n_bottom + 150), (core + sum_left, sum_n_strap),
+                       (core + sum_n_rise, sum_n_strap), (core + sum_n_rise, OVER_STRAP),
+                       (core + sum_right, OVER_STRAP), (core + sum_right, n_top - 150)]),
+        wire("SUM_N", [(core + sum_middle, n_bottom + 150), (core + sum_middle, sum_n_strap)]),
+        wire(out, [(core + out_x, p_bottom + 150), (core + out_x, n_top - 150)]),
+    ]
+
+    pin = lambda x0, y, x1: (um(x0), um(y - 130), um(x1), um(y + 130))
+    pins = {
+        carry: (um(core + 1760), um(CARRY_PIN[0]), um(core + 2925), um(CARRY_PIN[1])),
+        ci:    (um(core + 2175), um(PIN_LOW[0]), um(core + 2885), um(PIN_LOW[1])),
+    }
+
+    a_end = core + upper_x[3] + 25
+    if variant == "con_n":
+        pins.update({
+            "A": pin(core - 130, LEVEL_A, a_end),
+            "B": pin(core + upper_x[1] - 355, LEVEL_B, core + upper_x[1] + 355),
+        })
+        if narrow:
+            # S inverter in the lower row right of the carry crossing, its
+            # gate crossing up beside the sum stage
+            gate = core + core_right + T.POLY_ACTIV_SPACE + T.GATE_LENGTH // 2
+            parts = lower_inverter(gate, out, "S", out_n, out_p)
+            pins["S"] = (um(gate - 335), um(PIN_LOW[0]), um(gate + 375), um(PIN_LOW[1]))
+        else:
+            # S inverter right of the sum stage
+            gate = core + CORE_RIGHT + T.ACTIV_SPACE + END
+            parts = upper_inverter(gate, False, out, "S", out_n, out_p)
+            pins["S"] = pin(gate - 375, LEVEL_B, gate + 335)
+        metal.append(wire(out, [(core + out_x, LEVEL_A), (parts["contact"], LEVEL_A)]))
+    else:
+        # A inverter left of the carry stage, its output taken over the VSS
+        # contacts to the first A contact
+        inverter = INVERTER_GATE
+        nl, pl = T.BANDS["nl"]["y"][0], PMOS_BOTTOM
+        islands += [
+            dict(band="nl", bottom=um(nl), width=um(out_n), gates=[(um(inverter), "A")],
+                 diffusion=[span("A_N", nl + 70, nl + out_n - 70, "v"), span("VSS", nl + 70, nl + 230)]),
+            dict(band="pl", bottom=um(pl), width=um(out_p), gates=[(um(inverter), "A")],
+                 diffusion=[span("A_N", pl + 70, pl + out_p - 70, "v"),
+                            span("VDD", pl + out_p - 230, pl + out_p - 70)]),
+        ]
+        poly.append(("column", "A", um(inverter), um(nl - 180), um(pl + out_p + 180)))
+        poly_contacts.append(("A", um(inverter), um(CHANNEL), 0.105))
+        metal += [
+            rail("VSS", inverter + 255, 0, nl + 150),
+            rail("VDD", inverter + 255, pl + out_p - 150, 3780),
+            wire("A_N", [(inverter - 255, nl + 150), (inverter - 255, pl + 150)]),
+            wire("A_N", [(inverter - 255, INPUT_LINK), (core - 100, INPUT_LINK), (core - 100, CHANNEL)]),
+        ]
+
+        # B inverter left of the sum stage, its output taken on level B to
+        # the first B contact
+        parts = upper_inverter(inverter, True, "B", "B_N", out_n, out_p)
+        metal += [
+            wire("B_N", [(parts["output"], LEVEL_B), (core + upper_x[1], LEVEL_B)]),
+            wire(a, [(core, LEVEL_A), (a_end - 130, LEVEL_A)]),
+        ]
+        pins.update({
+            "A": pin(inverter + 5, CHANNEL, inverter + 715),
+            "B": pin(inverter + 5, LEVEL_A, inverter + 715),
+            "S": pin(core + out_x - 80, LEVEL_A, core + out_x + 630),
+        })
+    islands += parts["islands"]
+    poly += parts["poly"]
+    poly_contacts += parts["poly_contacts"]
+    metal += parts["metal"]
+
+    # a strap already level with its contacts needs no riser
+    for number, entry in enumerate(metal):
+        if entry[0] == "path":
+            points = [point for index, point in enumerate(entry[3]) if index == 0 or point != entry[3][index - 1]]
+            metal[number] = entry[:3] + (points,)
+    metal = [entry for entry in metal if entry[0] != "path" or len(entry[3]) > 1]
+
+    return {
+        "NAME": name,
+        "SITES": pair_sites(sizes, variant),
         "ISLANDS": islands,
         "POLY": poly,
         "POLY_CONTACTS": poly_contacts,

@@ -17,9 +17,12 @@ CASES = ROOT / "tests" / "cases" / "registry"
 
 
 def registry_with(tmp_path, *folders):
-    """The committed records with the given case folders added."""
+    """The committed records with the given case folders added, each in place
+    of a committed record of its name."""
     cells = tmp_path / "cells"
     for record in (ROOT / "cells").glob("*/cell.toml"):
+        if record.parent.name in {folder.name for folder in folders}:
+            continue
         (cells / record.parent.name).mkdir(parents=True)
         shutil.copy(record, cells / record.parent.name)
     for folder in folders:
@@ -33,6 +36,15 @@ def test_every_chain_is_instantiated():
     assert sorted(set(found)) == ["exs_fa_mirror_1", "exs_fa_mirror_2"]
     assert found.count("exs_fa_mirror_1") == found.count("exs_fa_mirror_2") == block.BITS
     assert "co_mirror_1" in text and "s_mirror_2" in text
+
+
+def test_cells_without_liberty_left_out():
+    cells = registry.load()
+    untimed = [name for name, cell in cells.items() if not cell.liberty]
+    assert untimed == ["exs_fa_cin_n_1", "exs_fa_con_n_1"]
+    text = block.verilog(cells)
+    assert not any(name in text for name in untimed)
+    assert "c_alt" not in text
 
 
 def test_chain_is_rippled():

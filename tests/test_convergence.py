@@ -96,5 +96,5 @@ def test_main_fails_on_any_bench(tmp_path, monkeypatch):
 
 def test_default_benches_follow_the_registry():
     assert convergence.default_benches() == [
-        "fig2c_mirror_1", "fanout_mirror_1", "chain32_mirror_1", "fig2c_mirror_2", "fanout_mirror_2",
+        "chain32_alt", "fig2c_mirror_1", "fanout_mirror_1", "chain32_mirror_1", "fig2c_mirror_2", "fanout_mirror_2",
         "chain32_mirror_2", "fig2c_kit", "fanout_kit", "chain32_kit"]

@@ -231,9 +231,10 @@ def test_every_chain_of_every_cell_is_plotted():
     cells = registry.load()
     series = results.swing_series(cells, benches.bench_names(cells), swing_logs(4, 45.0), 4)
     assert [(tag, corner) for tag, _, corner, _ in series] == [
-        ("mirror_1", "tt"), ("mirror_1", "ss"), ("mirror_2", "tt"), ("mirror_2", "ss"), ("kit", "tt"), ("kit", "ss")]
-    assert series[3][3] == [100.0, 100.0, 45.0, 100.0]
-    assert series[0][1] == cells["exs_fa_mirror_1"].colour
+        ("alt", "tt"), ("alt", "ss"), ("mirror_1", "tt"), ("mirror_1", "ss"), ("mirror_2", "tt"), ("mirror_2", "ss"),
+        ("kit", "tt"), ("kit", "ss")]
+    assert series[5][3] == [100.0, 100.0, 45.0, 100.0]
+    assert series[2][1] == cells["exs_fa_mirror_1"].colour
 
 
 def test_plot_names_its_run_and_spans_the_whole_range():

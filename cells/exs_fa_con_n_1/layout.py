@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# layout.py  exs_fa_con_n_1 layout recipe
+# ----------------------------------------------------------------------------
+
+from exsumma.mirror import PairSizes, recipe
+
+# widths in nm as (n, p), drawn ahead of the pair's sizing sweep; out is the
+# S inverter
+SIZES = PairSizes(carry=(960, 1240), sum=(300, 400), out=(480, 620))
+
+RECIPE = recipe("exs_fa_con_n_1", SIZES, "con_n")
+NAME, SITES = RECIPE["NAME"], RECIPE["SITES"]
+ISLANDS, POLY, POLY_CONTACTS = RECIPE["ISLANDS"], RECIPE["POLY"], RECIPE["POLY_CONTACTS"]
+METAL1, PINS = RECIPE["METAL1"], RECIPE["PINS"]

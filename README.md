@@ -14,7 +14,7 @@ Release 1 contains the five cells below. exs_fa_mirror_1 and exs_fa_mirror_2 are
 | exs_fa_cin_n_1  | no    |
 | exs_fa_con_n_1  | no    |
 
-Each folder under cells/ is one cell, and every one of them is built. A cell folder holds the schematic, the layout recipe and the cell's registry record (cell.toml), which gives its function class, bench tag, carry pins and chain, the goals shown in its tables, its plot colour and its sizing sweep grid. The code reads these facts from the records, and the signoff entries of the cells and benches (signoff/cells.toml) are written from them, so a Release 1 cell is added by adding its folder. [library] in signoff/exsumma.toml names every Release 1 cell from the start, so that the pending rows of a cell not drawn yet stay live, and a cell of a later release joins it when its rows join the locked limits.
+Each folder under cells/ is one cell, and every one of them is built. A cell folder holds the schematic, the layout recipe and the cell's registry record (cell.toml), which gives its function class, bench tag, carry pins and chain, the goals shown in its tables, its plot colour and its sizing sweep grid. The code reads these facts from the records, and the signoff entries of the cells and benches (signoff/cells.toml) are written from them, so a Release 1 cell is added by adding its folder. A record that says `liberty = false` keeps its cell out of the Liberty, the Verilog specify blocks and exs_demo until the cell is characterised, as for exs_fa_con_n_1 and exs_fa_cin_n_1 today. [library] in signoff/exsumma.toml names every Release 1 cell from the start, so that the pending rows of a cell not drawn yet stay live, and a cell of a later release joins it when its rows join the locked limits.
 
 The documents are in doc/, as listed below.
 
@@ -45,7 +45,7 @@ make check
 | `make convergence` | Runs every Fig. 2c, fan-out and 32-bit chain bench at its time step and at half of it, outside CI, at tt or with `CORNER=ss` at ss |
 | `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the report.json and the bench logs of the last signoff run, which RUN names |
 | `make block-report RUN="..."` | Writes doc/exs_demo.rst and the placement picture from the last flow run of exs_demo, which RUN names |
-| `make sweep` | Runs the sizing sweep of the mirror adders on their schematics and then a few of its points again on extracted layout, outside CI, and writes sweep.rst and extracted.rst in cells/exs_fa_mirror_1 and cells/exs_fa_mirror_2 |
+| `make sweep` | Runs the sizing sweeps of the mirror adders and of the alternating pair on their schematics and then a few of their points again on extracted layout, outside CI, and writes sweep.rst and extracted.rst in cells/exs_fa_mirror_1, cells/exs_fa_mirror_2 and cells/exs_fa_con_n_1. One cell's sweep runs alone with `python -m exsumma.sweep --cell CELL`, and a sweep cut short resumes from the runs it finished |
 
 `make` and `make check` never change a committed file, so that the sign-off compares the committed views with a fresh build. A signoff run leaves its verdict, figures and goal values in build/signoff/exsumma/report.json and the logs of each bench under build/signoff/exsumma/spec/, and `make results` and the documents quote them from there. The last line of a signoff run is its verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every check that failed is listed on signoff/pending, and the library is not signed off until that list is empty.
 
@@ -81,7 +81,7 @@ The repository is organised as follows.
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
 | cells/CELL/     | Schematic (CELL.cdl), layout recipe (layout.py) and registry record (cell.toml) of one cell, and the sizing sweep tables (sweep.rst, extracted.rst) where the cell has them |
-| exsumma/        | Python package: cell registry, cell template, layout generator, mirror adder recipe, sizing sweep, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
+| exsumma/        | Python package: cell registry, cell template, layout generator, mirror adder recipe (shared by the alternating pair), the pair's circuits, sizing sweep, characteriser, Verilog specify writer, bench generator, bench figures and the block's RTL and report |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
 | lib/            | Committed Liberty of the library at tt and ss                               |
 | verilog/        | Verilog models of the cells, with specify blocks from the tt Liberty        |
