@@ -389,3 +389,72 @@ def test_pair_chain_against_signoff_sim(tmp_path, ngspice_and_signoff):
     assert ours["alive"] == theirs["alive"] == 1
     for key in ("delay_ps", "power_uw"):
         assert ours[key] == pytest.approx(theirs[key], rel=0.03), (key, ours[key], theirs[key])
+
+
+# ----------------------------------------------------------------------------
+# Committed tables
+# ----------------------------------------------------------------------------
+
+RULE = re.compile(r"^=+(  +=+)+$")
+
+
+def tables(text):
+    """(header, rows) of each RST simple table of a text, in order."""
+    lines, found, index = text.splitlines(), [], 0
+    while index < len(lines):
+        if not RULE.match(lines[index]):
+            index += 1
+            continue
+        starts = [match.start() for match in re.finditer(r"=+", lines[index])]
+        cut = lambda line: [line[start:end].strip() for start, end in zip(starts, starts[1:] + [None])]
+        end = next(number for number in range(index + 3, len(lines)) if RULE.match(lines[number]))
+        found.append((cut(lines[index + 1]), [cut(line) for line in lines[index + 3:end]]))
+        index = end + 1
+    return found
+
+
+def number(text):
+    return float(text.replace(",", ""))
+
+
+def outcome_of(path):
+    """The outcome that a committed pair table shows, read back from its figures."""
+    text = path.read_text()
+    sweep_plan = pair_plan()
+    shown, at_tt, at_ss, references_table, runs_table = tables(text)
+    indices = [int(row[0]) for row in shown[1]]
+    every = S.pair_grid(sweep_plan)
+    figures = [{} for _ in indices]
+    for corner, (_, rows) in (("tt", at_tt), ("ss", at_ss)):
+        for position, row in enumerate(rows):
+            figures[position][corner] = {name: number(cell) for (_, name, _), cell in zip(sweep_plan.columns, row[1:])}
+    references = {"tt": {}, "ss": {}}
+    for bench, name, *values in references_table[1]:
+        for corner, cell in zip(CORNERS, values):
+            references[corner][f"{bench}.{name.split()[0]}"] = number(cell)
+    runs = {bench: (int(count), number(longest)) for bench, count, longest in runs_table[1]}
+    seconds = number(re.search(r"in ([\d,]+) s\s+of\s+wall", text).group(1))
+    jobs = int(re.search(r"on (\d+) workers", text).group(1))
+    reused = re.search(r"(\d+)\s+runs?\s+w(?:as|ere)\s+read\s+back", text)
+    binding, goals = S.rules(S.LIMITS, sweep_plan)
+    points = [every[index] for index in indices]
+    choice = S.pair_pick(figures, binding, goals, [S.pair_drawn(point) is None for point in points])
+    return S.Outcome(sweep_plan, points, indices, len(every), figures, references, binding, goals, choice, runs,
+                     seconds, jobs=jobs, reused=int(reused.group(1)) if reused else 0)
+
+
+@pytest.mark.parametrize("table", ["sweep.rst", "extracted.rst"])
+def test_committed_pair_table_written_again(table):
+    path = ROOT / "cells" / "exs_fa_con_n_1" / table
+    assert S.pair_document(outcome_of(path), extracted=table == "extracted.rst") == path.read_text()
+
+
+@pytest.mark.parametrize("table", ["sweep.rst", "extracted.rst"])
+def test_command_of_a_committed_pair_table(table):
+    path = ROOT / "cells" / "exs_fa_con_n_1" / table
+    text = path.read_text()
+    argv = re.match(r"\.\. Written by exsumma\.sweep \(python -m exsumma\.sweep ([^)]*)\)", text).group(1).split()
+    [stage] = S.stages(S.arguments(argv), registry.load())
+    assert stage.table.resolve() == path
+    shown = [int(row[0]) for row in tables(text)[0][1]]
+    assert list(stage.confirm or range(stage.plan.size)) == shown

@@ -358,8 +358,8 @@ def test_unknown_key_refused():
     ("exs_fa_mirror_1", ["grid", "carry"], [[720, 820], [720, 820]], "carry lists a value twice"),
     ("exs_fa_mirror_1", ["grid"], [], "grid must be a table"),
 
-    # confirmation points; drive 1 has 24 points and drive 2 has 3
-    ("exs_fa_mirror_1", ["confirm"], [8, 24], r"confirm \[8, 24\]: each point once, from 0 to 23"),
+    # confirmation points; drive 1 has 8 points and drive 2 has 3
+    ("exs_fa_mirror_1", ["confirm"], [0, 8], r"confirm \[0, 8\]: each point once, from 0 to 7"),
     ("exs_fa_mirror_2", ["confirm"], [-1], "each point once, from 0 to 2"),
     ("exs_fa_mirror_1", ["confirm"], [8, 8], "each point once"),
     ("exs_fa_mirror_1", ["confirm"], [], "confirm must be a list of one or more point numbers"),
@@ -396,7 +396,7 @@ def test_bad_record_refused(cell, path, value, message):
     ("exs_fa_mirror_1", ["grid", "sum"], [[150, 400], [400, 520], [500, 640], [640, 740]]),
     ("exs_fa_mirror_1", ["grid", "ci_fingers"], [2]),
     ("exs_fa_mirror_2", ["grid", "s_fingers"], [26]),
-    ("exs_fa_mirror_1", ["confirm"], [0, 23]),
+    ("exs_fa_mirror_1", ["confirm"], [0, 7]),
     ("exs_fa_mirror_2", ["confirm"], [2]),
 ])
 def test_values_at_the_limits_taken(cell, path, value):
@@ -446,34 +446,34 @@ def test_missing_or_garbled_record_fails(case, message, capsys):
 # Point numbers
 # ----------------------------------------------------------------------------
 
-# the grids as the sweep module spelled them before the records held them
-FORMER_1 = {
-    "carry":      ((720, 820), (720, 920), (720, 1240)),
+# the grid of drive 1 over the sum widths that pads allow, and the S
+# inverter fingers of drive 2
+GRID_1 = {
+    "carry":      ((720, 920),),
     "ci_fingers": (1,),
     "co_fingers": (1,),
-    "sum":        ((300, 400), (400, 520), (500, 640), (640, 740)),
+    "sum":        ((150, 200), (200, 260), (250, 330), (300, 400)),
     "s":          ((480, 620), (720, 920)),
     "s_fingers":  (1,),
 }
-FORMER_2 = ((480, 620), (720, 920), (960, 1240))
+GRID_2 = ((480, 620), (720, 920), (960, 1240))
 
 
-def test_grid_matches_the_former_grid():
-    former = [S.Point(carry_n=carry[0], carry_p=carry[1], ci_n=ci * carry[0], ci_p=ci * carry[1], co_fingers=co,
+def test_grid_pinned():
+    pinned = [S.Point(carry_n=carry[0], carry_p=carry[1], ci_n=ci * carry[0], ci_p=ci * carry[1], co_fingers=co,
                       sum_n=total[0], sum_p=total[1], s_n=s[0], s_p=s[1], s_fingers=s_fingers)
-              for carry, ci, co, total, s, s_fingers in itertools.product(*FORMER_1.values())]
-    assert S.grid(plan(1)) == former
+              for carry, ci, co, total, s, s_fingers in itertools.product(*GRID_1.values())]
+    assert S.grid(plan(1)) == pinned
     core = drawn_core()
-    assert S.grid(plan(2), core) == [replace(core, co_fingers=2, s_fingers=2, s_n=s[0], s_p=s[1]) for s in FORMER_2]
+    assert S.grid(plan(2), core) == [replace(core, co_fingers=2, s_fingers=2, s_n=s[0], s_p=s[1]) for s in GRID_2]
 
 
 def test_point_numbers_pinned():
     points = S.grid(plan(1))
-    assert len(points) == 24
-    assert points[8] == COMMITTED
-    assert points[0] == replace(COMMITTED, carry_p=820, ci_p=820)
-    assert points[15] == replace(COMMITTED, sum_n=640, sum_p=740, s_n=720, s_p=920)
-    assert points[16] == replace(COMMITTED, carry_p=1240, ci_p=1240)
+    assert len(points) == 8
+    assert points[6] == replace(COMMITTED, sum_n=300, sum_p=400)
+    assert points[0] == replace(COMMITTED, sum_n=150, sum_p=200)
+    assert points[7] == replace(COMMITTED, sum_n=300, sum_p=400, s_n=720, s_p=920)
     doubled = S.grid(plan(2), drawn_core())
     assert doubled[0] == S.read_core(ROOT / "cells" / "exs_fa_mirror_2" / "extracted.rst")
     assert [(point.s_n, point.s_p) for point in doubled] == [(480, 620), (720, 920), (960, 1240)]
@@ -529,17 +529,17 @@ def outcome_of(path):
     runs = {bench: (int(count), figure(longest)) for bench, count, longest in runs_table[1]}
     seconds = figure(re.search(r"in ([\d,]+) s\s+of\s+wall", text).group(1))
     jobs = int(re.search(r"on (\d+) workers", text).group(1))
+    reused = re.search(r"(\d+)\s+runs?\s+w(?:as|ere)\s+read\s+back", text)
     binding, goals = S.rules(S.LIMITS, sweep_plan)
     points = [every[index] for index in indices]
     choice = S.pick(figures, binding, goals, sweep_plan.cost, [S.drawn(point) is None for point in points])
     source = f"cells/{sweep_plan.core.cell}/extracted.rst" if core else None
     return S.Outcome(sweep_plan, points, indices, len(every), figures, references, binding, goals, choice,
-                     runs, seconds, core, source, jobs)
+                     runs, seconds, core, source, jobs, int(reused.group(1)) if reused else 0)
 
 
 @pytest.mark.parametrize("table", [
-    pytest.param("exs_fa_mirror_1/sweep.rst", marks=pytest.mark.xfail(
-        strict=True, reason="the committed table was written before the runs sentence was reworded")),
+    "exs_fa_mirror_1/sweep.rst",
     "exs_fa_mirror_1/extracted.rst",
     "exs_fa_mirror_2/sweep.rst",
     "exs_fa_mirror_2/extracted.rst",
@@ -569,7 +569,7 @@ def test_every_stage_in_core_order():
     cells = ROOT / "cells"
     assert [(stage.plan.cell, stage.table, stage.confirm) for stage in stages] == [
         ("exs_fa_mirror_1", cells / "exs_fa_mirror_1" / "sweep.rst", None),
-        ("exs_fa_mirror_1", cells / "exs_fa_mirror_1" / "extracted.rst", (8, 9, 10, 12, 14, 15)),
+        ("exs_fa_mirror_1", cells / "exs_fa_mirror_1" / "extracted.rst", (0, 2, 6)),
         ("exs_fa_mirror_2", cells / "exs_fa_mirror_2" / "sweep.rst", None),
         ("exs_fa_mirror_2", cells / "exs_fa_mirror_2" / "extracted.rst", (0, 1, 2)),
         ("exs_fa_con_n_1", cells / "exs_fa_con_n_1" / "sweep.rst", None),
