@@ -246,9 +246,12 @@ not repeated them.
        kit, the PDP gain is 1.28 against 1.5.
      - The design question of the pair states both bounds: at least 1.8 times the speed of the kit reference
        at most 1.2 times its power.
-     - The goals chain32_alt_speedup (1.8) and chain32_alt_pdp_gain (1.5) are locked in the specification's
-       limits. They are judged once exs_fa_con_n_1, exs_fa_cin_n_1 and the chain benches exist, and stay on
-       the pending list until then.
+     - The sizing sweep of the pair (cells/exs_fa_con_n_1/sweep.rst, run of 2026-12-20) judges every point
+       against both goals at tt and ss, and its pick rule takes the greatest worst-corner speed among the
+       points that meet chain32_alt_pdp_gain. Every point met the PDP gain on the schematic (1.54 to 2.60),
+       and none reached the speed goal. tests/test_pair_sweep.py holds the rule with unequal figures in both
+       orders and with a grid where no point meets the PDP gain. signoff judges both goals on the chain
+       benches of the drawn pair in every CI run (Exsumma Specification, section 10).
    * - R20
      - The design said that the drives and loads of a bench stay the kit's SPICE cells, but under signoff run
        every kit cell in a bench is the extracted layout, and signoff sim --schematic makes every one
@@ -288,7 +291,8 @@ not repeated them. None of the parts concerned is built yet, so each row names t
      - Not covered yet. It comes with the Liberty of exs_fa_con_n_1 and exs_fa_cin_n_1, whose S tables carry
        ``related_output_pin`` with one point on ``related_out_total_output_net_capacitance``, and with a test
        that times one such arc in OpenSTA at two carry loads. The arcs of both cells stay on the pending list
-       until then. The Exsumma Specification does not name the pair's circuit yet.
+       until then. The sweep of the pair picked the core circuit, which keeps S on the carry node, so the
+       single point is needed (Exsumma Specification, section 6.6).
    * - R22
      - The flow would buffer every hop of rca32_tg in the ripple study, because exs_fa_tg_1 has a small
        max_capacitance. The study's run without wiring compared klayout-pex netlists with those of signoff
@@ -327,3 +331,50 @@ not repeated them. None of the parts concerned is built yet, so each row names t
        generator refuses a page whose digest differs from the committed views.
      - Not covered yet. It comes with exsumma.datasheet and its figures.json, which are not built. Its row
        release1:doc:datasheets stays on the pending list until then.
+
+6 Findings of the pair's sizing sweep
+=====================================
+
+The sizing sweep of the alternating pair and the drawing of its cells found the points below. Each figure is from
+the sweep of 2026-12-20 on the schematic (cells/exs_fa_con_n_1/sweep.rst) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 26 27
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - No circuit of the plan reaches chain32_alt_speedup. The split circuit with a 1.60/2.08 um carry stage
+       gave 1.625 at tt and 1.628 at ss on the schematic, against the 1.76 of the plan's probe, and the copy
+       circuit at the same carry stage 1.567. The chain delay of the bench includes the random vectors and the
+       last sum, which the probe's propagate patterns leave out.
+     - high
+     - The goal stays on the pending list with its measured value. The pair is picked by the rule of the
+       plan among the points that can be drawn.
+     - The sweep table (section 1 and the figures at both corners), and the goals check of signoff in CI on
+       the drawn pair (Exsumma Specification, section 10).
+   * - R27
+     - A narrow sum stage does not fit exs_fa_cin_n_1 into 10 sites. With padded contacts every contacted region
+       needs a 0.57 um pitch, so the sum stage takes 3.77 um of the 4.59 um upper NMOS band and leaves no room
+       for the B inverter. The cell takes 11 sites (39.9 um2) against its area goal of 38.1 um2, while
+       exs_fa_con_n_1 stays at 10 sites. The narrow point at 0.96/1.24 um (point 8) would lift the worst-corner
+       schematic speedup from 1.283 to 1.419.
+     - medium
+     - The sweep judges a point as not drawable where a cell of the pair exceeds its area goal, so the pick
+       is the core circuit at 0.96/1.24 um with a 0.30/0.40 um sum stage. An 11-site exs_fa_cin_n_1 or a
+       narrow sum stage in exs_fa_con_n_1 alone is left for a later sweep.
+     - ``exsumma.sweep.pair_drawn`` with the sites of ``exsumma.mirror``; tests/test_mirror.py holds the 10
+       and 11 sites of the narrow cells, and the sweep table marks points 6 to 9 not drawable with the reason.
+   * - R28
+     - The copy and split circuits need 30 to 36 devices, and the pair recipe, which extends the mirror
+       recipe, does not draw them. They hold the fastest points of the sweep (worst-corner speedups of 1.33 to
+       1.63 on the schematic).
+     - medium
+     - They are judged at every point and marked not drawable. A recipe for them is not written, and no
+       drawing was tried within the 10 sites of the area goals.
+     - The sweep table, where points 12 to 20 carry the recipe's reason.
+

@@ -177,13 +177,21 @@ chain      Chain tag of a full adder, the bench tag where it is not given
 benches    Bench kinds run for the cell, out of fig2c, fanout and chain
 goals      Goals of section 5 that belong to the cell
 colour     Plot colour of the cell, as #rrggbb in lower case, held by one cell only
+liberty    false for a cell that is drawn and signed off but not characterised yet, true where it is not given
 sweep      Sizing sweep: circuit, drive, benches and references, goals, cost, table columns, grid of widths and the
            points confirmed on extracted layout
 =========  ========================================================================================================
 
 The carry pins and the chain tag belong to full adders only, and a cell of another class has no chain bench. Full
 adders that share a chain tag form one ripple chain, which holds at most one cell for each carry-input polarity, so
-exs_fa_con_n_1 and exs_fa_cin_n_1 can share the chain tag alt.
+exs_fa_con_n_1 and exs_fa_cin_n_1 can share the chain tag alt. A chain of both polarities takes the cell of the
+true carry input on bit 0 and alternates with no inverter between the bits, so it must have an even number of bits
+and its last carry comes out true. ``exsumma.registry`` refuses an odd length and a chain that starts on the cell of
+the inverted carry input.
+
+A cell whose record says liberty = false is left out of the characterisation, the Verilog specify blocks and
+exs_demo, and its functional model is committed as written. exs_fa_con_n_1 and exs_fa_cin_n_1 are such cells until
+their Liberty is written.
 
 ``python -m exsumma.registry`` writes the [[cell]] entry of every cell, with the port order of its CDL, and the
 [[bench]] entry of every deck, longest bench first, into signoff/cells.toml, which signoff/exsumma.toml includes. A
@@ -348,8 +356,8 @@ Width                       Range (um)      Bound set by
 ==========================  ==============  ==============================================================
 Carry stage NMOS            0.72 only       CARRY_N strap above the VSS contacts, B strap below the island
 Carry stage PMOS            0.72 to 0.93    CO pin below the VDD contacts, A contacts above the island
-Sum stage NMOS              0.30 to 0.64    CI gate ends below the A strap
-Sum stage PMOS              0.30 to 0.74    SUM_P and S_N contacts below the B pin
+Sum stage NMOS              0.15 to 0.64    Act.a on pads, CI gate ends below the A strap
+Sum stage PMOS              0.15 to 0.74    Act.a on pads, SUM_P and S_N contacts below the B pin
 S inverter NMOS finger      0.30 to 0.96    lower NMOS band
 S inverter PMOS finger      0.30 to 1.24    lower PMOS band
 ==========================  ==============  ==============================================================
@@ -359,6 +367,16 @@ bound of the table, were judged by ``signoff run --only drc,lvs,abutment,lef``, 
 bounds failed there and were narrowed: a carry PMOS of 0.97 um moved the A pin to 0.18 um from the VDD rail, where
 M1.e asks 0.22 um beside a run over 1 um, and a sum PMOS of 0.79 um brought the SUM_P contacts within 0.13 um of
 the B pin (M1.b). The tests of exsumma.mirror draw every bound and refuse one step past it.
+
+A device narrower than 0.30 um cannot hold a contact on its own Activ. The layout generator then widens each
+contacted region of the island into a pad of 0.30 um, on the side that the recipe names, and keeps the pad 0.07
+um from the gate (Gat.d). A contacted region between two padded gates therefore needs a gate pitch of 0.57 um. The
+mirror recipe uses pads where a sum width is below 0.30 um. The sum stage then moves to columns of its own, and
+CO_N, B, A and CI step across in the lane of the CI strap, so the cell keeps its 10 sites. The generator's tests
+build every pad at its limit and refuse it 5 nm past, and a scratch cell with 0.15 um devices on pads of both sides
+passes signoff's drc and lvs in every test run. Probe cells of the mirror recipe at sum widths of 0.15/0.15,
+0.15/0.29, 0.29/0.15, 0.64/0.15 and 0.15/0.74 um, and at every sum stage of the sweep of section 6.4, passed
+``signoff run --only drc,lvs,lef`` in a scratch copy of the project on 2026-12-20.
 
 6.3 Widths
 ----------
@@ -393,15 +411,15 @@ the kit's own SPICE netlists, so schematic is compared with schematic. Each poin
 table of every point, with its figures and verdict, is kept beside the cell as cells/exs_fa_mirror_1/sweep.rst and
 cells/exs_fa_mirror_2/sweep.rst, and each names its generator.
 
-For exs_fa_mirror_1 the grid covers the carry stage PMOS (0.82, 0.92 and 1.24 um, the last beyond the recipe's
-reach), the sum stage (0.30/0.40 to 0.64/0.74 um in four steps) and the S inverter (0.48/0.62 and 0.72/0.92 um), 24
-points in all. Each point runs the Fig. 2c bench and the 32-bit chain. A point holds when the binding rows of both
-benches and chain32_mirror_1_speedup are met at both corners, and mirror_1_pdp_gain, which the cell met before the
-sweep, is judged with the binding rows. The pick is the holding point of least Fig. 2c PDP at tt. No point reached
-the chain goal, so the pick is the drawable point of greatest worst-corner chain speedup. For exs_fa_mirror_2 the
-core of that pick, as confirmed on extracted layout (section 6.5), is kept, both inverters are folded into two
-fingers and the S inverter finger is swept (0.48/0.62, 0.72/0.92 and 0.96/1.24 um). Each point runs the Fig. 2c and
-fan-out benches, and holds when their binding rows and the two FO64 goals are met at both corners.
+For exs_fa_mirror_1 the grid holds the carry stage at 0.72/0.92 um, the widest that the recipe draws, and covers
+the sum stage from 0.15/0.20 to 0.30/0.40 um in four steps, the first three on pads, and the S inverter (0.48/0.62
+and 0.72/0.92 um), 8 points in all. Each point runs the Fig. 2c bench and the 32-bit chain. A point holds when the
+binding rows of both benches and chain32_mirror_1_speedup are met at both corners, and mirror_1_pdp_gain, which the
+cell met before the sweep, is judged with the binding rows. The pick is the holding point of least Fig. 2c PDP at
+tt. No point reached the chain goal, so the pick is the drawable point of greatest worst-corner chain speedup. For
+exs_fa_mirror_2 the core of that pick, as confirmed on extracted layout (section 6.5), is kept, both inverters are
+folded into two fingers and the S inverter finger is swept (0.48/0.62, 0.72/0.92 and 0.96/1.24 um). Each point runs
+the Fig. 2c and fan-out benches, and holds when their binding rows and the two FO64 goals are met at both corners.
 
 The sweeps of 2026-12-20 on the project machine are summarised below (schematic figures, worst corner).
 
@@ -460,6 +478,76 @@ For exs_fa_mirror_2 every point of its sweep was confirmed. All three hold on ex
 and point 0 (0.48/0.62 um S fingers) has the least Fig. 2c PDP at tt (2,871 aJ), so it is drawn. At ss its FO64
 gain is 1.78 and its drive gain 1.58, against 2.01 and 1.78 for the 0.72/0.92 um fingers, which cost 21% more Fig.
 2c PDP at tt. The extracted figures of point 0 equal those of the sign-off run of section 10.
+
+6.6 Alternating pair
+--------------------
+
+exs_fa_con_n_1 and exs_fa_cin_n_1 are drawn by the mirror recipe as its variants con_n and cin_n, from three width
+groups (carry stage, sum stage, and out, which is the S inverter of exs_fa_con_n_1 and each of the local A and B
+inverters of exs_fa_cin_n_1). The carry stage fills the gate bands up to 0.96/1.24 um in one finger, because only
+one A, one B, CI and the carry node cross the well tap, and the second A and B join inside the lower row. The carry
+node leaves on its crossing as the CO_N or CO pin. exs_fa_cin_n_1 moves the core right by two sites for its A
+inverter beside the carry stage and its B inverter beside the sum stage. The recipe draws the widths below, and
+its tests draw every bound and refuse one step past it.
+
+====================  ==============  ====================================================
+Width                 Range (um)      Bound set by
+====================  ==============  ====================================================
+Carry stage NMOS      0.64 to 0.96    CARRY_N strap between the VSS and carry contacts
+Carry stage PMOS      0.67 to 1.24    CARRY_P contact above the carry pin
+Sum stage NMOS        0.15 to 0.64    Act.a on pads
+Sum stage PMOS        0.15 to 0.64    Act.a on pads, SUM_P strap
+Out NMOS              0.30 to 0.96    one contact
+Out PMOS              0.30 to 0.90    input contact of the upper inverter
+====================  ==============  ====================================================
+
+With a sum stage below 0.30 um the contacted regions of the sum stage move to the 0.57 um pitch of padded
+contacts, and the sum stage fills the upper row. exs_fa_con_n_1 then moves its S inverter to the lower row and
+keeps 10 sites, but exs_fa_cin_n_1 needs an eleventh site for its B inverter, which puts it over its area goal.
+
+The circuit and the widths of the pair are chosen by the sizing sweep of ``exsumma.sweep`` (``python -m
+exsumma.sweep --cell exs_fa_con_n_1``, part of ``make sweep``), which runs the 32-bit alternating chain of section
+8.3 at tt and ss on the schematic netlists of both cells, against the kit reference chain from the kit's schematic
+netlists. The four circuits below take load off the carry node step by step, and each has a grid of its own,
+21 points in all. The device lists are in ``exsumma.pair``, and a switch-level test holds every circuit of both
+cells to the full-adder function.
+
+========  =======  =================================================  ============================================
+Circuit   Devices  Carry node drives                                  Grid (n/p in um)
+========  =======  =================================================  ============================================
+core      26, 28   next carry stage, next sum stage, own sum stage    carry 0.72/0.92, 0.96/1.24, 1.20/1.60; sum
+                                                                      0.30/0.40, 0.40/0.52; out 0.48/0.62
+narrow    26, 28   as core                                            as core, with sum 0.15/0.20, 0.20/0.26
+copy      30, 32   next carry stage, next CI copy, own sum stage      carry 0.72/0.92, 0.96/1.24, 1.60/2.08; sum
+                                                                      0.15/0.20, 0.30/0.40; out 0.48/0.62; copy
+                                                                      0.15/0.20
+split     36, 36   next carry stage and one inverter                  carry as copy; XOR gates 0.30/0.40; inverters
+                                                                      0.30/0.40; copy 0.15/0.20
+========  =======  =================================================  ============================================
+
+The pick is the point of greatest worst-corner chain32_alt_speedup among the points that meet the alive row and
+chain32_alt_pdp_gain at both corners, or where none does, the point of greatest worst-corner PDP gain. A point that
+the recipe cannot draw within the area goals of both cells (36.3 and 38.1 um2, 10 sites each) is judged but never
+picked. The sweep of 2026-12-20 (cells/exs_fa_con_n_1/sweep.rst, 44 runs on 6 workers, about 80 minutes beside the
+mirror sweep) gave the kit chain 3,995.8 ps at tt and 6,310.2 ps at ss, and the figures below (worst corner).
+
+=====================================  =====================  ===========  ===========  =================
+Point                                  Widths (n/p in um)     Speedup      PDP gain     Drawn
+=====================================  =====================  ===========  ===========  =================
+2, core (pick)                         carry 0.96/1.24,       1.283        1.863        yes, 10 sites each
+                                       sum 0.30/0.40
+8, narrow                              carry 0.96/1.24,       1.419        2.329        no, cin_n 11 sites
+                                       sum 0.15/0.20
+16, copy                               carry 1.60/2.08,       1.567        1.776        no
+                                       sum 0.15/0.20
+20, split                              carry 1.60/2.08        1.625        1.698        no
+=====================================  =====================  ===========  ===========  =================
+
+Every point met chain32_alt_pdp_gain, and none reached chain32_alt_speedup on the schematic. The fastest drawable
+point is the core circuit at the widest carry stage that the bands hold. The narrow sum stage would add a tenth to
+the speed but does not fit exs_fa_cin_n_1 into 10 sites, and the copy and split circuits are not drawn by the
+recipe (design review findings R26 to R28). Because the pick keeps S on the carry node, the S tables of the pair's
+Liberty will need the single related-output point of section 7.1.
 
 7 Liberty and Verilog
 =====================
@@ -554,9 +642,10 @@ The benches rebuild the review's comparison on extracted layout. Each is a plain
 ``exsumma.benches`` from one template (benches/bench.sp.in) and committed in benches/. ``signoff run`` runs every
 deck at tt and ss, on the extracted netlist of each cell, and a post script reads the waveform that the deck writes
 and prints the figures. A bench is written and run for every cell of the registry whose record lists its kind,
-and the chain benches for each chain tag whose cells all list the chain kind. These are exs_fa_mirror_1 and
-exs_fa_mirror_2 (tags mirror_1 and mirror_2) today. Every bench is also run for the kit reference (tag kit).
-The generator refuses a bench of a cell with an inverted carry pin (CI_N or CO_N), because those decks are not
+and the chain benches for each chain tag whose cells all list the chain kind. These are the Fig. 2c, fan-out and
+chain benches of exs_fa_mirror_1 and exs_fa_mirror_2 (tags mirror_1 and mirror_2) and the chain benches of the
+alternating pair (chain tag alt) today. Every bench is also run for the kit reference (tag kit). The generator
+refuses a Fig. 2c or fan-out bench of a cell with an inverted carry pin (CI_N or CO_N), because those decks are not
 written yet.
 
 8.1 Drives, loads and supplies
@@ -607,6 +696,10 @@ vectors from the fixed seed 2021, which is 11 vectors of 20 ns. The chain delay 
 edge to the last 50% crossing of any carry or sum node in that step. Chain decks save only the carry and sum nodes
 and the vdut current.
 
+Each bit of a chain connects its carry pins, whatever their polarity, to the carry nodes below and above it, so
+in the alternating chain the odd carry nodes (c1, c3 and on) carry the inverted carry. The chain vectors, the
+loads and the delay are the same as in the other chains.
+
 Power is the mean power on vdut over the whole run. An error is a step at whose end an output is on the wrong side
 of VDD/2. swing_pct is the least of (lowest high level less highest low level) / VDD over the outputs at the ends
 of the steps, and for a chain over the carries.
@@ -616,7 +709,8 @@ of the steps, and for a chain over the carries.
 
 ``exsumma.chain`` gives the verdict of a chain. The chain is alive (alive = 1) when every carry and sum node lies
 within 10% of VDD of its correct rail at the end of every step, and the last carry crosses VDD/2 before the end of
-every step in which it switches. It also prints the swing of each carry (swing_cK_pct), the number of dead nodes
+every step in which it switches. In the alternating chain the correct rail of each odd carry is the inverse of the
+carry's value, and the last carry is true. It also prints the swing of each carry (swing_cK_pct), the number of dead nodes
 and the number of late carries. Its tests hold nodes 1 mV either side of both margins and a last carry crossing
 just before and just after the end of its step.
 
