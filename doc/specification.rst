@@ -426,18 +426,20 @@ The sweeps of 2026-12-20 on the project machine are summarised below (schematic 
 ===============  ===========  ======================================  ==========================  ============
 Cell             Points       Pick                                    Figures of the pick         Wall time
 ===============  ===========  ======================================  ==========================  ============
-exs_fa_mirror_1  24, 100      point 8, least PDP and best chain       chain32 speedup 0.913,      1,916 s on 7
-                 runs                                                 Fig. 2c PDP 2,164 aJ at tt  workers
+exs_fa_mirror_1  8, 36 runs   point 0, best chain (sum stage          chain32 speedup 0.995,      about 58 min
+                              0.15/0.20 um)                           Fig. 2c PDP 1,994 aJ at tt  on 3 workers
 exs_fa_mirror_2  3, 16 runs   point 0, least PDP                      FO64 gain 1.84, drive       310 s on 8
                                                                       gain 1.62                   workers
 ===============  ===========  ======================================  ==========================  ============
 
+The mirror_1 sweep shared the machine with the pair's sweep of section 6.6, and its table was written again from
+the finished runs once the recipe drew sum stages on pads, so the table gives the wall time of that second pass.
 The sum stage carries most of the chain's gain, because it loads the carry output of every bit with four CI gates
-and the CO_N node with two. Shrinking it from 0.64/0.74 to 0.30/0.40 um (point 14 to point 8) lifted the
-worst-corner chain speedup from 0.79 to 0.91 and lowered the Fig. 2c PDP at tt from 2,536 to 2,164 aJ. A carry
-PMOS of 1.24 um (point 16) would lift the speedup to 0.99, still short of 1.1, but the recipe cannot draw it. The A
-contacts and pin lie above the lower PMOS, and the well tap has no room for a second A crossing. The extracted
-figures of both cells are in section 10.
+and the CO_N node with two. Shrinking it from 0.30/0.40 to 0.15/0.20 um (point 6 to point 0) lifted the
+worst-corner chain speedup on the schematic from 0.913 to 0.995 and lowered the Fig. 2c PDP at tt from 2,164 to
+1,994 aJ. The earlier grid showed that a carry PMOS of 1.24 um would lift the speedup to 0.99 at the 0.30/0.40 um
+sum stage, but the recipe cannot draw it. The A contacts and pin lie above the lower PMOS, and the well tap has no
+room for a second A crossing. The extracted figures of both cells are in section 10.
 
 6.5 Confirmation on extracted layout
 ------------------------------------
@@ -446,11 +448,31 @@ The schematic sweep leaves out the wiring, which weighs most on small devices. `
 listed points of each sweep with the recipe, extracts each with ``signoff extract`` in a folder of its own, and
 runs the same benches again at tt and ss with the kit cells that ``make`` extracts. The same rule picks among them,
 and the cell is drawn at that pick. The tables are cells/exs_fa_mirror_1/extracted.rst and
-cells/exs_fa_mirror_2/extracted.rst. For exs_fa_mirror_1 the points are the pick, each other sum stage with the
-same S inverter, the pick's sum stage with the 0.72/0.92 um S inverter, and the first drawn widths (point 15).
-Their figures from the run of 2026-12-20 are given below, with widths n/p in um. Each ratio is the kit
-reference's delay over the cell's at one corner, from the same run. The kit's Fig. 2c delay was 228.53 ps at tt
-and 365.65 ps at ss, and its 32-bit chain took 3,635.7 ps and 5,811.2 ps (the table of the run prints one decimal).
+cells/exs_fa_mirror_2/extracted.rst. For exs_fa_mirror_1 the points are the schematic pick (point 0, sum stage
+0.15/0.20 um on pads), the next sum stage (point 2) and the drawn widths (point 6). Their figures from the
+run of 2026-12-20 are given below, with widths n/p in um. Each ratio is the kit reference's figure over the cell's
+at one corner, from the same run. The kit's Fig. 2c delay was 228.53 ps at tt and 365.65 ps at ss, its Fig. 2c PDP
+3,249.1 aJ and 4,157.4 aJ, and its 32-bit chain took 3,635.7 ps and 5,811.2 ps (the table of the run prints one
+decimal).
+
+===========  =========  ================  ============  ===============  ==============  =============  ============
+Point        Sum stage  Fig. 2c, ss (ps)  PDP, tt (aJ)  Fig. 2c ratio,   Chain, ss (ps)  Chain ratio,   PDP gain,
+                                                        tt and ss                        tt and ss      tt and ss
+===========  =========  ================  ============  ===============  ==============  =============  ============
+0            0.15/0.20  580.8             2,845         0.689, 0.630     5,815           0.992, 0.999   1.142, 1.044
+2            0.20/0.26  507.2             2,641         0.758, 0.721     5,934           0.972, 0.979   1.230, 1.171
+6 (pick)     0.30/0.40  386.2             2,166         0.966, 0.947     6,141           0.938, 0.946   1.500, 1.472
+===========  =========  ================  ============  ===============  ==============  =============  ============
+
+The narrow sum stages confirm their chain gain on layout: point 0 lifts the worst-corner chain ratio from 0.938
+to 0.992. Their wiring costs the Fig. 2c arc far more than on the schematic, because a 0.15 um device drives the
+long S_N route and its pads, so the Fig. 2c delay at ss grows by half and mirror_1_pdp_gain falls to 1.04 to 1.23,
+below its bound of 1.3. Only point 6 meets the binding rows with that goal, so the extracted runs pick it again and
+exs_fa_mirror_1 keeps its drawn widths. Its figures equal those of the sign-off run of section 10 to the printed
+digit, and the core of exs_fa_mirror_2 is unchanged.
+
+The confirmation of the earlier grid, with sum stages from 0.30/0.40 to 0.64/0.74 um (the tables committed before
+the narrow devices), gave the figures below. There the pick was the same widths (point 8).
 
 ================  =========  ==========  ================  ============  ===============  ==============  =============
 Point             Sum stage  S inverter  Fig. 2c, ss (ps)  PDP, tt (aJ)  Fig. 2c ratio,   Chain, ss (ps)  Chain ratio,
@@ -464,15 +486,10 @@ Point             Sum stage  S inverter  Fig. 2c, ss (ps)  PDP, tt (aJ)  Fig. 2c
 15 (first drawn)  0.64/0.74  0.72/0.92   319.8             2,160         1.153, 1.143     6,780           0.847, 0.857
 ================  =========  ==========  ================  ============  ===============  ==============  =============
 
-Every point is slower against the kit in the chain at tt than at ss, so the chain ratio of each point is worst at
-tt, and the pick rule takes that corner. The Fig. 2c ratio is worst at ss.
-
-The extracted runs pick point 8 again, so it is drawn, and its figures equal those of the sign-off run of section
-10 to the printed digit. The extracted runs do not keep the schematic order of Fig. 2c PDP. With the wiring, the
-0.30/0.40 um sum stage drives the long S_N route slowly, its Fig. 2c delay is a fifth longer than that of the first
-drawn cell, and point 10 has the least PDP at tt. The sum stage trades the two speed goals against each other, and
-no drawable width meets either. The widest sum stage (point 14) comes within 0.2% of mirror_1_speedup at ss and is
-the slowest in the chain.
+Every point of both runs is slower against the kit in the chain at tt than at ss, so the chain ratio is worst at
+tt, and the Fig. 2c ratio is worst at ss. The sum stage trades the two speed goals against each other, and no
+drawable width meets either. The widest sum stage (point 14 of the earlier grid) comes within 0.2% of
+mirror_1_speedup at ss and is the slowest in the chain.
 
 For exs_fa_mirror_2 every point of its sweep was confirmed. All three hold on extracted layout as on the schematic,
 and point 0 (0.48/0.62 um S fingers) has the least Fig. 2c PDP at tt (2,871 aJ), so it is drawn. At ss its FO64
@@ -548,6 +565,25 @@ point is the core circuit at the widest carry stage that the bands hold. The nar
 the speed but does not fit exs_fa_cin_n_1 into 10 sites, and the copy and split circuits are not drawn by the
 recipe (design review findings R26 to R28). Because the pick keeps S on the carry node, the S tables of the pair's
 Liberty will need the single related-output point of section 7.1.
+
+The two drawable points of greatest worst-corner speed were drawn by the recipe, extracted and run again against
+the kit cells that ``make`` extracts (cells/exs_fa_con_n_1/extracted.rst, run of 2026-12-20). The kit chain took
+3,635.7 ps at tt and 5,811.2 ps at ss there, at a PDP of 169.7 and 217.1 fJ. The figures are given below.
+
+=========  ========================  ===============  ===============  ===============  ===============
+Point      Widths (n/p in um)        Chain, tt (ps)   Chain, ss (ps)   Speedup,         PDP gain,
+                                                                       tt and ss        tt and ss
+=========  ========================  ===============  ===============  ===============  ===============
+2 (pick)   carry 0.96/1.24,          2,844.3          4,501.0          1.278, 1.291     1.789, 1.813
+           sum 0.30/0.40
+3          carry 0.96/1.24,          2,977.9          4,705.7          1.221, 1.235     1.621, 1.646
+           sum 0.40/0.52
+=========  ========================  ===============  ===============  ===============  ===============
+
+The extracted runs keep the schematic order and pick point 2 again, so both cells are drawn there, each in 10 sites
+(36.29 um2). Against its schematic figures the pick loses 0.4% of speedup at tt and less at ss, because the pair
+and the kit chain both run 8 to 9% faster extracted than with the model's pre-layout estimate. It meets chain32_alt_pdp_gain (1.5) at both
+corners and reaches 0.71 of chain32_alt_speedup (1.8), which stays on the pending list.
 
 7 Liberty and Verilog
 =====================

@@ -785,6 +785,13 @@ def document(outcome, extracted=False):
         paragraph(lines, f"A point marked not drawable is judged but never picked, because the {sweep_plan.circuit} "
                          "recipe cannot draw it in the cell's area (" + "; ".join(undrawn) + ").")
 
+    return closing_sections(lines, outcome)
+
+
+def closing_sections(lines, outcome, kinds=REFERENCE_FIGURES):
+    """Figures of every point at each corner, the reference benches and the
+    runs, from section 3 on."""
+    sweep_plan = outcome.plan
     section = 3
     for corner in CORNERS:
         heading(lines, f"{section} Figures at {corner}")
@@ -800,7 +807,7 @@ def document(outcome, extracted=False):
     rows = []
     for bench in sorted({key.partition(".")[0] for key in outcome.references[COST_CORNER]}):
         kind, _, _ = benches.parts(bench)
-        for key, unit in REFERENCE_FIGURES[kind]:
+        for key, unit in kinds[kind]:
             rows.append([bench, f"{key} ({unit})" if unit else key] +
                         [number(value(outcome.references, corner, f"{bench}.{key}"), unit) for corner in CORNERS])
     lines += table(rows, ["Bench", "Figure"] + list(CORNERS)) + [""]
@@ -935,6 +942,7 @@ def extract(cell, point, folder, limits, cells=None):
 
 PAIR_REQUIRED = ("circuit", "drive", "partner", "benches", "references", "goals", "confirm", "columns", "grid")
 PAIR_UNITS    = ("ps", "uW", "fJ", "%", "", "ratio")
+PAIR_REFERENCE_FIGURES = {**REFERENCE_FIGURES, "chain": REFERENCE_FIGURES["chain"] + (("pdp_fj", "fJ"),)}
 
 
 @dataclass(frozen=True)
@@ -1363,32 +1371,7 @@ def pair_document(outcome, extracted=False):
     if undrawn:
         paragraph(lines, "A point marked not drawable is judged but never picked (" + "; ".join(undrawn) + ").")
 
-    section = 3
-    for corner in CORNERS:
-        heading(lines, f"{section} Figures at {corner}")
-        paragraph(lines, f"The figures of each point at {corner} are given below.")
-        rows = [[str(outcome.indices[position])] +
-                [number(value(found, corner, figure), unit) for _, figure, unit in sweep_plan.columns]
-                for position, found in enumerate(outcome.figures)]
-        lines += table(rows, ["Point"] + [header for header, _, _ in sweep_plan.columns]) + [""]
-        section += 1
-
-    heading(lines, f"{section} Reference")
-    paragraph(lines, "The figures of the reference benches, each run once at each corner, are given below.")
-    rows = []
-    for bench in sorted({key.partition(".")[0] for key in outcome.references[COST_CORNER]}):
-        kind, _, _ = benches.parts(bench)
-        for key, unit in REFERENCE_FIGURES[kind] + (("pdp_fj", "fJ"),) * (kind == "chain"):
-            rows.append([bench, f"{key} ({unit})" if unit else key] +
-                        [number(value(outcome.references, corner, f"{bench}.{key}"), unit) for corner in CORNERS])
-    lines += table(rows, ["Bench", "Figure"] + list(CORNERS)) + [""]
-    section += 1
-
-    heading(lines, f"{section} Runs")
-    paragraph(lines, runs_text(outcome))
-    rows = [[bench, str(count), f"{longest:,.0f}"] for bench, (count, longest) in outcome.runs.items()]
-    lines += table(rows, ["Bench", "Runs", "Longest run (s)"])
-    return "\n".join(lines) + "\n"
+    return closing_sections(lines, outcome, PAIR_REFERENCE_FIGURES)
 
 
 def pair_text(widths):

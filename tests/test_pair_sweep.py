@@ -17,6 +17,7 @@ import pytest
 from exsumma import pair, reference, registry
 from exsumma import sweep as S
 from exsumma.characterise import spiceinit
+from test_sweep import tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss")
@@ -394,24 +395,6 @@ def test_pair_chain_against_signoff_sim(tmp_path, ngspice_and_signoff):
 # ----------------------------------------------------------------------------
 # Committed tables
 # ----------------------------------------------------------------------------
-
-RULE = re.compile(r"^=+(  +=+)+$")
-
-
-def tables(text):
-    """(header, rows) of each RST simple table of a text, in order."""
-    lines, found, index = text.splitlines(), [], 0
-    while index < len(lines):
-        if not RULE.match(lines[index]):
-            index += 1
-            continue
-        starts = [match.start() for match in re.finditer(r"=+", lines[index])]
-        cut = lambda line: [line[start:end].strip() for start, end in zip(starts, starts[1:] + [None])]
-        end = next(number for number in range(index + 3, len(lines)) if RULE.match(lines[number]))
-        found.append((cut(lines[index + 1]), [cut(line) for line in lines[index + 3:end]]))
-        index = end + 1
-    return found
-
 
 def number(text):
     return float(text.replace(",", ""))
