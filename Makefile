@@ -194,12 +194,12 @@ convergence: $(EXTRACTED) $(KIT_EXTRACTED) $(BENCH_STAMP) | $(SETUP)
 	$(PYTHON) -m exsumma.convergence --corner $(CORNER) --work build/convergence/$(CORNER)
 
 # ----------------------------------------------------------------------------
-# Sizing sweep of the mirror adder, outside CI
+# Sizing sweeps of the mirror adders and the alternating pair, outside CI
 # ----------------------------------------------------------------------------
 
 # Each cell's sweep on the schematic is followed by the extracted runs of the
 # points that its record lists, and a cell whose core is another cell's pick
-# runs after that cell.
+# runs after that cell. The pair's sweep runs last.
 sweep: $(KIT_EXTRACTED) | $(SETUP)
 	$(PYTHON) -m exsumma.sweep --all
 

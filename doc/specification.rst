@@ -805,7 +805,9 @@ tag of the registry's full adders, and registered outputs, whose flip-flops synt
 into bit 0 is true, and each bit takes the cell of its chain whose carry input has the polarity of the arriving
 carry. Where a chain has no such cell, the carry is inverted into its one cell, and synthesis maps the inversion to
 a kit inverter. exs_demo places only full adders, so a registry that holds a cell of another function class (a half
-adder, for example) is refused. OpenROAD-flow-scripts places and routes the block on the ihp-sg13g2 platform with
+adder, for example) is refused. A cell without Liberty (liberty = false in its record) is left out with its chain,
+so exs_demo holds the adders of exs_fa_mirror_1 and exs_fa_mirror_2 until the alternating pair is characterised.
+OpenROAD-flow-scripts places and routes the block on the ihp-sg13g2 platform with
 the set-up below, and signoff judges it under [routed].
 
 =========================  ==========================================================================

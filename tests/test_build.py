@@ -52,11 +52,12 @@ def test_folder_without_recipe_fails(tmp_path):
 
 
 def test_make_writes_the_rtl_of_an_added_adder(tmp_path):
+    # the case record of exs_fa_con_n_1 has Liberty, unlike the committed one
     folder = project_copy(tmp_path, {})
-    for record in sorted((ROOT / "cells").glob("*/cell.toml")) + \
-            [ROOT / "tests" / "cases" / "registry" / "pair" / "exs_fa_con_n_1" / "cell.toml"]:
+    added = ROOT / "tests" / "cases" / "registry" / "pair" / "exs_fa_con_n_1" / "cell.toml"
+    for record in sorted((ROOT / "cells").glob("*/cell.toml")):
         (folder / "cells" / record.parent.name).mkdir(parents=True)
-        shutil.copy(record, folder / "cells" / record.parent.name)
+        shutil.copy(added if record.parent.name == added.parent.name else record, folder / "cells" / record.parent.name)
     result = make(folder, "build/block/exs_demo.v")
     assert result.returncode == 0, result.stderr
     text = (folder / "build" / "block" / "exs_demo.v").read_text()
