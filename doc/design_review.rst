@@ -47,9 +47,9 @@ finding with its fix and the test or signoff check that covers it in this projec
        signoff judges them. The review reported 15 junctions in 6 rows for that probe, all clean.
      - The signoff abutment check, with library.abuts in signoff/exsumma.toml naming sg13g2_inv_1,
        sg13g2_fill_1 and sg13g2_a21o_1. The project's own figure comes from its sign-off run, not from the
-       review's probe. In the run of the Exsumma Specification (section 10) the check placed exs_fa_mirror_1 and
-       exs_fa_mirror_2 beside themselves, each other and the three kit cells, and found no violation on 34
-       side-by-side junctions in 10 rows.
+       review's probe. In the run of the Exsumma Specification (section 10) the check placed the four drawn
+       cells beside themselves, each other and the three kit cells, and found no violation on 84 side-by-side
+       junctions in 13 rows.
    * - R4
      - The locked pending list could not hold a real miss. A pending row under which nothing fails makes
        signoff run fail, so the rows of a cell not yet listed would have to be dropped and could never return.
@@ -313,7 +313,8 @@ not repeated them. None of the parts concerned is built yet, so each row names t
      - Not covered yet. The CI budget table is in the plan (Exsumma architecture, section 11), and the wall
        times of the project's CI run are in the results of the Exsumma Specification (section 10). Ranking the
        side states on a subgrid is a later part and is not built. In the run of section 10, characterisation
-       took about 890 runs per cell at tt and 780 at ss. The bench rows of Release 2 are not in the lock yet.
+       took about 890 runs per cell at tt and 780 at ss, and the whole CI run took 55.8 minutes with two cells
+       characterised and four drawn. The bench rows of Release 2 are not in the lock yet.
    * - R24
      - The datasheet generator refused every run in which a check of the cell had failed. A cell with a goal on
        the pending list, such as chain32_mirror_1_speedup of exs_fa_mirror_1 at 0.946 against 1.1, would never

@@ -828,28 +828,34 @@ violations and wall time of the flow are in the exs_demo Place and Route Report,
 10 Results
 ==========
 
-The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit 2d3d607, on
-the 8-core project machine (2026-12-20), which ended with exit status 0. The areas and the wiring capacitance are
-signoff's figures of that run, quoted from its report.
+The figures below come from one run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit d7d03e4,
+beside the locked copy, on the 8-core project machine (2026-12-20), which ended with exit status 0. The areas and
+the wiring capacitance are signoff's figures of that run, quoted from its report.
 
 =====================================  ==========  =============================================
 Figure                                 Value       Source
 =====================================  ==========  =============================================
 exs_fa_mirror_1 area                   36.288 um2  signoff lvs (goal at most 38.1 um2, met)
 exs_fa_mirror_2 area                   43.546 um2  signoff lvs (goal at most 45.4 um2, met)
+exs_fa_con_n_1 area                    36.288 um2  signoff lvs (goal at most 36.3 um2, met)
+exs_fa_cin_n_1 area                    36.288 um2  signoff lvs (goal at most 38.1 um2, met)
 exs_fa_mirror_1 wiring capacitance     7.60 fF     signoff pex
 exs_fa_mirror_2 wiring capacitance     8.08 fF     signoff pex
+exs_fa_con_n_1 wiring capacitance      8.17 fF     signoff pex
+exs_fa_cin_n_1 wiring capacitance      8.82 fF     signoff pex
 =====================================  ==========  =============================================
 
-In the same run the drc, abutment, lvs, pex, lef and original items of both cells passed, their logic, liberty and
-arcs items passed at tt and ss, and the rebuilt check passed all 25 of its items (LEF, Liberty, Verilog, bench decks
-and the sign-off entries of the registry). The abutment check found no violation on 34 side-by-side junctions in
-10 rows. The binding bench rows of both cells held at both corners, and exsumma.reference found the 8 kit reference
-rows held at both corners (16 of 16). Both faults failed the check that they name. The items of the three cells
-that are not drawn yet failed and are on the pending list, and the verdict was SIGNOFF OPEN. The run's clone had
-no locked copy beside it, so signoff's lock check had nothing to compare there (N/A). ``signoff lock`` on the
-working tree of the same commit passed. Every bench figure of the run and the carry swing plots are in the Exsumma
-Bench Results.
+In the same run the drc, abutment, lvs, pex, lef and original items of all four drawn cells passed, the logic,
+liberty and arcs items of both mirror cells passed at tt and ss, and the rebuilt check passed all 33 of its items
+(LEF, Liberty, Verilog, bench decks and the sign-off entries of the registry). The abutment check found no
+violation on 84 side-by-side junctions in 13 rows. The binding bench rows of the mirror cells and the alive rows of
+the alternating chains (4 to 32 bits) held at both corners, and exsumma.reference found the 8 kit reference rows
+held at both corners (16 of 16). All three faults failed the check that they name, cin_n_swap_lvs among them. The
+items of exs_fa_tg_1, which is not drawn, and the liberty, logic and arcs items of the pair, which has no Liberty
+yet, failed and are on the pending list. The routed check found every instance of the mirror cells in exs_demo
+and none of the pair, whose uses items stand on two 'tool:' rows of the pending list because the locked rows name
+the item without its uses/ prefix. The verdict was SIGNOFF OPEN, and signoff's lock check passed. Every bench
+figure of the run and the carry swing plots are in the Exsumma Bench Results.
 
 The goals of the cells are given below. Each value and verdict is quoted from signoff's goals check in the report
 of the run, which takes a ratio goal from the worst figure of each side over both corners. The ratio of the same
@@ -863,72 +869,71 @@ mirror_1_pdp_gain         at least 1.3   1.4716   met      1.500        1.472
 mirror_2_fo64_gain        at least 1.5   1.7822   met      1.821        1.782
 mirror_2_drive_gain       at least 1.4   1.575    met      1.604        1.575
 chain32_mirror_1_speedup  at least 1.1   0.94628  pending  0.938        0.946
+chain32_alt_speedup       at least 1.8   1.2911   pending  1.278        1.291
+chain32_alt_pdp_gain      at least 1.5   1.8127   met      1.789        1.813
 ========================  =============  =======  =======  ===========  ===========
 
-The figures behind the two missed goals are the Fig. 2c delays of 228.53 ps (kit) and 236.61 ps (exs_fa_mirror_1)
-at tt and 365.65 ps and 386.16 ps at ss, and the 32-bit chain delays of 3,635.7 ps and 3,877.4 ps at tt and
-5,811.2 ps and 6,141.1 ps at ss. Both cells are slowest at ss, so signoff's goal equals the ratio at ss, while the
-chain ratio is lower at tt. mirror_1_speedup and chain32_mirror_1_speedup stay on the pending list with these
-figures. Before the sizing sweep they were 1.14 and 0.86 at ss. The sweep gave the chain its gain by shrinking the
-sum stage, which slows the Fig. 2c arc that drives S (section 6.5). No width that the mirror recipe draws meets
-either goal.
+The figures behind the missed mirror goals are the Fig. 2c delays of 228.53 ps (kit) and 236.61 ps
+(exs_fa_mirror_1) at tt and 365.65 ps and 386.16 ps at ss, and the 32-bit chain delays of 3,635.7 ps and 3,877.4
+ps at tt and 5,811.2 ps and 6,141.1 ps at ss. The alternating chain took 2,844.3 ps at tt and 4,501.0 ps at ss,
+at a PDP of 94.9 and 119.8 fJ against the kit chain's 169.7 and 217.1 fJ. Every cell is slowest at ss, so
+signoff's goal equals the ratio at ss, while the chain ratios are lower at tt. The three missed goals stay on the
+pending list with these figures. The mirror goals are traded against each other by the sum stage (section 6.5),
+and no pair circuit that fits the area goals reaches the chain goal of the pair (section 6.6). The extracted
+figures of the pair equal those of its sweep's confirmation to the printed digit.
 
 The characterisation runs of each cell and corner are given below, from the report that ``make`` writes next to
 each Liberty (build/lib/tt.runs and build/lib/ss.runs). The wall time is that of the cell's whole run with 8
-workers.
+workers. The pair is not characterised yet.
 
 ===============  ======  =============  ==============
 Cell             Corner  Runs in total  Wall time (s)
 ===============  ======  =============  ==============
-exs_fa_mirror_1  tt      894            164.2
-exs_fa_mirror_2  tt      886            157.3
-exs_fa_mirror_1  ss      768            169.9
-exs_fa_mirror_2  ss      788            180.6
+exs_fa_mirror_1  tt      894            170.5
+exs_fa_mirror_2  tt      886            182.3
+exs_fa_mirror_1  ss      768            206.4
+exs_fa_mirror_2  ss      788            245.1
 ===============  ======  =============  ==============
 
 The run counts are those of the run on d6f8e29, in which the same four runs took 77.8, 72.5, 80.0 and 103.9 s.
-The ngspice runs themselves were about twice as slow on the machine of this run. The deck of chain4_mirror_1 took
+The ngspice runs themselves are about twice as slow on the machine of this run. The deck of chain4_mirror_1 took
 43.5 s at tt when run alone on it, and 39 to 48 s with four or eight copies side by side, against 23 s in the
 bench run on d6f8e29, so the machine and not the load set the pace. Every side state of every arc is tabulated, 12
 pairs of input and state for a full adder, so each cell takes about 890 runs at tt and 780 at ss. The plan budgets
-about 3,000 runs and 10 minutes on 8 cores for the two corners of five cells. Two cells took 3,336 runs and 672 s
-in this run, so five cells would take about 8,300 runs and 28 minutes at its pace.
+about 3,000 runs and 10 minutes on 8 cores for the two corners of five cells. Two cells took 3,336 runs and 804 s
+in this run, so five cells would take about 8,300 runs and 34 minutes at its pace.
 
-The routed block exs_demo of the same run holds 8 instances of each cell. signoff's routed check passed LVS (3,482
-devices match) and KLayout DRC with no violation, and found every instance of both cells as now drawn. The flow
-figures of that run are in the exs_demo Place and Route Report.
+The routed block exs_demo of the same run holds 8 instances of each mirror cell. signoff's routed check passed LVS
+(3,482 devices match) and KLayout DRC with no violation. The flow figures of the run on 2d3d607 are in the exs_demo
+Place and Route Report, and the block of this run has the same cells.
 
-The code of the head of main is commit 9949e55. After 2d3d607 it moves one constant from the sweep into its test,
-shares one parser of a goal's ratio formula between the sweep and the result tables, and passes the sweep's cell
-folder to its decks. One run of ``bash .ci/run`` with an empty HOME on a fresh clone of 9949e55, on the same
-machine (2026-12-20), ended with exit status 0 and SIGNOFF OPEN. Its signoff figures and its tt Liberty equal those
-above, so every figure of this section holds for it too. Its clone lay beside the locked copy, and signoff's lock
-check passed there. The wall time of each of its CI steps is given below. The tests and the sign-off run inside
-``make check``, whose own share is listed under it.
+The wall time of each CI step of the run is given below. The tests and the sign-off run inside ``make check``,
+whose own share is listed under it.
 
 ===============================================  ===========
 Step                                             Time (s)
 ===============================================  ===========
 Tools (make, git and uv found)                   0
-make (venv, GDS, LEF, extraction, Liberty,       934
+make (venv, GDS, LEF, extraction, Liberty,       1,132
 Verilog, bench decks and the routed block)
-\   characterisation at tt and ss                720
-\   place and route of exs_demo                  151
-make check                                       1,330
-\   pytest (820 tests, 1 expected failure)       122
-\   signoff spec (36 bench runs)                 1,149
-\   signoff arcs                                 592
-\   signoff logic                                266
-\   signoff abutment                             261
-\   signoff faults                               53
-\   signoff routed                               42
-\   signoff drc                                  15
+\   characterisation at tt and ss                804
+\   place and route of exs_demo                  246
+make check                                       2,214
+\   pytest (1,097 tests)                         266
+\   signoff spec (44 bench runs)                 1,826
+\   signoff arcs                                 675
+\   signoff logic                                672
+\   signoff abutment                             662
+\   signoff faults                               115
+\   signoff routed                               61
+\   signoff drc                                  27
 ===============================================  ===========
 
 The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 2 s or less. signoff ran up to eight bench decks at a time, the 32-bit chains first.
-The whole run took 2,264 s (37.7 minutes), against the 60 minutes allowed. The runs on 2d3d607 and 08fa4b4 took
-2,150 s and 2,172 s. The ripple study is not built yet, and its step is not timed.
+time. Every other check took 4 s or less. The whole run took 3,346 s (55.8 minutes), against the 60 minutes
+allowed, where the run on 9949e55 with the mirror cells alone took 2,264 s. The chain benches of the pair added 8
+bench runs, the pair's drawn-cell checks the rest, and the checks ran slower side by side than in that run. The
+ripple study is not built yet, and its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI
