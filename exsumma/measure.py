@@ -2,14 +2,23 @@
 # measure.py  delays, slews and energy from ngspice waveforms
 # ----------------------------------------------------------------------------
 
-import math
+import io
+import re
 from bisect import bisect_left, bisect_right
 from pathlib import Path
+
+import numpy
 
 DELAY_THRESHOLD = 0.5
 SLEW_LOW        = 0.2
 SLEW_HIGH       = 0.8
 SETTLED         = 0.02
+
+# numpy's wording of the row faults it finds. Its row numbers count data rows,
+# from 0 for a bad number but from 1 for a change of column count.
+NOT_A_NUMBER  = re.compile(r"could not convert string .* at row (\d+), column \d+")
+COLUMN_CHANGE = re.compile(r"number of columns changed from (\d+) to (\d+) at row (\d+)")
+BLANK_LINE    = re.compile(rb"\n[ \t\r\f\v]*\n|\n[ \t\r\f\v]+\Z")
 
 
 class MeasureError(Exception):
@@ -54,34 +63,67 @@ def read_wrdata(path, probes):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: ngspice wrote no waveform")
-    lines = path.read_text().splitlines()
-    if not lines:
+    content = path.read_bytes()
+    if not content:
         raise MeasureError(f"{path}: the waveform is empty")
-    header = lines[0].split()
+    first, _, body = content.partition(b"\n")
+    header = first.decode(errors="replace").split()
     names = list(probes.values())
     expected = ["time"] + [probe.lower() for probe in probes]
     if [word.lower() for word in header] != expected:
         raise MeasureError(f"{path}: header {header} is not {expected}")
-    time = []
-    columns = [[] for _ in names]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns where {len(expected)} were written")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a row of numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-        if time and values[0] < time[-1]:
-            raise MeasureError(f"{path}:{number}: time runs backwards")
-        time.append(values[0])
-        for column, value in zip(columns, values[1:]):
-            column.append(value)
-    if len(time) < 2:
+    if not body:
         raise MeasureError(f"{path}: fewer than two time points")
+
+    # numpy skips blank lines, which would shift the rows it names
+    blank = BLANK_LINE.search(content)
+    if blank:
+        number = content.count(b"\n", 0, blank.start()) + 2
+        raise MeasureError(f"{path}:{number}: 0 columns where {len(expected)} were written")
+
+    data = numeric_rows(path, body, len(expected))
+    if not content.endswith(b"\n"):
+        raise MeasureError(f"{path}:{len(data) + 1}: the last row is cut short, with no line end")
+
+    # first faulty row, where a value that is not finite outranks a backward step
+    broken = numpy.flatnonzero(~numpy.isfinite(data).all(axis=1))
+    backwards = numpy.flatnonzero(numpy.diff(data[:, 0]) < 0) + 1
+    if len(broken) and (not len(backwards) or broken[0] <= backwards[0]):
+        raise MeasureError(f"{path}:{broken[0] + 2}: a value is not finite")
+    if len(backwards):
+        raise MeasureError(f"{path}:{backwards[0] + 2}: time runs backwards")
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    # plain lists, which the crossing and integral loops step through far
+    # faster than numpy scalars
+    time, *columns = data.T.tolist()
     return Waveform(time, dict(zip(names, columns)))
+
+
+def numeric_rows(path, body, width):
+    """Rows of a waveform below its header as a numpy array, every row of
+    the given width. A fault names the file line that numpy points at."""
+    try:
+        data = numpy.loadtxt(io.BytesIO(body), comments=None, ndmin=2)
+    except ValueError as error:
+        rows = body.decode(errors="replace").split("\n")
+        bad = NOT_A_NUMBER.search(str(error))
+        if bad:
+            row = int(bad.group(1))
+            found = len(rows[row].split())
+            if found != width:
+                raise MeasureError(f"{path}:{row + 2}: {found} columns where {width} were written") from None
+            raise MeasureError(f"{path}:{row + 2}: {rows[row].strip()!r} is not a row of numbers") from None
+        change = COLUMN_CHANGE.search(str(error))
+        if change:
+            before, after, row = (int(group) for group in change.groups())
+            found, row = (after, row + 1) if before == width else (before, 2)
+            raise MeasureError(f"{path}:{row}: {found} columns where {width} were written") from None
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != width:
+        raise MeasureError(f"{path}:2: {data.shape[1]} columns where {width} were written")
+    return data
 
 
 # ----------------------------------------------------------------------------

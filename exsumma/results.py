@@ -233,32 +233,32 @@ def swing_series(cells, names, logs, bits):
 
 
 def swing_plot(series, bits, run):
-    import matplotlib
+    from matplotlib import style
+    from matplotlib.figure import Figure
 
-    matplotlib.use("svg")
-    from matplotlib import pyplot
+    # built-in style with fixed ids and text kept as text, so that a plot of
+    # the same run is written again unchanged on any machine
+    with style.context(["default", {"svg.hashsalt": "exsumma", "svg.fonttype": "none"}]):
+        figure_of = Figure(figsize=(6.4, 3.8))
+        axes = figure_of.subplots()
+        stages = list(range(1, bits + 1))
+        for tag, colour, corner, values in series:
+            axes.plot(stages, values, color=colour, linestyle="-" if corner == "tt" else "--", marker=".",
+                      linewidth=1.2, label=f"{tag} {corner}", clip_on=False)
+        axes.set_xlim(1, bits)
+        axes.set_ylim(0, 100)
+        axes.set_xlabel("carry stage")
+        axes.set_ylabel("settled swing (% of VDD)")
+        axes.set_title(f"Carry swing, {bits}-bit chains", fontsize=10)
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7, loc="lower left", ncol=2)
+        figure_of.text(0.01, 0.01, "\n".join(textwrap.wrap(f"From {run}.", 120)), fontsize=5.5, va="bottom")
+        figure_of.subplots_adjust(bottom=0.2)
 
-    matplotlib.rcParams["svg.hashsalt"] = "exsumma"
-    matplotlib.rcParams["svg.fonttype"] = "none"
-    figure_of, axes = pyplot.subplots(figsize=(6.4, 3.8))
-    stages = list(range(1, bits + 1))
-    for tag, colour, corner, values in series:
-        axes.plot(stages, values, color=colour, linestyle="-" if corner == "tt" else "--", marker=".",
-                  linewidth=1.2, label=f"{tag} {corner}", clip_on=False)
-    axes.set_xlim(1, bits)
-    axes.set_ylim(0, 100)
-    axes.set_xlabel("carry stage")
-    axes.set_ylabel("settled swing (% of VDD)")
-    axes.set_title(f"Carry swing, {bits}-bit chains", fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left", ncol=2)
-    figure_of.text(0.01, 0.01, "\n".join(textwrap.wrap(f"From {run}.", 120)), fontsize=5.5, va="bottom")
-    figure_of.subplots_adjust(bottom=0.2)
-
-    # no date in the file, so that a plot of the same run is written again unchanged
-    text = StringIO()
-    figure_of.savefig(text, format="svg", metadata={"Date": None, "Creator": "exsumma.results"})
-    pyplot.close(figure_of)
+        # no date in the file, and the figure is drawn by the SVG canvas alone,
+        # without pyplot or a change of the process's backend
+        text = StringIO()
+        figure_of.savefig(text, format="svg", metadata={"Date": None, "Creator": "exsumma.results"})
     return text.getvalue()
 
 

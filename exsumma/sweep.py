@@ -25,6 +25,7 @@ from exsumma import template as T
 from exsumma import pair as circuits
 from exsumma.characterise import CORNERS, CharacteriseError, check_complete, ngspice, spiceinit
 from exsumma.measure import MeasureError, read_wrdata
+from exsumma.results import table
 
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "exsumma.limits.toml"
@@ -652,13 +653,6 @@ def number(found, unit):
     return f"{found:,.1f}"
 
 
-def table(rows, header):
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
-
-
 def heading(lines, title):
     lines += [title, "=" * len(title), ""]
 
@@ -766,26 +760,32 @@ def document(outcome, extracted=False):
                          "of each point are given below.")
         header = ["Point", "CO fingers", "S", "S fingers", "Holds", "Misses"]
         sizes = lambda point: [str(point.co_fingers), pair(point.s_n, point.s_p), str(point.s_fingers)]
-    rows = []
-    for position, point in enumerate(outcome.points):
-        missed = misses(outcome.figures[position], outcome.binding + goals)
-        verdict = "yes" if not missed else "no"
-        if drawn(point):
-            verdict += ", not drawable"
-        if choice and position == choice.index:
-            verdict += ", pick"
-        corners = {}
-        for name, corner in missed:
-            corners.setdefault(name, []).append(corner)
-        rows.append([str(outcome.indices[position])] + sizes(point) +
-                    [verdict, ", ".join(f"{name} ({', '.join(where)})" for name, where in corners.items())])
-    lines += table(rows, header) + [""]
+    lines += table(point_rows(outcome, sizes, drawn), header) + [""]
     undrawn = sorted({drawn(point) for point in outcome.points if drawn(point)})
     if undrawn:
         paragraph(lines, f"A point marked not drawable is judged but never picked, because the {sweep_plan.circuit} "
                          "recipe cannot draw it in the cell's area (" + "; ".join(undrawn) + ").")
 
     return closing_sections(lines, outcome)
+
+
+def point_rows(outcome, sizes, undrawable):
+    """Rows of the points table: the point, its sizes, whether it holds and
+    the rows it misses at each corner."""
+    rows = []
+    for position, point in enumerate(outcome.points):
+        missed = misses(outcome.figures[position], outcome.binding + outcome.goals)
+        verdict = "yes" if not missed else "no"
+        if undrawable(point):
+            verdict += ", not drawable"
+        if outcome.choice and position == outcome.choice.index:
+            verdict += ", pick"
+        corners = {}
+        for name, corner in missed:
+            corners.setdefault(name, []).append(corner)
+        rows.append([str(outcome.indices[position])] + sizes(point) +
+                    [verdict, ", ".join(f"{name} ({', '.join(where)})" for name, where in corners.items())])
+    return rows
 
 
 def closing_sections(lines, outcome, kinds=REFERENCE_FIGURES):
@@ -1351,22 +1351,10 @@ def pair_document(outcome, extracted=False):
                      "The carry widths size the carry stage, the sum widths the sum stage or the two XOR gates, "
                      "the out widths the S inverter of the true-carry cell and the local A and B inverters of "
                      "the inverted-carry cell, and the copy widths the inverters that copy the carry in.")
-    rows = []
-    for position, point in enumerate(outcome.points):
-        missed = misses(outcome.figures[position], outcome.binding + goals)
-        verdict = "yes" if not missed else "no"
-        if pair_drawn(point):
-            verdict += ", not drawable"
-        if choice and position == choice.index:
-            verdict += ", pick"
-        corners = {}
-        for name, corner in missed:
-            corners.setdefault(name, []).append(corner)
-        copy = pair_text(point.copy) if point.copy else ""
-        rows.append([str(outcome.indices[position]), point.circuit, pair_text(point.carry), pair_text(point.sum),
-                     pair_text(point.out), copy, verdict,
-                     ", ".join(f"{name} ({', '.join(where)})" for name, where in corners.items())])
-    lines += table(rows, ["Point", "Circuit", "Carry", "Sum", "Out", "Copy", "Holds", "Misses"]) + [""]
+    sizes = lambda point: [point.circuit, pair_text(point.carry), pair_text(point.sum), pair_text(point.out),
+                           pair_text(point.copy) if point.copy else ""]
+    lines += table(point_rows(outcome, sizes, pair_drawn),
+                   ["Point", "Circuit", "Carry", "Sum", "Out", "Copy", "Holds", "Misses"]) + [""]
     undrawn = sorted({pair_drawn(point) for point in outcome.points if pair_drawn(point)})
     if undrawn:
         paragraph(lines, "A point marked not drawable is judged but never picked (" + "; ".join(undrawn) + ").")

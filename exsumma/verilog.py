@@ -7,10 +7,16 @@ import math
 import os
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 from typing import NamedTuple
+
+from liberty.lexer import LibertyLexer
+from liberty.parser import LibertyParserError, parse_multi_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken, tokenize
+from liberty.types import ArithExpression, EscapedString, WithUnit
 
 INPUT_TRANSITION = Decimal("0.0966")    # ns
 OUTPUT_LOAD      = Decimal("0.0234")    # pF
@@ -26,7 +32,8 @@ INDENT = "  "
 
 class SourceError(ValueError):
     def __init__(self, path, line, message):
-        super().__init__(f"{path}:{line}: {message}")
+        place = f"{path}:{line}" if line else str(path)
+        super().__init__(f"{place}: {message}")
         self.path = path
         self.line = line
         self.message = message
@@ -47,16 +54,15 @@ class ModelError(SourceError):
 class Complex(NamedTuple):
     name: str
     args: tuple
-    line: int
 
 
-@dataclass
+@dataclass(eq=False)
 class Group:
     kind: str
     names: tuple
     path: str
-    line: int
-    end: int = 0
+    parent: "Group" = None
+    label: str = ""
     simple: dict = field(default_factory=dict)
     complex: list = field(default_factory=list)
     groups: list = field(default_factory=list)
@@ -68,6 +74,14 @@ class Group:
     @property
     def title(self):
         return f"{self.kind} ({', '.join(self.names)})"
+
+    @property
+    def where(self):
+        labels, group = [], self
+        while group.parent is not None:
+            labels.append(group.label)
+            group = group.parent
+        return " > ".join(reversed(labels)) or self.title
 
     def get(self, attribute, default=None):
         return self.simple.get(attribute, default)
@@ -87,8 +101,8 @@ class Group:
                 return group
         return None
 
-    def error(self, message, line=None):
-        return LibertyError(self.path, self.line if line is None else line, message)
+    def error(self, message):
+        return LibertyError(self.path, None, f"{self.where}: {message}")
 
 
 class Table(NamedTuple):
@@ -97,155 +111,105 @@ class Table(NamedTuple):
     rows: tuple
 
 
-LIBERTY_TOKEN = re.compile(r"""
-      (?P<newline>\n)
-    | (?P<space>[ \t\r\f\v]+)
-    | (?P<continuation>\\[ \t\r]*\n)
-    | (?P<comment>/\*.*?\*/)
-    | (?P<string>"(?:[^"\\\n]|\\[ \t\r]*\n|\\[^\n])*")
-    | (?P<word>(?:[^\s(){}:;,"\\/\[]|/(?!\*)|\[[^\]\n]*\])+)
-    | (?P<punctuation>[(){}:;,])
-    | (?P<bad>.)
-""", re.VERBOSE | re.DOTALL)
-
 STRING_CONTINUATION = re.compile(r"\\[ \t\r]*\n")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-class Token(NamedTuple):
-    kind: str
-    text: str
-    line: int
+def text_of(value):
+    if isinstance(value, EscapedString):
+        return STRING_CONTINUATION.sub("", value.value)
+    if isinstance(value, ArithExpression):
+        return value.value
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    return str(value)
 
 
-def liberty_tokens(text, path):
-    line = 1
-    for match in LIBERTY_TOKEN.finditer(text):
-        kind, value = match.lastgroup, match.group()
-        if kind == "bad":
-            if text.startswith("/*", match.start()):
-                raise LibertyError(path, line, "comment is not closed")
-            if value == '"':
-                raise LibertyError(path, line, "string is not closed on its line")
-            if value == "\\":
-                raise LibertyError(path, line, "backslash is not at the end of its line")
-            raise LibertyError(path, line, f"unexpected character {value!r}")
-        if kind == "string":
-            yield Token("string", STRING_CONTINUATION.sub("", value[1:-1]), line)
-        elif kind in ("word", "punctuation"):
-            yield Token(kind if kind == "word" else value, value, line)
-        line += value.count("\n")
+def names_of(source):
+    return tuple(text_of(arg) for arg in source.args)
 
 
-class LibertyParser:
-    def __init__(self, text, path):
-        self.path = path
-        self.tokens = list(liberty_tokens(text, path))
-        self.position = 0
-
-    def error(self, token, message):
-        line = token.line if token else (self.tokens[-1].line if self.tokens else 1)
-        return LibertyError(self.path, line, message)
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def next(self):
-        token = self.peek()
-        self.position += token is not None
-        return token
-
-    def expect(self, kind, after):
-        token = self.next()
-        if token is None or token.kind != kind:
-            found = "the end of the file" if token is None else repr(token.text)
-            raise self.error(token, f"expected '{kind}' after {after}, found {found}")
-        return token
-
-    def value(self, after):
-        token = self.next()
-        if token is None or token.kind not in ("word", "string"):
-            found = "the end of the file" if token is None else repr(token.text)
-            raise self.error(token, f"expected a value after {after}, found {found}")
-        return token.text
-
-    def arguments(self, name):
-        args = []
-        if self.peek() is not None and self.peek().kind == ")":
-            self.next()
-            return ()
-        while True:
-            args.append(self.value(f"{name} ("))
-            token = self.next()
-            if token is None or token.kind not in (",", ")"):
-                found = "the end of the file" if token is None else repr(token.text)
-                raise self.error(token, f"expected ',' or ')' in the arguments of {name}, found {found}")
-            if token.kind == ")":
-                return tuple(args)
-
-    def body(self, group):
-        while True:
-            token = self.next()
-            if token is None:
-                if group.kind:
-                    raise group.error(f"{group.title} is not closed before the end of the file")
-                return
-            if token.kind == "}":
-                if not group.kind:
-                    raise self.error(token, "'}' closes no group")
-                group.end = token.line
-                return
-            if token.kind != "word":
-                raise self.error(token, f"expected an attribute or group name, found {token.text!r}")
-            if not group.kind and group.groups:
-                raise self.error(token, f"{token.text} follows the {group.groups[0].kind} group, "
-                                        f"which closes at line {group.groups[0].end}")
-            self.statement(group, token)
-
-    def statement(self, group, name):
-        token = self.next()
-        if token is not None and token.kind == ":":
-            value = self.value(f"{name.text} :")
-            self.expect(";", f"{name.text} : {value}")
-            if name.text in group.simple:
-                raise self.error(name, f"{name.text} is given twice in {group.title}")
-            group.simple[name.text] = value
-            return
-        if token is None or token.kind != "(":
-            found = "the end of the file" if token is None else repr(token.text)
-            raise self.error(token or name, f"expected ':' or '(' after {name.text}, found {found}")
-
-        args = self.arguments(name.text)
-        token = self.next()
-        if token is not None and token.kind == ";":
-            group.complex.append(Complex(name.text, args, name.line))
-        elif token is not None and token.kind == "{":
-            child = Group(name.text, args, self.path, name.line)
-            self.body(child)
-            group.groups.append(child)
+def fill(group, source):
+    """Copy a group of the liberty-parser tree, with every value as text."""
+    for attribute in source.attributes:
+        if isinstance(attribute.value, list):
+            group.complex.append(Complex(attribute.name, tuple(text_of(value) for value in attribute.value)))
+        elif attribute.name in group.simple:
+            raise group.error(f"{attribute.name} is given twice")
         else:
-            found = "the end of the file" if token is None else repr(token.text)
-            raise self.error(token or name, f"expected ';' or '{{' after {name.text} (...), found {found}")
+            group.simple[attribute.name] = text_of(attribute.value)
 
-    def parse(self):
-        top = Group("", (), self.path, 1)
-        self.body(top)
-        if top.simple or top.complex:
-            entry = next(iter(top.complex), None)
-            raise LibertyError(self.path, entry.line if entry else 1, "attribute outside the library group")
-        libraries = top.children("library")
-        if len(top.groups) != 1 or len(libraries) != 1:
-            line = top.groups[1].line if len(top.groups) > 1 else 1
-            raise LibertyError(self.path, line, "file must hold exactly one library group")
-        return libraries[0]
+    # label children that share kind and names by count, such as the timing () of a pin
+    children = [Group(child.group_name, names_of(child), group.path, group) for child in source.groups]
+    counts, seen = Counter(child.title for child in children), Counter()
+    for child, origin in zip(children, source.groups):
+        seen[child.title] += 1
+        child.label = f"{child.title} #{seen[child.title]}" if counts[child.title] > 1 else child.title
+        fill(child, origin)
+    group.groups = children
+    return group
 
 
-def numbers(text, path, line, what):
+def open_string(text):
+    """Line of the first quoted string that runs past the end of its line."""
+    newlines = 0
+
+    def characters():
+        nonlocal newlines
+        for character in text:
+            newlines += character == "\n"
+            yield character
+
+    tokens = tokenize(characters(), LibertyLexer())
+    tokens.advance()
+    while (token := tokens.current_token_str()) is not None:
+        if token[0] in "\"'":
+            ends = token.split("\n")[:-1]
+            if any(not end.rstrip(" \t\r").endswith("\\") for end in ends):
+                return newlines - len(ends) + 1
+        tokens.advance()
+    return None
+
+
+def syntax_error(text, path, error):
+    cause = getattr(error, "e", error)
+    last = max(1, len(text.splitlines()))
+    line = min(error.line_num + 1, last) if hasattr(error, "line_num") else None
+
+    # A string left open swallows the text up to the next quote, and the
+    # parser fails only some lines later. Name the string instead.
+    string = open_string(text)
+    if string is not None and (line is None or string <= line):
+        return LibertyError(path, string, "string is not closed on its line")
+
+    if isinstance(cause, UnexpectedEndOfFile) or (isinstance(cause, UnexpectedToken) and cause.actual is None):
+        return LibertyError(path, last, "unexpected end of the file, the braces do not pair up")
+    if isinstance(cause, UnexpectedToken):
+        if isinstance(cause.expected, str):
+            expected = cause.expected.replace(" | ", " or ")
+        else:
+            expected = repr("".join(cause.expected))
+        found = cause.actual if isinstance(cause.actual, str) else "".join(cause.actual)
+        return LibertyError(path, line, f"expected {expected}, found {found!r}")
+    # liberty-parser 0.0.29 fails with IndexError on a statement after the library group
+    if isinstance(cause, IndexError):
+        return LibertyError(path, line, "statement outside the library group")
+    return LibertyError(path, line, f"cannot be parsed ({cause!r})")
+
+
+def numbers(text):
     entries = [entry.strip() for entry in text.split(",")]
     for entry in entries:
         if not NUMBER.fullmatch(entry):
-            raise LibertyError(path, line, f"{what}: {entry!r} is not a number")
+            raise ValueError(f"{entry!r} is not a number")
     return tuple(Decimal(entry) for entry in entries)
+
+
+def numbers_of(group, text, what):
+    try:
+        return numbers(text)
+    except ValueError as error:
+        raise group.error(f"{what}: {error}") from None
 
 
 def templates_of(library):
@@ -255,52 +219,52 @@ def templates_of(library):
 def single(group, name):
     entries = [entry for entry in group.complex if entry.name == name]
     if len(entries) > 1:
-        raise group.error(f"{name} is given twice in {group.title}", entries[1].line)
+        raise group.error(f"{name} is given twice")
     return entries[0] if entries else None
 
 
 def table_of(group, templates):
     values = single(group, "values")
     if values is None:
-        raise group.error(f"{group.title} has no values")
+        raise group.error("table has no values")
     template = templates.get(group.name)
 
     variables, indices = [], []
     for number in (1, 2, 3):
-        own = single(group, f"index_{number}")
+        owner, own = group, single(group, f"index_{number}")
         if own is None and template is not None:
-            own = single(template, f"index_{number}")
+            owner, own = template, single(template, f"index_{number}")
         if own is None:
             break
         if len(own.args) != 1:
-            raise group.error(f"index_{number} must be one string", own.line)
-        points = numbers(own.args[0], group.path, own.line, f"index_{number}")
+            raise owner.error(f"index_{number} must be one string")
+        points = numbers_of(owner, own.args[0], f"index_{number}")
         if any(later <= earlier for earlier, later in zip(points, points[1:])):
-            raise group.error(f"index_{number} does not increase", own.line)
+            raise owner.error(f"index_{number} does not increase")
         indices.append(points)
         if template is not None and f"variable_{number}" in template.simple:
             variables.append(template.simple[f"variable_{number}"])
     for number in (2, 3):
         if f"index_{number}" in (entry.name for entry in group.complex) and len(indices) < number:
-            raise group.error(f"{group.title} has index_{number} without index_{number - 1}")
+            raise group.error(f"index_{number} is given without index_{number - 1}")
 
-    rows = tuple(numbers(row, group.path, values.line, "values") for row in values.args)
+    rows = tuple(numbers_of(group, row, "values") for row in values.args)
     if not indices:
         if template is None and group.name != "scalar":
             raise group.error(f"template {group.name} is not defined in the library")
         if len(rows) != 1 or len(rows[0]) != 1:
-            raise group.error(f"{group.title} has no index but more than one value", values.line)
+            raise group.error("table has no index but more than one value")
         return Table(tuple(variables), (), rows)
 
     row_count = math.prod(len(points) for points in indices[:-1])
     if len(rows) != row_count:
         names = " x ".join(f"index_{number}" for number in range(1, len(indices)))
         expected = f"{names} has {row_count} points" if names else "a one-dimensional table has 1 row"
-        raise group.error(f"values has {len(rows)} rows, {expected}", values.line)
+        raise group.error(f"values has {len(rows)} rows, {expected}")
     for number, row in enumerate(rows, 1):
         if len(row) != len(indices[-1]):
             raise group.error(f"values row {number} has length {len(row)}, "
-                              f"index_{len(indices)} has {len(indices[-1])} points", values.line)
+                              f"index_{len(indices)} has {len(indices[-1])} points")
     return Table(tuple(variables), tuple(indices), rows)
 
 
@@ -318,7 +282,14 @@ def check_tables(group, templates):
 
 def parse_liberty(text, path="<text>"):
     """Library group of a Liberty text. Every table is checked against its indices."""
-    library = LibertyParser(text, str(path)).parse()
+    path = str(path)
+    try:
+        tops = parse_multi_liberty(text)
+    except LibertyParserError as error:
+        raise syntax_error(text, path, error) from error
+    if len(tops) != 1 or tops[0].group_name != "library":
+        raise LibertyError(path, None, "file must hold exactly one library group")
+    library = fill(Group("library", names_of(tops[0]), path), tops[0])
     check_tables(library, templates_of(library))
     return library
 
@@ -343,7 +314,7 @@ class Arc(NamedTuple):
     sink: str
     rise: Decimal
     fall: Decimal
-    line: int
+    timing: Group
 
 
 def nearest(points, target):
@@ -353,12 +324,12 @@ def nearest(points, target):
 def delay_at_point(group, templates):
     table = table_of(group, templates)
     if len(table.indices) != 2:
-        raise group.error(f"{group.title} must have two indices, it has {len(table.indices)}")
+        raise group.error(f"table must have two indices, it has {len(table.indices)}")
     # A template without variables is read in the order of the kit Liberty,
     # input transition first and output load second.
     variables = table.variables or tuple(DELAY_VARIABLES)
     if len(variables) != 2 or set(variables) != set(DELAY_VARIABLES):
-        raise group.error(f"{group.title} must be indexed by {' and '.join(DELAY_VARIABLES)}, "
+        raise group.error(f"table must be indexed by {' and '.join(DELAY_VARIABLES)}, "
                           f"its template gives {', '.join(variables) or 'none'}")
     first, second = (nearest(points, DELAY_VARIABLES[variable])
                      for points, variable in zip(table.indices, variables))
@@ -397,25 +368,24 @@ def default_arcs(library, cell):
                 continue
             timing_type = timing.get("timing_type", "combinational")
             if timing_type != "combinational":
-                raise timing.error(f"timing_type {timing_type} of pin {pin.name} is not supported")
+                raise timing.error(f"timing_type {timing_type} is not supported")
             related = timing.get("related_pin", "").split()
             if not related:
-                raise timing.error(f"timing group of pin {pin.name} has no related_pin")
+                raise timing.error("timing group has no related_pin")
             delays = {}
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.children(kind)
                 if len(tables) != 1:
                     count = "no" if not tables else "more than one"
-                    raise timing.error(f"timing group of pin {pin.name} from {' '.join(related)} "
-                                       f"has {count} {kind}")
+                    raise timing.error(f"timing group from {' '.join(related)} has {count} {kind}")
                 delays[kind] = delay_at_point(tables[0], templates)
             for source in related:
                 for sink in pin.names:
                     if (source, sink) in seen:
                         raise timing.error(f"second default timing group from {source} to {sink}, "
-                                           f"the first is at line {seen[source, sink]}")
-                    seen[source, sink] = timing.line
-                    arcs.append(Arc(source, sink, delays["cell_rise"], delays["cell_fall"], timing.line))
+                                           f"the first is {seen[source, sink].label}")
+                    seen[source, sink] = timing
+                    arcs.append(Arc(source, sink, delays["cell_rise"], delays["cell_fall"], timing))
     return arcs
 
 
@@ -514,14 +484,12 @@ def model_arcs(library, model, path):
     arcs = default_arcs(library, cell)
     for arc in arcs:
         if arc.source not in model.inputs:
-            raise cell.error(f"related_pin {arc.source} of pin {arc.sink} is not an input of the model "
-                             f"{path}", arc.line)
+            raise arc.timing.error(f"related_pin {arc.source} is not an input of the model {path}")
     found = {(arc.source, arc.sink) for arc in arcs}
     for sink in (name for name, direction in directions.items() if direction == "output"):
         for source in model.inputs:
             if (source, sink) not in found:
-                raise cell.error(f"pin {sink} of cell {model.name} has no timing group without when "
-                                 f"for related_pin {source}")
+                raise cell.error(f"pin {sink} has no timing group without when for related_pin {source}")
     return arcs
 
 

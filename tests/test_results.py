@@ -6,6 +6,7 @@ import json
 import tomllib
 from pathlib import Path
 
+import matplotlib
 import pytest
 
 from exsumma import benches, reference, registry, results
@@ -244,7 +245,18 @@ def test_plot_names_its_run_and_spans_the_whole_range():
     assert "a test run of 2026-12-20" in svg
     for tick in ("0", "20", "40", "60", "80", "100"):
         assert f">{tick}</text>" in svg
+    for tag, _, corner, _ in series:
+        assert f">{tag} {corner}</text>" in svg
     assert svg == results.swing_plot(series, 4, "a test run of 2026-12-20")
+
+
+def test_plot_ignores_the_callers_style():
+    cells = registry.load()
+    series = results.swing_series(cells, benches.bench_names(cells), swing_logs(4, 45.0), 4)
+    svg = results.swing_plot(series, 4, "a test run")
+    with matplotlib.rc_context({"font.size": 20, "lines.linewidth": 5, "svg.fonttype": "path"}):
+        assert results.swing_plot(series, 4, "a test run") == svg
+        assert matplotlib.rcParams["svg.fonttype"] == "path"
 
 
 @pytest.mark.parametrize("low_tag, low_corner", [("chain4_mirror_2", "ss"), ("chain4_kit", "tt")])

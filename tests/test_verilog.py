@@ -60,7 +60,7 @@ def test_tie_takes_smaller_point(tmp_path):
 
 
 def test_nearest_on_exact_decimal_tie():
-    points = verilog.numbers("0.0186, 0.0866, 0.1066, 0.174", "test", 1, "index_1")
+    points = verilog.numbers("0.0186, 0.0866, 0.1066, 0.174")
     assert verilog.nearest(points, verilog.INPUT_TRANSITION) == 1
     assert verilog.nearest(points[::-1], verilog.INPUT_TRANSITION) == 2
 
@@ -148,23 +148,64 @@ def test_module_run_as_script(tmp_path):
 # Failures write nothing
 # ----------------------------------------------------------------------------
 
+# Syntax errors carry the line at which liberty-parser stops. Its tree holds
+# no line numbers, so a table error names the path of its group instead.
+TIE_FALL = "cell (exs_test_tie) > pin (Y) > timing () > cell_fall (TIMING_DELAY_2x2)"
+
+
 @pytest.mark.parametrize("name, line, message", [
-    ("garbled_brace.lib", 5, "is not closed"),
-    ("garbled_rows.lib", 30, "values has 2 rows, index_1 has 3 points"),
-    ("garbled_columns.lib", 30, "values row 2 has length 1, index_2 has 2 points"),
-    ("garbled_line.lib", 39, "expected ':' or '('"),
+    ("garbled_brace.lib", 29, "unexpected end of the file, the braces do not pair up"),
+    ("liberty_truncated.lib", 29, "unexpected end of the file, the braces do not pair up"),
+    ("garbled_rows.lib", None, f"{TIE_FALL}: values has 2 rows, index_1 has 3 points"),
+    ("garbled_columns.lib", None, f"{TIE_FALL}: values row 2 has length 1, index_2 has 2 points"),
+    ("garbled_line.lib", 39, "expected '(' or ':', found '\"input\"'"),
 ])
 def test_garbled_liberty_fails(tmp_path, capsys, name, line, message):
     with pytest.raises(LibertyError) as error:
         verilog.read_liberty(CASES / name)
     assert isinstance(error.value, ValueError)
     assert error.value.line == line
-    assert message in error.value.message
+    assert error.value.message == message
 
     code, out = run(tmp_path, CASES / "exs_test_tie.v", lib=CASES / name)
     assert code != 0
-    assert f"{name}:{line}: " in capsys.readouterr().err
+    place = f"{name}:{line}" if line else name
+    assert f"{place}: {message}" in capsys.readouterr().err
     assert not out.exists()
+
+
+# The parser notices a stray word or brace only at the next statement, or at
+# the end of the file.
+@pytest.mark.parametrize("old, new, line, message", [
+    ("  delay_model : table_lookup;", "  delay_model : table_lookup; junk", 10,
+     "expected '(' or ':', found 'time_unit'"),
+    ("  delay_model : table_lookup;", "  delay_model : table_lookup; {", 10,
+     "expected '(' or ':', found 'time_unit'"),
+    ('    index_2 ("0.001, 0.0234");\n  }', '    index_2 ("0.001, 0.0234");\n  }\n  }', 332,
+     "unexpected end of the file, the braces do not pair up"),
+    ("library (exs_test_typ_1p20V_25C) {", "library (exs_test_typ_1p20V_25C) {{", 9,
+     "expected '(' or ':', found 'delay_model'"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,pf;", 11, "expected ',', found ';'"),
+], ids=["stray word", "stray open brace", "stray close brace", "doubled open brace", "unclosed parenthesis"])
+def test_stray_token(old, new, line, message):
+    with pytest.raises(LibertyError) as error:
+        verilog.parse_liberty(variant(CELLS, old, new), CELLS)
+    assert error.value.line == line
+    assert error.value.message == message
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("\nslew_derate_from_library : 1;\n", "statement outside the library group"),
+    ("\nlibrary (exs_test_other) {\n}\n", "file must hold exactly one library group"),
+], ids=["attribute", "second library"])
+def test_text_after_library(extra, message):
+    with pytest.raises(LibertyError, match=message):
+        verilog.parse_liberty(CELLS.read_text() + extra, CELLS)
+
+
+def test_empty_liberty():
+    with pytest.raises(LibertyError, match="unexpected end of the file"):
+        verilog.parse_liberty("/* no library */\n", "empty.lib")
 
 
 @pytest.mark.parametrize("model, message", [
@@ -267,27 +308,38 @@ def test_timescale(scale, message):
         verilog.annotate(text, library)
 
 
-# The first index_1 and index_2 are of cell_rise from A in exs_test_near, at
-# lines 30 and 31. The template's index_1 at line 15 is read by the tables of
-# exs_test_when that give no index of their own.
-@pytest.mark.parametrize("old, new, line", [
-    ('"0.0186, 0.05, 0.09, 0.1, 0.3294"', '"0.0186, 0.05, 0.09, 0.09, 0.3294"', 30),
-    ('"0.0186, 0.05, 0.09, 0.1, 0.3294"', '"0.0186, 0.05, 0.1, 0.09, 0.3294"', 30),
-    ('"0.001, 0.022, 0.03"', '"0.001, 0.022, 0.022"', 31),
-    ('"0.001, 0.022, 0.03"', '"0.001, 0.03, 0.022"', 31),
-    ('    index_1 ("0.0186, 0.0966");\n    index_2', '    index_1 ("0.0966, 0.0966");\n    index_2', 15),
-    ('    index_1 ("0.0186, 0.0966");\n    index_2', '    index_1 ("0.0966, 0.0186");\n    index_2', 15),
+# The first index_1 and index_2 are of cell_rise from A in exs_test_near. The
+# template's index_1 is read by the tables of exs_test_when that give no index
+# of their own, so the error names the template.
+NEAR_RISE = "cell (exs_test_near) > pin (Y) > timing () #1 > cell_rise (TIMING_DELAY_2x2)"
+TEMPLATE  = "lu_table_template (TIMING_DELAY_2x2)"
+
+
+@pytest.mark.parametrize("old, new, where", [
+    ('"0.0186, 0.05, 0.09, 0.1, 0.3294"', '"0.0186, 0.05, 0.09, 0.09, 0.3294"', NEAR_RISE),
+    ('"0.0186, 0.05, 0.09, 0.1, 0.3294"', '"0.0186, 0.05, 0.1, 0.09, 0.3294"', NEAR_RISE),
+    ('"0.001, 0.022, 0.03"', '"0.001, 0.022, 0.022"', NEAR_RISE),
+    ('"0.001, 0.022, 0.03"', '"0.001, 0.03, 0.022"', NEAR_RISE),
+    ('    index_1 ("0.0186, 0.0966");\n    index_2', '    index_1 ("0.0966, 0.0966");\n    index_2', TEMPLATE),
+    ('    index_1 ("0.0186, 0.0966");\n    index_2', '    index_1 ("0.0966, 0.0186");\n    index_2', TEMPLATE),
 ], ids=["index_1 equal", "index_1 swapped", "index_2 equal", "index_2 swapped", "template equal",
         "template swapped"])
-def test_index_order(old, new, line):
+def test_index_order(old, new, where):
     text = CELLS.read_text()
     assert verilog.parse_liberty(text, CELLS).name == "exs_test_typ_1p20V_25C"
     with pytest.raises(LibertyError, match=r"index_\d does not increase") as error:
         verilog.parse_liberty(variant(CELLS, old, new), CELLS)
-    assert error.value.line == line
+    assert error.value.line is None
+    assert error.value.message.startswith(f"{where}: ")
 
 
 def test_string_not_closed():
     with pytest.raises(LibertyError, match="string is not closed on its line") as error:
         verilog.parse_liberty(variant(CELLS, 'time_unit : "1ns";', 'time_unit : "1ns;'), CELLS)
     assert error.value.line == 10
+
+
+@pytest.mark.xfail(strict=True, reason="liberty-parser 0.0.29 reads an attribute that lacks its semicolon")
+def test_attribute_without_semicolon():
+    with pytest.raises(LibertyError):
+        verilog.parse_liberty(variant(CELLS, 'time_unit : "1ns";', 'time_unit : "1ns"'), CELLS)
