@@ -636,22 +636,37 @@ Parameter                  Value
 Input transition (ns)      0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
 Load (pF)                  0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3
 Hold table load (pF)       0.001, 0.0648, 0.3
+Ranking points             0.0186 ns and 2.5074 ns at 0.001 pF and 0.3 pF, and 0.3294 ns at 0.0648 pF
+Ranking margin             5% of the slowest delay at the point, or 1 ps where that is more
 Hold ranking point         0.3294 ns, 0.0648 pF
 Pin capacitance point      0.0966 ns, every output at 0.001 pF
-Maximum time step          10 ps
+Maximum time step          10 ps, or 200 ps/pF times the heaviest load where that is longer
 Settling time              (0.5 ns + 40 ns/pF times the load) after each ramp, 1.8 times that at ss
 Added points               at most two per axis, where the quadratic through three neighbours leaves the
                            straight line by more than 2.5% and 1 ps at an interval's midpoint
 =========================  ===========================================================================
 
-Every side state in which the input switches the output is tabulated over the whole grid, and each table point
-takes the state whose output edge is slowest there, with its delay, transition and energy. The rise and fall tables
-of a non-unate arc, and different points of one table, may therefore come from different states. A state chosen at
-one ranking point was tried first, and signoff's arcs check found the S rise of exs_fa_mirror_1 at 1.263 ns and
-0.0234 pF 6.2% faster than the slowest state there, once the sum stage was sized down. Added points are shared by
-every state of an input, so that its tables keep one pair of axes. At tt the state with the least sum of rise and
-fall delay at the ranking point is tabulated a second time, with the other output unloaded, for the hold group. A
-tie is settled by the order of the side states, with the lowest binary value first.
+Every side state in which the input switches an output is first run at the five ranking points. A state is
+then tabulated over the whole grid if, at some ranking point, its delay on some edge of some arc lies within the
+ranking margin of the slowest state there, and each table point takes the tabulated state whose output edge is
+slowest there, with its delay, transition and energy. The rise and fall tables of a non-unate arc, and different
+points of one table, may therefore come from different states. A state chosen at one ranking point was tried
+first, and signoff's arcs check found the S rise of exs_fa_mirror_1 at 1.263 ns and 0.0234 pF 6.2% faster than
+the slowest state there, once the sum stage was sized down. In every full adder characterised so far each of the
+12 pairs of input and state is the slowest somewhere on the ranking points, so the ranking keeps all of them (the
+runs are in section 10). A state that is slowest only between ranking points and more than the margin faster at
+every one of them is not tabulated, and a test holds this case as a known miss. Added points are shared by every
+tabulated state of an input, so that its tables keep one pair of axes. At tt the state with the least sum of
+rise and fall delay at the hold ranking point is tabulated a second time, with the other output unloaded, for the
+hold group. A tie is settled by the order of the side states, with the lowest binary value first.
+
+The pin capacitance and ranking runs are table points as well, and are not run again. The time step grows with
+the load because the output edges at 0.3 pF last nanoseconds. Against the runs at a 10 ps step throughout, the
+tables of exs_fa_mirror_1 moved by at most 0.39% (5.1 ps) in delay, 0.11% (1.7 ps) in transition and 0.46 fJ
+in energy at both corners, apart from one energy entry of the tt S rise from CI at 0.4851 ns and 0.3 pF, where the
+slowest state changed between two states of nearly equal delay (runs of 2026-12-21 on the project machine, on
+the extracted netlist of commit 6344692). Each run keeps only the probed vectors, which cuts its time by about a
+seventh.
 
 Internal energy is the energy drawn from VDD in the half of the run that holds the edge, less the leakage of the
 two states over that time and less the load's CV\ :sup:`2` where the output rises. Where both outputs switch on

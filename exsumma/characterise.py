@@ -43,9 +43,13 @@ SLEWS      = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS      = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 HOLD_LOADS = (0.001, 0.0648, 0.3)
 
-# side states are ranked at this grid point
+# side states are ranked on a subgrid, and the hold state at its centre
 PROBE_SLEW = 0.3294
 PROBE_LOAD = 0.0648
+RANK_POINTS = ((SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (PROBE_SLEW, PROBE_LOAD),
+               (SLEWS[-1], LOADS[0]), (SLEWS[-1], LOADS[-1]))
+RANK_SHARE   = 0.05
+RANK_SECONDS = 1e-12
 
 # pin capacitance runs, every output at the lightest load
 CAP_SLEW = 0.0966
@@ -53,7 +57,8 @@ CAP_SLEW = 0.0966
 # a straight ramp whose 20% to 80% part takes the slew
 RAMP_SHARE = 0.6
 
-MAX_STEP   = 10e-12
+MAX_STEP     = 10e-12
+STEP_PER_CAP = 200e-12 / 1e-12
 RAMP_START = 0.1e-9
 
 # settling time after a ramp, scaled by the corner's factor
@@ -178,8 +183,15 @@ def windows(run, corner):
     return rise, fall, fall + run.ramp + wait
 
 
-def arc_deck(cell, corner, run, max_step=MAX_STEP):
+def max_step(run):
+    """10 ps, or longer in proportion to the heaviest load, whose edges last nanoseconds."""
+    heaviest = max(load for _, load in run.loads)
+    return max(MAX_STEP, STEP_PER_CAP * heaviest * 1e-12)
+
+
+def arc_deck(cell, corner, run, step=None):
     lines, instance = deck_header(cell, corner, run.label())
+    step = step or max_step(run)
     rise, fall, stop = windows(run, corner)
     vdd = corner.vdd
     for name in cell.inputs:
@@ -194,8 +206,10 @@ def arc_deck(cell, corner, run, max_step=MAX_STEP):
     lines.append(instance)
     probes = {f"v({name.lower()})": name for name in cell.inputs + cell.outputs}
     probes.update({f"i({SUPPLY})": "supply", f"i(v{run.pin.lower()})": "input"})
+    # only the probes are kept, which saves a seventh of the run time
     lines += [
-        f".tran 1p {stop:.6e} 0 {max_step:.3e}",
+        f".save {' '.join(probes)}",
+        f".tran 1p {stop:.6e} 0 {step:.3e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -302,8 +316,8 @@ def key(values, cell):
     return tuple(values[name] for name in cell.inputs)
 
 
-def arc_job(cell, corner, run, folder, init, leakage, max_step=MAX_STEP):
-    deck, probes, stop = arc_deck(cell, corner, run, max_step)
+def arc_job(cell, corner, run, folder, init, leakage, step=None):
+    deck, probes, stop = arc_deck(cell, corner, run, step)
     ngspice(folder, deck, init)
     try:
         wave = read_wrdata(Path(folder) / "wave.txt", probes)
@@ -343,6 +357,8 @@ class Pool:
         self.init = init
         self.log = log
         self.count = 0
+        self.points = 0
+        self.states = (0, 0)
 
     def map(self, stage, function, items):
         """Run function(item, folder) for every item, one ngspice process per worker."""
@@ -394,6 +410,21 @@ def slowest(delays):
         if best is None or delay > best[1]:
             best = (side, delay)
     return best[0]
+
+
+def ranked(delays, share=RANK_SHARE, seconds=RANK_SECONDS):
+    """Side states within share (or seconds) of the slowest at some ranking
+    point. delays holds one list of (side, delay) for each edge of an arc at
+    each ranking point. The states keep the order of their first listing."""
+    kept = []
+    for entries in delays:
+        if not entries:
+            raise CharacteriseError("no side state to rank")
+        top = max(delay for _, delay in entries)
+        for side, delay in entries:
+            if top - delay <= max(share * abs(top), seconds) and side not in kept:
+                kept.append(side)
+    return kept
 
 
 def fastest(delays):
@@ -465,44 +496,12 @@ def characterise_cell(cell, corner, pool):
     leakage = {key(values, cell): power for values, power in zip(vectors, powers)}
 
     def arcs(stage, runs):
+        pool.points += len(runs)
         return pool.map(stage, lambda run, folder: arc_job(cell, corner, run, folder, init, leakage), runs)
 
     def loads(value, output=None, other=None):
         return tuple((name, value if output in (None, name) else other) for name in cell.outputs)
 
-    # pin capacitance, every output at the lightest load
-    cap_runs = [ArcRun(pin, side, CAP_SLEW, loads(LOADS[0])) for pin in cell.inputs for side in side_states(cell, pin)]
-    capacitance = pin_capacitance(cap_runs, arcs("capacitance", cap_runs), corner.vdd)
-
-    # side states ranked at the probe point
-    probe_runs = [ArcRun(pin, side, PROBE_SLEW, loads(PROBE_LOAD)) for pin in cell.inputs
-                  for side in side_states(cell, pin)
-                  if any(toggles(cell, pin, side, output)[0] for output in cell.outputs)]
-    probes = dict(zip(probe_runs, arcs("probe", probe_runs)))
-    arcs_of = {}
-    for pin in cell.inputs:
-        for output in cell.outputs:
-            sides = [side for side in side_states(cell, pin) if toggles(cell, pin, side, output)[0]]
-            if not sides:
-                continue
-            ranked = {}
-            for rising in (True, False):
-                delays = []
-                for side in sides:
-                    run = ArcRun(pin, side, PROBE_SLEW, loads(PROBE_LOAD))
-                    delays.append((side, output_edge(probes[run], output, rising)[1].outputs[output][1]))
-                ranked[rising] = delays
-            senses = {toggles(cell, pin, side, output)[1] for side in sides}
-            arcs_of[(pin, output)] = {
-                "sense": "non_unate" if len(senses) > 1 else ("positive_unate" if True in senses else "negative_unate"),
-                "sides": sides,
-                "hold": fastest([(side, rise, fall) for (side, rise), (_, fall) in zip(ranked[True], ranked[False])]),
-            }
-
-    # Every side state of an arc is tabulated, and each table point takes the
-    # slowest of them there, because the slowest state at the probe point is
-    # not the slowest over the whole grid.
-    tabulated = sorted({(pin, side) for (pin, _), arc in arcs_of.items() for side in arc["sides"]})
     grid = {}
 
     def fill(stage, points):
@@ -510,7 +509,48 @@ def characterise_cell(cell, corner, pool):
         for ((state, slew, load), results) in zip(points, arcs(stage, runs)):
             grid[(state, slew, load)] = results
 
-    fill("tables", [(state, slew, load) for state in tabulated for slew in SLEWS for load in LOADS])
+    # every state at the capacitance point, which is also a table point, and
+    # every state that switches an output on the ranking subgrid
+    every = [(pin, side) for pin in cell.inputs for side in side_states(cell, pin)]
+    switching = [(pin, side) for pin, side in every
+                 if any(toggles(cell, pin, side, output)[0] for output in cell.outputs)]
+    fill("rank", list(dict.fromkeys([(state, CAP_SLEW, LOADS[0]) for state in every] +
+                                    [(state, slew, load) for state in switching for slew, load in RANK_POINTS])))
+
+    # pin capacitance, every output at the lightest load
+    cap_runs = [ArcRun(pin, side, CAP_SLEW, loads(LOADS[0])) for pin, side in every]
+    capacitance = pin_capacitance(cap_runs, [grid[(state, CAP_SLEW, LOADS[0])] for state in every], corner.vdd)
+
+    # Only the states within RANK_SHARE of the slowest at some ranking point
+    # are tabulated, and each table point takes the slowest of them there.
+    # One ranking point was not enough: the S rise of exs_fa_mirror_1 at
+    # 1.263 ns and 0.0234 pF came from a state that was faster at the centre.
+    arcs_of, edges_of = {}, {pin: [] for pin in cell.inputs}
+    for pin in cell.inputs:
+        for output in cell.outputs:
+            sides = [side for side in side_states(cell, pin) if toggles(cell, pin, side, output)[0]]
+            if not sides:
+                continue
+            for rising in (True, False):
+                for slew, load in RANK_POINTS:
+                    edges_of[pin].append([(side, timing(grid[((pin, side), slew, load)], output, rising)[0])
+                                          for side in sides])
+            centre = [(side, *(timing(grid[((pin, side), PROBE_SLEW, PROBE_LOAD)], output, rising)[0]
+                               for rising in (True, False))) for side in sides]
+            senses = {toggles(cell, pin, side, output)[1] for side in sides}
+            arcs_of[(pin, output)] = {
+                "sense": "non_unate" if len(senses) > 1 else ("positive_unate" if True in senses else "negative_unate"),
+                "sides": sides,
+                "hold": fastest(centre),
+            }
+    kept = {pin: ranked(edges) for pin, edges in edges_of.items() if edges}
+    for (pin, _), arc in arcs_of.items():
+        arc["sides"] = [side for side in arc["sides"] if side in kept[pin]]
+
+    tabulated = sorted((pin, side) for pin, sides in kept.items() for side in sides)
+    pool.states = (len(tabulated), len(switching))
+    fill("tables", [(state, slew, load) for state in tabulated for slew in SLEWS for load in LOADS
+                    if (state, slew, load) not in grid])
 
     # added points, shared by every state of an input so that its tables
     # keep one pair of axes
@@ -653,7 +693,7 @@ def main(argv=None):
             pool = Pool(Path(options.work) / corner.name / cell.name, options.jobs, init)
             started = time.monotonic()
             views.append(characterise_cell(cell, corner, pool))
-            rows.append((cell.name, pool.count, time.monotonic() - started))
+            rows.append((cell.name, pool.count, pool.points, time.monotonic() - started, pool.states))
         text = liberty.library(corner, views)
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
@@ -663,11 +703,15 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     if options.report:
-        lines = [f"{'cell':<20} {'corner':<6} {'runs':>6} {'wall_s':>8} {'jobs':>5}"]
-        lines += [f"{name:<20} {corner.name:<6} {count:>6} {seconds:>8.1f} {options.jobs:>5}" for name, count, seconds in rows]
+        lines = [f"{'cell':<20} {'corner':<6} {'runs':>6} {'points':>6} {'wall_s':>8} {'jobs':>5} {'run_s':>6} "
+                 f"{'states':>7}"]
+        lines += [f"{name:<20} {corner.name:<6} {count:>6} {points:>6} {seconds:>8.1f} {options.jobs:>5} "
+                  f"{seconds * options.jobs / count:>6.2f} {f'{kept}/{ranked}':>7}"
+                  for name, count, points, seconds, (kept, ranked) in rows]
         Path(options.report).write_text("\n".join(lines) + "\n")
-    for name, count, seconds in rows:
-        print(f"characterise {corner.name} {name}: {count} runs in {seconds:.1f} s on {options.jobs} workers")
+    for name, count, points, seconds, (kept, ranked) in rows:
+        print(f"characterise {corner.name} {name}: {count} runs of {points} points in {seconds:.1f} s on "
+              f"{options.jobs} workers, {kept} of {ranked} side states tabulated")
     return 0
 
 

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,7 @@ from exsumma import characterise as C
 from exsumma import liberty as L
 from exsumma import logic
 from exsumma.measure import MeasureError, Waveform, crossings, edge, integral, read_wrdata, settled
-from exsumma.verilog import INPUT_TRANSITION, OUTPUT_LOAD, default_arcs, read_liberty
+from exsumma.verilog import INPUT_TRANSITION, OUTPUT_LOAD, default_arcs, read_liberty, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -155,15 +156,18 @@ def test_wrdata_repeated_time_and_upper_case():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("wave_text.txt", "not a row of numbers"),
-    ("wave_short_row.txt", "columns"),
+    ("wave_text.txt", "wave_text.txt:3: '.*nan.ind.' is not a row of numbers"),
+    ("wave_short_row.txt", "wave_short_row.txt:3: 2 columns where 3"),
     ("wave_header.txt", "header"),
-    ("wave_backwards.txt", "backwards"),
+    ("wave_backwards.txt", "wave_backwards.txt:4: time runs backwards"),
     ("wave_empty.txt", "empty"),
     ("wave_missing.txt", "no waveform"),
-    ("wave_extra_column.txt", "columns"),
-    ("wave_infinite.txt", "not finite"),
+    ("wave_extra_column.txt", "wave_extra_column.txt:3: 4 columns where 3"),
+    ("wave_infinite.txt", "wave_infinite.txt:3: a value is not finite"),
     ("wave_one_row.txt", "fewer than two"),
+    ("wave_blank_line.txt", "wave_blank_line.txt:3: 0 columns where 3"),
+    ("wave_cut_row.txt", "wave_cut_row.txt:4: 2 columns where 3"),
+    ("wave_cut_number.txt", "wave_cut_number.txt:4: the last row is cut short"),
 ])
 def test_wrdata_garbled(name, message):
     with pytest.raises(MeasureError, match=message):
@@ -597,13 +601,17 @@ def meas_deck(side, slew, load, step):
     ]) + "\n"
 
 
-def test_table_entry_against_half_step(tmp_path):
-    # the entry is the one that the specify block of the model takes
+# the specify block's entry, and one at the heaviest load, where the run's
+# time step is six times as long
+@pytest.mark.parametrize("slew, load", [(INPUT_TRANSITION, OUTPUT_LOAD), (Decimal("0.0966"), Decimal("0.3"))])
+def test_table_entry_against_half_step(tmp_path, slew, load):
     assert LIB_TT.is_file() and NETLIST.is_file(), "run make first: the tt Liberty and the netlist are built by it"
     library = read_liberty(LIB_TT)
     arcs = default_arcs(library, library.child("cell", "exs_fa_mirror_1"))
-    table = float(next(arc.rise for arc in arcs if (arc.source, arc.sink) == ("CI", "CO")))
-    slew, load = float(INPUT_TRANSITION), float(OUTPUT_LOAD)
+    arc = next(arc for arc in arcs if (arc.source, arc.sink) == ("CI", "CO"))
+    rise = read_table(arc.timing.children("cell_rise")[0], library)
+    table = float(rise.rows[rise.indices[0].index(slew)][rise.indices[1].index(load)])
+    slew, load = float(slew), float(load)
 
     # the table must hold the slower of the two side states that pass CI to CO
     delays = []

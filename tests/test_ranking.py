@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# test_ranking.py  side-state ranking and run steps of the characteriser
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from exsumma import characterise as C
+from exsumma import logic
+
+X = (("B", 0), ("CI", 0))
+Y = (("B", 1), ("CI", 1))
+Z = (("B", 0), ("CI", 1))
+W = (("B", 1), ("CI", 0))
+
+
+# ----------------------------------------------------------------------------
+# Ranking rule
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_changes_between_ranking_points(order):
+    # X is slowest at the first point, Y at the second
+    first = [(X, 120e-12), (Y, 100e-12)]
+    second = [(X, 300e-12), (Y, 400e-12)]
+    points = [first, second]
+    points = [points[index] for index in order]
+    assert sorted(C.ranked(points)) == sorted([X, Y])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("other, kept", [(95.1e-12, True), (94.9e-12, False)])
+def test_share_just_past_limit(order, other, kept):
+    entries = [(X, 100e-12), (Y, other)]
+    entries = [entries[index] for index in order]
+    assert (Y in C.ranked([entries])) is kept
+    assert X in C.ranked([entries])
+
+
+@pytest.mark.parametrize("other, kept", [(9.05e-12, True), (8.95e-12, False)])
+def test_seconds_just_past_limit(other, kept):
+    # 5% of 10 ps is less than the 1 ps floor
+    assert (Y in C.ranked([[(X, 10e-12), (Y, other)]])) is kept
+
+
+def test_negative_delay_ranked_by_size():
+    # a slow input ramp can put the output's 50% point before the input's
+    assert C.ranked([[(X, -20e-12), (Y, -40e-12)]]) == [X]
+
+
+def test_ranked_keeps_listing_order():
+    assert C.ranked([[(Y, 1e-10), (X, 1e-10)], [(X, 1e-10), (Z, 2e-10)]]) == [Y, X, Z]
+
+
+def test_no_state_to_rank():
+    with pytest.raises(C.CharacteriseError, match="no side state"):
+        C.ranked([[(X, 1e-10)], []])
+
+
+# ----------------------------------------------------------------------------
+# Whole cell with a made-up delay per state
+# ----------------------------------------------------------------------------
+
+def adder():
+    functions = {"S": logic.parse("A ^ B ^ CI"), "CO": logic.parse("(A & B) | (A & CI) | (B & CI)")}
+    return C.Cell("exs_fa_test", ["CO", "S", "A", "B", "CI", "VDD", "VSS"], ["A", "B", "CI"], ["CO", "S"],
+                  functions, 1.0, Path("none.spice"))
+
+
+class Pool:
+    def __init__(self):
+        self.init = ""
+        self.count = 0
+        self.points = 0
+        self.stages = {}
+
+    def map(self, stage, function, items):
+        items = list(items)
+        self.count += len(items)
+        self.stages[stage] = self.stages.get(stage, 0) + len(items)
+        return [function(item, Path("unused")) for item in items]
+
+
+def linear(run):
+    """Share of the way from the grid's first corner to its last."""
+    return 0.5 * (run.slew / C.SLEWS[-1] + dict(run.loads)["S"] / C.LOADS[-1])
+
+
+def crossing(run, output, rising):
+    # X is slowest near the first corner, Y near the last, W for CO
+    share = linear(run)
+    offsets = {X: 20 * (1 - share), Y: 20 * share, Z: -30, W: -30}
+    if output == "CO":
+        offsets = {X: -30, Y: -30, Z: -30, W: 0}
+    return offsets
+
+
+def bump(run, output, rising):
+    # Z is slowest only around 1.263 ns and 0.0234 pF, between ranking points
+    offsets = crossing(run, output, rising)
+    if output == "S" and run.pin == "A":
+        load = dict(run.loads)["S"]
+        offsets[Z] = 40 * math.exp(-((run.slew - 1.263) / 0.2) ** 2 - ((load - 0.0234) / 0.01) ** 2) - 15
+    return offsets
+
+
+def delay(run, output, rising, offsets):
+    base = 100 + 1000 * dict(run.loads)[output] + 50 * run.slew + (5 if rising else 0)
+    side = tuple(sorted(run.side))
+    return (base + offsets(run, output, rising).get(side, -30)) * 1e-12
+
+
+def fake_runs(monkeypatch, offsets):
+    def arc_job(cell, corner, run, folder, init, leakage, step=None):
+        results = {}
+        for level in (1, 0):
+            before = cell.outputs_for(run.values(1 - level))
+            after = cell.outputs_for(run.values(level))
+            result = C.EdgeResult(charge=1e-15)
+            for output in cell.outputs:
+                if after[output] != before[output]:
+                    rising = bool(after[output])
+                    result.outputs[output] = (rising, delay(run, output, rising, offsets), 50e-12)
+            results[level] = result
+        return results
+
+    monkeypatch.setattr(C, "arc_job", arc_job)
+    monkeypatch.setattr(C, "leakage_job", lambda cell, corner, values, folder, init: 1e-9)
+
+
+def table_misses(view, offsets):
+    """Table points below the slowest state that switches the output there."""
+    misses = []
+    for pin in view.outputs:
+        for group in pin.timing:
+            if group.when:
+                continue
+            for name, rising in (("cell_rise", True), ("cell_fall", False)):
+                table = group.tables[name]
+                for slew, row in zip(table.slews, table.values):
+                    for load, value in zip(table.loads, row):
+                        run = C.ArcRun(group.pin, (), slew, (("CO", load), ("S", load)))
+                        slowest = []
+                        for side in C.side_states(adder(), group.pin):
+                            switches, _ = C.toggles(adder(), group.pin, side, pin.name)
+                            if switches:
+                                sided = C.ArcRun(group.pin, side, slew, run.loads)
+                                slowest.append(delay(sided, pin.name, rising, offsets))
+                        if value < max(slowest) * 1e9 - 1e-9:
+                            misses.append((group.pin, pin.name, name, slew, load))
+    return misses
+
+
+def test_crossing_states_both_tabulated(monkeypatch):
+    fake_runs(monkeypatch, crossing)
+    pool = Pool()
+    view = C.characterise_cell(adder(), C.CORNERS["ss"], pool)
+    assert table_misses(view, crossing) == []
+
+    # A drops Z, which is 50 ps down on S and 30 ps down on CO; B and CI tie
+    assert pool.states == (11, 12)
+
+    # the capacitance point and the ranking points are table points too
+    assert pool.stages == {"leakage": 8, "rank": 12 * 6, "tables": 11 * (49 - 6)}
+    assert pool.points == pool.count - 8
+
+
+@pytest.mark.xfail(strict=True, reason="a state that is slowest only between ranking points, and more than "
+                                       "5% down at every one of them, is not tabulated")
+def test_state_slowest_only_between_ranking_points(monkeypatch):
+    fake_runs(monkeypatch, bump)
+    view = C.characterise_cell(adder(), C.CORNERS["ss"], Pool())
+    assert table_misses(view, bump) == []
+
+
+# ----------------------------------------------------------------------------
+# Time step
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("load, step", [
+    (0.001, 10e-12), (0.05, 10e-12), (0.0501, 10.02e-12), (0.3, 60e-12),
+])
+def test_step_grows_with_the_heaviest_load(load, step):
+    run = C.ArcRun("A", X, 0.1, (("CO", 0.001), ("S", load)))
+    assert C.max_step(run) == pytest.approx(step)
+
+
+def test_step_written_into_the_deck():
+    cell = adder()
+    run = C.ArcRun("A", X, 0.1, (("CO", 0.3), ("S", 0.3)))
+    deck, _, stop = C.arc_deck(cell, C.CORNERS["tt"], run)
+    assert f".tran 1p {stop:.6e} 0 6.000e-11" in deck
+    deck, _, _ = C.arc_deck(cell, C.CORNERS["tt"], run, 5e-12)
+    assert "0 5.000e-12\n" in deck
