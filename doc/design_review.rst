@@ -86,14 +86,14 @@ finding with its fix and the test or signoff check that covers it in this projec
        runs at tt only, and the CI budget is restated from measured runs.
      - One chain deck per length, 11 vectors of 20 ns (the first sets the starting state), the carry and sum
        nodes and the vdut current saved, and a 20 ps step chosen by a convergence run (Exsumma Specification,
-       sections 8.3 and 8.5). The CI wall time of each step is in the results of the specification (section 10).
+       sections 8.3 and 8.5). The CI wall time of each step is in the results of the specification (section 10.1).
    * - R8
      - Characterisation needed about twice its time budget, at about 6,400 runs of 1.2 to 1.9 s each.
      - high
      - Both edges of an arc come from one run, which gives about 3,000 runs or 10 min on 8 cores. A 2-core
        machine cannot meet the 60-minute CI, and this is stated as a known limit.
-     - exsumma.characterise takes both edges of an arc from one run. The run count and wall time of
-       exs_fa_mirror_1 at each corner are in the results of the Exsumma Specification (section 10).
+     - exsumma.characterise takes both edges of an arc from one run. The run count, run cost and wall time of
+       each cell at each corner are in the results of the Exsumma Specification (section 10.1).
    * - R9
      - The speed goals were out of reach on the Fig. 2c bench. The best legal mirror adder gave 205 ps (tt) and
        337 ps (ss) against 251 ps and 396 ps for the kit reference, a ratio of 1.18 at the worst corner against
@@ -240,7 +240,8 @@ not repeated them.
        times one copy), so CI came to about 66 minutes.
      - Fast side-state tables at tt only, with a coarser load axis, and the ripple study moved out of CI.
      - exsumma.characterise builds the hold groups at tt only, on three loads (Exsumma Specification, section
-       7.2). The run count and wall time of exs_fa_mirror_1 at each corner are in its results (section 10).
+       7.2). The run count, run cost and wall time of each cell at each corner are in its results (section
+       10.1).
    * - R19
      - The alternating pair misses its PDP goal as well. At 1.60 times the speed and 1.25 times the power of the
        kit, the PDP gain is 1.28 against 1.5.
@@ -310,11 +311,12 @@ not repeated them. None of the parts concerned is built yet, so each row names t
      - The budget is counted again. Characterisation is held to 100 s a full adder by ranking the side states
        on a subgrid, and the bench rows of Release 2 join the lock only after a measured Release 1 run shows a
        way under 55 minutes.
-     - Not covered yet. The CI budget table is in the plan (Exsumma architecture, section 11), and the wall
-       times of the project's CI run are in the results of the Exsumma Specification (section 10). Ranking the
-       side states on a subgrid is a later part and is not built. In the run of section 10, characterisation
-       took about 890 runs per cell at tt and 780 at ss, and the whole CI run took 55.8 minutes with two cells
-       characterised and four drawn. The bench rows of Release 2 are not in the lock yet.
+     - Partly covered. The side states are ranked on five grid points (Exsumma Specification, section 7.2), but
+       both mirror cells keep all 12 of their states at both corners, because each state is the slowest on some
+       edge of some arc there, so the ranking saves no run. A longer time step at heavy loads and runs that
+       save only their probes cut the cost of a run by 35 to 39%. In the CI run of section 10.1 a full adder
+       took 226 s and 246 s over both corners, against the 100 s held, and the CI budget there projects
+       Release 1 to 68 minutes and Release 2 to 129 minutes, both past the 60 minutes allowed. The bench rows of Release 2 are not in the lock yet.
    * - R24
      - The datasheet generator refused every run in which a check of the cell had failed. A cell with a goal on
        the pending list, such as chain32_mirror_1_speedup of exs_fa_mirror_1 at 0.946 against 1.1, would never

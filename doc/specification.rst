@@ -654,7 +654,7 @@ points of one table, may therefore come from different states. A state chosen at
 first, and signoff's arcs check found the S rise of exs_fa_mirror_1 at 1.263 ns and 0.0234 pF 6.2% faster than
 the slowest state there, once the sum stage was sized down. In every full adder characterised so far each of the
 12 pairs of input and state is the slowest somewhere on the ranking points, so the ranking keeps all of them (the
-runs are in section 10). A state that is slowest only between ranking points and more than the margin faster at
+runs are in section 10.1). A state that is slowest only between ranking points and more than the margin faster at
 every one of them is not tabulated, and a test holds this case as a known miss. Added points are shared by every
 tabulated state of an input, so that its tables keep one pair of axes. At tt the state with the least sum of
 rise and fall delay at the hold ranking point is tabulated a second time, with the other output unloaded, for the
@@ -897,58 +897,68 @@ pending list with these figures. The mirror goals are traded against each other 
 and no pair circuit that fits the area goals reaches the chain goal of the pair (section 6.6). The extracted
 figures of the pair equal those of its sweep's confirmation to the printed digit.
 
-The characterisation runs of each cell and corner are given below, from the report that ``make`` writes next to
-each Liberty (build/lib/tt.runs and build/lib/ss.runs). The wall time is that of the cell's whole run with 8
-workers. The pair is not characterised yet.
-
-===============  ======  =============  ==============
-Cell             Corner  Runs in total  Wall time (s)
-===============  ======  =============  ==============
-exs_fa_mirror_1  tt      894            170.5
-exs_fa_mirror_2  tt      886            182.3
-exs_fa_mirror_1  ss      768            206.4
-exs_fa_mirror_2  ss      788            245.1
-===============  ======  =============  ==============
-
-The run counts are those of the run on d6f8e29, in which the same four runs took 77.8, 72.5, 80.0 and 103.9 s.
-The ngspice runs themselves are about twice as slow on the machine of this run. The deck of chain4_mirror_1 took
-43.5 s at tt when run alone on it, and 39 to 48 s with four or eight copies side by side, against 23 s in the
-bench run on d6f8e29, so the machine and not the load set the pace. Every side state of every arc is tabulated, 12
-pairs of input and state for a full adder, so each cell takes about 890 runs at tt and 780 at ss. The plan budgets
-about 3,000 runs and 10 minutes on 8 cores for the two corners of five cells. Two cells took 3,336 runs and 804 s
-in this run, so five cells would take about 8,300 runs and 34 minutes at its pace.
-
 The routed block exs_demo of the same run holds 8 instances of each mirror cell. signoff's routed check passed LVS
 (3,482 devices match) and KLayout DRC with no violation. The flow figures of the run on 2d3d607 are in the exs_demo
 Place and Route Report, and the block of this run has the same cells.
 
-The wall time of each CI step of the run is given below. The tests and the sign-off run inside ``make check``,
-whose own share is listed under it.
+10.1 Characterisation and CI time
+----------------------------------
 
-===============================================  ===========
-Step                                             Time (s)
-===============================================  ===========
-Tools (make, git and uv found)                   0
-make (venv, GDS, LEF, extraction, Liberty,       1,132
-Verilog, bench decks and the routed block)
-\   characterisation at tt and ss                804
-\   place and route of exs_demo                  246
-make check                                       2,214
-\   pytest (1,097 tests)                         266
-\   signoff spec (44 bench runs)                 1,826
-\   signoff arcs                                 675
-\   signoff logic                                672
-\   signoff abutment                             662
-\   signoff faults                               115
-\   signoff routed                               61
-\   signoff drc                                  27
-===============================================  ===========
+The figures below come from a second run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit 2c98f5d,
+beside the locked copy, on the 8-core project machine (2026-12-21), which ended with exit status 0 and SIGNOFF OPEN.
+Its lock, rebuilt (33 of 33) and faults (3 of 3) checks passed, the kit reference rows held (16 of 16), and the
+goal figures in its report equal those above. The characterisation runs of each cell and corner are given below, from
+the reports that ``make`` writes next to each Liberty (build/lib/tt.runs and build/lib/ss.runs). The cost of a run
+is the wall time times the 8 workers over the number of runs. The figures before the change come from the
+characteriser of commit 6344692, run on exs_fa_mirror_1 alone on the same machine on the same day.
 
-The times of the sign-off checks are the ones that signoff reports for each check, and the checks overlap in
-time. Every other check took 4 s or less. The whole run took 3,346 s (55.8 minutes), against the 60 minutes
-allowed, where the run on 9949e55 with the mirror cells alone took 2,264 s. The chain benches of the pair added 8
-bench runs, the pair's drawn-cell checks the rest, and the checks ran slower side by side than in that run. The
-ripple study is not built yet, and its step is not timed.
+===============  ======  ===========  ====  ===============  ============  ==============  =============
+Cell             Corner  Runs before  Runs  Run cost before  Run cost (s)  Wall time       Wall time (s)
+                                            (s)                            before (s)
+===============  ======  ===========  ====  ===============  ============  ==============  =============
+exs_fa_mirror_1  tt      894          870   1.42             0.92          158.6           99.6
+exs_fa_mirror_1  ss      768          744   2.22             1.36          213.2           126.5
+exs_fa_mirror_2  tt                   862                    1.08                          116.9
+exs_fa_mirror_2  ss                   764                    1.35                          129.2
+===============  ======  ===========  ====  ===============  ============  ==============  =============
+
+A full adder took 226.1 s (exs_fa_mirror_1) and 246.1 s (exs_fa_mirror_2) over both corners, against 371.8 s
+before and the 100 s that the plan holds, so the limit of the plan is missed by a factor of about 2.4. The ranking
+kept all 12 side states of both cells at both corners, so it saved no run, and the 24 runs fewer per cell are the
+probe and capacitance runs, which are now table points. The saving came from the cost of a run, which fell by 35%
+at tt and 39% at ss with the longer time step at heavy loads and the saved probes. About 0.37 s of each run is the
+start of ngspice and the operating point, measured with eight such runs side by side. Runs that follow each
+other in one transient would save most of that, but they moved the delays by up to 7 ps (section 7.2), and runs
+that share one ngspice process through ``alterparam`` and ``reset`` are not tried yet.
+
+The wall time of each CI step of the run is given below, with the projection for the five cells of Release 1
+and the eleven of Release 2. The tests and the sign-off run are inside ``make check``. Characterisation is
+projected at the mean of the two cells measured, 236 s a full adder, which is 19.7 s for each of its 12 pairs of
+input and side state, because the pairs set the number of runs. The other cells of Release 2 have 106 such pairs,
+80 of them in exs_cmp42_1, whose five inputs each have 16 side states. The benches are projected at the pace of this run, 1,536 s for
+44 bench runs, for the 64 and 96 bench runs of the two releases, with the other checks of signoff (87 s beyond
+the benches) as they are. The set-up, the block and the tests are estimates that grow with the number of cells.
+
+=============================================  ==========  =========  =========  ==============================
+Step                                           Measured    Release 1  Release 2  Basis of the projection
+                                               (s)         (s)        (s)
+=============================================  ==========  =========  =========  ==============================
+Tools (make, git and uv found)                 1           1          1          measured
+venv, GDS, LEF, extraction, Verilog and decks  66          75         130        estimate
+Characterisation at tt and ss                  472         1,180      3,502      19.7 s a pair of input and state
+Place and route of exs_demo                    166         250        330        estimate
+pytest (1,128 tests)                           254         280        330        estimate
+signoff and the kit reference rows             1,623       2,321      3,438      bench runs at the measured pace
+Total                                          2,582       4,107      7,731
+=============================================  ==========  =========  =========  ==============================
+
+The run took 2,582 s (43.0 minutes), against 3,346 s for the run on d7d03e4 above, whose characterisation took
+804 s and whose bench runs took 1,826 s, so part of the difference is the pace of the machine. The signoff
+checks overlap in time, and in this run signoff reported 1,536 s for spec, 565 s for arcs, 90 s for abutment,
+81 s for faults, 51 s for routed and 47 s for logic. The projection of Release 1 comes to 68 minutes and that of
+Release 2 to 129 minutes, both past the 60 minutes allowed. The benches are the larger part of Release 1, and
+exs_cmp42_1 alone would take about 26 minutes of characterisation at this pace. The ripple
+study is not built yet, and its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI
