@@ -668,6 +668,13 @@ slowest state changed between two states of nearly equal delay (runs of 2026-12-
 the extracted netlist of commit 6344692). Each run keeps only the probed vectors, which cuts its time by about a
 seventh.
 
+The runs that share an input, a side state and loads go into one ngspice process, in order of slew. The ramp
+times are parameters of the deck, and each later run sets them with ``alterparam`` and starts again from
+``reset``, so that every run begins at its own operating point while the models are loaded once. The tables of
+exs_fa_mirror_1 came out identical to the printed digit with one process a run, at both corners. Runs that
+followed each other in one transient were tried first and dropped, because their later edges started from
+internal nodes that had not settled back, which moved the delays by up to 7 ps.
+
 Internal energy is the energy drawn from VDD in the half of the run that holds the edge, less the leakage of the
 two states over that time and less the load's CV\ :sup:`2` where the output rises. Where both outputs switch on
 one input edge, each output's group holds half of that energy. Pin capacitance is the charge that the ramp source
@@ -675,7 +682,7 @@ delivers over a whole half of the run divided by VDD, in every side state, and t
 with the range of the states. Leakage is the VDD current of an operating point in each of the eight input states.
 
 One ngspice process with one thread runs each deck in its own folder, and a pool of workers as large as the core
-count runs the decks. A run with a missing netlist, an ngspice error, an incomplete or unreadable waveform, or an
+count runs the decks, the longest first. A run with a missing netlist, an ngspice error, an incomplete or unreadable waveform, or an
 output that does not switch or settle fails the characterisation with the run's folder named, and no Liberty is
 written.
 

@@ -168,10 +168,11 @@ class ArcRun:
     def values(self, level):
         return {self.pin: level, **dict(self.side)}
 
-    def label(self):
+    def label(self, slews=None):
         side = " ".join(f"{name}={value}" for name, value in self.side)
         loads = " ".join(f"{name}={load:g}pF" for name, load in self.loads)
-        return f"{self.pin} ({side}) slew {self.slew:g} ns, {loads}"
+        slews = ", ".join(f"{slew:g}" for slew in slews or [self.slew])
+        return f"{self.pin} ({side}) slew {slews} ns, {loads}"
 
 
 def windows(run, corner):
@@ -189,37 +190,46 @@ def max_step(run):
     return max(MAX_STEP, STEP_PER_CAP * heaviest * 1e-12)
 
 
-def arc_deck(cell, corner, run, step=None):
-    lines, instance = deck_header(cell, corner, run.label())
-    step = step or max_step(run)
-    rise, fall, stop = windows(run, corner)
+def arc_deck(cell, corner, runs, step=None):
+    """One deck for runs that share input, side state and loads. The ramp
+    times are parameters, and each later run sets them with alterparam and
+    starts again from reset, so that every run begins at its own operating
+    point while ngspice and the models are loaded once."""
+    first = runs[0]
+    if any((run.pin, run.side, run.loads) != (first.pin, first.side, first.loads) for run in runs):
+        raise CharacteriseError(f"{cell.name}: the runs of one deck must share input, side state and loads")
+    lines, instance = deck_header(cell, corner, first.label([run.slew for run in runs]))
     vdd = corner.vdd
+
+    def ramps(run):
+        rise, fall, _ = windows(run, corner)
+        return {"rise_start": rise, "rise_stop": rise + run.ramp, "fall_start": fall, "fall_stop": fall + run.ramp}
+
+    lines.insert(1, ".param " + " ".join(f"{name}={value:.6e}" for name, value in ramps(first).items()))
     for name in cell.inputs:
-        if name == run.pin:
-            lines.append(f"v{name.lower()} {name.lower()} 0 PWL(0 0 {rise:.6e} 0 {rise + run.ramp:.6e} {vdd} "
-                         f"{fall:.6e} {vdd} {fall + run.ramp:.6e} 0)")
+        if name == first.pin:
+            lines.append(f"v{name.lower()} {name.lower()} 0 PWL(0 0 {{rise_start}} 0 {{rise_stop}} {vdd} "
+                         f"{{fall_start}} {vdd} {{fall_stop}} 0)")
         else:
-            lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if dict(run.side)[name] else 0}")
-    for name, load in run.loads:
+            lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if dict(first.side)[name] else 0}")
+    for name, load in first.loads:
         if load > 0:
             lines.append(f"cload_{name.lower()} {name.lower()} 0 {load:g}p")
     lines.append(instance)
     probes = {f"v({name.lower()})": name for name in cell.inputs + cell.outputs}
-    probes.update({f"i({SUPPLY})": "supply", f"i(v{run.pin.lower()})": "input"})
+    probes.update({f"i({SUPPLY})": "supply", f"i(v{first.pin.lower()})": "input"})
+
     # only the probes are kept, which saves a seventh of the run time
-    lines += [
-        f".save {' '.join(probes)}",
-        f".tran 1p {stop:.6e} 0 {step:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata wave.txt {' '.join(probes)}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", probes, stop
+    lines += [f".save {' '.join(probes)}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    stops = []
+    for index, run in enumerate(runs):
+        stops.append(windows(run, corner)[2])
+        if index:
+            lines += [f"alterparam {name}={value:.6e}" for name, value in ramps(run).items()] + ["reset"]
+        lines += [f"tran 1p {stops[-1]:.6e} 0 {step or max_step(run):.3e}",
+                  f"wrdata wave_{index}.txt {' '.join(probes)}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, stops
 
 
 def leakage_deck(cell, corner, values):
@@ -316,19 +326,23 @@ def key(values, cell):
     return tuple(values[name] for name in cell.inputs)
 
 
-def arc_job(cell, corner, run, folder, init, leakage, step=None):
-    deck, probes, stop = arc_deck(cell, corner, run, step)
+def arc_job(cell, corner, runs, folder, init, leakage, step=None):
+    """Both edges of every run of one deck."""
+    deck, probes, stops = arc_deck(cell, corner, runs, step)
     ngspice(folder, deck, init)
-    try:
-        wave = read_wrdata(Path(folder) / "wave.txt", probes)
-        check_complete(wave, stop, folder)
-        results = measure_arc(wave, cell, corner, run, leakage)
-    except MeasureError as error:
-        raise CharacteriseError(f"{folder}: {run.label()}: {error}") from None
+    results = []
+    for index, (run, stop) in enumerate(zip(runs, stops)):
+        wave_path = Path(folder) / f"wave_{index}.txt"
+        try:
+            wave = read_wrdata(wave_path, probes)
+            check_complete(wave, stop, folder)
+            results.append(measure_arc(wave, cell, corner, run, leakage))
+        except MeasureError as error:
+            raise CharacteriseError(f"{folder}: {run.label()}: {error}") from None
 
-    # a run's waveform is kept only when it failed, because signoff copies the
-    # build folder for every fault
-    (Path(folder) / "wave.txt").unlink()
+        # a run's waveform is kept only when it failed, because signoff copies
+        # the build folder for every fault
+        wave_path.unlink()
     return results
 
 
@@ -495,9 +509,22 @@ def characterise_cell(cell, corner, pool):
     powers = pool.map("leakage", lambda values, folder: leakage_job(cell, corner, values, folder, init), vectors)
     leakage = {key(values, cell): power for values, power in zip(vectors, powers)}
 
+    # Runs that share input, side state and loads go into one deck, in order
+    # of slew, and the longest decks start first.
     def arcs(stage, runs):
+        decks = {}
+        for index, run in enumerate(runs):
+            decks.setdefault((run.pin, run.side, run.loads), []).append(index)
+        decks = sorted((sorted(indices, key=lambda index: runs[index].slew) for indices in decks.values()),
+                       key=lambda indices: -sum(windows(runs[index], corner)[2] for index in indices))
+        done = pool.map(stage, lambda indices, folder: arc_job(cell, corner, [runs[index] for index in indices],
+                                                              folder, init, leakage), decks)
+        results = [None] * len(runs)
+        for indices, batch in zip(decks, done):
+            for index, result in zip(indices, batch):
+                results[index] = result
         pool.points += len(runs)
-        return pool.map(stage, lambda run, folder: arc_job(cell, corner, run, folder, init, leakage), runs)
+        return results
 
     def loads(value, output=None, other=None):
         return tuple((name, value if output in (None, name) else other) for name in cell.outputs)

@@ -406,7 +406,7 @@ def ngspice_writing(case):
     """A stand-in for ngspice that leaves a waveform case in the run folder."""
     def run(folder, deck, init):
         Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "wave.txt").write_text((CASES / case).read_text())
+        (Path(folder) / "wave_0.txt").write_text((CASES / case).read_text())
         return ""
 
     return run
@@ -417,7 +417,7 @@ def test_garbled_waveform_gives_no_table(tmp_path, monkeypatch):
     cell = adder()
     run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
     with pytest.raises(C.CharacteriseError, match="header"):
-        C.arc_job(cell, C.CORNERS["tt"], run, tmp_path / "run", "", {})
+        C.arc_job(cell, C.CORNERS["tt"], [run], tmp_path / "run", "", {})
 
 
 def test_ramp_and_windows():
@@ -468,7 +468,7 @@ def test_short_waveform_gives_no_table(tmp_path, monkeypatch):
     monkeypatch.setattr(C, "ngspice", ngspice_writing("wave_short.txt"))
     run = C.ArcRun("A", (("B", 1), ("CI", 0)), 0.0186, (("CO", 0.001), ("S", 0.001)))
     with pytest.raises(C.CharacteriseError, match="stopped at"):
-        C.arc_job(adder(), C.CORNERS["tt"], run, tmp_path / "run", "", {})
+        C.arc_job(adder(), C.CORNERS["tt"], [run], tmp_path / "run", "", {})
 
 
 def test_leakage_sign(tmp_path, monkeypatch):

@@ -113,7 +113,10 @@ def delay(run, output, rising, offsets):
 
 
 def fake_runs(monkeypatch, offsets):
-    def arc_job(cell, corner, run, folder, init, leakage, step=None):
+    def arc_job(cell, corner, runs, folder, init, leakage, step=None):
+        return [edges(cell, run) for run in runs]
+
+    def edges(cell, run):
         results = {}
         for level in (1, 0):
             before = cell.outputs_for(run.values(1 - level))
@@ -162,9 +165,10 @@ def test_crossing_states_both_tabulated(monkeypatch):
     # A drops Z, which is 50 ps down on S and 30 ps down on CO; B and CI tie
     assert pool.states == (11, 12)
 
-    # the capacitance point and the ranking points are table points too
-    assert pool.stages == {"leakage": 8, "rank": 12 * 6, "tables": 11 * (49 - 6)}
-    assert pool.points == pool.count - 8
+    # the capacitance point and the ranking points are table points too, and
+    # one deck holds the slews of a state and load
+    assert pool.stages == {"leakage": 8, "rank": 12 * 3, "tables": 11 * 7}
+    assert pool.points == 12 * 6 + 11 * (49 - 6)
 
 
 @pytest.mark.xfail(strict=True, reason="a state that is slowest only between ranking points, and more than "
@@ -190,7 +194,48 @@ def test_step_grows_with_the_heaviest_load(load, step):
 def test_step_written_into_the_deck():
     cell = adder()
     run = C.ArcRun("A", X, 0.1, (("CO", 0.3), ("S", 0.3)))
-    deck, _, stop = C.arc_deck(cell, C.CORNERS["tt"], run)
-    assert f".tran 1p {stop:.6e} 0 6.000e-11" in deck
-    deck, _, _ = C.arc_deck(cell, C.CORNERS["tt"], run, 5e-12)
-    assert "0 5.000e-12\n" in deck
+    deck, _, stops = C.arc_deck(cell, C.CORNERS["tt"], [run])
+    assert f"tran 1p {stops[0]:.6e} 0 6.000e-11" in deck
+    deck, _, _ = C.arc_deck(cell, C.CORNERS["tt"], [run], 5e-12)
+    assert " 0 5.000e-12\n" in deck
+
+
+# ----------------------------------------------------------------------------
+# Runs sharing one deck
+# ----------------------------------------------------------------------------
+
+def test_later_runs_set_their_ramps_and_reset():
+    corner = C.CORNERS["tt"]
+    runs = [C.ArcRun("A", X, slew, (("CO", 0.001), ("S", 0.001))) for slew in (0.0186, 2.5074)]
+    deck, _, stops = C.arc_deck(adder(), corner, runs)
+    lines = deck.splitlines()
+    rise, fall, stop = C.windows(runs[1], corner)
+    assert f"alterparam rise_stop={rise + runs[1].ramp:.6e}" in lines
+    assert f"alterparam fall_start={fall:.6e}" in lines
+    assert lines.index("reset") < lines.index(f"tran 1p {stop:.6e} 0 1.000e-11") < lines.index(
+        "wrdata wave_1.txt v(a) v(b) v(ci) v(co) v(s) i(vsupply) i(va)")
+    assert stops == [C.windows(run, corner)[2] for run in runs]
+    assert lines[1] == f".param rise_start={rise:.6e} rise_stop={rise + runs[0].ramp:.6e} " \
+                       f"fall_start={C.windows(runs[0], corner)[1]:.6e} " \
+                       f"fall_stop={C.windows(runs[0], corner)[1] + runs[0].ramp:.6e}"
+
+
+def test_runs_of_one_deck_share_state_and_loads():
+    runs = [C.ArcRun("A", X, 0.1, (("CO", 0.001), ("S", 0.001))), C.ArcRun("A", Y, 0.1, (("CO", 0.001), ("S", 0.001)))]
+    with pytest.raises(C.CharacteriseError, match="share input, side state and loads"):
+        C.arc_deck(adder(), C.CORNERS["tt"], runs)
+
+
+def test_missing_waveform_of_a_later_run(tmp_path, monkeypatch):
+    def ngspice(folder, deck, init):
+        # the first run's waveform only, as if the second tran had not run
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "wave_0.txt").write_text("time v(a)\n0 0\n1 1\n")
+        return ""
+
+    monkeypatch.setattr(C, "ngspice", ngspice)
+    monkeypatch.setattr(C, "arc_deck", lambda cell, corner, runs, step: ("", {"v(a)": "A"}, [1.0, 1.0]))
+    monkeypatch.setattr(C, "measure_arc", lambda wave, cell, corner, run, leakage: {})
+    runs = [C.ArcRun("A", X, slew, (("CO", 0.001), ("S", 0.001))) for slew in (0.0186, 2.5074)]
+    with pytest.raises(C.CharacteriseError, match=r"slew 2.5074 ns.*wave_1.txt: ngspice wrote no waveform"):
+        C.arc_job(adder(), C.CORNERS["tt"], runs, tmp_path / "run", "", {})
