@@ -371,7 +371,7 @@ class Pool:
         self.init = init
         self.log = log
         self.count = 0
-        self.points = 0
+        self.runs = 0
         self.states = (0, 0)
 
     def map(self, stage, function, items):
@@ -507,6 +507,7 @@ def characterise_cell(cell, corner, pool):
     # leakage per input state
     vectors = states(cell.inputs)
     powers = pool.map("leakage", lambda values, folder: leakage_job(cell, corner, values, folder, init), vectors)
+    pool.runs += len(vectors)
     leakage = {key(values, cell): power for values, power in zip(vectors, powers)}
 
     # Runs that share input, side state and loads go into one deck, in order
@@ -523,7 +524,7 @@ def characterise_cell(cell, corner, pool):
         for indices, batch in zip(decks, done):
             for index, result in zip(indices, batch):
                 results[index] = result
-        pool.points += len(runs)
+        pool.runs += len(runs)
         return results
 
     def loads(value, output=None, other=None):
@@ -720,7 +721,7 @@ def main(argv=None):
             pool = Pool(Path(options.work) / corner.name / cell.name, options.jobs, init)
             started = time.monotonic()
             views.append(characterise_cell(cell, corner, pool))
-            rows.append((cell.name, pool.count, pool.points, time.monotonic() - started, pool.states))
+            rows.append((cell.name, pool.count, pool.runs, time.monotonic() - started, pool.states))
         text = liberty.library(corner, views)
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
@@ -730,14 +731,14 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     if options.report:
-        lines = [f"{'cell':<20} {'corner':<6} {'runs':>6} {'points':>6} {'wall_s':>8} {'jobs':>5} {'run_s':>6} "
+        lines = [f"{'cell':<20} {'corner':<6} {'processes':>9} {'runs':>6} {'wall_s':>8} {'jobs':>5} {'run_s':>6} "
                  f"{'states':>7}"]
-        lines += [f"{name:<20} {corner.name:<6} {count:>6} {points:>6} {seconds:>8.1f} {options.jobs:>5} "
-                  f"{seconds * options.jobs / count:>6.2f} {f'{kept}/{ranked}':>7}"
-                  for name, count, points, seconds, (kept, ranked) in rows]
+        lines += [f"{name:<20} {corner.name:<6} {count:>9} {runs:>6} {seconds:>8.1f} {options.jobs:>5} "
+                  f"{seconds * options.jobs / runs:>6.2f} {f'{kept}/{ranked}':>7}"
+                  for name, count, runs, seconds, (kept, ranked) in rows]
         Path(options.report).write_text("\n".join(lines) + "\n")
-    for name, count, points, seconds, (kept, ranked) in rows:
-        print(f"characterise {corner.name} {name}: {count} runs of {points} points in {seconds:.1f} s on "
+    for name, count, runs, seconds, (kept, ranked) in rows:
+        print(f"characterise {corner.name} {name}: {runs} runs in {count} ngspice processes, {seconds:.1f} s on "
               f"{options.jobs} workers, {kept} of {ranked} side states tabulated")
     return 0
 

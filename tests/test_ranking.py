@@ -73,7 +73,7 @@ class Pool:
     def __init__(self):
         self.init = ""
         self.count = 0
-        self.points = 0
+        self.runs = 0
         self.stages = {}
 
     def map(self, stage, function, items):
@@ -168,7 +168,7 @@ def test_crossing_states_both_tabulated(monkeypatch):
     # the capacitance point and the ranking points are table points too, and
     # one deck holds the slews of a state and load
     assert pool.stages == {"leakage": 8, "rank": 12 * 3, "tables": 11 * 7}
-    assert pool.points == 12 * 6 + 11 * (49 - 6)
+    assert pool.runs == 8 + 12 * 6 + 11 * (49 - 6)
 
 
 @pytest.mark.xfail(strict=True, reason="a state that is slowest only between ranking points, and more than "
@@ -239,3 +239,28 @@ def test_missing_waveform_of_a_later_run(tmp_path, monkeypatch):
     runs = [C.ArcRun("A", X, slew, (("CO", 0.001), ("S", 0.001))) for slew in (0.0186, 2.5074)]
     with pytest.raises(C.CharacteriseError, match=r"slew 2.5074 ns.*wave_1.txt: ngspice wrote no waveform"):
         C.arc_job(adder(), C.CORNERS["tt"], runs, tmp_path / "run", "", {})
+
+
+# ----------------------------------------------------------------------------
+# Run report
+# ----------------------------------------------------------------------------
+
+def test_run_report_by_hand(tmp_path, monkeypatch):
+    def characterise_cell(cell, corner, pool):
+        pool.count, pool.runs, pool.states = 234, 870, (12, 12)
+        return cell
+
+    clock = iter([100.0, 181.7])
+    monkeypatch.setattr(C, "read_cell", lambda name, netlists, models, lef: adder())
+    monkeypatch.setattr(C, "spiceinit", lambda: "")
+    monkeypatch.setattr(C, "characterise_cell", characterise_cell)
+    monkeypatch.setattr(C.liberty, "library", lambda corner, views: "library\n")
+    monkeypatch.setattr(C.time, "monotonic", lambda: next(clock))
+    report = tmp_path / "tt.runs"
+    assert C.main(["exs_fa_test", "--corner", "tt", "--out", str(tmp_path / "tt.lib"), "--report", str(report),
+                   "--work", str(tmp_path / "work"), "--jobs", "8"]) == 0
+
+    # 81.7 s on 8 workers over 870 runs is 0.75 s a run
+    header, row = report.read_text().splitlines()
+    assert header.split() == ["cell", "corner", "processes", "runs", "wall_s", "jobs", "run_s", "states"]
+    assert row.split() == ["exs_fa_test", "tt", "234", "870", "81.7", "8", "0.75", "12/12"]
