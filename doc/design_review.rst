@@ -313,10 +313,11 @@ not repeated them. None of the parts concerned is built yet, so each row names t
        way under 55 minutes.
      - Partly covered. The side states are ranked on five grid points (Exsumma Specification, section 7.2), but
        both mirror cells keep all 12 of their states at both corners, because each state is the slowest on some
-       edge of some arc there, so the ranking saves no run. A longer time step at heavy loads and runs that
-       save only their probes cut the cost of a run by 35 to 39%. In the CI run of section 10.1 a full adder
-       took 226 s and 246 s over both corners, against the 100 s held, and the CI budget there projects
-       Release 1 to 68 minutes and Release 2 to 129 minutes, both past the 60 minutes allowed. The bench rows of Release 2 are not in the lock yet.
+       edge of some arc there, so the ranking saves no run. A longer time step at heavy loads, runs that save
+       only their probes and runs that share one ngspice process cut the cost of a run by 47% at tt and 60% at
+       ss. In the CI run of section 10.1 a full adder took 165 s and 178 s over both corners, against the 100 s
+       held, and the CI budget there projects Release 1 to 56.5 minutes, within the 60 minutes allowed, and
+       Release 2 to 103 minutes, past them. The bench rows of Release 2 are not in the lock yet.
    * - R24
      - The datasheet generator refused every run in which a check of the cell had failed. A cell with a goal on
        the pending list, such as chain32_mirror_1_speedup of exs_fa_mirror_1 at 0.946 against 1.1, would never

@@ -911,61 +911,63 @@ Place and Route Report, and the block of this run has the same cells.
 10.1 Characterisation and CI time
 ----------------------------------
 
-The figures below come from a second run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit 2c98f5d,
+The figures below come from a second run of ``bash .ci/run`` with an empty HOME on a fresh clone of commit b568365,
 beside the locked copy, on the 8-core project machine (2026-12-21), which ended with exit status 0 and SIGNOFF OPEN.
 Its lock, rebuilt (33 of 33) and faults (3 of 3) checks passed, the kit reference rows held (16 of 16), and the
-goal figures in its report equal those above. The characterisation runs of each cell and corner are given below, from
-the reports that ``make`` writes next to each Liberty (build/lib/tt.runs and build/lib/ss.runs). The cost of a run
-is the wall time times the 8 workers over the number of runs. The figures before the change come from the
-characteriser of commit 6344692, run on exs_fa_mirror_1 alone on the same machine on the same day.
+goal figures in its report equal those above. The characterisation runs of each cell and corner are given below,
+from the reports that ``make`` writes next to each Liberty (build/lib/tt.runs and build/lib/ss.runs). In that
+commit the report's runs column counts ngspice processes and its points column counts transients, to which the 8
+leakage runs are added below. A run is one transient or operating point, and the cost of a run is the wall time
+times the 8 workers over the number of runs. The figures before the change come from the characteriser of commit 6344692, run on exs_fa_mirror_1 alone
+on the same machine on the same day, with one ngspice process a run.
 
-===============  ======  ===========  ====  ===============  ============  ==============  =============
-Cell             Corner  Runs before  Runs  Run cost before  Run cost (s)  Wall time       Wall time (s)
-                                            (s)                            before (s)
-===============  ======  ===========  ====  ===============  ============  ==============  =============
-exs_fa_mirror_1  tt      894          870   1.42             0.92          158.6           99.6
-exs_fa_mirror_1  ss      768          744   2.22             1.36          213.2           126.5
-exs_fa_mirror_2  tt                   862                    1.08                          116.9
-exs_fa_mirror_2  ss                   764                    1.35                          129.2
-===============  ======  ===========  ====  ===============  ============  ==============  =============
+===============  ======  ===========  ====  =========  ===============  ============  ===========  =========
+Cell             Corner  Runs before  Runs  Processes  Run cost before  Run cost (s)  Wall time    Wall time
+                                                       (s)                            before (s)   (s)
+===============  ======  ===========  ====  =========  ===============  ============  ===========  =========
+exs_fa_mirror_1  tt      894          870   234        1.42             0.75          158.6        81.7
+exs_fa_mirror_1  ss      768          744   216        2.22             0.89          213.2        83.1
+exs_fa_mirror_2  tt                   862   230                         0.77                       83.0
+exs_fa_mirror_2  ss                   764   212                         0.99                       95.0
+===============  ======  ===========  ====  =========  ===============  ============  ===========  =========
 
-A full adder took 226.1 s (exs_fa_mirror_1) and 246.1 s (exs_fa_mirror_2) over both corners, against 371.8 s
-before and the 100 s that the plan holds, so the limit of the plan is missed by a factor of about 2.4. The ranking
+A full adder took 164.8 s (exs_fa_mirror_1) and 178.0 s (exs_fa_mirror_2) over both corners, against 371.8 s
+before and the 100 s that the plan holds, so the limit of the plan is missed by a factor of about 1.7. The ranking
 kept all 12 side states of both cells at both corners, so it saved no run, and the 24 runs fewer per cell are the
-probe and capacitance runs, which are now table points. The saving came from the cost of a run, which fell by 35%
-at tt and 39% at ss with the longer time step at heavy loads and the saved probes. About 0.37 s of each run is the
-start of ngspice and the operating point, measured with eight such runs side by side. Runs that follow each
-other in one transient would save most of that, but they moved the delays by up to 7 ps (section 7.2), and runs
-that share one ngspice process through ``alterparam`` and ``reset`` are not tried yet.
+probe and capacitance runs, which are now table points. The saving came from the cost of a run, which fell by
+47% at tt and 60% at ss with the longer time step at heavy loads, the saved probes and the shared processes. In
+the run on 2c98f5d, before the processes were shared, characterisation took 472 s for the two cells and the whole
+CI run 2,582 s.
 
 The wall time of each CI step of the run is given below, with the projection for the five cells of Release 1
 and the eleven of Release 2. The tests and the sign-off run are inside ``make check``. Characterisation is
-projected at the mean of the two cells measured, 236 s a full adder, which is 19.7 s for each of its 12 pairs of
+projected at the mean of the two cells measured, 171 s a full adder, which is 14.3 s for each of its 12 pairs of
 input and side state, because the pairs set the number of runs. The other cells of Release 2 have 106 such pairs,
-80 of them in exs_cmp42_1, whose five inputs each have 16 side states. The benches are projected at the pace of this run, 1,536 s for
-44 bench runs, for the 64 and 96 bench runs of the two releases, with the other checks of signoff (87 s beyond
-the benches) as they are. The set-up, the block and the tests are estimates that grow with the number of cells.
+80 of them in exs_cmp42_1, whose five inputs each have 16 side states. The benches are projected at the pace of
+this run, 1,307 s for 44 bench runs, for the 64 and 96 bench runs of the two releases, with the other checks of
+signoff (66 s beyond the benches) as they are. The set-up, the block and the tests are estimates that grow with the
+number of cells.
 
 =============================================  ==========  =========  =========  ==============================
 Step                                           Measured    Release 1  Release 2  Basis of the projection
                                                (s)         (s)        (s)
 =============================================  ==========  =========  =========  ==============================
-Tools (make, git and uv found)                 1           1          1          measured
-venv, GDS, LEF, extraction, Verilog and decks  66          75         130        estimate
-Characterisation at tt and ss                  472         1,180      3,502      19.7 s a pair of input and state
-Place and route of exs_demo                    166         250        330        estimate
-pytest (1,128 tests)                           254         280        330        estimate
-signoff and the kit reference rows             1,623       2,321      3,438      bench runs at the measured pace
-Total                                          2,582       4,107      7,731
+Tools (make, git and uv found)                 0           0          0          measured
+venv, GDS, LEF, extraction, Verilog and decks  74          85         140        estimate
+Characterisation at tt and ss                  343         857        2,542      14.3 s a pair of input and state
+Place and route of exs_demo                    152         230        300        estimate
+pytest (1,131 tests)                           225         250        300        estimate
+signoff and the kit reference rows             1,373       1,967      2,918      bench runs at the measured pace
+Total                                          2,167       3,389      6,200
 =============================================  ==========  =========  =========  ==============================
 
-The run took 2,582 s (43.0 minutes), against 3,346 s for the run on d7d03e4 above, whose characterisation took
+The run took 2,167 s (36.1 minutes), against 3,346 s for the run on d7d03e4 above, whose characterisation took
 804 s and whose bench runs took 1,826 s, so part of the difference is the pace of the machine. The signoff
-checks overlap in time, and in this run signoff reported 1,536 s for spec, 565 s for arcs, 90 s for abutment,
-81 s for faults, 51 s for routed and 47 s for logic. The projection of Release 1 comes to 68 minutes and that of
-Release 2 to 129 minutes, both past the 60 minutes allowed. The benches are the larger part of Release 1, and
-exs_cmp42_1 alone would take about 26 minutes of characterisation at this pace. The ripple
-study is not built yet, and its step is not timed.
+checks overlap in time, and in this run signoff reported 1,307 s for spec, 485 s each for arcs and logic, 61 s
+for abutment, 60 s for faults and 43 s for routed. The projection of Release 1 comes to 56.5 minutes, 3.5 minutes
+within the 60 allowed, and that of Release 2 to 103 minutes, past them. The benches are the larger part
+of both, and exs_cmp42_1 alone would take about 19 minutes of characterisation at this pace. The ripple study is
+not built yet, and its step is not timed.
 
 The venv is installed with compiled bytecode because the project machines set PYTHONDONTWRITEBYTECODE. On the
 project machine on 2026-12-19, ``python -c "import ihp"`` took 6.7 to 7.1 s in three runs with the venv of a CI
