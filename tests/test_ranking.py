@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from exsumma import characterise as C
-from exsumma import logic
+from test_characterise import adder
 
 X = (("B", 0), ("CI", 0))
 Y = (("B", 1), ("CI", 1))
@@ -62,12 +62,6 @@ def test_no_state_to_rank():
 # ----------------------------------------------------------------------------
 # Whole cell with a made-up delay per state
 # ----------------------------------------------------------------------------
-
-def adder():
-    functions = {"S": logic.parse("A ^ B ^ CI"), "CO": logic.parse("(A & B) | (A & CI) | (B & CI)")}
-    return C.Cell("exs_fa_test", ["CO", "S", "A", "B", "CI", "VDD", "VSS"], ["A", "B", "CI"], ["CO", "S"],
-                  functions, 1.0, Path("none.spice"))
-
 
 class Pool:
     def __init__(self):
