@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------------------
+# holds.py  least delays of the tt Liberty against the fastest side state
+# ----------------------------------------------------------------------------
+#
+# A hold check takes the least delay that OpenSTA finds over the timing groups
+# of an arc, with no case analysis. For every pair of input and output edges
+# this compares that delay with the fastest side state in ngspice, on the
+# netlist that signoff extract writes, at given table points.
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from exsumma import characterise as C
+from exsumma import registry
+
+# table points (ns, pF) where the check runs, on the hold tables' grid
+POINTS = ((0.0186, 0.001), (2.5074, 0.001))
+
+# the brief's tolerance: 5% of the simulated delay, or 2 ps where that is more
+SHARE   = 0.05
+SECONDS = 2e-12
+
+STA_TIMEOUT = 300
+
+
+class HoldError(Exception):
+    pass
+
+
+def edge_name(rising):
+    return "rise" if rising else "fall"
+
+
+@dataclass(frozen=True)
+class Row:
+    cell:       str
+    slew:       float       # ns
+    load:       float       # pF
+    pin:        str
+    pin_rising: bool
+    output:     str
+    rising:     bool
+    sta:        float       # s
+    spice:      float       # s
+    side:       tuple
+
+    @property
+    def excess(self):
+        return self.sta - self.spice
+
+    @property
+    def allowed(self):
+        return max(SHARE * abs(self.spice), SECONDS)
+
+    @property
+    def passes(self):
+        return abs(self.excess) <= self.allowed
+
+    def text(self):
+        side = " ".join(f"{name}={value}" for name, value in self.side)
+        return (f"{self.cell:<18} {self.slew:>7g} {self.load:>6g}  {self.pin:>2} {edge_name(self.pin_rising)} "
+                f"to {self.output:>2} {edge_name(self.rising)}  {self.sta * 1e12:8.1f} {self.spice * 1e12:8.1f} "
+                f"{side:<9} {self.excess * 1e12:7.1f}  {'pass' if self.passes else 'MISS'}")
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA
+# ----------------------------------------------------------------------------
+
+NO_PATH = "No paths found."
+ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$", re.M)
+PORT_LINE = r"^\s*-?[\d.]+\s+-?[\d.]+\s+([\^v])\s+{name}\s+\({kind}\)\s*$"
+
+
+def sta_script(library, cell, inputs, outputs, slew, load):
+    """Tcl that reports the least arrival of every pair of edges, each after a marker line."""
+    lines = [f"read_liberty {{{library}}}",
+             "read_verilog one_cell.v",
+             "link_design one_cell",
+             f"set_input_transition {slew:g} [all_inputs]",
+             f"set_load {load:g} [all_outputs]"]
+    for pin in inputs:
+        for output in outputs:
+            for pin_rising in (True, False):
+                for rising in (True, False):
+                    lines += [f'puts "== {pin} {edge_name(pin_rising)} {output} {edge_name(rising)}"',
+                              f"report_checks -path_delay min -unconstrained -digits 6 "
+                              f"-{edge_name(pin_rising)}_from [get_ports {pin}] "
+                              f"-{edge_name(rising)}_to [get_ports {output}]"]
+    return "\n".join(lines) + "\n"
+
+
+def one_cell(cell, inputs, outputs):
+    ports = ", ".join(inputs + outputs)
+    connections = ", ".join(f".{name}({name})" for name in inputs + outputs)
+    return "\n".join([f"module one_cell ({ports});",
+                      f"  input {', '.join(inputs)};",
+                      f"  output {', '.join(outputs)};",
+                      f"  {cell} u0 ({connections});",
+                      "endmodule"]) + "\n"
+
+
+def parse_report(text, inputs, outputs):
+    """Least arrival in s of every pair of edges that has a path; a pair
+    without a path is left out. Every section must be there and be read."""
+    sections = re.split(r"^== (.*)$", text, flags=re.M)
+    found, seen = {}, set()
+    for title, body in zip(sections[1::2], sections[2::2]):
+        words = title.split()
+        if (len(words) != 4 or words[0] not in inputs or words[2] not in outputs
+                or words[1] not in ("rise", "fall") or words[3] not in ("rise", "fall")):
+            raise HoldError(f"OpenSTA: unexpected section {title!r}")
+        pair = (words[0], words[1] == "rise", words[2], words[3] == "rise")
+        if pair in seen:
+            raise HoldError(f"OpenSTA: section {title!r} is given twice")
+        seen.add(pair)
+        if body.strip() == NO_PATH:
+            continue
+        arrival = ARRIVAL.findall(body)
+        if len(arrival) != 1:
+            raise HoldError(f"OpenSTA: section {title!r} holds {len(arrival)} data arrival times")
+        marks = {}
+        for name, kind in ((words[0], "in"), (words[2], "out")):
+            mark = re.findall(PORT_LINE.format(name=re.escape(name), kind=kind), body, re.M)
+            if len(mark) != 1:
+                raise HoldError(f"OpenSTA: section {title!r} does not show port {name} once")
+            marks[kind] = mark[0] == "^"
+        if (marks["in"], marks["out"]) != (pair[1], pair[3]):
+            raise HoldError(f"OpenSTA: section {title!r} reports other edges")
+        found[pair] = float(arrival[0]) * 1e-9
+    expected = {(pin, pin_rising, output, rising) for pin in inputs for output in outputs
+                for pin_rising in (True, False) for rising in (True, False)}
+    if seen != expected:
+        raise HoldError(f"OpenSTA: {len(expected - seen)} pairs of edges were not reported")
+    return found
+
+
+def sta_least(library, cell, inputs, outputs, slew, load, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "one_cell.v").write_text(one_cell(cell, inputs, outputs))
+    (folder / "least.tcl").write_text(sta_script(Path(library).resolve(), cell, inputs, outputs, slew, load))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "least.tcl"], cwd=folder,
+                              capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except FileNotFoundError:
+        raise HoldError("sta is not on PATH") from None
+    except OSError as error:
+        raise HoldError(f"cannot run sta ({error.strerror})") from None
+    except subprocess.TimeoutExpired:
+        raise HoldError(f"sta took over {STA_TIMEOUT} s") from None
+    (folder / "sta.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"^(Error|Warning)", done.stdout + done.stderr, re.M):
+        raise HoldError(f"{folder}: sta failed or warned, see sta.log")
+    return parse_report(done.stdout, inputs, outputs)
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def fastest_edges(runs, results):
+    """Least delay in s and its side state for every pair of edges that some
+    run shows; the first listed state wins a tie."""
+    least = {}
+    for run, edges in zip(runs, results):
+        for level, result in edges.items():
+            for output, (rising, delay, _) in result.outputs.items():
+                pair = (run.pin, bool(level), output, rising)
+                if pair not in least or delay < least[pair][0]:
+                    least[pair] = (delay, run.side)
+    return least
+
+
+def spice_least(cell, slew, load, pool):
+    """Every side state of every input at one table point, both outputs at the load.
+    The leakage runs serve only the energy that the characteriser's
+    measurement also takes, which is not compared here."""
+    corner = C.CORNERS["tt"]
+    vectors = C.states(cell.inputs)
+    powers = pool.map("leakage", lambda values, folder: C.leakage_job(cell, corner, values, folder, pool.init),
+                      vectors)
+    leakage = {C.key(values, cell): power for values, power in zip(vectors, powers)}
+    loads = tuple((output, load) for output in cell.outputs)
+    runs = [C.ArcRun(pin, side, slew, loads) for pin in cell.inputs for side in C.side_states(cell, pin)
+            if any(C.toggles(cell, pin, side, output)[0] for output in cell.outputs)]
+    done = pool.map("edges",
+                    lambda run, folder: C.arc_job(cell, corner, [run], folder, pool.init, leakage)[0], runs)
+    return fastest_edges(runs, done)
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def compare(cell, slew, load, sta, spice):
+    """One row for every pair of edges; a pair that only one side has fails."""
+    if set(sta) != set(spice):
+        only = sorted(set(sta) ^ set(spice))
+        where = ["OpenSTA" if pair in sta else "ngspice" for pair in only]
+        text = ", ".join(f"{pin} {edge_name(pin_rising)} to {output} {edge_name(rising)} ({side} only)"
+                         for (pin, pin_rising, output, rising), side in zip(only, where))
+        raise HoldError(f"{cell} at {slew:g} ns, {load:g} pF: {text}")
+    return [Row(cell, slew, load, *pair, sta[pair], *spice[pair]) for pair in sorted(spice)]
+
+
+def check(library, names, points, netlists, models, lefs, work, jobs):
+    rows = []
+    init = C.spiceinit()
+    for name in names:
+        try:
+            cell = C.read_cell(name, netlists, models, lefs)
+        except C.CharacteriseError as error:
+            raise HoldError(str(error)) from None
+        for slew, load in points:
+            folder = Path(work) / name / f"{slew:g}_{load:g}"
+            sta = sta_least(library, name, cell.inputs, cell.outputs, slew, load, folder / "sta")
+            try:
+                spice = spice_least(cell, slew, load, C.Pool(folder / "ngspice", jobs, init))
+            except C.CharacteriseError as error:
+                raise HoldError(str(error)) from None
+            rows += compare(name, slew, load, sta, spice)
+    return rows
+
+
+def point(text):
+    try:
+        slew, load = (float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not SLEW,LOAD in ns and pF") from None
+    return slew, load
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsumma.holds",
+                                     description="OpenSTA's least delay through each characterised cell against "
+                                                 "the fastest side state in ngspice, at tt.")
+    parser.add_argument("--lib", default="lib/exsumma_tt_1p20V_25C.lib", help="Liberty of the typical corner")
+    parser.add_argument("--point", type=point, action="append", help="SLEW,LOAD in ns and pF; may repeat")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--models", default="verilog")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--work", default="build/holds")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("cells", nargs="*", help="cells to check; every cell with Liberty when none is named")
+    options = parser.parse_args(argv)
+
+    try:
+        if not Path(options.lib).is_file():
+            raise HoldError(f"{options.lib}: no Liberty")
+        names = options.cells or sorted(name for name, record in registry.load().items() if record.liberty)
+        rows = check(options.lib, names, options.point or POINTS, options.netlists, options.models, options.lef,
+                     options.work, options.jobs)
+    except (HoldError, registry.RegistryError) as error:
+        print(f"holds: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'cell':<18} {'slew':>7} {'load':>6}  edges               sta_ps spice_ps side      "
+          f"excess  verdict")
+    for row in rows:
+        print(row.text())
+    misses = [row for row in rows if not row.passes]
+    print(f"holds: {len(rows) - len(misses)} of {len(rows)} pairs of edges within {SHARE:.0%} or "
+          f"{SECONDS * 1e12:g} ps of the fastest side state")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
