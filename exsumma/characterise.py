@@ -43,7 +43,7 @@ SLEWS      = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS      = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 HOLD_LOADS = (0.001, 0.0648, 0.3)
 
-# side states are ranked on a subgrid, and the hold state at its centre
+# side states are ranked on a subgrid
 PROBE_SLEW = 0.3294
 PROBE_LOAD = 0.0648
 RANK_POINTS = ((SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (PROBE_SLEW, PROBE_LOAD),
@@ -441,17 +441,6 @@ def ranked(delays, share=RANK_SHARE, seconds=RANK_SECONDS):
     return kept
 
 
-def fastest(delays):
-    """Side state with the least sum of rise and fall delay; the first listed wins a tie."""
-    if not delays:
-        raise CharacteriseError("no side state to choose from")
-    best = None
-    for side, rise, fall in delays:
-        if best is None or rise + fall < best[1]:
-            best = (side, rise + fall)
-    return best[0]
-
-
 def output_edge(results, output, rising):
     """The edge of one output in a two-edge run, with the window it fell in."""
     found = [(level, result) for level, result in results.items()
@@ -563,13 +552,11 @@ def characterise_cell(cell, corner, pool):
                 for slew, load in RANK_POINTS:
                     edges_of[pin].append([(side, timing(grid[((pin, side), slew, load)], output, rising)[0])
                                           for side in sides])
-            centre = [(side, *(timing(grid[((pin, side), PROBE_SLEW, PROBE_LOAD)], output, rising)[0]
-                               for rising in (True, False))) for side in sides]
             senses = {toggles(cell, pin, side, output)[1] for side in sides}
             arcs_of[(pin, output)] = {
                 "sense": "non_unate" if len(senses) > 1 else ("positive_unate" if True in senses else "negative_unate"),
                 "sides": sides,
-                "hold": fastest(centre),
+                "holds": list(sides),
             }
     kept = {pin: ranked(edges) for pin, edges in edges_of.items() if edges}
     for (pin, _), arc in arcs_of.items():
@@ -606,14 +593,16 @@ def characterise_cell(cell, corner, pool):
     if added:
         fill("bends", added)
 
-    # fastest side state with the other outputs unloaded, for hold
+    # every side state that switches the output, with the other outputs
+    # unloaded, for hold: the least delay over an arc's hold groups is then
+    # that of the fastest state for each pair of edges at every point
     hold = {}
     if corner.hold:
-        points = [((pin, output), arc["hold"], slew, load) for (pin, output), arc in arcs_of.items()
-                  for slew in SLEWS for load in HOLD_LOADS]
+        points = [((pin, output), side, slew, load) for (pin, output), arc in arcs_of.items()
+                  for side in arc["holds"] for slew in SLEWS for load in HOLD_LOADS]
         runs = [ArcRun(pin, side, slew, loads(load, output, 0.0)) for (pin, output), side, slew, load in points]
         for ((arc, side, slew, load), results) in zip(points, arcs("hold", runs)):
-            hold[(arc, slew, load)] = results
+            hold[(arc, side, slew, load)] = results
 
     return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors)
 
@@ -670,13 +659,12 @@ def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, 
             groups.append(liberty.Timing(pin, arc["sense"], None, {name: tables[name] for name in
                                          ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
             powers.append(liberty.Power(pin, {name: tables[name] for name in ("rise_power", "fall_power")}))
-            if hold:
-                side = arc["hold"]
+            for side in arc["holds"] if hold else ():
                 rising_with_pin = toggles(cell, pin, side, output)[1]
                 hold_tables = {}
                 for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
                                                       (False, "cell_fall", "fall_transition")):
-                    points = [[hold[((pin, output), slew, load)] for load in HOLD_LOADS] for slew in SLEWS]
+                    points = [[hold[((pin, output), side, slew, load)] for load in HOLD_LOADS] for slew in SLEWS]
                     hold_tables[delay_name] = liberty.Table(SLEWS, HOLD_LOADS, [[timing(p, output, rising)[0] * ns for p in row] for row in points])
                     hold_tables[slew_name] = liberty.Table(SLEWS, HOLD_LOADS, [[timing(p, output, rising)[1] * ns for p in row] for row in points])
                 groups.append(liberty.Timing(pin, "positive_unate" if rising_with_pin else "negative_unate",

@@ -192,22 +192,9 @@ def test_slowest(delays, expected):
     assert C.slowest(delays) == expected
 
 
-@pytest.mark.parametrize("delays, expected", [
-    ([(LOW, 1.0, 1.0), (HIGH, 2.0, 0.5)], LOW),
-    ([(HIGH, 2.0, 0.5), (LOW, 1.0, 1.0)], LOW),
-    ([(LOW, 1.0, 1.5), (HIGH, 0.5, 1.0)], HIGH),
-    ([(LOW, 1.0, 1.0), (HIGH, 0.5, 1.5)], LOW),
-    ([(HIGH, 0.5, 1.5), (LOW, 1.0, 1.0)], HIGH),
-])
-def test_fastest(delays, expected):
-    assert C.fastest(delays) == expected
-
-
 def test_no_side_state():
     with pytest.raises(C.CharacteriseError):
         C.slowest([])
-    with pytest.raises(C.CharacteriseError):
-        C.fastest([])
 
 
 def adder():
@@ -530,7 +517,7 @@ def test_table_units_by_hand():
         1: C.EdgeResult(outputs={"Y": (False, 100e-12, 50e-12)}, energy=1e-15),
         0: C.EdgeResult(outputs={"Y": (True, 120e-12, 60e-12)}, energy=2e-15),
     }}
-    arcs = {("A", "Y"): {"sense": "negative_unate", "sides": [()], "hold": ()}}
+    arcs = {("A", "Y"): {"sense": "negative_unate", "sides": [()], "holds": [()]}}
     view = C.build_tables(cell, C.CORNERS["ss"], arcs, {"A": ([0.1], [0.01])}, grid, {},
                           {"A": [(1e-15, 3e-15)]}, {(0,): 1e-9, (1,): 3e-9}, logic.states(["A"]))
     group = view.outputs[0].timing[0]
@@ -543,6 +530,45 @@ def test_table_units_by_hand():
     assert power.tables["rise_power"].values == [[pytest.approx(0.002)]]
     assert view.inputs[0].rises == [pytest.approx(0.001)] and view.inputs[0].falls == [pytest.approx(0.003)]
     assert [power for _, power in view.leakage] == [pytest.approx(1000), pytest.approx(3000)]
+
+
+def xor_view(corner, order=(0, 1)):
+    """Y = A ^ B: with B=0 an A rise gives a Y rise of 100 ps, with B=1 a Y fall of 90 ps."""
+    cell = C.Cell("exs_test_xor", ["Y", "A", "B", "VDD", "VSS"], ["A", "B"], ["Y"], {"Y": logic.parse("A ^ B")},
+                  1.0, Path("none.spice"))
+    low, high = (("B", 0),), (("B", 1),)
+    results = {low: edge_pair(150e-12, 100e-12, positive=True), high: edge_pair(90e-12, 130e-12)}
+    sides = [(low, high)[index] for index in order]
+    grid = {(("A", side), 0.1, 0.01): results[side] for side in sides}
+    hold = {(("A", "Y"), side, slew, load): results[side] for side in sides
+            for slew in C.SLEWS for load in C.HOLD_LOADS} if corner.hold else {}
+    arcs = {("A", "Y"): {"sense": "non_unate", "sides": sides, "holds": sides}}
+    return C.build_tables(cell, corner, arcs, {"A": ([0.1], [0.01])}, grid, hold,
+                          {"A": [(1e-15, 1e-15)], "B": [(1e-15, 1e-15)]},
+                          {(a, b): 1e-9 for a in (0, 1) for b in (0, 1)}, logic.states(["A", "B"]))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_hold_group_for_each_side_state_with_its_sense(order):
+    groups = xor_view(C.CORNERS["tt"], order).outputs[0].timing
+    assert (groups[0].when, groups[0].sense) == (None, "non_unate")
+    assert groups[0].tables["cell_rise"].values == [[pytest.approx(0.13)]]
+    by_state = {tuple(group.when.items()): group for group in groups[1:]}
+    assert len(groups) == 3 and set(by_state) == {(("B", 0),), (("B", 1),)}
+
+    # A rise gives Y rise only through B=0, A fall gives Y rise only through B=1
+    positive, negative = by_state[(("B", 0),)], by_state[(("B", 1),)]
+    assert positive.sense == "positive_unate" and negative.sense == "negative_unate"
+    shape = (len(C.SLEWS), len(C.HOLD_LOADS))
+    for group, rise, fall in ((positive, 0.1, 0.15), (negative, 0.13, 0.09)):
+        assert group.tables["cell_rise"].values == [[pytest.approx(rise)] * shape[1]] * shape[0]
+        assert group.tables["cell_fall"].values == [[pytest.approx(fall)] * shape[1]] * shape[0]
+        assert list(group.tables["cell_rise"].loads) == list(C.HOLD_LOADS)
+
+
+def test_no_hold_group_at_the_slow_corner():
+    groups = xor_view(C.CORNERS["ss"]).outputs[0].timing
+    assert [group.when for group in groups] == [None]
 
 
 def test_energy_shared_by_switching_outputs():
@@ -634,9 +660,12 @@ def test_table_entry_against_half_step(tmp_path, slew, load):
 # Slowest side state at each table point
 # ----------------------------------------------------------------------------
 
-def edge_pair(fall, rise):
-    return {1: C.EdgeResult(outputs={"Y": (False, fall, 10e-12)}, energy=1e-15),
-            0: C.EdgeResult(outputs={"Y": (True, rise, 20e-12)}, energy=2e-15)}
+def edge_pair(fall, rise, positive=False):
+    """Y falls on the input rise, or rises where positive."""
+    falling, rising = (False, fall, 10e-12), (True, rise, 20e-12)
+    first, second = (rising, falling) if positive else (falling, rising)
+    return {1: C.EdgeResult(outputs={"Y": first}, energy=1e-15),
+            0: C.EdgeResult(outputs={"Y": second}, energy=2e-15)}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -666,7 +695,7 @@ def test_tables_take_the_slowest_state_per_point():
         (("A", slow), 0.1, 0.02): edge_pair(150e-12, 170e-12),
         (("A", fast), 0.1, 0.02): edge_pair(160e-12, 160e-12),
     }
-    arcs = {("A", "Y"): {"sense": "negative_unate", "sides": [fast, slow], "hold": ()}}
+    arcs = {("A", "Y"): {"sense": "negative_unate", "sides": [fast, slow], "holds": [fast, slow]}}
     view = C.build_tables(cell, C.CORNERS["ss"], arcs, {"A": ([0.1], [0.01, 0.02])}, grid, {},
                           {"A": [(1e-15, 1e-15)], "B": [(1e-15, 1e-15)]}, {(a, b): 1e-9 for a in (0, 1) for b in (0, 1)},
                           logic.states(["A", "B"]))

@@ -218,7 +218,6 @@ def characterised():
     return sorted(name for name, record in registry.load().items() if record.liberty)
 
 
-@pytest.mark.xfail(strict=True, reason="release1:liberty:hold_groups: one hold group per arc, in one side state")
 @pytest.mark.parametrize("name", characterised())
 def test_least_delay_is_the_fastest_side_state(tmp_path, name):
     assert (NETLISTS / f"{name}.spice").is_file(), "run make first: the extracted netlists are built by it"

@@ -545,7 +545,9 @@ def test_model_conditions_are_those_of_the_sta_sdf(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     written = sdf_paths(sdf.read_text())
     model = model_paths(MIRROR.read_text())
-    assert len([key for key in written if key[2]]) == 6
+    # one path for each side state that switches the output: four of S and
+    # two of CO for each of the three inputs
+    assert len([key for key in written if key[2]]) == 3 * (4 + 2)
     assert written.keys() == model.keys()
     assert written.keys() != model_paths(without_conditions(tmp_path / "no_if").read_text()).keys()
 
@@ -587,13 +589,15 @@ def simulate(folder, model, sdf=None):
 def test_conditional_path_acts_without_sdf(tmp_path):
     model = model_paths(MIRROR.read_text())
     conditional = model["A", "CO", "B == 1'b1 && CI == 1'b0"]
+    other = model["A", "CO", "B == 1'b0 && CI == 1'b1"]
     default = model["A", "CO", ""]
     assert conditional[0] < default[0] and conditional[1] < default[1]
+    assert other != conditional and other[0] < default[0] and other[1] < default[1]
 
     # Icarus takes the least delay of the paths that are enabled.
     delays, _ = simulate(tmp_path / "model", MIRROR)
     assert (delays["rise", "B=1 CI=0"], delays["fall", "B=1 CI=0"]) == conditional
-    assert (delays["rise", "B=0 CI=1"], delays["fall", "B=0 CI=1"]) == default
+    assert (delays["rise", "B=0 CI=1"], delays["fall", "B=0 CI=1"]) == other
 
     delays, _ = simulate(tmp_path / "no_if", without_conditions(tmp_path / "no_if_model"))
     assert (delays["rise", "B=1 CI=0"], delays["fall", "B=1 CI=0"]) == default
