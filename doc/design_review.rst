@@ -121,8 +121,8 @@ crash.
 
 A second reading of the design raised the four findings below. None of the parts they concern was built at the
 time, so each rule went into the Exsumma Specification (sections 7.1 and 8.6) and the part stayed on the pending
-list. The hold groups of R12 are now built, and the tt Liberty of both mirror cells has one for each arc, which the
-signoff arcs check simulates again. R11 and R12 were simulated with the decks in benches/probes (``make probes``,
+list. The hold groups of R12 are now built, and the tt Liberty of both mirror cells has one for each side state of
+each arc (R41), which the signoff arcs check simulates again. R11 and R12 were simulated with the decks in benches/probes (``make probes``,
 ngspice at tt, with the kit's schematic netlists for the drives and loads), and both held. The figures below are
 from ``make probes`` on 2026-12-19, with cells/exs_fa_mirror_1 as of commit acf8c01. The CO_N-output core of R11 is
 written by make from the exs_fa_mirror_1 CDL, less its CO inverter. R10 and R13 were not simulated, because they
@@ -155,7 +155,7 @@ need exs_fa_tg_1, which is not drawn yet.
        another side state.
      - side_states.sp, extracted exs_fa_mirror_1: S rises 109.1 ps after CI with A = B = 0, and 189.8 ps after
        CI with A = 1, B = 0. S falls 185.8 ps and 191.4 ps after CI in the same two states.
-     - A second timing group per arc in the fastest side state, at tt (section 7.1, as changed by R18).
+     - Timing groups for the fast side states, at tt (section 7.1, as changed by R18 and R41).
    * - R13
      - Five copies of exs_fa_tg_1 on one input drive all pass their output loads back to it, so the FO4 copy
        sees the drive slowed by all 124 inverters.
@@ -391,7 +391,7 @@ the sweep of 2026-12-20 on the schematic (cells/exs_fa_con_n_1/sweep.rst) unless
 
 A review of three landings read the pending list, the documents and the code against the project's rules and found
 the rows, statements and code below. R29 to R32 belong to the plan's review of the tristate pair, whose parts are
-not built yet, and join this table with them. Each row below names the test that covers it, or the check of signoff
+not built yet, and join this table with them. R41 came later, from OpenSTA's least delays set against ngspice. Each row below names the test that covers it, or the check of signoff
 where signoff makes the check.
 
 .. list-table::
@@ -479,3 +479,8 @@ where signoff makes the check.
      - tests/test_sweep.py (test_bare_name_in_place_of_a_list_refused, test_unreadable_limits_fail_the_rules,
        test_unreadable_limits_fail_the_command_line, test_ci_fingers_differing_in_one_polarity_refused_by_settings,
        test_ci_wider_in_one_polarity_not_drawn), tests/test_block.py (test_report_without_run_refused).
+   * - R41
+     - One hold group per arc left OpenSTA's least delay up to 155 ps above the fastest side state.
+     - high
+     - A hold group for each switching side state, with its own sense (section 7.1).
+     - tests/test_holds.py (test_least_delay_is_the_fastest_side_state).

@@ -621,9 +621,12 @@ allows at that point. The further rules are listed below.
 ===================  ==========================================================================================
 Case                 Rule
 ===================  ==========================================================================================
-Hold paths           At the typical corner every arc has a second timing group with its own ``when``, tabulated
-                     in the fastest side state with the other output unloaded, so that hold analysis is not
-                     optimistic. It may use a coarser load axis, and it is not built at the slow corner.
+Hold paths           At the typical corner every arc has one more timing group for each side state in which the
+                     input switches the output, with that state as its ``when`` and the state's own sense,
+                     tabulated with the other output unloaded. At every point of these tables and for each pair
+                     of input and output edges, the least delay over an arc's groups is then that of the fastest
+                     side state, so that hold analysis is not optimistic. They use a coarser load axis, and they
+                     are not built at the slow corner.
 Loaded carry         The carry output of exs_fa_con_n_1 (CO_N) and of exs_fa_cin_n_1 (CO) also gates the sum
                      stage, so each S table carries ``related_output_pin`` and a single point on the index
                      ``related_out_total_output_net_capacitance``: the carry at its max_capacitance in the slow
@@ -634,6 +637,15 @@ Pass-through load    Pin capacitance is published as signoff measures it, with e
                      load. exs_fa_tg_1 passes its output load back to its inputs, so a small max_capacitance on
                      its outputs bounds that load, and the flow buffers every hop that exceeds it.
 ===================  ==========================================================================================
+
+``exsumma.holds`` compares the hold rule with ngspice. It reads the tt Liberty in OpenSTA with one instance of a
+cell, the input transition and load of a table point on every pin, and takes the arrival of ``report_checks
+-path_delay min -unconstrained`` for each pair of input and output edges, with no case analysis. It sets that
+against the least delay over the side states in ngspice on the extracted netlist, with both outputs at the load,
+and allows 5% or 2 ps. A test runs it on every characterised cell at 0.0186 ns and at 2.5074 ns, both at 0.001 pF.
+All 72 pairs of edges of exs_fa_mirror_1 and exs_fa_mirror_2 pass, the furthest 3.1 ps (0.5%) above ngspice, CI
+fall to S rise of exs_fa_mirror_1 at 2.5074 ns (``python -m exsumma.holds`` on the project machine, 2026-12-21, with
+the tt Liberty of commit 9ac9ee6).
 
 The loaded-carry rule applies to exs_fa_con_n_1 and exs_fa_cin_n_1, which are drawn but not characterised yet, and
 the pass-through rule to exs_fa_tg_1, which is not drawn yet. exs_fa_mirror_1 and exs_fa_mirror_2 buffer both of
@@ -656,7 +668,6 @@ Load (pF)                  0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3
 Hold table load (pF)       0.001, 0.0648, 0.3
 Ranking points             0.0186 ns and 2.5074 ns at 0.001 pF and 0.3 pF, and 0.3294 ns at 0.0648 pF
 Ranking margin             5% of the slowest delay at the point, or 1 ps where that is more
-Hold ranking point         0.3294 ns, 0.0648 pF
 Pin capacitance point      0.0966 ns, every output at 0.001 pF
 Maximum time step          10 ps, or 200 ps/pF times the heaviest load where that is longer
 Settling time              (0.5 ns + 40 ns/pF times the load) after each ramp, 1.8 times that at ss
@@ -675,9 +686,9 @@ d6f8e29, with the characteriser as it was before that commit). In every full add
 12 pairs of input and state is the slowest somewhere on the ranking points, so the ranking keeps all of them (the
 runs are in section 10.1). A state that is slowest only between ranking points and more than the margin faster at
 every one of them is not tabulated, and a test holds this case as a known miss. Added points are shared by every
-tabulated state of an input, so that its tables keep one pair of axes. At tt the state with the least sum of rise
-and fall delay at the hold ranking point is tabulated a second time, with the other output unloaded, for the hold
-group. A tie is settled by the order of the side states, with the lowest binary value first.
+tabulated state of an input, so that its tables keep one pair of axes. At tt every side state that switches an
+output is tabulated once more for that output's hold group, on the hold table loads with the other output unloaded.
+A tie is settled by the order of the side states, with the lowest binary value first.
 
 The pin capacitance and ranking runs are table points as well, and are not run again. The time step grows with
 the load because the output edges at 0.3 pF last nanoseconds. Against the runs at a 10 ps step throughout, the
@@ -968,7 +979,9 @@ kept all 12 side states of both cells at both corners, so it saved no run, and t
 probe and capacitance runs, which are now table points. The saving came from the cost of a run, which fell by
 47% at tt and 60% at ss with the longer time step at heavy loads, the saved probes and the shared processes. In
 the run on 2c98f5d, before the processes were shared, characterisation took 472 s for the two cells and the whole
-CI run 2,582 s.
+CI run 2,582 s. Since commit 9ac9ee6 the hold groups take every side state (section 7.1), which adds 252 runs to a
+full adder at tt: in runs of ``make`` on the project machine on 2026-12-21, tt took 1,122 and 1,114 runs in 39.1 s
+and 46.4 s for exs_fa_mirror_1 and exs_fa_mirror_2, against 870 and 862 runs in 38.0 s and 40.3 s before.
 
 The wall time of each CI step of the run is given below, with the projection for the five cells of Release 1
 and the eleven of Release 2. The tests and the sign-off run are inside ``make check``. Characterisation is
