@@ -78,8 +78,19 @@ FATAL = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|could 
                    r"unknown subckt|singular matrix|simulation interrupted", re.IGNORECASE | re.MULTILINE)
 
 
+# the brief's tolerance of a table entry against a simulation: 5% of the
+# simulated value, or 2 ps where that is more
+TOLERANCE_SHARE   = 0.05
+TOLERANCE_SECONDS = 2e-12
+
+
 class CharacteriseError(Exception):
     pass
+
+
+def tolerance(reference):
+    """Allowed distance in s of a table entry from a simulated delay or transition."""
+    return max(TOLERANCE_SHARE * abs(reference), TOLERANCE_SECONDS)
 
 
 # ----------------------------------------------------------------------------

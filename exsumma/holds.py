@@ -21,10 +21,6 @@ from exsumma import registry
 # table points (ns, pF) where the check runs, on the hold tables' grid
 POINTS = ((0.0186, 0.001), (2.5074, 0.001))
 
-# the brief's tolerance: 5% of the simulated delay, or 2 ps where that is more
-SHARE   = 0.05
-SECONDS = 2e-12
-
 STA_TIMEOUT = 300
 
 
@@ -55,7 +51,7 @@ class Row:
 
     @property
     def allowed(self):
-        return max(SHARE * abs(self.spice), SECONDS)
+        return C.tolerance(self.spice)
 
     @property
     def passes(self):
@@ -265,8 +261,8 @@ def main(argv=None):
     for row in rows:
         print(row.text())
     misses = [row for row in rows if not row.passes]
-    print(f"holds: {len(rows) - len(misses)} of {len(rows)} pairs of edges within {SHARE:.0%} or "
-          f"{SECONDS * 1e12:g} ps of the fastest side state")
+    print(f"holds: {len(rows) - len(misses)} of {len(rows)} pairs of edges within {C.TOLERANCE_SHARE:.0%} or "
+          f"{C.TOLERANCE_SECONDS * 1e12:g} ps of the fastest side state")
     return 1 if misses else 0
 
 

@@ -657,6 +657,68 @@ def test_table_entry_against_half_step(tmp_path, slew, load):
 
 
 # ----------------------------------------------------------------------------
+# Time step at the lightest load
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference, value, passes", [
+    (100e-12, 104.99e-12, True), (100e-12, 105.01e-12, False), (100e-12, 94.99e-12, False),
+    (20e-12, 21.99e-12, True), (20e-12, 22.01e-12, False), (20e-12, 17.99e-12, False),
+])
+def test_tolerance_just_past_each_limit(reference, value, passes):
+    assert (abs(value - reference) <= C.tolerance(reference)) is passes
+
+
+LIGHT_CELL  = "exs_fa_mirror_2"
+LIGHT_SIDES = ((("A", 0), ("B", 1)), (("A", 1), ("B", 0)))
+LIGHT_POINT = (Decimal("0.0186"), Decimal("0.001"))     # ns, pF
+
+
+def light_load_entries(folder, scale):
+    """CI to CO rise and fall of the slowest side state at the light point, each as (delay, transition) in s,
+    with the characteriser's step divided by scale."""
+    cell = C.read_cell(LIGHT_CELL, ROOT / "build" / "extracted", ROOT / "verilog", ROOT / "lef")
+    leakage = {C.key(values, cell): 0.0 for values in logic.states(cell.inputs)}
+    results = {}
+    for index, side in enumerate(LIGHT_SIDES):
+        slew, load = (float(value) for value in LIGHT_POINT)
+        run = C.ArcRun("CI", side, slew, (("CO", load), ("S", load)))
+        results[side] = C.arc_job(cell, C.CORNERS["tt"], [run], folder / f"{scale}_{index}", C.spiceinit(),
+                                  leakage, C.max_step(run) / scale)[0]
+    entries = {}
+    for rising in (True, False):
+        slowest = C.slowest([(side, C.timing(results[side], "CO", rising)[0]) for side in LIGHT_SIDES])
+        entries[rising] = C.timing(results[slowest], "CO", rising)
+    return entries
+
+
+@pytest.mark.xfail(strict=True, reason="release1:liberty:light_load_transitions: a 10 ps step at the lightest loads")
+def test_light_load_entry_against_finer_steps(tmp_path):
+    lib = ROOT / "lib" / "exsumma_tt_1p20V_25C.lib"
+    assert (ROOT / "build" / "extracted" / f"{LIGHT_CELL}.spice").is_file(), "run make first"
+    library = read_liberty(lib)
+    arc = next(arc for arc in default_arcs(library, library.child("cell", LIGHT_CELL))
+               if (arc.source, arc.sink) == ("CI", "CO"))
+    runs = {scale: light_load_entries(tmp_path, scale) for scale in (1, 2, 4)}
+
+    misses = []
+    for rising, names in ((True, ("cell_rise", "rise_transition")), (False, ("cell_fall", "fall_transition"))):
+        for column, name in enumerate(names):
+            table = read_table(arc.timing.children(name)[0], library)
+            entry = float(table.rows[table.indices[0].index(LIGHT_POINT[0])][table.indices[1].index(LIGHT_POINT[1])]) * 1e-9
+            at_step, half, quarter = (runs[scale][rising][column] for scale in (1, 2, 4))
+
+            # the table holds the run at the characteriser's step, which lies
+            # within the brief's tolerance of a run at a quarter of it, and
+            # halving the step moves it by a tenth of that at most
+            assert entry == pytest.approx(at_step, abs=0.005e-12), name
+            if abs(entry - quarter) > C.tolerance(quarter):
+                misses.append(f"{name}: {entry * 1e12:.2f} ps against {quarter * 1e12:.2f} ps at a quarter step")
+            if abs(at_step - half) > C.tolerance(half) / 10:
+                misses.append(f"{name}: {at_step * 1e12:.2f} ps against {half * 1e12:.2f} ps at half the step")
+    assert not misses, "; ".join(misses)
+
+
+# ----------------------------------------------------------------------------
 # Slowest side state at each table point
 # ----------------------------------------------------------------------------
 
