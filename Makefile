@@ -48,7 +48,8 @@ BLOCK_RTL := build/block/exs_demo.v
 BLOCK_CELLS := build/block/cells
 BLOCK     := build/block/results/ihp-sg13g2/exs_demo/base/6_final.odb
 
-.PHONY: all build views check test signoff reference results block-report probes convergence sweep clean FORCE
+.PHONY: all build views check test signoff reference results block-report probes convergence liberty-convergence \
+        sweep clean FORCE
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -193,6 +194,21 @@ CORNER ?= tt
 
 convergence: $(EXTRACTED) $(KIT_EXTRACTED) $(BENCH_STAMP) | $(SETUP)
 	$(PYTHON) -m exsumma.convergence --corner $(CORNER) --work build/convergence/$(CORNER)
+
+# Both corners characterised again at half the time step, in a work folder of
+# their own, and every delay and transition entry set against the library's
+LIB_HALF := build/convergence/lib
+
+liberty-convergence: $(LIB_TT) $(LIB_SS) | $(SETUP)
+	@mkdir -p $(LIB_HALF)
+	$(PYTHON) -m exsumma.characterise --corner tt --step-scale 0.5 --work build/convergence/characterise \
+	    --out $(LIB_HALF)/tt.lib --report $(LIB_HALF)/tt.runs $(TIMED)
+	$(PYTHON) -m exsumma.characterise --corner ss --step-scale 0.5 --work build/convergence/characterise \
+	    --out $(LIB_HALF)/ss.lib --report $(LIB_HALF)/ss.runs $(TIMED)
+	status=0; \
+	$(PYTHON) -m exsumma.convergence --liberty $(LIB_TT) $(LIB_HALF)/tt.lib || status=1; \
+	$(PYTHON) -m exsumma.convergence --liberty $(LIB_SS) $(LIB_HALF)/ss.lib || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Sizing sweeps of the mirror adders and the alternating pair, outside CI

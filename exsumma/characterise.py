@@ -57,8 +57,10 @@ CAP_SLEW = 0.0966
 # a straight ramp whose 20% to 80% part takes the slew
 RAMP_SHARE = 0.6
 
-MAX_STEP     = 10e-12
-STEP_PER_CAP = 200e-12 / 1e-12
+# The output edges last about 20 ps at the lightest load and nanoseconds at
+# the heaviest, so the maximum time step grows with the load from 2.5 ps.
+MIN_STEP     = 2.5e-12
+STEP_PER_CAP = 150e-12 / 1e-12
 RAMP_START = 0.1e-9
 
 # settling time after a ramp, scaled by the corner's factor
@@ -195,10 +197,10 @@ def windows(run, corner):
     return rise, fall, fall + run.ramp + wait
 
 
-def max_step(run):
-    """10 ps, or longer in proportion to the heaviest load, whose edges last nanoseconds."""
+def max_step(run, scale=1.0):
+    """2.5 ps, or longer in proportion to the heaviest load, times scale."""
     heaviest = max(load for _, load in run.loads)
-    return max(MAX_STEP, STEP_PER_CAP * heaviest * 1e-12)
+    return scale * max(MIN_STEP, STEP_PER_CAP * heaviest * 1e-12)
 
 
 def arc_deck(cell, corner, runs, step=None):
@@ -501,7 +503,9 @@ def quadratic(xs, ys, x):
 # One cell at one corner
 # ----------------------------------------------------------------------------
 
-def characterise_cell(cell, corner, pool):
+def characterise_cell(cell, corner, pool, step_scale=1.0):
+    """Tables of one cell at one corner. A step_scale other than 1 multiplies
+    every run's maximum time step, for convergence runs only."""
     init = pool.init
 
     # leakage per input state
@@ -519,7 +523,8 @@ def characterise_cell(cell, corner, pool):
         decks = sorted((sorted(indices, key=lambda index: runs[index].slew) for indices in decks.values()),
                        key=lambda indices: -sum(windows(runs[index], corner)[2] for index in indices))
         done = pool.map(stage, lambda indices, folder: arc_job(cell, corner, [runs[index] for index in indices],
-                                                              folder, init, leakage), decks)
+                                                              folder, init, leakage,
+                                                              max_step(runs[indices[0]], step_scale)), decks)
         results = [None] * len(runs)
         for indices, batch in zip(decks, done):
             for index, result in zip(indices, batch):
@@ -707,8 +712,12 @@ def main(argv=None):
     parser.add_argument("--work", default="build/characterise")
     parser.add_argument("--report", help="run count and wall time per cell")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="multiply every maximum time step, for convergence runs (default: 1)")
     options = parser.parse_args(argv)
     corner = CORNERS[options.corner]
+    if not options.step_scale > 0:
+        parser.error("--step-scale must be above 0")
 
     try:
         if len(set(options.cells)) != len(options.cells):
@@ -719,7 +728,7 @@ def main(argv=None):
         for cell in cells:
             pool = Pool(Path(options.work) / corner.name / cell.name, options.jobs, init)
             started = time.monotonic()
-            views.append(characterise_cell(cell, corner, pool))
+            views.append(characterise_cell(cell, corner, pool, options.step_scale))
             rows.append((cell.name, pool.count, pool.runs, time.monotonic() - started, pool.states))
         text = liberty.library(corner, views)
     except CharacteriseError as error:

@@ -627,8 +627,8 @@ def meas_deck(side, slew, load, step):
     ]) + "\n"
 
 
-# the specify block's entry, and one at the heaviest load, where the run's
-# time step is six times as long
+# the specify block's entry, and one at the heaviest load, where the
+# characteriser's time step is longest
 @pytest.mark.parametrize("slew, load", [(INPUT_TRANSITION, OUTPUT_LOAD), (Decimal("0.0966"), Decimal("0.3"))])
 def test_table_entry_against_half_step(tmp_path, slew, load):
     assert LIB_TT.is_file() and NETLIST.is_file(), "run make first: the tt Liberty and the netlist are built by it"
@@ -645,7 +645,8 @@ def test_table_entry_against_half_step(tmp_path, slew, load):
         folder = tmp_path / "_".join(f"{name}{value}" for name, value in side)
         folder.mkdir()
         (folder / ".spiceinit").write_text(C.spiceinit())
-        (folder / "deck.sp").write_text(meas_deck(side, slew, load, f"{C.MAX_STEP / 2:.3e}"))
+        step = C.max_step(C.ArcRun("CI", side, slew, (("CO", load), ("S", load)))) / 2
+        (folder / "deck.sp").write_text(meas_deck(side, slew, load, f"{step:.3e}"))
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
         match = re.search(r"^rise\s*=\s*(\S+)", done.stdout, re.M)
@@ -691,7 +692,6 @@ def light_load_entries(folder, scale):
     return entries
 
 
-@pytest.mark.xfail(strict=True, reason="release1:liberty:light_load_transitions: a 10 ps step at the lightest loads")
 def test_light_load_entry_against_finer_steps(tmp_path):
     lib = ROOT / "lib" / "exsumma_tt_1p20V_25C.lib"
     assert (ROOT / "build" / "extracted" / f"{LIGHT_CELL}.spice").is_file(), "run make first"

@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_convergence.py  delay change between a step and half of it
+# test_convergence.py  delay and table changes between a step and half of it
 # ----------------------------------------------------------------------------
 
 import math
+from decimal import Decimal
+from pathlib import Path
 
 import pytest
 
-from exsumma import convergence
+from exsumma import convergence, verilog
 from exsumma.measure import MeasureError
 
 
@@ -98,3 +100,112 @@ def test_default_benches_follow_the_registry():
     assert convergence.default_benches() == [
         "chain32_alt", "fig2c_mirror_1", "fanout_mirror_1", "chain32_mirror_1", "fig2c_mirror_2", "fanout_mirror_2",
         "chain32_mirror_2", "fig2c_kit", "fanout_kit", "chain32_kit"]
+
+
+# ----------------------------------------------------------------------------
+# Liberty tables at a step and at half of it
+# ----------------------------------------------------------------------------
+
+TABLES = Path(__file__).resolve().parent / "cases" / "convergence" / "tables.lib"
+
+# cell_rise from A of exs_test_xor, default group, first row: 100 ps and 200 ps
+RISE_ROW = '"0.1, 0.2", \\'
+
+
+def library(tmp_path, name, old=None, new=None):
+    text = TABLES.read_text()
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return verilog.read_liberty(path)
+
+
+# a tenth of the tolerance is 0.5 ps at 100 ps (5%) and 0.2 ps at 20 ps (2 ps)
+@pytest.mark.parametrize("row, share", [
+    ('"0.10049, 0.2", \\', 0.098), ('"0.10051, 0.2", \\', 0.102),
+    ('"0.09951, 0.2", \\', 0.098), ('"0.09949, 0.2", \\', 0.102),
+])
+def test_table_change_just_past_a_tenth_of_the_tolerance(tmp_path, row, share):
+    changes = convergence.table_changes(library(tmp_path, "coarse.lib", RISE_ROW, row), library(tmp_path, "fine.lib"))
+    key = ("exs_test_xor", "Y", "A", "", "cell_rise", Decimal("0.0186"), Decimal("0.001"))
+    assert changes[key] == pytest.approx(share)
+    assert (max(changes.values()) <= convergence.TABLE_SHARE) is (share < 0.1)
+
+
+@pytest.mark.parametrize("value, share", [("0.0202", 0.1), ("0.02021", 0.105)])
+def test_transition_change_by_the_two_picoseconds(tmp_path, value, share):
+    # a 20 ps transition, where 5% is 1 ps and the tolerance 2 ps
+    coarse = library(tmp_path, "coarse.lib", '"0.02, 0.06", \\', f'"{value}, 0.06", \\')
+    changes = convergence.table_changes(coarse, library(tmp_path, "fine.lib"))
+    key = ("exs_test_xor", "Y", "A", "", "rise_transition", Decimal("0.0186"), Decimal("0.001"))
+    assert changes[key] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_table_change_in_either_file(tmp_path, order, capsys):
+    # 1 ps off in the when group and 2 ps off in the default group, in either file
+    moved = TABLES.read_text().replace('"0.08, 0.3, 1.2", \\', '"0.081, 0.3, 1.2", \\')
+    moved = moved.replace(RISE_ROW, '"0.102, 0.2", \\')
+    (tmp_path / "moved.lib").write_text(moved)
+    paths = [TABLES, tmp_path / "moved.lib"]
+    assert convergence.compare_liberty(*(paths[index] for index in order)) is False
+    delay = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("delay"))
+    assert "2.00 ps" in delay and delay.endswith("exs_test_xor A to Y cell_rise at 0.0186 ns, 0.001 pF")
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_table_in_one_file_only_fails(tmp_path, which):
+    # the when group's fall_transition is renamed away in one of the two
+    files = [library(tmp_path, "a.lib"), library(tmp_path, "b.lib", "fall_transition (delay_template_2x3)",
+                                                 "fall_power (delay_template_2x3)")]
+    files = files[::-1] if which else files
+    with pytest.raises(MeasureError, match="fall_transition is in one Liberty only"):
+        convergence.table_changes(*files)
+
+
+def test_added_point_in_one_file_is_passed_over(tmp_path):
+    # a bend point at 0.0576 ns in one file only; the grid points are compared
+    added = TABLES.read_text().replace(
+        'cell_rise (delay_template_2x2) {\n          index_1 ("0.0186, 0.0966");\n          index_2 ("0.001, 0.0234");\n'
+        '          values ( \\\n            "0.1, 0.2", \\\n            "0.11, 0.21" \\',
+        'cell_rise (delay_template_2x2) {\n          index_1 ("0.0186, 0.0576, 0.0966");\n'
+        '          index_2 ("0.001, 0.0234");\n          values ( \\\n            "0.1, 0.2", \\\n'
+        '            "0.105, 0.205", \\\n            "0.11, 0.21" \\')
+    assert added != TABLES.read_text()
+    (tmp_path / "added.lib").write_text(added)
+    changes = convergence.table_changes(verilog.read_liberty(tmp_path / "added.lib"), library(tmp_path, "plain.lib"))
+    assert len(changes) == 40 and max(changes.values()) == 0
+
+
+def test_grid_point_in_one_file_only_fails(tmp_path):
+    # the default cell_rise loses the load 0.0234 pF in one file
+    lost = TABLES.read_text().replace(
+        'cell_rise (delay_template_2x2) {\n          index_1 ("0.0186, 0.0966");\n          index_2 ("0.001, 0.0234");\n'
+        '          values ( \\\n            "0.1, 0.2", \\\n            "0.11, 0.21" \\',
+        'cell_rise (delay_template_2x2) {\n          index_1 ("0.0186, 0.0966");\n          index_2 ("0.001, 0.039");\n'
+        '          values ( \\\n            "0.1, 0.25", \\\n            "0.11, 0.26" \\')
+    assert lost != TABLES.read_text()
+    (tmp_path / "lost.lib").write_text(lost)
+    with pytest.raises(MeasureError, match="is a grid point of one Liberty only"):
+        convergence.table_changes(verilog.read_liberty(tmp_path / "lost.lib"), library(tmp_path, "plain.lib"))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the Liberty"),
+    ("library (exs_test_empty) {\n}\n", "holds no delay or transition table"),
+    ("library (exs_test_broken) {\n  cell (x) {\n", ""),
+])
+def test_missing_or_garbled_liberty_fails(tmp_path, capsys, text, message):
+    path = tmp_path / "other.lib"
+    if text is not None:
+        path.write_text(text)
+    assert convergence.main(["--liberty", str(TABLES), str(path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_liberty_comparison_runs_no_bench(capsys):
+    with pytest.raises(SystemExit):
+        convergence.main(["--liberty", str(TABLES), str(TABLES), "fig2c_kit"])
+    assert "--liberty runs no bench" in capsys.readouterr().err

@@ -178,18 +178,41 @@ def test_state_slowest_only_between_ranking_points(monkeypatch):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("load, step", [
-    (0.001, 10e-12), (0.05, 10e-12), (0.0501, 10.02e-12), (0.3, 60e-12),
+    (0.001, 2.5e-12), (0.0166, 2.5e-12), (0.0168, 2.52e-12), (0.0234, 3.51e-12), (0.3, 45e-12),
 ])
 def test_step_grows_with_the_heaviest_load(load, step):
-    run = C.ArcRun("A", X, 0.1, (("CO", 0.001), ("S", load)))
-    assert C.max_step(run) == pytest.approx(step)
+    for loads in ((("CO", 0.001), ("S", load)), (("CO", load), ("S", 0.001))):
+        run = C.ArcRun("A", X, 0.1, loads)
+        assert C.max_step(run) == pytest.approx(step)
+        assert C.max_step(run, 0.5) == pytest.approx(step / 2)
+
+
+def test_step_scale_reaches_every_deck(monkeypatch):
+    fake_runs(monkeypatch, crossing)
+    steps = []
+    faked = C.arc_job
+
+    def arc_job(cell, corner, runs, folder, init, leakage, step=None):
+        steps.append((runs[0], step))
+        return faked(cell, corner, runs, folder, init, leakage, step)
+
+    monkeypatch.setattr(C, "arc_job", arc_job)
+    C.characterise_cell(adder(), C.CORNERS["tt"], Pool(), 0.25)
+    assert steps and all(step == pytest.approx(C.max_step(run) / 4) for run, step in steps)
+
+
+@pytest.mark.parametrize("scale", ["0", "-0.5", "half"])
+def test_step_scale_garbled_fails(scale, capsys):
+    with pytest.raises(SystemExit):
+        C.main(["exs_fa_mirror_1", "--corner", "tt", "--out", "none.lib", "--step-scale", scale])
+    assert "step-scale" in capsys.readouterr().err
 
 
 def test_step_written_into_the_deck():
     cell = adder()
     run = C.ArcRun("A", X, 0.1, (("CO", 0.3), ("S", 0.3)))
     deck, _, stops = C.arc_deck(cell, C.CORNERS["tt"], [run])
-    assert f"tran 1p {stops[0]:.6e} 0 6.000e-11" in deck
+    assert f"tran 1p {stops[0]:.6e} 0 4.500e-11" in deck
     deck, _, _ = C.arc_deck(cell, C.CORNERS["tt"], [run], 5e-12)
     assert " 0 5.000e-12\n" in deck
 
@@ -206,7 +229,7 @@ def test_later_runs_set_their_ramps_and_reset():
     rise, fall, stop = C.windows(runs[1], corner)
     assert f"alterparam rise_stop={rise + runs[1].ramp:.6e}" in lines
     assert f"alterparam fall_start={fall:.6e}" in lines
-    assert lines.index("reset") < lines.index(f"tran 1p {stop:.6e} 0 1.000e-11") < lines.index(
+    assert lines.index("reset") < lines.index(f"tran 1p {stop:.6e} 0 2.500e-12") < lines.index(
         "wrdata wave_1.txt v(a) v(b) v(ci) v(co) v(s) i(vsupply) i(va)")
     assert stops == [C.windows(run, corner)[2] for run in runs]
     assert lines[1] == f".param rise_start={rise:.6e} rise_stop={rise + runs[0].ramp:.6e} " \
@@ -240,7 +263,7 @@ def test_missing_waveform_of_a_later_run(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_run_report_by_hand(tmp_path, monkeypatch):
-    def characterise_cell(cell, corner, pool):
+    def characterise_cell(cell, corner, pool, step_scale=1.0):
         pool.count, pool.runs, pool.states = 234, 870, (12, 12)
         return cell
 

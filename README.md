@@ -43,6 +43,7 @@ make check
 | `make views` | Copies the built LEF, Liberty, Verilog, bench decks and signoff entries over the committed files in lef/, lib/, verilog/, benches/ and signoff/cells.toml, after a change |
 | `make probes`| Runs the probe decks of the design review in build/probes                                                                |
 | `make convergence` | Runs every Fig. 2c, fan-out and 32-bit chain bench at its time step and at half of it, outside CI, at tt or with `CORNER=ss` at ss |
+| `make liberty-convergence` | Characterises both corners again at half the time step into build/convergence/lib, outside CI, and sets every delay and transition entry against the library's. It fails where an entry moves by more than a tenth of the tolerance of 5% or 2 ps |
 | `make results RUN="..."` | Writes doc/bench_results.rst and the carry swing plots from the report.json and the bench logs of the last signoff run, which RUN names |
 | `make block-report RUN="..."` | Writes doc/exs_demo.rst and the placement picture from the last flow run of exs_demo, which RUN names |
 | `make sweep` | Runs the sizing sweeps of the mirror adders and of the alternating pair on their schematics and then a few of their points again on extracted layout, outside CI, and writes sweep.rst and extracted.rst in cells/exs_fa_mirror_1, cells/exs_fa_mirror_2 and cells/exs_fa_con_n_1. One cell's sweep runs alone with `python -m exsumma.sweep --cell CELL`, and a sweep cut short resumes from the runs it finished |
