@@ -643,9 +643,9 @@ cell, the input transition and load of a table point on every pin, and takes the
 -path_delay min -unconstrained`` for each pair of input and output edges, with no case analysis. It sets that
 against the least delay over the side states in ngspice on the extracted netlist, with both outputs at the load,
 and allows 5% or 2 ps. A test runs it on every characterised cell at 0.0186 ns and at 2.5074 ns, both at 0.001 pF.
-All 72 pairs of edges of exs_fa_mirror_1 and exs_fa_mirror_2 pass, the furthest 3.1 ps (0.5%) above ngspice, CI
+All 72 pairs of edges of exs_fa_mirror_1 and exs_fa_mirror_2 pass, the furthest 3.0 ps (0.5%) above ngspice, CI
 fall to S rise of exs_fa_mirror_1 at 2.5074 ns (``python -m exsumma.holds`` on the project machine, 2026-12-21, with
-the tt Liberty of commit 9ac9ee6).
+the tt Liberty of commit 83781cb).
 
 The loaded-carry rule applies to exs_fa_con_n_1 and exs_fa_cin_n_1, which are drawn but not characterised yet, and
 the pass-through rule to exs_fa_tg_1, which is not drawn yet. exs_fa_mirror_1 and exs_fa_mirror_2 buffer both of
@@ -669,7 +669,7 @@ Hold table load (pF)       0.001, 0.0648, 0.3
 Ranking points             0.0186 ns and 2.5074 ns at 0.001 pF and 0.3 pF, and 0.3294 ns at 0.0648 pF
 Ranking margin             5% of the slowest delay at the point, or 1 ps where that is more
 Pin capacitance point      0.0966 ns, every output at 0.001 pF
-Maximum time step          10 ps, or 200 ps/pF times the heaviest load where that is longer
+Maximum time step          2.5 ps, or 150 ps/pF times the heaviest load where that is longer
 Settling time              (0.5 ns + 40 ns/pF times the load) after each ramp, 1.8 times that at ss
 Added points               at most two per axis, where the quadratic through three neighbours leaves the
                            straight line by more than 2.5% and 1 ps at an interval's midpoint
@@ -690,12 +690,19 @@ tabulated state of an input, so that its tables keep one pair of axes. At tt eve
 output is tabulated once more for that output's hold group, on the hold table loads with the other output unloaded.
 A tie is settled by the order of the side states, with the lowest binary value first.
 
-The pin capacitance and ranking runs are table points as well, and are not run again. The time step grows with
-the load because the output edges at 0.3 pF last nanoseconds. Against the runs at a 10 ps step throughout, the
-tables of exs_fa_mirror_1 moved by at most 0.39% (5.1 ps) in delay, 0.11% (1.7 ps) in transition and 0.46 fJ
-in energy at both corners, apart from one energy entry of the tt S rise from CI at 0.4851 ns and 0.3 pF, where the
-slowest state changed between two states of nearly equal delay (runs of 2026-12-21 on the project machine, on
-the extracted netlist of commit 6344692). Each run keeps only the probed vectors, which shortens it.
+The pin capacitance and ranking runs are table points as well, and are not run again. The output edges last
+about 20 ps at the lightest load and nanoseconds at 0.3 pF, so the time step starts at 2.5 ps and grows with the
+load. The rule is that halving every step moves no delay or transition entry by more than a tenth of the
+tolerance of 5% or 2 ps. ``make liberty-convergence`` tries it by characterising both corners again at half the
+step and setting every such entry against the library's. In its runs on exs_fa_mirror_1 and exs_fa_mirror_2 the
+largest change of a delay was 0.066 of the tolerance at tt (2.67 ps, 0.33%, B to S fall of exs_fa_mirror_2 in state
+A=0 CI=1 at 0.0186 ns and 0.3 pF) and 0.035 at ss, and that of a transition 0.052 at tt (0.10 ps at 0.001 pF) and
+0.033 at ss. These are runs of ``python -m exsumma.characterise --step-scale 0.5`` and ``python -m
+exsumma.convergence --liberty``, as the target runs them, on the project machine on 2026-12-21, with the
+characteriser of commit 83781cb. A test holds one light-load entry, the CO rise transition of exs_fa_mirror_2 from
+CI at 0.0186 ns and 0.001 pF, within the tolerance of a run at a quarter of the step and within a tenth of it of a
+run at half the step. The entry is 19.81 ps, against 19.78 ps at half the step and 19.75 ps at a quarter. Each run
+keeps only the probed vectors, which shortens it.
 
 The runs that share an input, a side state and loads go into one ngspice process, in order of slew. The ramp times
 are parameters of the deck, and each later run sets them with ``alterparam`` and starts again from ``reset``, so
@@ -981,7 +988,10 @@ probe and capacitance runs, which are now table points. The saving came from the
 the run on 2c98f5d, before the processes were shared, characterisation took 472 s for the two cells and the whole
 CI run 2,582 s. Since commit 9ac9ee6 the hold groups take every side state (section 7.1), which adds 252 runs to a
 full adder at tt: in runs of ``make`` on the project machine on 2026-12-21, tt took 1,122 and 1,114 runs in 39.1 s
-and 46.4 s for exs_fa_mirror_1 and exs_fa_mirror_2, against 870 and 862 runs in 38.0 s and 40.3 s before.
+and 46.4 s for exs_fa_mirror_1 and exs_fa_mirror_2, against 870 and 862 runs in 38.0 s and 40.3 s before. The
+time step of section 7.2, since commit 83781cb, about doubles the wall time: in runs of ``make`` on the same day,
+tt took 74.8 s and 72.4 s and ss 64.5 s and 80.0 s for the two cells, against 39.1 s, 46.4 s, 35.4 s and 40.2 s
+with the step before.
 
 The wall time of each CI step of the run is given below, with the projection for the five cells of Release 1
 and the eleven of Release 2. The tests and the sign-off run are inside ``make check``. Characterisation is

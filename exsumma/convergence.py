@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# convergence.py  bench delays and Liberty tables at a time step and at half of it
+# convergence.py  bench and Liberty figures at two time steps
 # ----------------------------------------------------------------------------
 
 import argparse

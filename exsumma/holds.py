@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
-# holds.py  least delays of the tt Liberty against the fastest side state
+# holds.py  least delays of the tt Liberty against ngspice
 # ----------------------------------------------------------------------------
-#
-# A hold check takes the least delay that OpenSTA finds over the timing groups
-# of an arc, with no case analysis. For every pair of input and output edges
-# this compares that delay with the fastest side state in ngspice, on the
-# netlist that signoff extract writes, at given table points.
 
 import argparse
 import os

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_convergence.py  delay and table changes between a step and half of it
+# test_convergence.py  delay and table changes at half the step
 # ----------------------------------------------------------------------------
 
 import math

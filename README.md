@@ -82,7 +82,7 @@ The repository is organised as follows.
 | Path            | Contents                                                                    |
 | --------------- | --------------------------------------------------------------------------- |
 | cells/CELL/     | Schematic (CELL.cdl), layout recipe (layout.py) and registry record (cell.toml) of one cell, and the sizing sweep tables (sweep.rst, extracted.rst) where the cell has them |
-| exsumma/        | Python package: cell registry, cell template, layout generator, mirror adder recipe (shared by the alternating pair), the pair's circuits, sizing sweep, characteriser and its Liberty writer, Verilog specify writer, bench generator, bench figures, chain verdict, kit reference rows, time-step convergence runs, result tables and the block's RTL and report |
+| exsumma/        | Python package: cell registry, cell template, layout generator, mirror adder recipe (shared by the alternating pair), the pair's circuits, sizing sweep, characteriser and its Liberty writer, Verilog specify writer, bench generator, bench figures, chain verdict, kit reference rows, the check of the tt Liberty's least delays against ngspice, time-step convergence runs of the benches and the Liberty, result tables and the block's RTL and report |
 | lef/            | Committed LEF views, the site LEF and the Magic script that writes the LEF  |
 | lib/            | Committed Liberty of the library at tt and ss                               |
 | verilog/        | Verilog models of the cells, with specify blocks from the tt Liberty        |
