@@ -391,7 +391,7 @@ the sweep of 2026-12-20 on the schematic (cells/exs_fa_con_n_1/sweep.rst) unless
 
 A review of three landings read the pending list, the documents and the code against the project's rules and found
 the rows, statements and code below. R29 to R32 belong to the plan's review of the tristate pair, whose parts are
-not built yet, and join this table with them. R41 and R42 came later, from the tt Liberty set against ngspice. Each row below names the test that covers it, or the check of signoff
+not built yet, and join this table with them. R41 to R43 came from later checks. Each row below names the test that covers it, or the check of signoff
 where signoff makes the check.
 
 .. list-table::
@@ -489,3 +489,9 @@ where signoff makes the check.
      - low
      - The step starts at 2.5 ps, and halving it moves no entry over a tenth of the tolerance (section 7.2).
      - tests/test_characterise.py (test_light_load_entry_against_finer_steps).
+   * - R43
+     - The fan-out bench of exs_fa_cin_n_1 was called merely unwritten, though the cell as drawn fails its FO64
+       swing row.
+     - low
+     - The pending row, specification section 5 and the README say so.
+     - No test (bench unwritten).

@@ -291,6 +291,8 @@ below the table.
 The benches are defined in section 8. The rows of exs_fa_mirror_1, exs_fa_mirror_2, the alternating chain and the
 kit reference are judged in every CI run. The rows of exs_fa_tg_1, which is not drawn yet, and the Fig. 2c and
 fan-out rows of exs_fa_con_n_1 and exs_fa_cin_n_1, whose benches are not written yet, stay on the pending list.
+exs_fa_cin_n_1 as drawn fails the swing row of the fan-out bench at FO64 at tt and ss, because its S output has no
+inverter.
 Every row of the kit reference is a stretch row in the limits, because signoff refuses a binding row on a bench that
 holds only kit cells. Instead, ``exsumma.reference`` judges in ``make check`` each kit row whose figure is binding
 for the library's cells on the same bench. These are the errors and swing_pct rows of the Fig. 2c and fan-out

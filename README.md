@@ -4,7 +4,7 @@ Exsumma is a full-adder cell library for the IHP SG13G2 process. The cells run a
 
 ## 1. Cells
 
-Release 1 contains the five cells below. Four of them are drawn. The alternating pair (exs_fa_con_n_1 and exs_fa_cin_n_1) passes signoff's drc, abutment, lvs, pex, lef and original items in the run that the Exsumma Specification gives in section 10, but it has no Liberty yet, so its liberty, logic and arcs items, its Fig. 2c and fan-out benches and its place in exs_demo are still open. exs_fa_tg_1 is not drawn. Every open check of every cell is listed on signoff/pending.
+Release 1 contains the five cells below. Four of them are drawn. The alternating pair (exs_fa_con_n_1 and exs_fa_cin_n_1) passes signoff's drc, abutment, lvs, pex, lef and original items in the run that the Exsumma Specification gives in section 10, but it has no Liberty yet, so its liberty, logic and arcs items, its Fig. 2c and fan-out benches and its place in exs_demo are still open, and exs_fa_cin_n_1 as drawn fails the fan-out swing row at FO64. exs_fa_tg_1 is not drawn. Every open check of every cell is listed on signoff/pending.
 
 | Cell            | Drawn | Liberty |
 | --------------- | ----- | ------- |
