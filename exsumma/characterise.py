@@ -80,7 +80,7 @@ FATAL = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|could 
                    r"unknown subckt|singular matrix|simulation interrupted", re.IGNORECASE | re.MULTILINE)
 
 
-# the brief's tolerance of a table entry against a simulation: 5% of the
+# table tolerance against a simulation, that of the arcs check: 5% of the
 # simulated value, or 2 ps where that is more
 TOLERANCE_SHARE   = 0.05
 TOLERANCE_SECONDS = 2e-12

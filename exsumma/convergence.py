@@ -19,7 +19,7 @@ from exsumma.sweep import measured
 
 LIMIT = 0.01
 
-# a Liberty entry may move by this share of the brief's tolerance when the
+# share of the table tolerance by which a Liberty entry may move when the
 # time step is halved
 TABLE_SHARE = 0.1
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -84,7 +84,7 @@ def timing_tables(library):
 
 def table_changes(coarse, fine):
     """Change of each entry that both Liberty trees hold at the same index
-    values, as a share of the brief's tolerance at the finer run. The runs may
+    values, as a share of the table tolerance at the finer run. The runs may
     add different points where a table bends sharply, but each table must be
     in both, and a point of the kit's grid in either must be in both."""
     first, second = timing_tables(coarse), timing_tables(fine)

@@ -708,7 +708,7 @@ def test_light_load_entry_against_finer_steps(tmp_path):
             at_step, half, quarter = (runs[scale][rising][column] for scale in (1, 2, 4))
 
             # the table holds the run at the characteriser's step, which lies
-            # within the brief's tolerance of a run at a quarter of it, and
+            # within the table tolerance of a run at a quarter of it, and
             # halving the step moves it by a tenth of that at most
             assert entry == pytest.approx(at_step, abs=0.005e-12), name
             if abs(entry - quarter) > C.tolerance(quarter):
