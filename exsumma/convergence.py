@@ -12,8 +12,8 @@ from decimal import Decimal
 from pathlib import Path
 
 from exsumma import benches, registry, verilog
-from exsumma.characterise import (CORNERS, HOLD_LOADS, LOADS, SLEWS, CharacteriseError, ngspice, spiceinit,
-                                  tolerance)
+from exsumma.characterise import (CORNERS, HOLD_LOADS, LOADS, SLEWS, TOLERANCE_SECONDS, TOLERANCE_SHARE,
+                                  CharacteriseError, ngspice, spiceinit, tolerance)
 from exsumma.measure import MeasureError
 from exsumma.sweep import measured
 
@@ -82,12 +82,11 @@ def timing_tables(library):
     return entries
 
 
-def table_changes(coarse, fine):
-    """Change of each entry that both Liberty trees hold at the same index
-    values, as a share of the table tolerance at the finer run. The runs may
+def table_changes(first, second):
+    """Change of each entry that both sets of timing_tables hold at the same
+    index values, as a share of the table tolerance at the second. The runs may
     add different points where a table bends sharply, but each table must be
     in both, and a point of the kit's grid in either must be in both."""
-    first, second = timing_tables(coarse), timing_tables(fine)
     tables = {key[:5] for key in first}
     if tables != {key[:5] for key in second}:
         only = sorted(tables ^ {key[:5] for key in second})[0]
@@ -108,20 +107,21 @@ def default_benches():
 def compare_liberty(coarse_path, fine_path):
     """Print the largest change of a delay and of a transition entry between
     two Liberty files, and return whether every change is within TABLE_SHARE."""
-    libraries = []
+    entries = []
     for path in (coarse_path, fine_path):
         try:
-            libraries.append(verilog.read_liberty(path))
+            entries.append(timing_tables(verilog.read_liberty(path)))
         except OSError as error:
             raise MeasureError(f"{path}: cannot read the Liberty ({error.strerror})") from None
         except ValueError as error:
             raise MeasureError(str(error)) from None
-    changes = table_changes(*libraries)
-    entries = [timing_tables(library) for library in libraries]
+    changes = table_changes(*entries)
     print(f"{len(changes)} entries of {coarse_path} against {fine_path}, as a share of the tolerance "
-          f"(5% or 2 ps) at the second, whose limit is {TABLE_SHARE:g}")
+          f"({TOLERANCE_SHARE:.0%} or {TOLERANCE_SECONDS * 1e12:g} ps) at the second, whose limit is {TABLE_SHARE:g}")
     for label, kinds in (("delay", ("cell_rise", "cell_fall")), ("transition", ("rise_transition", "fall_transition"))):
         keys = [key for key in changes if key[4] in kinds]
+        if not keys:
+            raise MeasureError(f"the two Liberty files share no {label} entry")
         worst = max(keys, key=lambda key: (changes[key], key))
         first, second = entries[0][worst], entries[1][worst]
         cell, output, related, when, kind, slew, load = worst

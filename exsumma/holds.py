@@ -168,15 +168,18 @@ def fastest_edges(runs, results):
     return least
 
 
-def spice_least(cell, slew, load, pool):
-    """Every side state of every input at one table point, both outputs at the load.
-    The leakage runs serve only the energy that the characteriser's
-    measurement also takes, which is not compared here."""
-    corner = C.CORNERS["tt"]
+def leakage_of(cell, pool):
+    """Leakage of every input state, which the characteriser's measurement
+    takes for the energy; the energy is not compared here."""
     vectors = C.states(cell.inputs)
-    powers = pool.map("leakage", lambda values, folder: C.leakage_job(cell, corner, values, folder, pool.init),
-                      vectors)
-    leakage = {C.key(values, cell): power for values, power in zip(vectors, powers)}
+    powers = pool.map("leakage", lambda values, folder: C.leakage_job(cell, C.CORNERS["tt"], values, folder,
+                                                                      pool.init), vectors)
+    return {C.key(values, cell): power for values, power in zip(vectors, powers)}
+
+
+def spice_least(cell, slew, load, pool, leakage):
+    """Every side state of every input at one table point, both outputs at the load."""
+    corner = C.CORNERS["tt"]
     loads = tuple((output, load) for output in cell.outputs)
     runs = [C.ArcRun(pin, side, slew, loads) for pin in cell.inputs for side in C.side_states(cell, pin)
             if any(C.toggles(cell, pin, side, output)[0] for output in cell.outputs)]
@@ -208,14 +211,15 @@ def check(library, names, points, netlists, models, lefs, work, jobs):
             cell = C.read_cell(name, netlists, models, lefs)
         except C.CharacteriseError as error:
             raise HoldError(str(error)) from None
-        for slew, load in points:
-            folder = Path(work) / name / f"{slew:g}_{load:g}"
-            sta = sta_least(library, name, cell.inputs, cell.outputs, slew, load, folder / "sta")
-            try:
-                spice = spice_least(cell, slew, load, C.Pool(folder / "ngspice", jobs, init))
-            except C.CharacteriseError as error:
-                raise HoldError(str(error)) from None
-            rows += compare(name, slew, load, sta, spice)
+        try:
+            leakage = leakage_of(cell, C.Pool(Path(work) / name / "leakage", jobs, init))
+            for slew, load in points:
+                folder = Path(work) / name / f"{slew:g}_{load:g}"
+                sta = sta_least(library, name, cell.inputs, cell.outputs, slew, load, folder / "sta")
+                spice = spice_least(cell, slew, load, C.Pool(folder / "ngspice", jobs, init), leakage)
+                rows += compare(name, slew, load, sta, spice)
+        except C.CharacteriseError as error:
+            raise HoldError(str(error)) from None
     return rows
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from decimal import Decimal
 from pathlib import Path
 
@@ -112,6 +113,10 @@ TABLES = Path(__file__).resolve().parent / "cases" / "convergence" / "tables.lib
 RISE_ROW = '"0.1, 0.2", \\'
 
 
+def table_changes(coarse, fine):
+    return convergence.table_changes(convergence.timing_tables(coarse), convergence.timing_tables(fine))
+
+
 def library(tmp_path, name, old=None, new=None):
     text = TABLES.read_text()
     if old is not None:
@@ -128,7 +133,7 @@ def library(tmp_path, name, old=None, new=None):
     ('"0.09951, 0.2", \\', 0.098), ('"0.09949, 0.2", \\', 0.102),
 ])
 def test_table_change_just_past_a_tenth_of_the_tolerance(tmp_path, row, share):
-    changes = convergence.table_changes(library(tmp_path, "coarse.lib", RISE_ROW, row), library(tmp_path, "fine.lib"))
+    changes = table_changes(library(tmp_path, "coarse.lib", RISE_ROW, row), library(tmp_path, "fine.lib"))
     key = ("exs_test_xor", "Y", "A", "", "cell_rise", Decimal("0.0186"), Decimal("0.001"))
     assert changes[key] == pytest.approx(share)
     assert (max(changes.values()) <= convergence.TABLE_SHARE) is (share < 0.1)
@@ -138,7 +143,7 @@ def test_table_change_just_past_a_tenth_of_the_tolerance(tmp_path, row, share):
 def test_transition_change_by_the_two_picoseconds(tmp_path, value, share):
     # a 20 ps transition, where 5% is 1 ps and the tolerance 2 ps
     coarse = library(tmp_path, "coarse.lib", '"0.02, 0.06", \\', f'"{value}, 0.06", \\')
-    changes = convergence.table_changes(coarse, library(tmp_path, "fine.lib"))
+    changes = table_changes(coarse, library(tmp_path, "fine.lib"))
     key = ("exs_test_xor", "Y", "A", "", "rise_transition", Decimal("0.0186"), Decimal("0.001"))
     assert changes[key] == pytest.approx(share)
 
@@ -162,7 +167,7 @@ def test_table_in_one_file_only_fails(tmp_path, which):
                                                  "fall_power (delay_template_2x3)")]
     files = files[::-1] if which else files
     with pytest.raises(MeasureError, match="fall_transition is in one Liberty only"):
-        convergence.table_changes(*files)
+        table_changes(*files)
 
 
 def test_added_point_in_one_file_is_passed_over(tmp_path):
@@ -175,7 +180,7 @@ def test_added_point_in_one_file_is_passed_over(tmp_path):
         '            "0.105, 0.205", \\\n            "0.11, 0.21" \\')
     assert added != TABLES.read_text()
     (tmp_path / "added.lib").write_text(added)
-    changes = convergence.table_changes(verilog.read_liberty(tmp_path / "added.lib"), library(tmp_path, "plain.lib"))
+    changes = table_changes(verilog.read_liberty(tmp_path / "added.lib"), library(tmp_path, "plain.lib"))
     assert len(changes) == 40 and max(changes.values()) == 0
 
 
@@ -189,7 +194,7 @@ def test_grid_point_in_one_file_only_fails(tmp_path):
     assert lost != TABLES.read_text()
     (tmp_path / "lost.lib").write_text(lost)
     with pytest.raises(MeasureError, match="is a grid point of one Liberty only"):
-        convergence.table_changes(verilog.read_liberty(tmp_path / "lost.lib"), library(tmp_path, "plain.lib"))
+        table_changes(verilog.read_liberty(tmp_path / "lost.lib"), library(tmp_path, "plain.lib"))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -209,3 +214,13 @@ def test_liberty_comparison_runs_no_bench(capsys):
     with pytest.raises(SystemExit):
         convergence.main(["--liberty", str(TABLES), str(TABLES), "fig2c_kit"])
     assert "--liberty runs no bench" in capsys.readouterr().err
+
+
+def test_liberty_without_transitions_fails(tmp_path, capsys):
+    text = re.sub(r"\n *(rise|fall)_transition \(delay_template_2x[23]\) \{.*?\);\n *\}", "", TABLES.read_text(),
+                  flags=re.S)
+    assert "transition" not in text.split("cell (")[1]
+    path = tmp_path / "delays.lib"
+    path.write_text(text)
+    assert convergence.main(["--liberty", str(path), str(path)]) == 1
+    assert "share no transition entry" in capsys.readouterr().err

@@ -197,7 +197,8 @@ def test_fastest_state_against_meas(tmp_path):
     netlist = NETLISTS / "exs_fa_mirror_1.spice"
     assert netlist.is_file(), "run make first: the extracted netlists are built by it"
     cell = C.read_cell("exs_fa_mirror_1", NETLISTS, ROOT / "verilog", ROOT / "lef")
-    least = H.spice_least(cell, 0.0186, 0.001, C.Pool(tmp_path / "pool", os.cpu_count(), C.spiceinit()))
+    pool = C.Pool(tmp_path / "pool", os.cpu_count(), C.spiceinit())
+    least = H.spice_least(cell, 0.0186, 0.001, pool, H.leakage_of(cell, pool))
     delay, side = least[("B", True, "S", True)]
     assert side == (("A", 0), ("CI", 0))
 
