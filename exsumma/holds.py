@@ -7,7 +7,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from exsumma import characterise as C
@@ -15,6 +15,10 @@ from exsumma import registry
 
 # table points (ns, pF) where the check runs, on the hold tables' grid
 POINTS = ((0.0186, 0.001), (2.5074, 0.001))
+
+# load of the other output while one output carries the point's load: the
+# same load, then heavier ones up to its max_capacitance
+OTHER_LOADS = (None, 0.0648, 0.3)
 
 STA_TIMEOUT = 300
 
@@ -31,14 +35,16 @@ def edge_name(rising):
 class Row:
     cell:       str
     slew:       float       # ns
-    load:       float       # pF
+    load:       float       # pF, on the output under test
+    other:      object      # pF on every other output, or None where it carries the load too
     pin:        str
     pin_rising: bool
     output:     str
     rising:     bool
     sta:        float       # s
-    spice:      float       # s
+    spice:      float       # s, fastest side state at these loads
     side:       tuple
+    earliest:   float       # s, least spice over the other output's loads
 
     @property
     def excess(self):
@@ -50,12 +56,16 @@ class Row:
 
     @property
     def passes(self):
-        return abs(self.excess) <= self.allowed
+        """Never later than the tolerance past the fastest state at these
+        loads, nor earlier than the tolerance before the earliest edge."""
+        return self.excess <= self.allowed and self.earliest - self.sta <= C.tolerance(self.earliest)
 
     def text(self):
         side = " ".join(f"{name}={value}" for name, value in self.side)
-        return (f"{self.cell:<18} {self.slew:>7g} {self.load:>6g}  {self.pin:>2} {edge_name(self.pin_rising)} "
-                f"to {self.output:>2} {edge_name(self.rising)}  {self.sta * 1e12:8.1f} {self.spice * 1e12:8.1f} "
+        other = "same" if self.other is None else f"{self.other:g}"
+        return (f"{self.cell:<18} {self.slew:>7g} {self.load:>6g} {other:>6}  {self.pin:>2} "
+                f"{edge_name(self.pin_rising)} to {self.output:>2} {edge_name(self.rising)}  "
+                f"{self.sta * 1e12:8.1f} {self.spice * 1e12:8.1f} {self.earliest * 1e12:8.1f} "
                 f"{side:<9} {self.excess * 1e12:7.1f}  {'pass' if self.passes else 'MISS'}")
 
 
@@ -68,15 +78,16 @@ ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$", re.M)
 PORT_LINE = r"^\s*-?[\d.]+\s+-?[\d.]+\s+([\^v])\s+{name}\s+\({kind}\)\s*$"
 
 
-def sta_script(library, cell, inputs, outputs, slew, load):
-    """Tcl that reports the least arrival of every pair of edges, each after a marker line."""
+def sta_script(library, cell, inputs, loads, compared, slew):
+    """Tcl that reports the least arrival of every pair of edges into the
+    compared outputs, each after a marker line. loads gives every output's."""
     lines = [f"read_liberty {{{library}}}",
              "read_verilog one_cell.v",
              "link_design one_cell",
-             f"set_input_transition {slew:g} [all_inputs]",
-             f"set_load {load:g} [all_outputs]"]
+             f"set_input_transition {slew:g} [all_inputs]"]
+    lines += [f"set_load {load:g} [get_ports {output}]" for output, load in loads]
     for pin in inputs:
-        for output in outputs:
+        for output in compared:
             for pin_rising in (True, False):
                 for rising in (True, False):
                     lines += [f'puts "== {pin} {edge_name(pin_rising)} {output} {edge_name(rising)}"',
@@ -131,11 +142,13 @@ def parse_report(text, inputs, outputs):
     return found
 
 
-def sta_least(library, cell, inputs, outputs, slew, load, folder):
+def sta_least(library, cell, inputs, loads, compared, slew, folder):
+    """Least arrival of every pair of edges into the compared outputs, with
+    loads ((output, pF), ...) on every output of the cell."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "one_cell.v").write_text(one_cell(cell, inputs, outputs))
-    (folder / "least.tcl").write_text(sta_script(Path(library).resolve(), cell, inputs, outputs, slew, load))
+    (folder / "one_cell.v").write_text(one_cell(cell, inputs, [output for output, _ in loads]))
+    (folder / "least.tcl").write_text(sta_script(Path(library).resolve(), cell, inputs, loads, compared, slew))
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "least.tcl"], cwd=folder,
                               capture_output=True, text=True, timeout=STA_TIMEOUT)
@@ -148,20 +161,22 @@ def sta_least(library, cell, inputs, outputs, slew, load, folder):
     (folder / "sta.log").write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"^(Error|Warning)", done.stdout + done.stderr, re.M):
         raise HoldError(f"{folder}: sta failed or warned, see sta.log")
-    return parse_report(done.stdout, inputs, outputs)
+    return parse_report(done.stdout, inputs, compared)
 
 
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
 
-def fastest_edges(runs, results):
-    """Least delay in s and its side state for every pair of edges that some
-    run shows; the first listed state wins a tie."""
+def fastest_edges(runs, results, compared):
+    """Least delay in s and its side state for every pair of edges into the
+    compared outputs that some run shows; the first listed state wins a tie."""
     least = {}
     for run, edges in zip(runs, results):
         for level, result in edges.items():
             for output, (rising, delay, _) in result.outputs.items():
+                if output not in compared:
+                    continue
                 pair = (run.pin, bool(level), output, rising)
                 if pair not in least or delay < least[pair][0]:
                     least[pair] = (delay, run.side)
@@ -177,22 +192,22 @@ def leakage_of(cell, pool):
     return {C.key(values, cell): power for values, power in zip(vectors, powers)}
 
 
-def spice_least(cell, slew, load, pool, leakage):
-    """Every side state of every input at one table point, both outputs at the load."""
+def spice_least(cell, slew, loads, compared, pool, leakage):
+    """Every side state of every input that switches a compared output, at
+    one slew, with loads ((output, pF), ...) on every output."""
     corner = C.CORNERS["tt"]
-    loads = tuple((output, load) for output in cell.outputs)
-    runs = [C.ArcRun(pin, side, slew, loads) for pin in cell.inputs for side in C.side_states(cell, pin)
-            if any(C.toggles(cell, pin, side, output)[0] for output in cell.outputs)]
+    runs = [C.ArcRun(pin, side, slew, tuple(loads)) for pin in cell.inputs for side in C.side_states(cell, pin)
+            if any(C.toggles(cell, pin, side, output)[0] for output in compared)]
     done = pool.map("edges",
                     lambda run, folder: C.arc_job(cell, corner, [run], folder, pool.init, leakage)[0], runs)
-    return fastest_edges(runs, done)
+    return fastest_edges(runs, done, compared)
 
 
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 
-def compare(cell, slew, load, sta, spice):
+def compare(cell, slew, load, other, sta, spice):
     """One row for every pair of edges; a pair that only one side has fails."""
     if set(sta) != set(spice):
         only = sorted(set(sta) ^ set(spice))
@@ -200,7 +215,28 @@ def compare(cell, slew, load, sta, spice):
         text = ", ".join(f"{pin} {edge_name(pin_rising)} to {output} {edge_name(rising)} ({side} only)"
                          for (pin, pin_rising, output, rising), side in zip(only, where))
         raise HoldError(f"{cell} at {slew:g} ns, {load:g} pF: {text}")
-    return [Row(cell, slew, load, *pair, sta[pair], *spice[pair]) for pair in sorted(spice)]
+    return [Row(cell, slew, load, other, *pair, sta[pair], *spice[pair], spice[pair][0]) for pair in sorted(spice)]
+
+
+def with_earliest(rows):
+    """Rows with the least ngspice delay of their pair of edges over the
+    other output's loads at the same point."""
+    def pair(row):
+        return row.cell, row.slew, row.load, row.pin, row.pin_rising, row.output, row.rising
+
+    least = {}
+    for row in rows:
+        least[pair(row)] = min(least.get(pair(row), row.spice), row.spice)
+    return [replace(row, earliest=least[pair(row)]) for row in rows]
+
+
+def settings(outputs, load, other):
+    """(loads of every output, outputs compared) at one point: every output
+    at the load, or each output in turn at the load with the others at other."""
+    if other is None:
+        return [(tuple((name, load) for name in outputs), tuple(outputs))]
+    return [(tuple((name, load if name == output else other) for name in outputs), (output,))
+            for output in outputs]
 
 
 def check(library, names, points, netlists, models, lefs, work, jobs):
@@ -214,10 +250,16 @@ def check(library, names, points, netlists, models, lefs, work, jobs):
         try:
             leakage = leakage_of(cell, C.Pool(Path(work) / name / "leakage", jobs, init))
             for slew, load in points:
-                folder = Path(work) / name / f"{slew:g}_{load:g}"
-                sta = sta_least(library, name, cell.inputs, cell.outputs, slew, load, folder / "sta")
-                spice = spice_least(cell, slew, load, C.Pool(folder / "ngspice", jobs, init), leakage)
-                rows += compare(name, slew, load, sta, spice)
+                found = []
+                for other in OTHER_LOADS:
+                    for loads, compared in settings(cell.outputs, load, other):
+                        folder = Path(work) / name / "_".join([f"{slew:g}"] + [f"{output}{value:g}"
+                                                                               for output, value in loads])
+                        sta = sta_least(library, name, cell.inputs, loads, compared, slew, folder / "sta")
+                        spice = spice_least(cell, slew, loads, compared, C.Pool(folder / "ngspice", jobs, init),
+                                            leakage)
+                        found += compare(name, slew, load, other, sta, spice)
+                rows += with_earliest(found)
         except C.CharacteriseError as error:
             raise HoldError(str(error)) from None
     return rows
@@ -255,13 +297,14 @@ def main(argv=None):
         print(f"holds: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'cell':<18} {'slew':>7} {'load':>6}  edges               sta_ps spice_ps side      "
-          f"excess  verdict")
+    print(f"{'cell':<18} {'slew':>7} {'load':>6} {'other':>6}  edges               sta_ps spice_ps earliest "
+          f"side      excess  verdict")
     for row in rows:
         print(row.text())
     misses = [row for row in rows if not row.passes]
-    print(f"holds: {len(rows) - len(misses)} of {len(rows)} pairs of edges within {C.TOLERANCE_SHARE:.0%} or "
-          f"{C.TOLERANCE_SECONDS * 1e12:g} ps of the fastest side state")
+    print(f"holds: {len(rows) - len(misses)} of {len(rows)} pairs of edges at most {C.TOLERANCE_SHARE:.0%} or "
+          f"{C.TOLERANCE_SECONDS * 1e12:g} ps past the fastest side state at their loads, and as little before "
+          f"the earliest over the other output's loads")
     return 1 if misses else 0
 
 
