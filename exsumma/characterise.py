@@ -43,6 +43,9 @@ SLEWS      = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS      = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 HOLD_LOADS = (0.001, 0.0648, 0.3)
 
+# load of the other output in the hold runs, none and max_capacitance
+HOLD_OTHER_LOADS = (0.0, liberty.MAX_CAPACITANCE)
+
 # side states are ranked on a subgrid
 PROBE_SLEW = 0.3294
 PROBE_LOAD = 0.0648
@@ -198,9 +201,10 @@ def windows(run, corner):
 
 
 def max_step(run, scale=1.0):
-    """2.5 ps, or longer in proportion to the heaviest load, times scale."""
-    heaviest = max(load for _, load in run.loads)
-    return scale * max(MIN_STEP, STEP_PER_CAP * heaviest * 1e-12)
+    """2.5 ps, or longer in proportion to the lightest load, times scale. An
+    unloaded output is left out, because no table takes its edge."""
+    lightest = min((load for _, load in run.loads if load > 0), default=0.0)
+    return scale * max(MIN_STEP, STEP_PER_CAP * lightest * 1e-12)
 
 
 def arc_deck(cell, corner, runs, step=None):
@@ -609,16 +613,18 @@ def characterise_cell(cell, corner, pool, step_scale=1.0):
     if added:
         fill("bends", added)
 
-    # every side state that switches the output, with the other outputs
-    # unloaded, for hold: the least delay over an arc's hold groups is then
-    # that of the fastest state for each pair of edges at every point
+    # every side state that switches the output, for hold, with the other
+    # output unloaded and at its max_capacitance: each group keeps the end
+    # whose edges come earlier, so that the least delay over an arc's hold
+    # groups is that of the fastest state and the earlier end at every point
     hold = {}
     if corner.hold:
         points = [((pin, output), side, slew, load) for (pin, output), arc in arcs_of.items()
                   for side in arc["holds"] for slew in SLEWS for load in HOLD_LOADS]
-        runs = [ArcRun(pin, side, slew, loads(load, output, 0.0)) for (pin, output), side, slew, load in points]
-        for ((arc, side, slew, load), results) in zip(points, arcs("hold", runs)):
-            hold[(arc, side, slew, load)] = results
+        for other in HOLD_OTHER_LOADS:
+            runs = [ArcRun(pin, side, slew, loads(load, output, other)) for (pin, output), side, slew, load in points]
+            for ((arc, side, slew, load), results) in zip(points, arcs("hold", runs)):
+                hold[(arc, side, other, slew, load)] = results
 
     return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors)
 
@@ -628,6 +634,28 @@ def slowest_at(grid, pin, sides, slew, load, output, rising):
     point; the first listed wins a tie."""
     delays = [(side, timing(grid[((pin, side), slew, load)], output, rising)[0]) for side in sides]
     return grid[((pin, slowest(delays)), slew, load)]
+
+
+def earlier_end(hold, arc, side, output):
+    """Load of the other output at which a hold group is tabulated: the end
+    whose delays lie least above those of the other end, as a share of the
+    table tolerance at any point and edge; the first end wins a tie."""
+    def worst(end, against):
+        return max((timing(hold[(arc, side, end, slew, load)], output, rising)[0] -
+                    timing(hold[(arc, side, against, slew, load)], output, rising)[0]) /
+                   tolerance(timing(hold[(arc, side, against, slew, load)], output, rising)[0])
+                   for slew in SLEWS for load in HOLD_LOADS for rising in (True, False))
+    first, second = HOLD_OTHER_LOADS
+    return first if worst(first, second) <= worst(second, first) else second
+
+
+def related_output(cell, output):
+    """The one other output, which a table at its max_capacitance names."""
+    others = [name for name in cell.outputs if name != output]
+    if len(others) != 1:
+        raise CharacteriseError(f"{cell.name}: a hold table of {output} can name one related output, "
+                                f"and the cell has {len(others)} others")
+    return others[0]
 
 
 def pin_capacitance(runs, results, vdd):
@@ -677,14 +705,19 @@ def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, 
             powers.append(liberty.Power(pin, {name: tables[name] for name in ("rise_power", "fall_power")}))
             for side in arc["holds"] if hold else ():
                 rising_with_pin = toggles(cell, pin, side, output)[1]
+                other = earlier_end(hold, (pin, output), side, output)
+                related = related_output(cell, output) if other > 0 else None
                 hold_tables = {}
                 for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
                                                       (False, "cell_fall", "fall_transition")):
-                    points = [[hold[((pin, output), side, slew, load)] for load in HOLD_LOADS] for slew in SLEWS]
-                    hold_tables[delay_name] = liberty.Table(SLEWS, HOLD_LOADS, [[timing(p, output, rising)[0] * ns for p in row] for row in points])
-                    hold_tables[slew_name] = liberty.Table(SLEWS, HOLD_LOADS, [[timing(p, output, rising)[1] * ns for p in row] for row in points])
+                    points = [[hold[((pin, output), side, other, slew, load)] for load in HOLD_LOADS]
+                              for slew in SLEWS]
+                    for name, column in ((delay_name, 0), (slew_name, 1)):
+                        hold_tables[name] = liberty.Table(SLEWS, HOLD_LOADS,
+                                                          [[timing(p, output, rising)[column] * ns for p in row]
+                                                           for row in points], other if related else None)
                 groups.append(liberty.Timing(pin, "positive_unate" if rising_with_pin else "negative_unate",
-                                             dict(side), hold_tables))
+                                             dict(side), hold_tables, related))
         pins.append(liberty.OutputPin(output, liberty.function(cell.functions[output]), groups, powers))
 
     inputs = []

@@ -65,7 +65,7 @@ def timing_tables(library):
             for timing in pin.children("timing"):
                 for kind in TABLE_KINDS:
                     for group in timing.children(kind):
-                        table = verilog.table_of(group, templates)
+                        table = verilog.planar(verilog.table_of(group, templates))
                         if len(table.indices) != 2:
                             raise group.error("table is not indexed by transition and load")
                         for slew, row in zip(table.indices[0], table.rows):

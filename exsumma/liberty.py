@@ -13,9 +13,10 @@ MIN_CAPACITANCE = 0.001
 
 @dataclass
 class Table:
-    slews:  list
-    loads:  list
-    values: list
+    slews:   list
+    loads:   list
+    values:  list
+    related: float = None       # pF on the related output pin, the one point of index_3
 
     def __post_init__(self):
         if len(self.values) != len(self.slews) or any(len(row) != len(self.loads) for row in self.values):
@@ -24,10 +25,11 @@ class Table:
 
 @dataclass
 class Timing:
-    pin:    str
-    sense:  str
-    when:   dict
-    tables: dict
+    pin:            str
+    sense:          str
+    when:           dict
+    tables:         dict
+    related_output: str = None
 
 
 @dataclass
@@ -107,8 +109,13 @@ class Writer:
         self.open(f"{name} ({template})")
         self.line(f'index_1 ("{numbers(table.slews)}");')
         self.line(f'index_2 ("{numbers(table.loads)}");')
+        if table.related is None:
+            rows = [f'  "{numbers(row)}"' for row in table.values]
+        else:
+            # one row of index_3 for each pair of index_1 and index_2
+            self.line(f'index_3 ("{number(table.related)}");')
+            rows = [f'  "{number(value)}"' for row in table.values for value in row]
         self.line("values ( \\")
-        rows = [f'  "{numbers(row)}"' for row in table.values]
         for index, row in enumerate(rows):
             self.line(row + (", \\" if index + 1 < len(rows) else " \\"))
         self.line(");")
@@ -121,11 +128,16 @@ def templates(views):
         for pin in view.outputs:
             for group in pin.timing:
                 for table in group.tables.values():
-                    shapes.setdefault(("delay", len(table.slews), len(table.loads)), table)
+                    shapes.setdefault(shape("delay", table), table)
             for group in pin.power:
                 for table in group.tables.values():
-                    shapes.setdefault(("power", len(table.slews), len(table.loads)), table)
-    return {shape: (f"{shape[0]}_template_{shape[1]}x{shape[2]}", table) for shape, table in sorted(shapes.items())}
+                    shapes.setdefault(shape("power", table), table)
+    return {key: (f"{key[0]}_template_{key[1]}x{key[2]}" + ("x1" if key[3] else ""), table)
+            for key, table in sorted(shapes.items())}
+
+
+def shape(kind, table):
+    return kind, len(table.slews), len(table.loads), table.related is not None
 
 
 def library(corner, views):
@@ -167,16 +179,20 @@ def library(corner, views):
     out.attribute("default_operating_conditions", corner.library)
 
     names = templates(views)
-    for (kind, _, _), (name, table) in names.items():
+    for (kind, *_), (name, table) in names.items():
         out.open(f"{'lu_table_template' if kind == 'delay' else 'power_lut_template'} ({name})")
         out.attribute("variable_1", "input_net_transition" if kind == "delay" else "input_transition_time")
         out.attribute("variable_2", "total_output_net_capacitance")
+        if table.related is not None:
+            out.attribute("variable_3", "related_out_total_output_net_capacitance")
         out.line(f'index_1 ("{numbers(table.slews)}");')
         out.line(f'index_2 ("{numbers(table.loads)}");')
+        if table.related is not None:
+            out.line(f'index_3 ("{number(table.related)}");')
         out.close()
 
     def template(kind, table):
-        return names[(kind, len(table.slews), len(table.loads))][0]
+        return names[shape(kind, table)][0]
 
     for view in views:
         out.open(f"cell ({view.name})")
@@ -198,6 +214,8 @@ def library(corner, views):
             for group in pin.timing:
                 out.open("timing ()")
                 out.attribute("related_pin", group.pin, quoted=True)
+                if group.related_output:
+                    out.attribute("related_output_pin", group.related_output, quoted=True)
                 if group.when:
                     out.attribute("sdf_cond", sdf_text(group.when), quoted=True)
                 out.attribute("timing_sense", group.sense)

@@ -27,6 +27,9 @@ DELAY_VARIABLES = {
     "total_output_net_capacitance": OUTPUT_LOAD,
 }
 
+# a hold table's third index, the load of the related output, at one point
+RELATED_OUT = "related_out_total_output_net_capacitance"
+
 INDENT = "  "
 
 
@@ -268,6 +271,17 @@ def table_of(group, templates):
     return Table(tuple(variables), tuple(indices), rows)
 
 
+def planar(table):
+    """A table whose third index is one point of the related output's load,
+    as two indices; any other table as it is."""
+    if len(table.indices) != 3 or table.variables[2:] != (RELATED_OUT,) or len(table.indices[2]) != 1:
+        return table
+    width = len(table.indices[1])
+    rows = tuple(tuple(row[0] for row in table.rows[start:start + width])
+                 for start in range(0, len(table.rows), width))
+    return Table(table.variables[:2], table.indices[:2], rows)
+
+
 def read_table(group, library):
     """Table of a lookup group, taking missing indices from its template."""
     return table_of(group, templates_of(library))
@@ -334,7 +348,7 @@ def nearest(points, target):
 
 
 def delay_table(group, templates):
-    table = table_of(group, templates)
+    table = planar(table_of(group, templates))
     if len(table.indices) != 2:
         raise group.error(f"table must have two indices, it has {len(table.indices)}")
     # A template without variables is read in the order of the kit Liberty,

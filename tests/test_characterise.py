@@ -14,7 +14,8 @@ from exsumma import characterise as C
 from exsumma import liberty as L
 from exsumma import logic
 from exsumma.measure import MeasureError, Waveform, crossings, edge, integral, read_wrdata, settled
-from exsumma.verilog import INPUT_TRANSITION, OUTPUT_LOAD, default_arcs, read_liberty, read_table
+from exsumma.verilog import (INPUT_TRANSITION, OUTPUT_LOAD, LibertyError, default_arcs, delay_table, planar,
+                             read_liberty, read_table, templates_of)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -540,7 +541,7 @@ def xor_view(corner, order=(0, 1)):
     results = {low: edge_pair(150e-12, 100e-12, positive=True), high: edge_pair(90e-12, 130e-12)}
     sides = [(low, high)[index] for index in order]
     grid = {(("A", side), 0.1, 0.01): results[side] for side in sides}
-    hold = {(("A", "Y"), side, slew, load): results[side] for side in sides
+    hold = {(("A", "Y"), side, other, slew, load): results[side] for side in sides for other in C.HOLD_OTHER_LOADS
             for slew in C.SLEWS for load in C.HOLD_LOADS} if corner.hold else {}
     arcs = {("A", "Y"): {"sense": "non_unate", "sides": sides, "holds": sides}}
     return C.build_tables(cell, corner, arcs, {"A": ([0.1], [0.01])}, grid, hold,
@@ -564,6 +565,107 @@ def test_hold_group_for_each_side_state_with_its_sense(order):
         assert group.tables["cell_rise"].values == [[pytest.approx(rise)] * shape[1]] * shape[0]
         assert group.tables["cell_fall"].values == [[pytest.approx(fall)] * shape[1]] * shape[0]
         assert list(group.tables["cell_rise"].loads) == list(C.HOLD_LOADS)
+
+
+# ----------------------------------------------------------------------------
+# Hold tables at the earlier end of the other output's load
+# ----------------------------------------------------------------------------
+
+def hold_runs(delays):
+    """Hold runs of A to Y in state B=0, with the Y rise delay of each end
+    of the other output's load given at one point and 100 ps elsewhere."""
+    hold = {}
+    for other in C.HOLD_OTHER_LOADS:
+        for slew in C.SLEWS:
+            for load in C.HOLD_LOADS:
+                rise = delays[other] if (slew, load) == (C.SLEWS[0], C.HOLD_LOADS[0]) else 100e-12
+                hold[(("A", "Y"), (("B", 0),), other, slew, load)] = edge_pair(150e-12, rise, positive=True)
+    return hold
+
+
+@pytest.mark.parametrize("unloaded, loaded, end", [
+    (100e-12, 90e-12, C.HOLD_OTHER_LOADS[1]),       # loaded end earlier
+    (90e-12, 100e-12, C.HOLD_OTHER_LOADS[0]),       # unloaded end earlier
+    (100e-12, 100e-12, C.HOLD_OTHER_LOADS[0]),      # a tie takes the first end
+])
+def test_hold_group_takes_the_earlier_end(unloaded, loaded, end):
+    unloaded_end, loaded_end = C.HOLD_OTHER_LOADS
+    hold = hold_runs({unloaded_end: unloaded, loaded_end: loaded})
+    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == end
+
+
+def test_hold_group_end_by_least_excess():
+    # the loaded end is 1 ps later at every other point, within a tenth of
+    # the tolerance, and 30 ps earlier at the first one
+    unloaded_end, loaded_end = C.HOLD_OTHER_LOADS
+    hold = hold_runs({unloaded_end: 130e-12, loaded_end: 100e-12})
+    for key, results in hold.items():
+        if key[2] == loaded_end and key[3:] != (C.SLEWS[0], C.HOLD_LOADS[0]):
+            hold[key] = edge_pair(150e-12, 101e-12, positive=True)
+    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == loaded_end
+    for key, results in hold.items():
+        if key[2] == loaded_end and key[3:] != (C.SLEWS[0], C.HOLD_LOADS[0]):
+            hold[key] = edge_pair(150e-12, 140e-12, positive=True)
+    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == unloaded_end
+
+
+def two_output_cell():
+    return C.Cell("exs_test_two", ["Y", "Z", "A", "B", "VDD", "VSS"], ["A", "B"], ["Y", "Z"],
+                  {"Y": logic.parse("A ^ B"), "Z": logic.parse("A & B")}, 1.0, Path("none.spice"))
+
+
+def test_related_output_is_the_other_one():
+    assert C.related_output(two_output_cell(), "Y") == "Z"
+    with pytest.raises(C.CharacteriseError, match="can name one related output, and the cell has 0 others"):
+        C.related_output(C.Cell("exs_test_one", ["Y", "A", "VDD", "VSS"], ["A"], ["Y"], {"Y": logic.parse("A")},
+                                1.0, Path("none.spice")), "Y")
+
+
+def related_liberty():
+    table = L.Table([0.1, 0.2], [0.01, 0.02], [[1.0, 2.0], [3.0, 4.0]], 0.3)
+    plain = L.Table([0.1, 0.2], [0.01, 0.02], [[5.0, 6.0], [7.0, 8.0]])
+    groups = [L.Timing("A", "positive_unate", None, {"cell_rise": plain}),
+              L.Timing("A", "positive_unate", {"B": 0}, {"cell_rise": table}, "Z")]
+    view = L.CellView("exs_test_two", 1.0, [L.InputPin("A", [0.002], [0.002])],
+                      [L.OutputPin("Y", "A", groups, [])], [({"A": 0}, 1.0)])
+    return L.library(C.CORNERS["tt"], [view])
+
+
+def test_liberty_related_output_table():
+    text = related_liberty()
+    assert text.count('related_output_pin : "Z";') == 1
+    assert "variable_3 : related_out_total_output_net_capacitance;" in text
+    assert 'index_3 ("0.3");' in text
+    assert "cell_rise (delay_template_2x2x1)" in text and "cell_rise (delay_template_2x2)" in text
+    # one row of index_3 for each pair of index_1 and index_2
+    assert re.search(r'index_3 \("0.3"\);\s*values \( \\\s*"1", \\\s*"2", \\\s*"3", \\\s*"4" \\\s*\);', text)
+
+
+def test_related_output_table_reads_as_two_indices(tmp_path):
+    path = tmp_path / "related.lib"
+    path.write_text(related_liberty())
+    library = read_liberty(path)
+    timing = library.child("cell", "exs_test_two").child("pin", "Y").children("timing")[1]
+    group = timing.children("cell_rise")[0]
+    table = read_table(group, library)
+    assert [len(points) for points in table.indices] == [2, 2, 1]
+    assert table.rows == ((Decimal(1),), (Decimal(2),), (Decimal(3),), (Decimal(4),))
+    flat = planar(table)
+    assert flat.variables == ("input_net_transition", "total_output_net_capacitance")
+    assert flat.rows == ((Decimal(1), Decimal(2)), (Decimal(3), Decimal(4)))
+
+
+def test_table_with_two_related_loads_fails(tmp_path):
+    text = related_liberty().replace('index_3 ("0.3");', 'index_3 ("0.1, 0.3");')
+    text = text.replace('"1", \\', '"1, 1", \\').replace('"2", \\', '"2, 2", \\')
+    text = text.replace('"3", \\', '"3, 3", \\').replace('"4" \\', '"4, 4" \\')
+    path = tmp_path / "related.lib"
+    path.write_text(text)
+    library = read_liberty(path)
+    group = library.child("cell", "exs_test_two").child("pin", "Y").children("timing")[1].children("cell_rise")[0]
+    assert len(planar(read_table(group, library)).indices) == 3
+    with pytest.raises(LibertyError, match="table must have two indices, it has 3"):
+        delay_table(group, templates_of(library))
 
 
 def test_no_hold_group_at_the_slow_corner():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from exsumma import convergence, verilog
+from exsumma import characterise, convergence, liberty, verilog
 from exsumma.measure import MeasureError
 
 
@@ -224,3 +224,16 @@ def test_liberty_without_transitions_fails(tmp_path, capsys):
     path.write_text(text)
     assert convergence.main(["--liberty", str(path), str(path)]) == 1
     assert "share no transition entry" in capsys.readouterr().err
+
+
+def test_related_output_table_read_by_load(tmp_path):
+    table = liberty.Table([0.1, 0.2], [0.01, 0.02], [[1.0, 2.0], [3.0, 4.0]], 0.3)
+    group = liberty.Timing("A", "positive_unate", {"B": 0}, {"cell_rise": table}, "Z")
+    view = liberty.CellView("exs_test_two", 1.0, [liberty.InputPin("A", [0.002], [0.002])],
+                            [liberty.OutputPin("Y", "A", [group], [])], [({"A": 0}, 1.0)])
+    path = tmp_path / "related.lib"
+    path.write_text(liberty.library(characterise.CORNERS["tt"], [view]))
+    entries = convergence.timing_tables(verilog.read_liberty(path))
+    values = {("0.1", "0.01"): 1.0, ("0.1", "0.02"): 2.0, ("0.2", "0.01"): 3.0, ("0.2", "0.02"): 4.0}
+    assert entries == {("exs_test_two", "Y", "A", "!B", "cell_rise", Decimal(slew), Decimal(load)):
+                       pytest.approx(value * 1e-9) for (slew, load), value in values.items()}

@@ -279,7 +279,6 @@ def characterised():
     return sorted(name for name, record in registry.load().items() if record.liberty)
 
 
-@pytest.mark.xfail(strict=True, reason="release1:liberty:hold_groups, the S hold tables are run with CO unloaded")
 @pytest.mark.parametrize("name", characterised())
 def test_least_delay_is_the_earliest_edge(tmp_path, name):
     assert (NETLISTS / f"{name}.spice").is_file(), "run make first: the extracted netlists are built by it"

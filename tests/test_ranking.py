@@ -180,11 +180,15 @@ def test_state_slowest_only_between_ranking_points(monkeypatch):
 @pytest.mark.parametrize("load, step", [
     (0.001, 2.5e-12), (0.0166, 2.5e-12), (0.0168, 2.52e-12), (0.0234, 3.51e-12), (0.3, 45e-12),
 ])
-def test_step_grows_with_the_heaviest_load(load, step):
-    for loads in ((("CO", 0.001), ("S", load)), (("CO", load), ("S", 0.001))):
-        run = C.ArcRun("A", X, 0.1, loads)
-        assert C.max_step(run) == pytest.approx(step)
-        assert C.max_step(run, 0.5) == pytest.approx(step / 2)
+def test_step_grows_with_the_lightest_load(load, step):
+    run = C.ArcRun("A", X, 0.1, (("CO", load), ("S", load)))
+    assert C.max_step(run) == pytest.approx(step)
+    assert C.max_step(run, 0.5) == pytest.approx(step / 2)
+
+    # a heavier or unloaded other output leaves the step as it is
+    for other in (0.3, 0.0):
+        for loads in ((("CO", load), ("S", other)), (("CO", other), ("S", load))):
+            assert C.max_step(C.ArcRun("A", X, 0.1, loads)) == pytest.approx(step)
 
 
 def test_step_scale_reaches_every_deck(monkeypatch):
