@@ -390,6 +390,7 @@ class Pool:
         self.count = 0
         self.runs = 0
         self.states = (0, 0)
+        self.hold_excess = None
 
     def map(self, stage, function, items):
         """Run function(item, folder) for every item, one ngspice process per worker."""
@@ -625,6 +626,8 @@ def characterise_cell(cell, corner, pool, step_scale=1.0):
             runs = [ArcRun(pin, side, slew, loads(load, output, other)) for (pin, output), side, slew, load in points]
             for ((arc, side, slew, load), results) in zip(points, arcs("hold", runs)):
                 hold[(arc, side, other, slew, load)] = results
+        pool.hold_excess = max((earlier_end(hold, arc, side, arc[1])[1]
+                                for arc, entry in arcs_of.items() for side in entry["holds"]), default=None)
 
     return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors)
 
@@ -637,16 +640,19 @@ def slowest_at(grid, pin, sides, slew, load, output, rising):
 
 
 def earlier_end(hold, arc, side, output):
-    """Load of the other output at which a hold group is tabulated: the end
-    whose delays lie least above those of the other end, as a share of the
-    table tolerance at any point and edge; the first end wins a tie."""
+    """Load of the other output at which a hold group is tabulated, and how
+    far its delays lie above those of the other end at worst, as a share of
+    the table tolerance over every point and edge. The end that lies least
+    above the other is taken, and the first end wins a tie."""
     def worst(end, against):
         return max((timing(hold[(arc, side, end, slew, load)], output, rising)[0] -
                     timing(hold[(arc, side, against, slew, load)], output, rising)[0]) /
                    tolerance(timing(hold[(arc, side, against, slew, load)], output, rising)[0])
                    for slew in SLEWS for load in HOLD_LOADS for rising in (True, False))
     first, second = HOLD_OTHER_LOADS
-    return first if worst(first, second) <= worst(second, first) else second
+    ends = [(worst(first, second), first), (worst(second, first), second)]
+    excess, end = min(ends, key=lambda found: found[0])
+    return end, excess
 
 
 def related_output(cell, output):
@@ -705,7 +711,7 @@ def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, 
             powers.append(liberty.Power(pin, {name: tables[name] for name in ("rise_power", "fall_power")}))
             for side in arc["holds"] if hold else ():
                 rising_with_pin = toggles(cell, pin, side, output)[1]
-                other = earlier_end(hold, (pin, output), side, output)
+                other, _ = earlier_end(hold, (pin, output), side, output)
                 related = related_output(cell, output) if other > 0 else None
                 hold_tables = {}
                 for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
@@ -762,7 +768,8 @@ def main(argv=None):
             pool = Pool(Path(options.work) / corner.name / cell.name, options.jobs, init)
             started = time.monotonic()
             views.append(characterise_cell(cell, corner, pool, options.step_scale))
-            rows.append((cell.name, pool.count, pool.runs, time.monotonic() - started, pool.states))
+            rows.append((cell.name, pool.count, pool.runs, time.monotonic() - started, pool.states,
+                         pool.hold_excess))
         text = liberty.library(corner, views)
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
@@ -776,11 +783,13 @@ def main(argv=None):
                  f"{'states':>7}"]
         lines += [f"{name:<20} {corner.name:<6} {count:>9} {runs:>6} {seconds:>8.1f} {options.jobs:>5} "
                   f"{seconds * options.jobs / runs:>6.2f} {f'{kept}/{ranked}':>7}"
-                  for name, count, runs, seconds, (kept, ranked) in rows]
+                  for name, count, runs, seconds, (kept, ranked), _ in rows]
         Path(options.report).write_text("\n".join(lines) + "\n")
-    for name, count, runs, seconds, (kept, ranked) in rows:
+    for name, count, runs, seconds, (kept, ranked), excess in rows:
+        holds = "" if excess is None else (f", each hold group at most {excess:.3f} of the table tolerance past "
+                                           f"the other end of the other output's load")
         print(f"characterise {corner.name} {name}: {runs} runs in {count} ngspice processes, {seconds:.1f} s on "
-              f"{options.jobs} workers, {kept} of {ranked} side states tabulated")
+              f"{options.jobs} workers, {kept} of {ranked} side states tabulated{holds}")
     return 0
 
 

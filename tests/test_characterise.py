@@ -591,22 +591,24 @@ def hold_runs(delays):
 def test_hold_group_takes_the_earlier_end(unloaded, loaded, end):
     unloaded_end, loaded_end = C.HOLD_OTHER_LOADS
     hold = hold_runs({unloaded_end: unloaded, loaded_end: loaded})
-    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == end
+    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == (end, pytest.approx(0.0))
 
 
 def test_hold_group_end_by_least_excess():
-    # the loaded end is 1 ps later at every other point, within a tenth of
-    # the tolerance, and 30 ps earlier at the first one
+    # the loaded end is 1 ps later at every other point, a fifth of the
+    # tolerance at 100 ps, and 30 ps earlier at the first one, six times it
     unloaded_end, loaded_end = C.HOLD_OTHER_LOADS
     hold = hold_runs({unloaded_end: 130e-12, loaded_end: 100e-12})
-    for key, results in hold.items():
+    for key in hold:
         if key[2] == loaded_end and key[3:] != (C.SLEWS[0], C.HOLD_LOADS[0]):
             hold[key] = edge_pair(150e-12, 101e-12, positive=True)
-    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == loaded_end
-    for key, results in hold.items():
+    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == (loaded_end, pytest.approx(0.2))
+
+    # 40 ps later elsewhere, eight times the tolerance
+    for key in hold:
         if key[2] == loaded_end and key[3:] != (C.SLEWS[0], C.HOLD_LOADS[0]):
             hold[key] = edge_pair(150e-12, 140e-12, positive=True)
-    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == unloaded_end
+    assert C.earlier_end(hold, ("A", "Y"), (("B", 0),), "Y") == (unloaded_end, pytest.approx(6.0))
 
 
 def two_output_cell():

@@ -59,8 +59,8 @@ def test_earliest_over_the_other_loads_in_any_order(order):
     found = [row(100.0, 120.0, other=None), row(100.0, 90.0, other=0.0648), row(100.0, 95.0, other=0.3)]
     other = replace(row(100.0, 80.0, other=0.3), output="CO")
     rows = H.with_earliest([found[index] for index in order] + [other])
-    assert [found.earliest for found in rows] == [pytest.approx(90e-12)] * 3 + [pytest.approx(80e-12)]
-    assert [found.spice for found in rows[:3]] == [found[index].spice for index in order]
+    assert [result.earliest for result in rows] == [pytest.approx(90e-12)] * 3 + [pytest.approx(80e-12)]
+    assert [result.spice for result in rows[:3]] == [found[index].spice for index in order]
 
 
 def test_excess_by_hand():

@@ -285,3 +285,22 @@ def test_run_report_by_hand(tmp_path, monkeypatch):
     header, row = report.read_text().splitlines()
     assert header.split() == ["cell", "corner", "processes", "runs", "wall_s", "jobs", "run_s", "states"]
     assert row.split() == ["exs_fa_test", "tt", "234", "870", "81.7", "8", "0.75", "12/12"]
+
+
+@pytest.mark.parametrize("corner, excess, text", [
+    ("tt", 0.0421, "12 of 12 side states tabulated, each hold group at most 0.042 of the table tolerance past "
+                   "the other end of the other output's load"),
+    ("ss", None, "12 of 12 side states tabulated\n"),
+])
+def test_hold_excess_printed(tmp_path, monkeypatch, capsys, corner, excess, text):
+    def characterise_cell(cell, corner, pool, step_scale=1.0):
+        pool.count, pool.runs, pool.states, pool.hold_excess = 234, 870, (12, 12), excess
+        return cell
+
+    monkeypatch.setattr(C, "read_cell", lambda name, netlists, models, lef: adder())
+    monkeypatch.setattr(C, "spiceinit", lambda: "")
+    monkeypatch.setattr(C, "characterise_cell", characterise_cell)
+    monkeypatch.setattr(C.liberty, "library", lambda corner, views: "library\n")
+    assert C.main(["exs_fa_test", "--corner", corner, "--out", str(tmp_path / "out.lib"),
+                   "--work", str(tmp_path / "work"), "--jobs", "8"]) == 0
+    assert text in capsys.readouterr().out
