@@ -155,7 +155,7 @@ need exs_fa_tg_1, which is not drawn yet.
        another side state.
      - side_states.sp, extracted exs_fa_mirror_1: S rises 109.1 ps after CI with A = B = 0, and 189.8 ps after
        CI with A = 1, B = 0. S falls 185.8 ps and 191.4 ps after CI in the same two states.
-     - Timing groups for the fast side states, at tt (section 7.1, as changed by R18 and R41).
+     - Timing groups for the fast side states, at tt (section 7.1, as changed by R18, R41 and R44).
    * - R13
      - Five copies of exs_fa_tg_1 on one input drive all pass their output loads back to it, so the FO4 copy
        sees the drive slowed by all 124 inverters.
@@ -391,7 +391,7 @@ the sweep of 2026-12-20 on the schematic (cells/exs_fa_con_n_1/sweep.rst) unless
 
 A review of three landings read the pending list, the documents and the code against the project's rules and found
 the rows, statements and code below. R29 to R32 belong to the plan's review of the tristate pair, whose parts are
-not built yet, and join this table with them. R41 to R43 came from later checks. Each row below names the test that covers it, or the check of signoff
+not built yet, and join this table with them. R41 to R44 came from later checks. Each row below names the test that covers it, or the check of signoff
 where signoff makes the check.
 
 .. list-table::
@@ -483,7 +483,7 @@ where signoff makes the check.
      - One hold group per arc left OpenSTA's least delay up to 155 ps above the fastest side state.
      - high
      - A hold group for each switching side state, with its own sense (section 7.1).
-     - tests/test_holds.py (test_least_delay_is_the_fastest_side_state).
+     - tests/test_holds.py (test_least_delay_is_the_earliest_edge).
    * - R42
      - A 10 ps step at light loads put output transitions up to 2 ps above a converged run.
      - low
@@ -495,3 +495,9 @@ where signoff makes the check.
      - low
      - The pending row, specification section 5 and the README say so.
      - No test (bench unwritten).
+   * - R44
+     - Hold tables run with CO unloaded put OpenSTA's least delay into S up to 70 ps past the edge with CO
+       loaded.
+     - high
+     - Each hold group takes the earlier end of the other output's load (section 7.1).
+     - tests/test_holds.py (test_least_delay_is_the_earliest_edge).

@@ -624,11 +624,15 @@ allows at that point. The further rules are listed below.
 Case                 Rule
 ===================  ==========================================================================================
 Hold paths           At the typical corner every arc has one more timing group for each side state in which the
-                     input switches the output, with that state as its ``when`` and the state's own sense,
-                     tabulated with the other output unloaded. At every point of these tables and for each pair
-                     of input and output edges, the least delay over an arc's groups is then that of the fastest
-                     side state, so that hold analysis is not optimistic. They use a coarser load axis, and they
-                     are not built at the slow corner.
+                     input switches the output, with that state as its ``when`` and the state's own sense. Each
+                     group is run with the other output unloaded and at its max_capacitance, and is tabulated at
+                     the end whose edges come earlier. A group tabulated at the loaded end names the other
+                     output as ``related_output_pin``, with its load as the single point of
+                     ``related_out_total_output_net_capacitance``. At every point of these tables and for each
+                     pair of input and output edges, the least delay over an arc's groups is then that of the
+                     fastest side state at the earlier end, so that hold analysis is not optimistic at any load
+                     of the other output. They use a coarser load axis, and they are not built at the slow
+                     corner.
 Loaded carry         The carry output of exs_fa_con_n_1 (CO_N) and of exs_fa_cin_n_1 (CO) also gates the sum
                      stage, so each S table carries ``related_output_pin`` and a single point on the index
                      ``related_out_total_output_net_capacitance``: the carry at its max_capacitance in the slow
@@ -640,14 +644,27 @@ Pass-through load    Pin capacitance is published as signoff measures it, with e
                      its outputs bounds that load, and the flow buffers every hop that exceeds it.
 ===================  ==========================================================================================
 
+In exs_fa_mirror_1 and exs_fa_mirror_2 a loaded CO makes the S edge earlier in the six side states where the input
+switches CO as well. The S groups of these states take CO at 0.3 pF, and the other S groups and every CO group take
+the other output unloaded. OpenSTA reads a related-output table at its single point whatever the load on CO, so a
+hold check through S is pessimistic when CO is lightly loaded, by up to 9.7% in the runs below.
+
+OpenSTA also takes a ``when`` group in place of the default group for max delay where case analysis or constant
+inputs make its ``when`` true. The hold groups hold the fastest edges, so a setup check of such a path is
+optimistic.
+
 ``exsumma.holds`` compares the hold rule with ngspice. It reads the tt Liberty in OpenSTA with one instance of a
-cell, the input transition and load of a table point on every pin, and takes the arrival of ``report_checks
--path_delay min -unconstrained`` for each pair of input and output edges, with no case analysis. It sets that
-against the least delay over the side states in ngspice on the extracted netlist, with both outputs at the load,
-and allows 5% or 2 ps. A test runs it on every characterised cell at 0.0186 ns and at 2.5074 ns, both at 0.001 pF.
-All 72 pairs of edges of exs_fa_mirror_1 and exs_fa_mirror_2 pass, the furthest 3.0 ps (0.5%) above ngspice, CI
-fall to S rise of exs_fa_mirror_1 at 2.5074 ns (``python -m exsumma.holds`` on the project machine, 2026-12-21, with
-the tt Liberty of commit 83781cb).
+cell, the input transition of a table point on every input and a load on each output, and takes the arrival of
+``report_checks -path_delay min -unconstrained`` for each pair of input and output edges, with no case analysis.
+Each point is run with both outputs at its load, and with each output in turn at its load and the other output at
+0.0648 pF and at 0.3 pF. The least delay over the side states in ngspice on the extracted netlist is found at each
+of these loads, and the earliest of them is the earliest edge of the pair at that point. A pair passes when
+OpenSTA's least delay lies no more than 5% or 2 ps past the fastest side state at the same loads, and no more than
+that before the earliest edge. A test runs it on every characterised cell at 0.0186 ns and at 2.5074 ns, at 0.001 pF.
+All 216 pairs of exs_fa_mirror_1 and exs_fa_mirror_2 pass, and OpenSTA's least delay lies within 0.1 ps of the
+earliest edge for every pair. With both outputs at 0.001 pF, 14 pairs into S lie more than the tolerance below the
+fastest side state, by at most 66.3 ps (9.7%), CI fall to S rise of exs_fa_mirror_2 at 2.5074 ns. These are runs of
+``python -m exsumma.holds`` on the project machine on 2026-12-21, with the tt Liberty of commit f022cb2.
 
 The loaded-carry rule applies to exs_fa_con_n_1 and exs_fa_cin_n_1, which are drawn but not characterised yet, and
 the pass-through rule to exs_fa_tg_1, which is not drawn yet. exs_fa_mirror_1 and exs_fa_mirror_2 buffer both of
@@ -658,7 +675,8 @@ their outputs, so their S tables are two-dimensional.
 
 ``exsumma.characterise`` writes one deck for each run. The input under test is a straight ramp from 0 V to VDD and
 back, whose 20% to 80% part takes the table's input transition, so the ramp itself lasts the transition divided
-by 0.6. Both outputs carry the load of the table point, which is the load at which signoff simulates again.
+by 0.6. Both outputs carry the load of the table point, which is the load at which signoff simulates again,
+except in the hold runs, where the other output is unloaded or at 0.3 pF (section 7.1).
 Every run ends with each output within 2% of its rail, and a run whose outputs disagree with the cell's function
 stops the characterisation. The run parameters are given below.
 
@@ -671,7 +689,7 @@ Hold table load (pF)       0.001, 0.0648, 0.3
 Ranking points             0.0186 ns and 2.5074 ns at 0.001 pF and 0.3 pF, and 0.3294 ns at 0.0648 pF
 Ranking margin             5% of the slowest delay at the point, or 1 ps where that is more
 Pin capacitance point      0.0966 ns, every output at 0.001 pF
-Maximum time step          2.5 ps, or 150 ps/pF times the heaviest load where that is longer
+Maximum time step          2.5 ps, or 150 ps/pF times the lightest output load where that is longer
 Settling time              (0.5 ns + 40 ns/pF times the load) after each ramp, 1.8 times that at ss
 Added points               at most two per axis, where the quadratic through three neighbours leaves the
                            straight line by more than 2.5% and 1 ps at an interval's midpoint
@@ -689,19 +707,24 @@ d6f8e29, with the characteriser as it was before that commit). In every full add
 runs are in section 10.1). A state that is slowest only between ranking points and more than the margin faster at
 every one of them is not tabulated, and a test holds this case as a known miss. Added points are shared by every
 tabulated state of an input, so that its tables keep one pair of axes. At tt every side state that switches an
-output is tabulated once more for that output's hold group, on the hold table loads with the other output unloaded.
-A tie is settled by the order of the side states, with the lowest binary value first.
+output is tabulated twice more for that output's hold group, on the hold table loads with the other output unloaded
+and at 0.3 pF. The group takes the end whose delays lie least above those of the other end, as a share of the
+tolerance of 5% or 2 ps at any point, and the unloaded end where the two are equal. The characteriser prints the
+largest such excess of a cell, which was 0.002 of the tolerance for both mirror cells (runs of ``make`` on the
+project machine on 2026-12-21, characteriser of commit be73515). A tie between side states is settled by their
+order, with the lowest binary value first.
 
 The pin capacitance and ranking runs are table points as well, and are not run again. The output edges last
 about 20 ps at the lightest load and nanoseconds at 0.3 pF, so the time step starts at 2.5 ps and grows with the
-load. The rule is that halving every step moves no delay or transition entry by more than a tenth of the
-tolerance of 5% or 2 ps. ``make liberty-convergence`` tries it by characterising both corners again at half the
-step and setting every such entry against the library's. In its runs on exs_fa_mirror_1 and exs_fa_mirror_2 the
-largest change of a delay was 0.066 of the tolerance at tt (2.67 ps, 0.33%, B to S fall of exs_fa_mirror_2 in state
-A=0 CI=1 at 0.0186 ns and 0.3 pF) and 0.035 at ss, and that of a transition 0.052 at tt (0.10 ps at 0.001 pF) and
-0.033 at ss. These are runs of ``python -m exsumma.characterise --step-scale 0.5`` and ``python -m
-exsumma.convergence --liberty``, as the target runs them, on the project machine on 2026-12-21, with the
-characteriser of commit 83781cb. A test holds one light-load entry, the CO rise transition of exs_fa_mirror_2 from
+lightest output load. An unloaded output is left out of that rule, because no table takes its edge. The rule is
+that halving every step moves no delay or transition entry by more than a tenth of the tolerance of 5% or 2 ps.
+``make liberty-convergence`` tries it by characterising both corners again at half the step and setting every
+such entry against the library's. In its runs on exs_fa_mirror_1 and exs_fa_mirror_2 the largest change of a
+delay was 0.063 of the tolerance at tt (0.87 ps, 0.32%, A to CO fall of exs_fa_mirror_2 at 0.0186 ns and 0.108 pF)
+and 0.035 at ss, and that of a transition 0.052 at tt (0.10 ps at 0.001 pF) and 0.033 at ss. These are runs of
+``python -m exsumma.characterise --step-scale 0.5`` and ``python -m exsumma.convergence --liberty``, as the target
+runs them, on the project machine on 2026-12-21, with the characteriser of commit be73515 at tt and of commit
+83781cb at ss, whose Liberty is unchanged since. A test holds one light-load entry, the CO rise transition of exs_fa_mirror_2 from
 CI at 0.0186 ns and 0.001 pF, within the tolerance of a run at a quarter of the step and within a tenth of it of a
 run at half the step. The entry is 19.81 ps, against 19.78 ps at half the step and 19.75 ps at a quarter. Each run
 keeps only the probed vectors, which shortens it.
@@ -994,6 +1017,14 @@ and 46.4 s for exs_fa_mirror_1 and exs_fa_mirror_2, against 870 and 862 runs in 
 time step of section 7.2, since commit 83781cb, about doubles the wall time: in runs of ``make`` on the same day,
 tt took 74.8 s and 72.4 s and ss 64.5 s and 80.0 s for the two cells, against 39.1 s, 46.4 s, 35.4 s and 40.2 s
 with the step before.
+
+Since commit f022cb2 every hold group is run at both ends of the other output's load (section 7.1), which adds 378
+runs to a full adder at tt. The runs with the other output at 0.3 pF take the step of the lighter output over the
+settling time of the heavier one, so they cost several times an ordinary run. In runs of ``make`` on the project
+machine on 2026-12-21, tt took 1,528 and 1,464 runs in 233.3 s and 242.6 s for exs_fa_mirror_1 and
+exs_fa_mirror_2, against 1,150 and 1,086 runs in 112.4 s and 104.6 s on the same machine before, and ss took
+93.0 s and 96.6 s. A full adder now takes about 330 s over both corners, twice the 171 s of the projection below,
+so the projection of Release 1 would pass the 60 minutes by about 10 minutes.
 
 The wall time of each CI step of the run is given below, with the projection for the five cells of Release 1
 and the eleven of Release 2. The tests and the sign-off run are inside ``make check``. Characterisation is
