@@ -623,6 +623,27 @@ def test_related_output_is_the_other_one():
                                 1.0, Path("none.spice")), "Y")
 
 
+@pytest.mark.parametrize("loaded_earlier", [True, False])
+def test_hold_group_at_the_loaded_end_names_the_other_output(loaded_earlier):
+    cell = two_output_cell()
+    unloaded_end, loaded_end = C.HOLD_OTHER_LOADS
+    side = (("B", 0),)
+    hold = hold_runs({unloaded_end: 100e-12, loaded_end: 90e-12 if loaded_earlier else 110e-12})
+    grid = {(("A", side), 0.1, 0.01): edge_pair(150e-12, 100e-12, positive=True)}
+    arcs = {("A", "Y"): {"sense": "positive_unate", "sides": [side], "holds": [side]}}
+    view = C.build_tables(cell, C.CORNERS["tt"], arcs, {"A": ([0.1], [0.01])}, grid, hold,
+                          {"A": [(1e-15, 1e-15)], "B": [(1e-15, 1e-15)]},
+                          {(a, b): 1e-9 for a in (0, 1) for b in (0, 1)}, logic.states(["A", "B"]))
+    group = view.outputs[0].timing[1]
+    rise = group.tables["cell_rise"]
+    if loaded_earlier:
+        assert group.related_output == "Z"
+        assert rise.related == pytest.approx(0.3) and rise.values[0][0] == pytest.approx(0.09)
+    else:
+        assert group.related_output is None
+        assert rise.related is None and rise.values[0][0] == pytest.approx(0.1)
+
+
 def related_liberty():
     table = L.Table([0.1, 0.2], [0.01, 0.02], [[1.0, 2.0], [3.0, 4.0]], 0.3)
     plain = L.Table([0.1, 0.2], [0.01, 0.02], [[5.0, 6.0], [7.0, 8.0]])
