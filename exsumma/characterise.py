@@ -618,18 +618,23 @@ def characterise_cell(cell, corner, pool, step_scale=1.0):
     # output unloaded and at its max_capacitance: each group keeps the end
     # whose edges come earlier, so that the least delay over an arc's hold
     # groups is that of the fastest state and the earlier end at every point
-    hold = {}
+    hold, related = {}, {}
     if corner.hold:
         points = [((pin, output), side, slew, load) for (pin, output), arc in arcs_of.items()
                   for side in arc["holds"] for slew in SLEWS for load in HOLD_LOADS]
+        both = {}
         for other in HOLD_OTHER_LOADS:
             runs = [ArcRun(pin, side, slew, loads(load, output, other)) for (pin, output), side, slew, load in points]
             for ((arc, side, slew, load), results) in zip(points, arcs("hold", runs)):
-                hold[(arc, side, other, slew, load)] = results
-        pool.hold_excess = max((earlier_end(hold, arc, side, arc[1])[1]
-                                for arc, entry in arcs_of.items() for side in entry["holds"]), default=None)
+                both[(arc, side, other, slew, load)] = results
+        ends = {(arc, side): earlier_end(both, arc, side, arc[1]) for arc, entry in arcs_of.items()
+                for side in entry["holds"]}
+        pool.hold_excess = max((excess for _, excess in ends.values()), default=None)
+        hold = {(arc, side, slew, load): both[(arc, side, ends[(arc, side)][0], slew, load)]
+                for arc, side, slew, load in points}
+        related = {key: end for key, (end, _) in ends.items() if end > 0}
 
-    return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors)
+    return build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors, related)
 
 
 def slowest_at(grid, pin, sides, slew, load, output, rising):
@@ -688,7 +693,10 @@ def energy(results, output, rising):
 # Tables
 # ----------------------------------------------------------------------------
 
-def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors):
+def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, vectors, related=None):
+    """Liberty view of a cell. related gives the other output's load of each
+    hold group, (arc, side), that was run with it loaded."""
+    related = related or {}
     ns, pj = 1e9, 1e12
     pins = []
     for output in cell.outputs:
@@ -711,19 +719,18 @@ def build_tables(cell, corner, arcs_of, axes, grid, hold, capacitance, leakage, 
             powers.append(liberty.Power(pin, {name: tables[name] for name in ("rise_power", "fall_power")}))
             for side in arc["holds"] if hold else ():
                 rising_with_pin = toggles(cell, pin, side, output)[1]
-                other, _ = earlier_end(hold, (pin, output), side, output)
-                related = related_output(cell, output) if other > 0 else None
+                other = related.get(((pin, output), side))
                 hold_tables = {}
                 for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
                                                       (False, "cell_fall", "fall_transition")):
-                    points = [[hold[((pin, output), side, other, slew, load)] for load in HOLD_LOADS]
-                              for slew in SLEWS]
+                    points = [[hold[((pin, output), side, slew, load)] for load in HOLD_LOADS] for slew in SLEWS]
                     for name, column in ((delay_name, 0), (slew_name, 1)):
                         hold_tables[name] = liberty.Table(SLEWS, HOLD_LOADS,
                                                           [[timing(p, output, rising)[column] * ns for p in row]
-                                                           for row in points], other if related else None)
+                                                           for row in points], other)
                 groups.append(liberty.Timing(pin, "positive_unate" if rising_with_pin else "negative_unate",
-                                             dict(side), hold_tables, related))
+                                             dict(side), hold_tables,
+                                             related_output(cell, output) if other else None))
         pins.append(liberty.OutputPin(output, liberty.function(cell.functions[output]), groups, powers))
 
     inputs = []

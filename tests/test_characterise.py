@@ -541,7 +541,7 @@ def xor_view(corner, order=(0, 1)):
     results = {low: edge_pair(150e-12, 100e-12, positive=True), high: edge_pair(90e-12, 130e-12)}
     sides = [(low, high)[index] for index in order]
     grid = {(("A", side), 0.1, 0.01): results[side] for side in sides}
-    hold = {(("A", "Y"), side, other, slew, load): results[side] for side in sides for other in C.HOLD_OTHER_LOADS
+    hold = {(("A", "Y"), side, slew, load): results[side] for side in sides
             for slew in C.SLEWS for load in C.HOLD_LOADS} if corner.hold else {}
     arcs = {("A", "Y"): {"sense": "non_unate", "sides": sides, "holds": sides}}
     return C.build_tables(cell, corner, arcs, {"A": ([0.1], [0.01])}, grid, hold,
@@ -623,25 +623,25 @@ def test_related_output_is_the_other_one():
                                 1.0, Path("none.spice")), "Y")
 
 
-@pytest.mark.parametrize("loaded_earlier", [True, False])
-def test_hold_group_at_the_loaded_end_names_the_other_output(loaded_earlier):
+@pytest.mark.parametrize("loaded", [True, False])
+def test_hold_group_at_the_loaded_end_names_the_other_output(loaded):
     cell = two_output_cell()
-    unloaded_end, loaded_end = C.HOLD_OTHER_LOADS
     side = (("B", 0),)
-    hold = hold_runs({unloaded_end: 100e-12, loaded_end: 90e-12 if loaded_earlier else 110e-12})
+    hold = {(("A", "Y"), side, slew, load): edge_pair(150e-12, 90e-12, positive=True)
+            for slew in C.SLEWS for load in C.HOLD_LOADS}
+    related = {(("A", "Y"), side): C.HOLD_OTHER_LOADS[1]} if loaded else {}
     grid = {(("A", side), 0.1, 0.01): edge_pair(150e-12, 100e-12, positive=True)}
     arcs = {("A", "Y"): {"sense": "positive_unate", "sides": [side], "holds": [side]}}
     view = C.build_tables(cell, C.CORNERS["tt"], arcs, {"A": ([0.1], [0.01])}, grid, hold,
                           {"A": [(1e-15, 1e-15)], "B": [(1e-15, 1e-15)]},
-                          {(a, b): 1e-9 for a in (0, 1) for b in (0, 1)}, logic.states(["A", "B"]))
+                          {(a, b): 1e-9 for a in (0, 1) for b in (0, 1)}, logic.states(["A", "B"]), related)
     group = view.outputs[0].timing[1]
     rise = group.tables["cell_rise"]
-    if loaded_earlier:
-        assert group.related_output == "Z"
-        assert rise.related == pytest.approx(0.3) and rise.values[0][0] == pytest.approx(0.09)
+    assert rise.values[0][0] == pytest.approx(0.09)
+    if loaded:
+        assert group.related_output == "Z" and rise.related == pytest.approx(0.3)
     else:
-        assert group.related_output is None
-        assert rise.related is None and rise.values[0][0] == pytest.approx(0.1)
+        assert group.related_output is None and rise.related is None
 
 
 def related_liberty():

@@ -304,3 +304,35 @@ def test_hold_excess_printed(tmp_path, monkeypatch, capsys, corner, excess, text
     assert C.main(["exs_fa_test", "--corner", corner, "--out", str(tmp_path / "out.lib"),
                    "--work", str(tmp_path / "work"), "--jobs", "8"]) == 0
     assert text in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Hold groups at the earlier end of the other output's load
+# ----------------------------------------------------------------------------
+
+def miller(run, output, rising):
+    # a loaded CO makes S 10 ps earlier where CO switches too; S load moves CO by nothing
+    offsets = crossing(run, output, rising)
+    if output == "S" and dict(run.loads)["CO"] == C.HOLD_OTHER_LOADS[1] and dict(run.loads)["S"] < 0.3:
+        values = run.values(1)
+        if len({dict(run.side).get(name, values.get(name)) for name in ("A", "B", "CI") if name != run.pin}) == 2:
+            offsets = {side: offset - 10 for side, offset in offsets.items()}
+            offsets.setdefault(tuple(sorted(run.side)), -40)
+    return offsets
+
+
+def test_hold_groups_take_the_loaded_end_through_characterise(monkeypatch):
+    fake_runs(monkeypatch, miller)
+    pool = Pool()
+    view = C.characterise_cell(adder(), C.CORNERS["tt"], pool)
+    named = {}
+    for pin in view.outputs:
+        for group in pin.timing:
+            if group.when:
+                named[(pin.name, group.pin, tuple(sorted(group.when.items())))] = group.related_output
+    # S takes CO at 0.3 pF where the other two inputs differ, so CO switches too
+    loaded = {key for key, related in named.items() if related}
+    assert loaded and all(key[0] == "S" and len({value for _, value in key[2]}) == 2 for key in loaded)
+    assert all(named[key] == "CO" for key in loaded)
+    assert len(loaded) == 6 and len(named) == 18
+    assert pool.hold_excess == pytest.approx(0.0)
